@@ -1,0 +1,47 @@
+# Swept variants of every generator, the sized unit among them
+source [file join [file dirname [info script]] .. .. sizing sizes.tcl]
+
+namespace eval pantile {}
+
+proc pantile::sized_current_cell {} {
+    variable ::sizes
+    set source [dict get $::sizes source]
+    set cascode [dict get $::sizes cascode]
+    return [dict create polarity n \
+        w [dict get $source w] l [dict get $source l] fingers [dict get $source fingers] \
+        cascode_device [dict get $cascode device] cascode_w [dict get $cascode w] \
+        cascode_l [dict get $cascode l] cascode_fingers [dict get $cascode fingers]]
+}
+
+proc pantile::sized_switch_pair {} {
+    set switch [dict get $::sizes switch]
+    return [dict create device [dict get $switch device] \
+        w [dict get $switch w] l [dict get $switch l] fingers [dict get $switch fingers]]
+}
+
+# generator -> list of parameter dicts
+proc pantile::sweep {} {
+    set sized_cell [pantile::sized_current_cell]
+    set sized_pair [pantile::sized_switch_pair]
+    set cells [list \
+        $sized_cell \
+        [dict create polarity n w 0.84 l 0.35 fingers 2 cascode_device nfet_01v8_lvt cascode_w 0.42 cascode_l 0.35 cascode_fingers 1] \
+        [dict create polarity n w 8.0 l 4.0 fingers 2 cascode_device nfet_01v8_lvt cascode_w 4.0 cascode_l 0.5 cascode_fingers 1] \
+        [dict create polarity n w 48.0 l 20.0 fingers 8 cascode_device nfet_01v8_lvt cascode_w 32.0 cascode_l 2.0 cascode_fingers 4] \
+        [dict create polarity n w 8.0 l 4.0 fingers 2 cascode_device nfet_03v3_nvt cascode_w 0.42 cascode_l 0.5 cascode_fingers 1] \
+        [dict create polarity n w 25.0 l 12.5 fingers 4 cascode_device nfet_03v3_nvt cascode_w 16.0 cascode_l 2.0 cascode_fingers 2] \
+    ]
+    set pairs [list \
+        $sized_pair \
+        [dict create device nfet_01v8_lvt w 0.84 l 0.35 fingers 2] \
+        [dict create device nfet_01v8_lvt w 16.0 l 1.0 fingers 4] \
+        [dict create device nfet_03v3_nvt w 2.0 l 0.5 fingers 2] \
+        [dict create device nfet_03v3_nvt w 8.0 l 1.0 fingers 4] \
+    ]
+    set rings [list \
+        [dict create box {0 0 5 5} width 0.5 net vsub] \
+        [dict create box {0 0 20 10} width 1.0 net vsub] \
+        [dict create box {0 0 60 30} width 2.0 net vsub] \
+    ]
+    return [dict create current_cell $cells switch_pair $pairs ptap_ring $rings]
+}
