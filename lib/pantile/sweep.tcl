@@ -38,10 +38,10 @@ proc pantile::sweep {} {
         [dict create device nfet_03v3_nvt w 2.0 l 0.5 fingers 2] \
         [dict create device nfet_03v3_nvt w 8.0 l 1.0 fingers 4] \
     ]
-    set rings [list \
-        [dict create box {0 0 5 5} width 0.5 net vsub] \
-        [dict create box {0 0 20 10} width 1.0 net vsub] \
-        [dict create box {0 0 60 30} width 2.0 net vsub] \
-    ]
-    return [dict create current_cell $cells switch_pair $pairs ptap_ring $rings]
+
+    # Ring width of each wrapper, in the order above; the ring's size follows its cell
+    set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0}
+    set pair_rings {0.5 0.5 1.0 0.75 1.0}
+    return [dict create current_cell $cells current_cell_ring $cell_rings \
+        switch_pair $pairs switch_pair_ring $pair_rings]
 }

@@ -1,0 +1,189 @@
+Design review findings
+======================
+
+We keep our own record of the seventeen findings raised against the plan, so that each one has
+a place where it is tested. The figures in the "failing case" column are the reviewers' hand
+calculations and schematic runs. Figures from our own runs name the run. Where the part that
+covers a finding is not built yet, the column names that part, and ``signoff/pending`` carries
+its row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - high
+     - A switch with its gate at 1.2 V, its source near 0.5 V and its body on ``avss`` has a
+       threshold of about 0.62 V at tt and 0.70 V at ss, −40 °C, so it runs saturated and not
+       as a 20 mV linear switch. Making it linear takes about 100 um of width and over 0.5 pF on
+       each output, which alone costs 3.3 ns of settling.
+     - The switch is budgeted as a saturated device of a few um, and the source and cascode
+       must fit under its source voltage. The native ``nfet_03v3_nvt`` switch is kept as the
+       alternative, with its off leakage held against the unit current.
+     - The sizing script solves the switch source voltage at all seven corners (0.473 V to
+       0.591 V for the 4 um / 0.35 um switch, ``tclsh sizing/sizing.tcl``). The ``cell`` bench
+       of the primitive sign-off puts the sized cell under that switch. The lvt and native
+       comparison comes with the unit-slice bench.
+   * - 2
+     - high
+     - A source device sized for g_m/I_D = 5.3 has V_Dsat of 0.305 V at tt and 0.40 V at 125 °C,
+       so the stack needs 0.655 V to 0.765 V and the source device falls into triode at the
+       hot corners.
+     - The source device is drawn near W/L = 2, and the sizing script evaluates every headroom
+       equation at all seven corners and stops on a negative margin.
+     - ``tests/test_sizing.tcl`` (a margin of −1 mV must fail). The ``cell_margin_source`` row
+       of the primitive sign-off holds the source device 50 mV over V_Dsat at every corner on
+       the extracted cell (least 23.7 mV at ff, −40 °C in the run noted in the README).
+   * - 3
+     - high
+     - The matching area was set at 27 °C. At ff, −40 °C g_m/I_D is about 11.3 per volt for
+       W/L = 2, so 70 um² gives σ = 0.69 % against the 0.5 % row.
+     - The area is sized at the corner of highest g_m/I_D for a 0.35 % target. Our script finds
+       11.38 per volt at ff, −40 °C and 315 um² a unit (25.2 um / 12.6 um in four fingers).
+     - The sizing script and its ngspice comparison at tt. The ``mc`` bench and the
+       ``unit_mismatch`` row come with the sub-DAC, the ``area`` row with its layout.
+   * - 4
+     - high
+     - The saturated switch cascodes the unit, so a cascode at the kit minimum length may leave
+       the output resistance at 0.6 V above 2 MΩ at every corner (2.1 MΩ to 66 MΩ in the
+       reviewers' runs), and a native cascode is already at its 0.5 um floor.
+     - The fault stays planted even if it is not caught, and is then listed as a miss with its
+       figure. The design is not weakened to expose it.
+     - The ``cascode_l_min`` study on the unit slice, and the ``[[fault]]`` entry with the
+       sub-DAC's ``rout`` bench. Both are open in ``signoff/pending``.
+   * - 5
+     - medium
+     - The output sense was written with the wrong sign. The units sink current, so
+       V(outp) − V(outn) = (7 − 2k) × 10 mV, +70 mV at code 0.
+     - One sense, stated once in the plan.
+     - The sub-DAC's ``dc`` bench at codes 0 and 7 and the Verilog-A comparison, both with the
+       sub-DAC.
+   * - 6
+     - medium
+     - A bare transistor cell with the kit ring off extracts its body onto an unnamed substrate
+       node while the schematic ties it to a net, so LVS cannot match it.
+     - Every transistor variant is signed off inside a wrapper that adds our p-tap ring and a
+       labelled ``vsub`` pin, and its schematic wrapper has the same pin.
+     - ``signoff run signoff/primitives.toml``: lvs passes on all six ``current_cell`` and five
+       ``switch_pair`` wrappers.
+   * - 7
+     - medium
+     - A centroid tolerance of one grid step lets a unit displaced by one step through, because
+       the centroid of the 32-segment array moves only 0.625 nm with it.
+     - The centroid is compared exactly, as integer area-weighted sums in database units.
+     - The layout check and its one-step test cases, with the ``unit_array`` generator.
+   * - 8
+     - medium
+     - A wildcard pending row let a met item fall back to SIGNOFF OPEN unnoticed, the layout
+       check ran only inside a fault, and CI looked only for the words FAIL and ERROR.
+     - CI fails on any non-zero exit and on a last line other than SIGNOFF PASS or SIGNOFF
+       OPEN. The wildcard rows are replaced by one row for each unmet item.
+     - ``tests/run`` (what ``make test`` and ``.ci/run`` call). ``signoff/pending`` has no
+       wildcard row. The layout check joins CI as its own step when it is written.
+   * - 9
+     - medium
+     - A two-pole loop crossing at 50 MHz with 60° of margin needs about 22 ns to settle to
+       0.2 %, so the amplifier's 8 ns row could not be met at the old crossover goal.
+     - The crossover goal is at least 100 MHz, with about 70° of margin and the second pole
+       above 2.7 times the crossover.
+     - The amplifier's ``dmloop`` and ``step`` benches in Release 2.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - high
+     - The sub-DAC is signed off into 1 kΩ and 50 fF, but no network between it and the
+       residue amplifier was defined. A 1 kΩ termination into the 2 pF sampling capacitor has
+       τ = 2 ns, about 12 ns to 0.2 %, and even a virtual ground with 2 pF on it takes 24 ns at
+       100 MHz.
+     - A stage-network study chooses the network before the sub-DAC's whole layout, against
+       compliance, input common mode, a gain error within 0.2 % independent of g_m1, 60° of
+       margin and a stated settling time.
+     - The stage-network study and the sub-DAC's ``step_stage`` bench, open in
+       ``signoff/pending``.
+   * - 11
+     - high
+     - On a perfectly matched amplifier supply ripple cancels at the differential output, so
+       the PSRR row passes whatever the bias network does. With the PMOS source gates
+       decoupled to ground and 1 % mismatch, about 37 dB is left against 50 dB.
+     - PSRR is also measured on the 20 fixed-seed mismatch samples of ``cmrr``, every sample
+       held to 50 dB.
+     - The amplifier's ``psrr_mc`` project row, open in ``signoff/pending``.
+   * - 12
+     - medium
+     - With ideal sources on every supply and ground pin, every end of the glitch bench's
+       substrate network is a fixed voltage, so its resistance changes nothing, and the
+       decoder cannot disturb the amplifier's supply.
+     - Each supply and ground pin of the ``glitch`` and ``psrr`` benches is fed through a
+       derived series resistance and inductance, with the substrate network joined on the
+       chip side.
+     - A test that scales the substrate resistances by ten and fails if the glitch does not
+       change, with the sub-DAC benches. Open in ``signoff/pending``.
+   * - 13
+     - medium
+     - The low supply was paired only with ff, 125 °C. At ss, −40 °C and 1.14 V a 2 um switch
+       leaves about 0.36 V for the source and cascode, and the planned ``dc`` bench alone
+       could pass on a current ratio.
+     - The crossings add ss, −40 °C at 1.14 V, where the sub-DAC runs ``dc``, ``rout`` and
+       ``step`` and the unit slice its ``rout``.
+     - The crossing runs of the unit slice and the sub-DAC, open in ``signoff/pending``.
+
+Review of the stage-network change
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - high
+     - In a resistive-feedback stage the summing nodes follow the output common mode, about
+       0.565 V, which is under the DAC's 0.6 V compliance and leaves the NMOS input pair no
+       room for a tail.
+     - That network was withdrawn. The study must keep the DAC in compliance and the input
+       pair's tail in saturation at every corner.
+     - The stage-network study. ``step_stage`` prints ``dac_min_v``.
+   * - 15
+     - high
+     - A folded cascode has a current output, so a resistive-feedback stage has a
+       transresistance of R_f − 1/g_m1, 655 Ω instead of 1 kΩ, spreading with g_m1. A bench
+       that settles to its own final value does not see the error.
+     - The study must hold the DAC-path gain within 0.2 % of ideal, independent of g_m1.
+     - ``step_stage`` prints ``dac_gain_error_pct``.
+   * - 16
+     - medium
+     - The margin rule was tied to the gain-of-4 bench loop. In a resistive network the
+       feedback factor rises to 0.5 to 1, and the same amplifier crossed at 267 MHz with 34°.
+     - The second-pole rule follows the crossover of the chosen network, and the amplifier's
+       loop is run in that network.
+     - An amplifier loop bench in the stage network, with Release 2.
+   * - 17
+     - high
+     - The mismatch PSRR row run as the decoder-toggling transient is 140 runs of 30 s to 53 s,
+       beyond the CI budget on two cores.
+     - Mismatch samples run as a small-signal ``.ac`` from the supply with the decoder held.
+       The transient stays on the nominal circuit for the locked row.
+     - The amplifier's ``psrr_mc`` project row, open in ``signoff/pending``.

@@ -1,0 +1,53 @@
+# Draws every swept variant and writes its GDS to build/gds; run by make in Magic
+# from a fresh run folder, because Magic reads a CELL.mag it finds in the working folder
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib pantile]
+package require pantile
+source [file join $root lib pantile sweep.tcl]
+
+set gds_dir [file join $root build gds]
+if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
+    set gds_dir [file normalize $env(PANTILE_GDS)]
+}
+file mkdir $gds_dir
+
+# Layouts of variants that left the sweep would otherwise stay behind
+foreach pattern {current_cell_n_* switch_pair_* ptap_ring_*} {
+    foreach path [glob -nocomplain -directory $gds_dir $pattern.gds] {
+        file delete $path
+    }
+}
+
+set sweep [pantile::sweep]
+set failures 0
+
+proc build {script} {
+    global failures
+    if {[catch {uplevel 1 $script} message]} {
+        puts stderr "build_layouts: $message"
+        incr failures
+    }
+}
+
+foreach params [dict get $sweep current_cell] ring_width [dict get $sweep current_cell_ring] {
+    build {
+        lassign [pantile::current_cell $params] cell
+        lassign [pantile::wrap $cell $ring_width] wrapper
+        puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+foreach params [dict get $sweep switch_pair] ring_width [dict get $sweep switch_pair_ring] {
+    build {
+        lassign [pantile::switch_pair $params] cell
+        lassign [pantile::wrap $cell $ring_width] wrapper
+        puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+if {$failures} {
+    puts stderr "build_layouts: $failures variant(s) failed"
+    exit 1
+}
+exit 0

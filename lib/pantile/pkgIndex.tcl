@@ -1,0 +1,1 @@
+package ifneeded pantile 0.1 [list source [file join $dir pantile.tcl]]

@@ -1,0 +1,37 @@
+# Bare cell inside a closed p-tap ring on vsub, its ports labelled again at the top
+
+namespace eval pantile {
+    variable ring_space 0.6
+}
+
+proc pantile::wrap {cell {ring_width 0.5}} {
+    variable drawn
+    variable ring_space
+    set shapes [recorded $cell]
+    set kind [dict get $drawn $cell kind]
+    set wrapper [wrapper_name $cell]
+    if {[cell_exists $wrapper]} {
+        return [list $wrapper [port_boxes [recorded $wrapper]]]
+    }
+
+    # Ring box
+    open_cell $cell
+    lassign [cell_bbox] x1 y1 x2 y2
+    set ring_box [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
+        [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]] {grid_round $value}]
+    lassign [ptap_ring [dict create box $ring_box width $ring_width net vsub]] ring ring_ports
+
+    open_cell $wrapper
+    place $cell 0 0
+    place $ring [lindex $ring_box 0] [lindex $ring_box 1]
+
+    # The extractor sees a top-cell label only on top-cell paint, so each port's metal is repeated
+    dict set shapes vsub [list metal1 [dict get $ring_ports vsub]]
+    dict for {port shape} $shapes {
+        lassign $shape layer rect
+        paint_rect $layer $rect
+    }
+    label_ports $kind $shapes
+    record $wrapper $kind $shapes
+    return [list $wrapper [port_boxes $shapes]]
+}

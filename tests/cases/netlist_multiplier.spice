@@ -1,0 +1,12 @@
+** m= on the call of our own cell
+.subckt current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap d cg g s vsub
+*.PININFO d:B cg:I g:I s:B vsub:B
+x1 d cg g s vsub current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1 m=1
+.ends
+
+.subckt current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1 d cg g s vsub
+*.PININFO d:B cg:I g:I s:B vsub:B
+XMcascode d cg m vsub sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42
++ nf=1 m=1
+XMsource m g s vsub sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.84 nf=2 m=1
+.ends

@@ -1,0 +1,9 @@
+** cut short after the cascode
+.subckt current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap d cg g s vsub
+*.PININFO d:B cg:I g:I s:B vsub:B
+x1 d cg g s vsub current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1
+.ends
+
+.subckt current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1 d cg g s vsub
+*.PININFO d:B cg:I g:I s:B vsub:B
+XMcascode d cg m vsub sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42

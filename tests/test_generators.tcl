@@ -1,0 +1,107 @@
+# Generator parameter checks, run inside Magic from an empty folder (see tests/run)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib pantile]
+package require pantile
+source [file join $root tests testlib.tcl]
+
+proc cells {} {
+    return [lsort [cellname list allcells]]
+}
+
+# A refused call must stop with the message and leave no new cell behind
+proc refused {script pattern} {
+    set before [cells]
+    expect_error $script $pattern
+    set after [cells]
+    if {$after ne $before} {
+        error "cells appeared after a refused call: [lmap cell $after {expr {$cell in $before ? [continue] : $cell}}]"
+    }
+}
+
+proc cell_params {args} {
+    return [dict merge {polarity n w 0.84 l 0.35 fingers 2 cascode_device nfet_01v8_lvt
+        cascode_w 0.42 cascode_l 0.35 cascode_fingers 1} $args]
+}
+
+# lengths, just past each floor
+case lvt_source_l_under_floor {
+    refused {pantile::current_cell [cell_params l 0.345]} "l = 0.345 um is under the 0.35 um floor of nfet_01v8_lvt"
+}
+case lvt_cascode_l_under_floor {
+    refused {pantile::current_cell [cell_params cascode_l 0.345]} "under the 0.35 um floor"
+}
+case nvt_cascode_l_under_floor {
+    refused {pantile::current_cell [cell_params cascode_device nfet_03v3_nvt cascode_l 0.495]} \
+        "l = 0.495 um is under the 0.5 um floor of nfet_03v3_nvt"
+}
+case nvt_cascode_at_floor {
+    lassign [pantile::current_cell [cell_params cascode_device nfet_03v3_nvt cascode_l 0.5]] cell
+    expect_equal $cell current_cell_n_w0p84_l0p35_f2_cnvt_wc0p42_lc0p5_fc1
+}
+
+# widths
+case finger_width_under_floor {
+    refused {pantile::current_cell [cell_params w 0.83]} "finger width 0.415 um"
+}
+case cascode_width_under_floor {
+    refused {pantile::current_cell [cell_params cascode_w 0.415]} "is under 0.42 um"
+}
+case widths_at_floor {
+    lassign [pantile::current_cell [cell_params]] cell
+    expect_equal $cell current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1
+}
+
+# devices and malformed parameters
+case unknown_cascode_device {
+    refused {pantile::current_cell [cell_params cascode_device nfet_nokit]} "device 'nfet_nokit' is unknown"
+}
+case unknown_polarity {
+    refused {pantile::current_cell [cell_params polarity p]} "polarity 'p' is unknown"
+}
+case missing_parameter {
+    refused {pantile::current_cell [dict remove [cell_params] cascode_l]} "needs parameter 'cascode_l'"
+}
+case unknown_parameter {
+    refused {pantile::current_cell [cell_params body vsub]} "has no parameter 'body'"
+}
+case garbled_length {
+    refused {pantile::current_cell [cell_params l 1.0x]} "must be numbers"
+}
+case zero_fingers {
+    refused {pantile::current_cell [cell_params fingers 0]} "must be a whole number"
+}
+case off_grid_length {
+    refused {pantile::current_cell [cell_params l 0.352]} "0.005 um grid"
+}
+
+# rings
+case ring_width_under_floor {
+    refused {pantile::ptap_ring {box {0 0 5 5} width 0.285 net vsub}} "under 0.29 um"
+}
+case ring_empty_box {
+    refused {pantile::ptap_ring {box {0 0 0 5} width 0.5 net vsub}} "is empty"
+}
+case ring_short_box {
+    refused {pantile::ptap_ring {box {0 0 5} width 0.5 net vsub}} "must be {x1 y1 x2 y2}"
+}
+case ring_at_floor {
+    lassign [pantile::ptap_ring {box {0 0 3 2} width 0.29 net vsub}] cell
+    expect_equal $cell ptap_ring_w3p0_h2p0_t0p29
+}
+
+# a drawn cell labels every port of its kind on metal
+proc missing_ports {cell names} {
+    pantile::open_cell $cell
+    return [lmap name $names {expr {[port $name index] eq "" ? $name : [continue]}}]
+}
+case current_cell_ports {
+    lassign [pantile::current_cell [cell_params]] cell
+    lassign [pantile::wrap $cell 0.5] wrapper
+    expect_equal [missing_ports $wrapper [dict get $pantile::ports current_cell]] {}
+}
+case missing_port_is_seen {
+    expect_equal [missing_ports current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap {d nowhere}] nowhere
+}
+
+finish

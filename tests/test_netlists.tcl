@@ -1,0 +1,407 @@
+# Exported netlists against the generator parameters and the sizing
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib pantile names.tcl]
+source [file join $root lib pantile sweep.tcl]
+
+set case_dir [file join $root tests cases]
+set netlist_dir [file join $root build netlist]
+if {[info exists env(PANTILE_NETLIST)] && $env(PANTILE_NETLIST) ne ""} {
+    set netlist_dir [file normalize $env(PANTILE_NETLIST)]
+}
+
+# Netlist parser
+
+proc read_lines {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path: empty"
+    }
+
+    # join continuation lines
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path:$number: continuation with nothing to continue"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# subckt name -> {ports LIST instances LIST}; an instance is {name NAME nodes LIST target NAME params DICT}
+proc parse_netlist {path} {
+    set subckts [dict create]
+    set current ""
+    foreach entry [read_lines $path] {
+        lassign $entry number line
+        set where "$path:$number"
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![string is ascii $line]} {
+            error "$where: unreadable line"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+
+        if {$head eq ".subckt"} {
+            if {$current ne ""} {
+                error "$where: .subckt inside .subckt $current"
+            }
+            set current [lindex $words 1]
+            if {$current eq "" || [dict exists $subckts $current]} {
+                error "$where: .subckt without a new name"
+            }
+            set ports [lrange $words 2 end]
+            if {[string first = $ports] >= 0} {
+                error "$where: .subckt $current takes parameters"
+            }
+            dict set subckts $current [dict create ports $ports instances {}]
+            continue
+        }
+        if {$head eq ".ends"} {
+            if {$current eq ""} {
+                error "$where: .ends outside a .subckt"
+            }
+            set current ""
+            continue
+        }
+        if {[string index $head 0] eq "."} {
+            error "$where: unexpected card $head"
+        }
+        if {[string index $head 0] ne "x"} {
+            error "$where: unexpected element '[lindex $words 0]'"
+        }
+        if {$current eq ""} {
+            error "$where: instance outside a .subckt"
+        }
+
+        set positional {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} {
+                if {[dict size $params]} {
+                    error "$where: node '$word' after parameters"
+                }
+                lappend positional $word
+                continue
+            }
+            lassign [split $word =] key value
+            if {![string is double -strict $value]} {
+                error "$where: $key=$value is not a plain number"
+            }
+            dict set params [string tolower $key] $value
+        }
+        if {[llength $positional] < 2} {
+            error "$where: instance without nodes and a target"
+        }
+        set instance [dict create name [lindex $words 0] nodes [lrange $positional 0 end-1] \
+            target [lindex $positional end] params $params]
+        dict with subckts $current {
+            lappend instances $instance
+        }
+    }
+    if {$current ne ""} {
+        error "$path: .subckt $current has no .ends (truncated?)"
+    }
+    return $subckts
+}
+
+# Checks
+
+proc same_number {a b} {
+    return [expr {abs(double($a) - double($b)) < 1e-6}]
+}
+
+proc check_ports {subckts name ports} {
+    if {![dict exists $subckts $name]} {
+        return [list "no .subckt $name"]
+    }
+    set found [dict get $subckts $name ports]
+    if {$found ne $ports} {
+        return [list ".subckt $name has ports '$found', not '$ports'"]
+    }
+    return {}
+}
+
+# wrapper holds one call of the cell, pins passed straight through
+proc check_wrapper {subckts wrapper cell ports} {
+    set problems [check_ports $subckts $wrapper $ports]
+    if {[llength $problems]} {
+        return $problems
+    }
+    set instances [dict get $subckts $wrapper instances]
+    if {[llength $instances] != 1} {
+        return [list "$wrapper holds [llength $instances] instances, not one call of $cell"]
+    }
+    set instance [lindex $instances 0]
+    if {[dict get $instance target] ne $cell} {
+        lappend problems "$wrapper calls [dict get $instance target], not $cell"
+    }
+    if {[dict get $instance nodes] ne $ports} {
+        lappend problems "$wrapper passes '[dict get $instance nodes]', not '$ports'"
+    }
+    if {[dict size [dict get $instance params]]} {
+        lappend problems "$wrapper passes parameters to $cell: [dict get $instance params]"
+    }
+    return $problems
+}
+
+# Expected devices are {role {drain gate source body} device w l fingers}; a node
+# written =name is an inner net that must be the same wherever it appears
+proc check_devices {subckts cell ports expected} {
+    set instances [dict get $subckts $cell instances]
+    set problems {}
+    set inner [dict create]
+    set used {}
+    foreach device $expected {
+        lassign $device role pattern model w l fingers
+        set matches {}
+        foreach instance $instances {
+            set nodes [dict get $instance nodes]
+            if {[llength $nodes] != 4} {
+                continue
+            }
+            set fits 1
+            foreach want $pattern node $nodes {
+                if {[string index $want 0] eq "="} {
+                    if {$node in $ports} {
+                        set fits 0
+                    }
+                } elseif {$node ne $want} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                lappend matches $instance
+            }
+        }
+        if {[llength $matches] != 1} {
+            lappend problems "$cell: [llength $matches] devices connected as the $role ($pattern)"
+            continue
+        }
+        set instance [lindex $matches 0]
+        set name [dict get $instance name]
+        lappend used $name
+        foreach want $pattern node [dict get $instance nodes] {
+            if {[string index $want 0] ne "="} {
+                continue
+            }
+            if {[dict exists $inner $want] && [dict get $inner $want] ne $node} {
+                lappend problems "$cell: $role $name is on $node, not [dict get $inner $want]"
+            }
+            dict set inner $want $node
+        }
+
+        set params [dict get $instance params]
+        if {[dict get $instance target] ne "sky130_fd_pr__$model"} {
+            lappend problems "$cell: $role $name is [dict get $instance target], not sky130_fd_pr__$model"
+        }
+        foreach {key value} [list w $w l $l nf $fingers] {
+            if {![dict exists $params $key]} {
+                lappend problems "$cell: $role $name has no $key"
+            } elseif {![same_number [dict get $params $key] $value]} {
+                lappend problems "$cell: $role $name has $key=[dict get $params $key], not $value"
+            }
+        }
+        if {[dict exists $params m] && ![same_number [dict get $params m] 1]} {
+            lappend problems "$cell: $role $name has m=[dict get $params m]"
+        }
+    }
+    foreach instance $instances {
+        if {[dict get $instance name] ni $used} {
+            lappend problems "$cell: unexpected instance [dict get $instance name]"
+        }
+    }
+    return $problems
+}
+
+proc current_cell_devices {source cascode} {
+    return [list \
+        [list source {=mid g s vsub} {*}$source] \
+        [list cascode {d cg =mid vsub} {*}$cascode]]
+}
+
+proc switch_pair_devices {switch dummy} {
+    return [list \
+        [list "switch P" {outp q com vsub} {*}$switch] \
+        [list "switch N" {outn qb com vsub} {*}$switch] \
+        [list "dummy P" {outp qb outp vsub} {*}$dummy] \
+        [list "dummy N" {outn q outn vsub} {*}$dummy]]
+}
+
+proc size_of {entry} {
+    return [list [dict get $entry device] [dict get $entry w] [dict get $entry l] [dict get $entry fingers]]
+}
+
+# Each returns a list of problems; a parser error is one problem
+proc check_current_cell {path params {sizes {}}} {
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    set cell [pantile::current_cell_name $params]
+    set ports [dict get $pantile::ports current_cell]
+    set problems [check_wrapper $subckts [pantile::wrapper_name $cell] $cell $ports]
+    lappend problems {*}[check_ports $subckts $cell $ports]
+    if {[llength $problems]} {
+        return $problems
+    }
+    if {$sizes ne ""} {
+        set expected [current_cell_devices \
+            [size_of [dict get $sizes source]] [size_of [dict get $sizes cascode]]]
+    } else {
+        dict with params {}
+        set expected [current_cell_devices \
+            [list nfet_01v8_lvt $w $l $fingers] \
+            [list $cascode_device $cascode_w $cascode_l $cascode_fingers]]
+    }
+    return [check_devices $subckts $cell $ports $expected]
+}
+
+proc check_switch_pair {path params {sizes {}}} {
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    set cell [pantile::switch_pair_name $params]
+    set ports [dict get $pantile::ports switch_pair]
+    set problems [check_wrapper $subckts [pantile::wrapper_name $cell] $cell $ports]
+    lappend problems {*}[check_ports $subckts $cell $ports]
+    if {[llength $problems]} {
+        return $problems
+    }
+    if {$sizes ne ""} {
+        set expected [switch_pair_devices \
+            [size_of [dict get $sizes switch]] [size_of [dict get $sizes dummy]]]
+    } else {
+        lassign [pantile::dummy_size $params] dummy_w dummy_fingers
+        dict with params {}
+        set expected [switch_pair_devices \
+            [list $device $w $l $fingers] [list $device $dummy_w $l $dummy_fingers]]
+    }
+    return [check_devices $subckts $cell $ports $expected]
+}
+
+# A bench's kit devices that stand for sized ones, {instance role}, and its calls of the sized cell
+proc check_bench {path devices cell} {
+    if {![file isfile $path]} {
+        return [list "$path: no such file"]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set problems {}
+    foreach {instance role} $devices {
+        if {![regexp -line "^$instance (.*)\$" $text -> rest]} {
+            lappend problems "$path: no $instance"
+            continue
+        }
+        set entry [dict get $::sizes $role]
+        set target "sky130_fd_pr__[dict get $entry device]"
+        if {[lsearch -exact $rest $target] < 0} {
+            lappend problems "$path: $instance is not a $target"
+        }
+        foreach {key want} [list w [dict get $entry w] l [dict get $entry l] nf [dict get $entry fingers]] {
+            if {![regexp "(?:^| )$key=(\\S+)" $rest -> value] || ![string is double -strict $value]} {
+                lappend problems "$path: $instance has no plain $key"
+            } elseif {![same_number $value $want]} {
+                lappend problems "$path: $instance has $key=$value, not $want as the $role"
+            }
+        }
+    }
+    set calls [regexp -all -line -inline {^x\w+ .* (current_cell_\w+)$} $text]
+    if {![llength $calls]} {
+        lappend problems "$path: calls no current cell"
+    }
+    foreach {line called} $calls {
+        if {$called ne $cell} {
+            lappend problems "$path: calls $called, not the sized $cell"
+        }
+    }
+    return $problems
+}
+
+# Reporting
+
+set passed 0
+set failed 0
+
+proc report {name problems {expect_failure 0}} {
+    global passed failed
+    set ok [expr {$expect_failure ? [llength $problems] > 0 : [llength $problems] == 0}]
+    if {$ok} {
+        puts "PASS $name"
+        incr passed
+        return
+    }
+    puts "FAIL $name"
+    if {$expect_failure} {
+        puts "    the check let a bad netlist through"
+    }
+    foreach problem $problems {
+        puts "    $problem"
+    }
+    incr failed
+}
+
+# Parser cases
+
+set case_cell {polarity n w 0.84 l 0.35 fingers 2 cascode_device nfet_01v8_lvt cascode_w 0.42 cascode_l 0.35 cascode_fingers 1}
+set case_pair {device nfet_01v8_lvt w 0.84 l 0.35 fingers 2}
+
+report "case good current_cell" [check_current_cell [file join $case_dir netlist_good.spice] $case_cell]
+report "case good switch_pair" [check_switch_pair [file join $case_dir netlist_good_pair.spice] $case_pair]
+report "case W off by 0.01 um" [check_current_cell [file join $case_dir netlist_w_off.spice] $case_cell] 1
+report "case missing device" [check_switch_pair [file join $case_dir netlist_missing_device.spice] $case_pair] 1
+report "case truncated file" [check_current_cell [file join $case_dir netlist_truncated.spice] $case_cell] 1
+report "case garbled file" [check_current_cell [file join $case_dir netlist_garbled.spice] $case_cell] 1
+report "case expression left" [check_current_cell [file join $case_dir netlist_expression.spice] $case_cell] 1
+report "case m on own subcircuit" [check_current_cell [file join $case_dir netlist_multiplier.spice] $case_cell] 1
+report "case missing file" [check_current_cell [file join $case_dir netlist_absent.spice] $case_cell] 1
+
+set bench_devices {xbias bias xsource source xcascode cascode xswitch switch}
+set sized_wrapper [pantile::wrapper_name [pantile::current_cell_name [pantile::sized_current_cell]]]
+report "case bench with a stale size" [check_bench [file join $case_dir bench_stale.sp] $bench_devices $sized_wrapper] 1
+report "case bench with a stale cell" [check_bench [file join $case_dir bench_stale_cell.sp] $bench_devices $sized_wrapper] 1
+report "bench cell sizes" [check_bench [file join $root benches primitives cell.sp] $bench_devices $sized_wrapper]
+
+# Exported variants
+
+set sweep [pantile::sweep]
+
+set index 0
+foreach params [dict get $sweep current_cell] {
+    set cell [pantile::current_cell_name $params]
+    set path [file join $netlist_dir [pantile::wrapper_name $cell].spice]
+    report "netlist $cell" [check_current_cell $path $params]
+    if {$index == 0} {
+        report "sizes $cell" [check_current_cell $path $params $::sizes]
+    }
+    incr index
+}
+
+set index 0
+foreach params [dict get $sweep switch_pair] {
+    set cell [pantile::switch_pair_name $params]
+    set path [file join $netlist_dir [pantile::wrapper_name $cell].spice]
+    report "netlist $cell" [check_switch_pair $path $params]
+    if {$index == 0} {
+        report "sizes $cell" [check_switch_pair $path $params $::sizes]
+    }
+    incr index
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

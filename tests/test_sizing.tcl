@@ -1,0 +1,169 @@
+#!/usr/bin/env tclsh
+# Tests of the sizing script: tclsh tests/test_sizing.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing sizing.tcl]
+source [file join $root tests testlib.tcl]
+
+# thesis figure
+case thesis_unit_current {
+    expect_equal [format %.3f [expr {[sizing::thesis_unit_current] * 1e6}]] 9.449
+}
+
+# margins, just past each limit
+proc margins_with {name value} {
+    set margins {}
+    foreach corner $sizing::corners {
+        dict set margins $corner {source 0.02 cascode 0.1 headroom 0.1 rout 1.0}
+    }
+    dict set margins ss_hot $name $value
+    return $margins
+}
+foreach name {source cascode headroom rout} {
+    case margin_${name}_minus_1mv {
+        expect_error [list sizing::check_margins [margins_with $name -0.001]] "negative margin: $name at ss_hot"
+    }
+    case margin_${name}_zero {
+        expect_equal [sizing::check_margins [margins_with $name 0.0]] 1
+    }
+}
+case margin_missing_corner {
+    set margins [margins_with source 0.01]
+    dict unset margins ff_cold
+    expect_error [list sizing::check_margins $margins] "no margins for corner ff_cold"
+}
+case margin_garbled {
+    expect_error [list sizing::check_margins [margins_with cascode 0.1x]] "not a number"
+}
+
+# least and greatest, both orders
+case worst_both_orders {
+    expect_equal [sizing::worst {0.2 -0.1 0.3}] -0.1
+    expect_equal [sizing::worst {0.3 0.2 -0.1}] -0.1
+    expect_equal [sizing::worst {-0.1 0.3 0.2}] -0.1
+}
+case greatest_both_orders {
+    expect_equal [sizing::greatest {11.2 7.5}] 11.2
+    expect_equal [sizing::greatest {7.5 11.2}] 11.2
+}
+case worst_empty {
+    expect_error {sizing::worst {}} "no values"
+}
+case worst_garbled {
+    expect_error {sizing::worst {0.1 abc}} "not a number"
+}
+
+# Early table
+set devices [sizing::load_devices]
+case early_on_table {
+    set table [dict get $devices early tt]
+    expect_near [sizing::early [dict create early $table] 1.0 0.3] [dict get $table 0.3 1] 1e-9
+}
+case early_between {
+    set model [dict create early {0.2 {1 4.0 4 16.0} 0.4 {1 16.0 4 64.0}}]
+    expect_near [sizing::early $model 2.0 0.2] 8.0 1e-9
+    expect_near [sizing::early $model 2.0 0.4] 32.0 1e-9
+}
+case early_length_outside {
+    expect_error [list sizing::early [dict create early {0.2 {1 4.0 4 16.0}}] 30.0 0.2] "length 30.0 is outside"
+}
+case early_drain_outside {
+    expect_error [list sizing::early [dict create early {0.2 {1 4.0 4 16.0} 0.4 {1 16.0 4 64.0}}] 2.0 0.5] "drain voltage 0.5 is outside"
+}
+
+# model picks the nearest reference length
+case model_nearest_length {
+    set short [sizing::model $devices tt 0.35]
+    set long [sizing::model $devices tt 12.6]
+    expect_equal [dict get $short vt0] [dict get $devices fits 0.35 tt vt0]
+    expect_equal [dict get $long vt0] [dict get $devices fits 4 tt vt0]
+}
+
+# the committed sizes are what the script gives now
+case sizes_reproduced {
+    set fresh [dict get [sizing::size $devices] sizes]
+    source [file join $root sizing sizes.tcl]
+    foreach {key device parameter} {source_w source w source_l source l cascode_w cascode w
+            cascode_l cascode l bias_w bias w bias_l bias l switch_w switch w switch_l switch l} {
+        expect_equal [sizing::number [dict get $fresh $key]] [sizing::number [dict get $sizes $device $parameter]]
+    }
+}
+
+# comparison with one ngspice operating point of the unit at tt
+proc ngspice_point {sizes vds0} {
+    set folder [file join $::root build tests sizing]
+    file mkdir $folder
+    set source [dict get $sizes source]
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set deck [file join $folder unit_tt.sp]
+    set handle [open $deck w]
+    puts $handle "* source device of the unit at tt, held at 10 uA
+.lib $library tt
+.option temp=27
+idrive 0 d 10u
+eservo g 0 d hold 1000
+vhold hold 0 $vds0
+xsource d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $source w] l=[dict get $source l] nf=[dict get $source fingers]
+.control
+op
+let gm_id = @m.xsource.msky130_fd_pr__nfet_01v8_lvt\[gm\] / @m.xsource.msky130_fd_pr__nfet_01v8_lvt\[id\]
+let vdsat = @m.xsource.msky130_fd_pr__nfet_01v8_lvt\[vdsat\]
+let ro = 1 / @m.xsource.msky130_fd_pr__nfet_01v8_lvt\[gds\]
+echo \"gm_id = \$&gm_id\"
+echo \"vdsat = \$&vdsat\"
+echo \"ro = \$&ro\"
+.endc
+.end"
+    close $handle
+    set output [exec ngspice -b $deck 2>@1]
+    set point {}
+    foreach name {gm_id vdsat ro} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            error "ngspice printed no $name"
+        }
+        dict set point $name $value
+    }
+    return $point
+}
+
+proc within {estimate simulated tolerance} {
+    if {![string is double -strict $estimate] || ![string is double -strict $simulated] || $simulated == 0} {
+        error "cannot compare '$estimate' with '$simulated'"
+    }
+    set error [expr {abs($estimate - $simulated) / abs($simulated)}]
+    if {$error > $tolerance} {
+        error "estimate $estimate is [format %.1f [expr {100 * $error}]] % from $simulated"
+    }
+    return $error
+}
+
+case within_just_past {
+    expect_error {within 1.101 1.0 0.10} "% from"
+    expect_error {within 0.899 1.0 0.10} "% from"
+    expect_near [within 1.099 1.0 0.10] 0.099 1e-9
+}
+case within_garbled {
+    expect_error {within 1.0 nan1 0.10} "cannot compare"
+}
+
+source [file join $root sizing sizes.tcl]
+set sized [dict create source_w [dict get $sizes source w] source_l [dict get $sizes source l] \
+    cascode_w [dict get $sizes cascode w] cascode_l [dict get $sizes cascode l] \
+    switch_w [dict get $sizes switch w] switch_l [dict get $sizes switch l] \
+    bias_w [dict get $sizes bias w] bias_l [dict get $sizes bias l]]
+set estimate [sizing::stack $devices tt $sized]
+set simulated [ngspice_point $sizes [dict get $estimate vds0]]
+case unit_gm_id_against_ngspice {
+    within [dict get $estimate gm_id0] [dict get $simulated gm_id] 0.10
+}
+case unit_vdsat_against_ngspice {
+    within [dict get $estimate vdsat0] [dict get $simulated vdsat] 0.10
+}
+case unit_ro_against_ngspice {
+    within [dict get $estimate ro0] [dict get $simulated ro] 0.10
+}
+puts [format "tt unit: gm/ID %.2f against %.2f /V, V_Dsat %.3f against %.3f V, r_o %.3g against %.3g Ohm" \
+    [dict get $estimate gm_id0] [dict get $simulated gm_id] [dict get $estimate vdsat0] [dict get $simulated vdsat] \
+    [dict get $estimate ro0] [dict get $simulated ro]]
+
+finish

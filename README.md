@@ -1,0 +1,84 @@
+# pantile
+
+pantile is a Tcl library of Magic layout generators for SKY130 analog primitives, and the
+matched blocks that we build from them for a pipelined converter at 1.2 V. The first block is the
+3-bit sub-DAC of a pipeline stage, the second its residue amplifier. Every cell is drawn by our
+own generators from the kit's devices, has an xschem schematic, and is signed off by `signoff` on
+what the build has just made.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic with sky130A under `$PDK_ROOT` (default `/opt/pdk`) | drawing every layout |
+| xschem | schematics, exported as LVS netlists in batch mode |
+| netgen | LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| ngspice | benches and the sizing script's comparison |
+| tclsh 8.6, GNU make | the build and the tests |
+| `signoff` | the project's sign-off, required |
+
+`signoff` is installed on the machine and is not part of this repository. Only its last line
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+## Use
+
+On a fresh machine with the tools above:
+
+```
+make         # builds every layout and netlist from source, then signoff run on every configuration
+make test    # what CI runs: unit tests, the build, signoff, the pending list, "N passed, N failed"
+```
+
+`make views` builds only the layouts (`build/gds/`) and netlists (`build/netlist/`).
+`make sizing` reruns the sizing script, which rewrites `sizing/sizes.tcl`.
+
+## Primitives
+
+Each generator is a procedure in the `pantile` package that takes a dict of parameters, draws
+one cell named after them, and labels its ports on metal. An illegal parameter stops it with a
+message before anything is drawn.
+
+| Generator | Draws | Ports |
+|---|---|---|
+| `current_cell` | `nfet_01v8_lvt` source device under an `nfet_01v8_lvt` or `nfet_03v3_nvt` cascode, with drain, gate and source straps | `d cg g s` |
+| `switch_pair` | two switches, each with a half-width dummy on the opposite phase | `outp outn q qb com` |
+| `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box | its net |
+| `wrap` | a bare cell inside a `ptap_ring`, with the `vsub` body pin | the cell's, and `vsub` |
+
+A bare transistor cell has no tap, so every variant is signed off in its wrapper, and the
+schematic wrapper has the same `vsub` pin. The variants are listed in `lib/pantile/sweep.tcl`:
+the sized unit, the ends and a middle of each parameter, both cascode devices, and rings of
+0.5 um to 2 um width around cells from 4 um to 60 um across.
+
+## Sizing
+
+`tclsh sizing/sizing.tcl` reproduces the thesis unit current of 9.449 uA, sizes our 10 uA unit,
+prints every margin at the seven corners, and writes `sizing/sizes.tcl`. The device fits that it
+uses come from `sizing/characterise.py`, which runs the kit models in ngspice and writes
+`sizing/devices.tcl`. Both generated files are committed.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `lib/pantile/` | the generators and shared helpers |
+| `lib/build_layouts.tcl` | the Magic script that draws every swept variant |
+| `sizing/` | the sizing script, the device fits and the generated sizes |
+| `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configurations, copies of the locked limits, and `pending` |
+| `tests/` | unit tests, `cases/` written here, and `run`, the test driver |
+| `doc/` | the design review record |
+
+## Development
+
+The primitive sign-off (drc, lvs and pex on eleven wrapped variants, and the `cell` bench at
+seven corners) took 6 s of wall time on two cores in the `make test` run of 2026-12-22 at
+19:28 UTC, and the whole `make test` took 13 s. The figures quoted in `doc/design_review.rst`
+come from that run's `build/signoff/primitives/spec/values.csv`.
+
+The specification tables in `signoff/*.limits.toml` and the locked pending list are copies of
+the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` and compared
+by `signoff lock`.
