@@ -144,7 +144,11 @@ Second review
        could pass on a current ratio.
      - The crossings add ss, −40 °C at 1.14 V, where the sub-DAC runs ``dc``, ``rout`` and
        ``step`` and the unit slice its ``rout``.
-     - The crossing runs of the unit slice and the sub-DAC, open in ``signoff/pending``.
+     - The ``cell`` bench of the primitive sign-off runs the sized cell under its 4 um switch at
+       every corner with the supply at 1.14 V, in three binding rows. In the run noted in the
+       README the switch source fell to 0.408 V at ss, −40 °C, and the least cascode margin was
+       6.4 mV at ss, 125 °C, so the hot corner binds at the low supply. The unit slice and the
+       sub-DAC at the crossings are open in ``signoff/pending``.
 
 Review of the stage-network change
 ----------------------------------

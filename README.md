@@ -74,10 +74,10 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 
 ## Development
 
-The primitive sign-off (drc, lvs and pex on eleven wrapped variants, and the `cell` bench at
-seven corners) took 6 s of wall time on two cores in the `make test` run of 2026-12-22 at
-19:28 UTC, and the whole `make test` took 13 s. The figures quoted in `doc/design_review.rst`
-come from that run's `build/signoff/primitives/spec/values.csv`.
+The primitive sign-off (drc, lvs and pex on eleven wrapped variants, and the `cell` bench at the
+seven corners at 1.2 V and again at 1.14 V) took 6 s of wall time on two cores in the `make test`
+run of 2026-12-22 at 19:33 UTC, and the whole `make test` took 14 s. The figures quoted in
+`doc/design_review.rst` come from that run's `build/signoff/primitives/spec/values.csv`.
 
 The specification tables in `signoff/*.limits.toml` and the locked pending list are copies of
 the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` and compared
