@@ -3,7 +3,7 @@ export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = primitives subdac ota
 
-.PHONY: all views layouts netlists sizing signoff test unit clean
+.PHONY: all views layouts netlists sizing signoff test clean
 
 all: views signoff
 
@@ -13,7 +13,8 @@ views: layouts netlists
 layouts:
 	rm -rf build/magic
 	mkdir -p build/magic
-	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../lib/build_layouts.tcl
+	cd build/magic && PANTILE_RUN=../../lib/build_layouts.tcl \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../lib/magic_run.tcl </dev/null
 
 netlists:
 	tclsh xschem/export.tcl
@@ -23,12 +24,8 @@ sizing:
 
 signoff: views
 	@for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml | tee build/signoff-$$config.out || exit 1; \
+		signoff run signoff/$$config.toml || exit 1; \
 	done
-
-unit:
-	tclsh tests/test_sizing.tcl
-	tclsh tests/test_names.tcl
 
 test:
 	bash tests/run
