@@ -373,9 +373,37 @@ report "case missing file" [check_current_cell [file join $case_dir netlist_abse
 
 set bench_devices {xbias bias xsource source xcascode cascode xswitch switch}
 set sized_wrapper [pantile::wrapper_name [pantile::current_cell_name [pantile::sized_current_cell]]]
-report "case bench with a stale size" [check_bench [file join $case_dir bench_stale.sp] $bench_devices $sized_wrapper] 1
-report "case bench with a stale cell" [check_bench [file join $case_dir bench_stale_cell.sp] $bench_devices $sized_wrapper] 1
-report "bench cell sizes" [check_bench [file join $root benches primitives cell.sp] $bench_devices $sized_wrapper]
+set bench_deck [file join $root benches primitives cell.sp]
+report "bench cell sizes" [check_bench $bench_deck $bench_devices $sized_wrapper]
+
+# Stale copies of the deck, each one line changed, must fail on that line
+proc stale_bench {name pattern replacement} {
+    set channel [open $::bench_deck r]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "stale_bench $name: '$pattern' is not in the deck"
+    }
+    set folder [file join $::root build tests]
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+proc expect_problem {problems pattern} {
+    if {[string first $pattern [join $problems \n]] < 0} {
+        return [list "expected a problem saying '$pattern', got: $problems"]
+    }
+    return {}
+}
+set stale [stale_bench stale_size {^(xcascode .* w=)\S+} {\1100.0}]
+report "case bench with a stale size" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
+    "xcascode has w=100.0"]
+set stale [stale_bench stale_cell {^(xprobe .* )current_cell_\w+$} {\1current_cell_n_w1p0_l1p0_f1_clvt_wc1p0_lc1p0_fc1_wrap}]
+report "case bench with a stale cell" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
+    "calls current_cell_n_w1p0_l1p0_f1_clvt_wc1p0_lc1p0_fc1_wrap, not the sized"]
 
 # Exported variants
 

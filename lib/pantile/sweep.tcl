@@ -42,6 +42,9 @@ proc pantile::sweep {} {
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
     set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0}
     set pair_rings {0.5 0.5 1.0 0.75 1.0}
+    if {[llength $cell_rings] != [llength $cells] || [llength $pair_rings] != [llength $pairs]} {
+        error "pantile: the sweep needs one ring width for each wrapped variant"
+    }
     return [dict create current_cell $cells current_cell_ring $cell_rings \
         switch_pair $pairs switch_pair_ring $pair_rings]
 }
