@@ -29,9 +29,11 @@ First review
        must fit under its source voltage. The native ``nfet_03v3_nvt`` switch is kept as the
        alternative, with its off leakage held against the unit current.
      - The sizing script solves the switch source voltage at all seven corners (0.473 V to
-       0.591 V for the 4 um / 0.35 um switch, ``tclsh sizing/sizing.tcl``). The ``cell`` bench
-       of the primitive sign-off puts the sized cell under that switch. The lvt and native
-       comparison comes with the unit-slice bench.
+       0.591 V for the 4 um / 0.35 um switch, ``tclsh sizing/sizing.tcl``). The ``slice_lvt``
+       and ``slice_nvt`` benches of the primitive sign-off compare the two switches at every
+       corner. The lvt switch is kept, with a least r_out of 48.9 MΩ against 7.4 MΩ, and it is
+       not saturated at the hot corners with the output at 0.6 V. The native switch leaks at
+       most 7.0 nA at ff, 125 °C. The unit-slice report gives the runs and the reasons.
    * - 2
      - high
      - A source device sized for g_m/I_D = 5.3 has V_Dsat of 0.305 V at tt and 0.40 V at 125 °C,
@@ -57,8 +59,11 @@ First review
        reviewers' runs), and a native cascode is already at its 0.5 um floor.
      - The fault stays planted even if it is not caught, and is then listed as a miss with its
        figure. The design is not weakened to expose it.
-     - The ``cascode_l_min`` study on the unit slice, and the ``[[fault]]`` entry with the
-       sub-DAC's ``rout`` bench. Both are open in ``signoff/pending``.
+     - The ``cascode_l_min`` study ran on the unit slice on schematic netlists with the
+       cascode at 0.15 um. The least output resistance stayed at 17.6 MΩ with the lvt switch
+       and 5.1 MΩ with the native one, both at ff, 125 °C, so the 2 MΩ row is not expected to
+       catch the fault. The ``[[fault]]`` entry comes with the sub-DAC's ``rout`` bench and is
+       open in ``signoff/pending``.
    * - 5
      - medium
      - The output sense was written with the wrong sign. The units sink current, so
@@ -147,8 +152,11 @@ Second review
      - The ``cell`` bench of the primitive sign-off runs the sized cell under its 4 um switch at
        every corner with the supply at 1.14 V, in three binding rows. In the run noted in the
        README the switch source fell to 0.408 V at ss, −40 °C, and the least cascode margin was
-       6.4 mV at ss, 125 °C, so the hot corner binds at the low supply. The unit slice and the
-       sub-DAC at the crossings are open in ``signoff/pending``.
+       6.4 mV at ss, 125 °C, so the hot corner binds at the low supply. The unit slice ran at
+       both crossings at 1.14 V, with the passives along with the process and against it. The
+       lvt slice kept at least 60.4 MΩ and 76.8 mV of cascode margin there, with the switch
+       source at 0.406 V at ss, −40 °C. At ss, 125 °C and 1.14 V its cascode margin is 5.2 mV,
+       now a stretch row. The sub-DAC at the crossings is open in ``signoff/pending``.
 
 Review of the stage-network change
 ----------------------------------

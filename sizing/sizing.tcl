@@ -14,7 +14,19 @@ namespace eval sizing {
     variable supply 1.2
     variable output_low 0.6
     variable rout_target 4e6
-    variable switch {device nfet_01v8_lvt w 4.0 l 0.35 fingers 2}
+    variable switch_candidates {
+        lvt {device nfet_01v8_lvt w 4.0 l 0.35 fingers 2}
+        nvt {device nfet_03v3_nvt w 2.0 l 0.5 fingers 2}
+    }
+    variable switch {}
+    variable slice_figures_csv sizing/slice.csv
+    variable slice_bounds {
+        unit_current {9.5 10.5}
+        rout {4.0 {}}
+        margin_source {0.0 {}}
+        margin_cascode {0.0 {}}
+        off_leak {{} 500.0}
+    }
     variable cascode_l 1.0
     variable cascode_fingers 2
     variable cascode_widths {2.0 4.0 8.0 16.0 32.0}
@@ -148,6 +160,91 @@ proc sizing::number {value} {
     set text [string trimright [format %.3f $value] 0]
     if {[string index $text end] eq "."} {append text 0}
     return $text
+}
+
+# row -> corner -> value, from a values table that signoff writes; comment lines are skipped
+proc sizing::read_values {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [lmap line [split [string trim [read $channel]] \n] {
+        expr {[string index $line 0] eq "#" ? [continue] : $line}
+    }]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: expected 5 fields in '$line'"
+        }
+        lassign $fields row where value
+        if {![string is double -strict $value]} {
+            error "$path: value '$value' of $row at $where is not a number"
+        }
+        if {[dict exists $values $row $where]} {
+            error "$path: $row at $where appears twice"
+        }
+        dict set values $row $where $value
+    }
+    return $values
+}
+
+# The switch whose slice holds every bound at every corner and keeps the greatest least output
+# resistance. The switch's own V_DS - V_Dsat is not a bound: it is printed by the slice bench, and
+# no candidate keeps it at the hot corners with the output at 0.6 V.
+proc sizing::choose_switch {figures candidates} {
+    variable corners
+    variable slice_bounds
+    set best {}
+    set rejected {}
+    foreach name [lsort [dict keys $candidates]] {
+        set misses {}
+        dict for {figure bounds} $slice_bounds {
+            lassign $bounds low high
+            foreach corner $corners {
+                set row slice_${name}_$figure
+                if {![dict exists $figures $row $corner]} {
+                    error "sizing: no slice figure $row at $corner"
+                }
+                set value [dict get $figures $row $corner]
+                if {![string is double -strict $value]} {
+                    error "sizing: slice figure $row at $corner is '$value', not a number"
+                }
+                if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+                    lappend misses "$figure $value at $corner"
+                }
+            }
+        }
+        if {[llength $misses]} {
+            lappend rejected "$name ([join $misses {, }])"
+            continue
+        }
+        set least [worst [lmap corner $corners {dict get $figures slice_${name}_rout $corner}]]
+        if {$best eq "" || $least > $best_rout} {
+            set best $name
+            set best_rout $least
+        }
+    }
+    if {$best eq ""} {
+        error "sizing: no switch holds the slice's bounds: [join $rejected {; }]"
+    }
+    return $best
+}
+
+# Sets the switch from the committed slice figures
+proc sizing::select_switch {} {
+    variable root
+    variable switch
+    variable switch_candidates
+    variable slice_figures_csv
+    set figures [read_values [file join $root $slice_figures_csv]]
+    set chosen [choose_switch $figures $switch_candidates]
+    set switch [dict get $switch_candidates $chosen]
+    return $chosen
 }
 
 # Margins by corner and name; any under zero stops the sizing
@@ -352,7 +449,14 @@ proc sizing::main {} {
     puts [format "thesis unit current: %.3f uA (1.2 V / (1 kOhm x 127))" [expr {$thesis * 1e6}]]
     puts [format "our unit current:    %.3f uA" [expr {$unit_current * 1e6}]]
 
+    variable switch
+    set chosen [select_switch]
+    puts "switch: $chosen ([dict get $switch device]), the slice's greatest least r_out among those that hold every bound"
+
     set devices [load_devices]
+    if {[dict get $switch device] ne "nfet_01v8_lvt"} {
+        error "sizing: the stack estimate has fits for an nfet_01v8_lvt switch only, not [dict get $switch device]"
+    }
     set result [size $devices]
     set sizes [dict get $result sizes]
     dict with sizes {}

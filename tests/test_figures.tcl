@@ -10,37 +10,6 @@ if {[info exists env(PANTILE_VALUES)] && $env(PANTILE_VALUES) ne ""} {
     set values_csv $env(PANTILE_VALUES)
 }
 
-# row -> corner -> value, from signoff's values.csv
-proc read_values {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: unexpected header '[lindex $lines 0]'"
-    }
-    set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path:$number: expected 5 fields in '$line'"
-        }
-        lassign $fields row where value
-        if {![string is double -strict $value]} {
-            error "$path:$number: value '$value' is not a number"
-        }
-        if {[dict exists $values $row $where]} {
-            error "$path:$number: $row at $where appears twice"
-        }
-        dict set values $row $where $value
-    }
-    return $values
-}
-
 proc value_of {values row corner} {
     if {![dict exists $values $row $corner]} {
         error "no figure $row at $corner"
@@ -83,21 +52,50 @@ case factor_sign_swapped {
     expect_error {agree_factor -24.6 36.6 1.6} "cannot take the ratio"
 }
 case values_good {
-    set values [read_values [file join $root tests cases values_good.csv]]
+    set values [sizing::read_values [file join $root tests cases values_good.csv]]
     expect_equal [value_of $values cell_rout ss_hot] 18.2872
 }
 case values_missing_file {
-    expect_error [list read_values [file join $root tests cases values_absent.csv]] "no such file"
+    expect_error [list sizing::read_values [file join $root tests cases values_absent.csv]] "no such file"
 }
 case values_garbled {
-    expect_error [list read_values [file join $root tests cases values_garbled.csv]] "is not a number"
+    expect_error [list sizing::read_values [file join $root tests cases values_garbled.csv]] "is not a number"
 }
 case values_truncated {
-    expect_error [list read_values [file join $root tests cases values_truncated.csv]] "expected 5 fields"
+    expect_error [list sizing::read_values [file join $root tests cases values_truncated.csv]] "expected 5 fields"
 }
 case values_missing_row {
-    set values [read_values [file join $root tests cases values_good.csv]]
+    set values [sizing::read_values [file join $root tests cases values_good.csv]]
     expect_error {value_of $values cell_margin_cascode tt} "no figure cell_margin_cascode at tt"
+}
+
+# The committed slice table, which the switch choice reads, against a fresh sign-off: each
+# figure within 2 % or within 1 in its unit, whichever is looser
+proc table_disagreements {committed fresh} {
+    set found {}
+    dict for {row by_corner} $committed {
+        dict for {corner value} $by_corner {
+            if {![dict exists $fresh $row $corner]} {
+                lappend found "$row at $corner is not in the fresh run"
+                continue
+            }
+            set now [dict get $fresh $row $corner]
+            if {abs($now - $value) > max(1.0, 0.02 * abs($value))} {
+                lappend found "$row at $corner is $now, committed $value"
+            }
+        }
+    }
+    return $found
+}
+case table_just_past_both_orders {
+    expect_equal [llength [table_disagreements {slice_lvt_rout {tt 100.0}} {slice_lvt_rout {tt 102.1}}]] 1
+    expect_equal [llength [table_disagreements {slice_lvt_rout {tt 102.1}} {slice_lvt_rout {tt 100.0}}]] 1
+    expect_equal [table_disagreements {slice_lvt_rout {tt 100.0}} {slice_lvt_rout {tt 101.9}}] {}
+    expect_equal [llength [table_disagreements {slice_lvt_off_leak {tt 0.1}} {slice_lvt_off_leak {tt 1.2}}]] 1
+}
+case table_row_missing {
+    expect_equal [table_disagreements {slice_lvt_rout {tt 100.0}} {slice_nvt_rout {tt 100.0}}] \
+        {{slice_lvt_rout at tt is not in the fresh run}}
 }
 
 # sizing at tt against the bench
@@ -110,10 +108,18 @@ set sized [dict create source_w [dict get $sizes source w] source_l [dict get $s
 set point [sizing::stack $devices tt $sized]
 set margins [sizing::margins_of $point]
 
-if {[catch {read_values $values_csv} values]} {
+if {[catch {sizing::read_values $values_csv} values]} {
     puts "FAIL bench_values: $values"
     incr testlib_failed
     finish
+}
+
+case slice_table_current {
+    set committed [sizing::read_values [file join $root sizing slice.csv]]
+    set found [table_disagreements $committed $values]
+    if {[llength $found]} {
+        error "sizing/slice.csv is stale (make slice-figures, then make sizing): [join $found {; }]"
+    }
 }
 
 # The Early table of the sizing script reads r_o at a few fixed drain voltages, so its

@@ -75,6 +75,41 @@ case off_grid_length {
     refused {pantile::current_cell [cell_params l 0.352]} "0.005 um grid"
 }
 
+# switch pairs
+proc pair_params {args} {
+    return [dict merge {device nfet_01v8_lvt w 0.84 l 0.35 fingers 2} $args]
+}
+case pair_lvt_l_under_floor {
+    refused {pantile::switch_pair [pair_params l 0.345]} "l = 0.345 um is under the 0.35 um floor of nfet_01v8_lvt"
+}
+case pair_nvt_l_under_floor {
+    refused {pantile::switch_pair [pair_params device nfet_03v3_nvt l 0.495]} \
+        "l = 0.495 um is under the 0.5 um floor of nfet_03v3_nvt"
+}
+case pair_nvt_at_floor {
+    lassign [pantile::switch_pair [pair_params device nfet_03v3_nvt l 0.5]] cell
+    expect_equal $cell switch_pair_nvt_w0p84_l0p5_f2
+}
+case pair_dummy_finger_under_floor {
+    # one finger of 0.83 um leaves a 0.415 um dummy
+    refused {pantile::switch_pair [pair_params w 0.83 fingers 1]} "switch_pair dummy finger width 0.415 um"
+}
+case pair_switch_finger_under_floor {
+    refused {pantile::switch_pair [pair_params w 0.82]} "switch_pair switch finger width 0.41 um"
+}
+case pair_unknown_device {
+    refused {pantile::switch_pair [pair_params device nfet_nokit]} "device 'nfet_nokit' is unknown"
+}
+case pair_missing_parameter {
+    refused {pantile::switch_pair [dict remove [pair_params] fingers]} "switch_pair needs parameter 'fingers'"
+}
+case pair_garbled_width {
+    refused {pantile::switch_pair [pair_params w 4,0]} "must be numbers"
+}
+case pair_off_grid_length {
+    refused {pantile::switch_pair [pair_params l 0.352]} "0.005 um grid"
+}
+
 # rings
 case ring_width_under_floor {
     refused {pantile::ptap_ring {box {0 0 5 5} width 0.285 net vsub}} "under 0.29 um"
@@ -91,14 +126,23 @@ case ring_at_floor {
 }
 
 # a drawn cell labels every port of its kind on metal
+# After a load of a cell already in memory, port finds nothing until the cell is made the edit cell
 proc missing_ports {cell names} {
     pantile::open_cell $cell
+    select top cell
+    edit
+    select clear
     return [lmap name $names {expr {[port $name index] eq "" ? $name : [continue]}}]
 }
 case current_cell_ports {
     lassign [pantile::current_cell [cell_params]] cell
     lassign [pantile::wrap $cell 0.5] wrapper
     expect_equal [missing_ports $wrapper [dict get $pantile::ports current_cell]] {}
+}
+case switch_pair_ports {
+    lassign [pantile::switch_pair [pair_params]] cell
+    lassign [pantile::wrap $cell 0.5] wrapper
+    expect_equal [missing_ports $wrapper [dict get $pantile::ports switch_pair]] {}
 }
 case missing_port_is_seen {
     expect_equal [missing_ports current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap {d nowhere}] nowhere

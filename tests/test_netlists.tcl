@@ -295,7 +295,10 @@ proc check_switch_pair {path params {sizes {}}} {
 }
 
 # A bench's kit devices that stand for sized ones, {instance role}, and its calls of the sized cell
-proc check_bench {path devices cell} {
+proc check_bench {path devices cell {sizes {}} {pair {}}} {
+    if {$sizes eq ""} {
+        set sizes $::sizes
+    }
     if {![file isfile $path]} {
         return [list "$path: no such file"]
     }
@@ -308,7 +311,7 @@ proc check_bench {path devices cell} {
             lappend problems "$path: no $instance"
             continue
         }
-        set entry [dict get $::sizes $role]
+        set entry [dict get $sizes $role]
         set target "sky130_fd_pr__[dict get $entry device]"
         if {[lsearch -exact $rest $target] < 0} {
             lappend problems "$path: $instance is not a $target"
@@ -328,6 +331,17 @@ proc check_bench {path devices cell} {
     foreach {line called} $calls {
         if {$called ne $cell} {
             lappend problems "$path: calls $called, not the sized $cell"
+        }
+    }
+    if {$pair ne ""} {
+        set pairs [regexp -all -line -inline {^x\w+ .* (switch_pair_\w+)$} $text]
+        if {![llength $pairs]} {
+            lappend problems "$path: calls no switch pair"
+        }
+        foreach {line called} $pairs {
+            if {$called ne $pair} {
+                lappend problems "$path: calls $called, not $pair"
+            }
         }
     }
     return $problems
@@ -404,6 +418,25 @@ report "case bench with a stale size" [expect_problem [check_bench $stale $bench
 set stale [stale_bench stale_cell {^(xprobe .* )current_cell_\w+$} {\1current_cell_n_w1p0_l1p0_f1_clvt_wc1p0_lc1p0_fc1_wrap}]
 report "case bench with a stale cell" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
     "calls current_cell_n_w1p0_l1p0_f1_clvt_wc1p0_lc1p0_fc1_wrap, not the sized"]
+
+# Slice decks: the lvt deck holds the sized switch, the native deck the native candidate
+source [file join $root sizing sizing.tcl]
+set slice_devices {xbias bias xsource source xcascode cascode xswitch switch}
+foreach {name candidate} {lvt lvt nvt nvt} {
+    set switch [dict get $sizing::switch_candidates $candidate]
+    set deck_sizes [dict replace $::sizes switch $switch]
+    set pair [pantile::wrapper_name [pantile::switch_pair_name $switch]]
+    set deck [file join $root benches primitives slice_$name.sp]
+    report "bench slice_$name sizes" [check_bench $deck $slice_devices $sized_wrapper $deck_sizes $pair]
+}
+set deck [file join $root benches primitives slice_lvt.sp]
+report "case slice deck with the other switch pair" [expect_problem \
+    [check_bench $deck $slice_devices $sized_wrapper $::sizes switch_pair_nvt_w2p0_l0p5_f2_wrap] \
+    "calls switch_pair_lvt_w4p0_l0p35_f2_wrap, not switch_pair_nvt_w2p0_l0p5_f2_wrap"]
+report "case slice deck with the other switch" [expect_problem \
+    [check_bench $deck $slice_devices $sized_wrapper \
+        [dict replace $::sizes switch [dict get $sizing::switch_candidates nvt]]] \
+    "xswitch is not a sky130_fd_pr__nfet_03v3_nvt"]
 
 # Exported variants
 

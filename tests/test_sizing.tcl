@@ -53,6 +53,68 @@ case worst_garbled {
     expect_error {sizing::worst {0.1 abc}} "not a number"
 }
 
+# switch choice from slice figures
+proc slice_figures {args} {
+    set figures {}
+    foreach name {lvt nvt} {
+        foreach corner $sizing::corners {
+            foreach {figure value} {unit_current 10.0 rout 20.0 margin_source 20.0
+                    margin_cascode 50.0 off_leak 1.0} {
+                dict set figures slice_${name}_$figure $corner $value
+            }
+        }
+    }
+    foreach {row corner value} $args {
+        dict set figures $row $corner $value
+    }
+    return $figures
+}
+set candidates {lvt {device nfet_01v8_lvt} nvt {device nfet_03v3_nvt}}
+case choice_greater_rout_both_orders {
+    expect_equal [sizing::choose_switch [slice_figures slice_lvt_rout ff_hot 48.9 slice_nvt_rout ff_hot 7.4] $candidates] lvt
+    expect_equal [sizing::choose_switch [slice_figures slice_lvt_rout ff_hot 7.4 slice_nvt_rout ff_hot 48.9] $candidates] nvt
+}
+case choice_least_rout_decides {
+    # lvt has the highest single figure but the lower least
+    expect_equal [sizing::choose_switch [slice_figures slice_lvt_rout tt 900.0 slice_lvt_rout ss_hot 6.0 \
+        slice_nvt_rout tt_hot 8.0] $candidates] nvt
+}
+foreach {figure value} {margin_cascode -0.001 margin_source -0.001 rout 3.999 unit_current 9.499
+        unit_current 10.501 off_leak 500.001} {
+    case choice_${figure}_${value}_rejects {
+        set figures [slice_figures slice_lvt_$figure ss_cold $value slice_lvt_rout tt 900.0]
+        expect_equal [sizing::choose_switch $figures $candidates] nvt
+    }
+}
+case choice_at_bounds {
+    set figures [slice_figures slice_lvt_margin_cascode ss_hot 0.0 slice_lvt_off_leak ff_hot 500.0 \
+        slice_lvt_unit_current tt 9.5 slice_lvt_unit_current tt_cold 10.5 slice_lvt_rout ff_hot 4.0 \
+        slice_nvt_rout ff_hot 3.0]
+    expect_equal [sizing::choose_switch $figures $candidates] lvt
+}
+case choice_none_holds {
+    set figures [slice_figures slice_lvt_margin_cascode ss_hot -5.0 slice_nvt_off_leak ff_hot 600.0]
+    expect_error [list sizing::choose_switch $figures $candidates] "no switch holds the slice's bounds"
+}
+case choice_missing_corner {
+    set figures [slice_figures]
+    dict unset figures slice_nvt_off_leak ff_hot
+    expect_error [list sizing::choose_switch $figures $candidates] "no slice figure slice_nvt_off_leak at ff_hot"
+}
+case choice_garbled {
+    expect_error [list sizing::choose_switch [slice_figures slice_lvt_rout tt 4.0e] $candidates] "not a number"
+}
+case slice_table_comment_skipped {
+    set values [sizing::read_values [file join $root tests cases slice_good.csv]]
+    expect_equal [dict get $values slice_nvt_off_leak ff_hot] 6.99526
+}
+case slice_table_missing {
+    expect_error [list sizing::read_values [file join $root tests cases slice_absent.csv]] "no such file"
+}
+case slice_table_garbled {
+    expect_error [list sizing::read_values [file join $root tests cases slice_garbled.csv]] "is not a number"
+}
+
 # Early table
 set devices [sizing::load_devices]
 case early_on_table {
@@ -81,8 +143,10 @@ case model_nearest_length {
 
 # the committed sizes are what the script gives now
 case sizes_reproduced {
+    sizing::select_switch
     set fresh [dict get [sizing::size $devices] sizes]
     source [file join $root sizing sizes.tcl]
+    expect_equal [dict get $sizing::switch device] [dict get $sizes switch device]
     foreach {key device parameter} {source_w source w source_l source l cascode_w cascode w
             cascode_l cascode l bias_w bias w bias_l bias l switch_w switch w switch_l switch l} {
         expect_equal [sizing::number [dict get $fresh $key]] [sizing::number [dict get $sizes $device $parameter]]

@@ -32,7 +32,10 @@ make test    # what CI runs: unit tests, the build, signoff, the pending list, "
 ```
 
 `make views` builds only the layouts (`build/gds/`) and netlists (`build/netlist/`).
-`make sizing` reruns the sizing script, which rewrites `sizing/sizes.tcl`.
+`make sizing` reruns the sizing script, which rewrites `sizing/sizes.tcl`. `make slice-figures`
+copies the unit-slice figures of the last primitive sign-off into `sizing/slice.csv`, from which
+the sizing script chooses the switch. `make crossings` runs the unit slice once at the crossings
+(`studies/slice_crossings.toml`), outside CI.
 
 ## Primitives
 
@@ -55,7 +58,10 @@ the sized unit, the ends and a middle of each parameter, both cascode devices, a
 ## Sizing
 
 `tclsh sizing/sizing.tcl` reproduces the thesis unit current of 9.449 uA, sizes our 10 uA unit,
-prints every margin at the seven corners, and writes `sizing/sizes.tcl`. The device fits that it
+prints every margin at the seven corners, and writes `sizing/sizes.tcl`. It takes the switch
+device from the unit-slice figures in `sizing/slice.csv`. The switch whose slice holds every
+bound at every corner and keeps the greatest least output resistance is chosen, which is the lvt
+switch now. `make test` fails if `sizing/slice.csv` has gone stale against the fresh sign-off. The device fits that it
 uses come from `sizing/characterise.py`, which runs the kit models in ngspice and writes
 `sizing/devices.tcl`. Both generated files are committed.
 
@@ -67,17 +73,20 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 | `lib/build_layouts.tcl` | the Magic script that draws every swept variant |
 | `sizing/` | the sizing script, the device fits and the generated sizes |
 | `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
-| `benches/` | ngspice decks that `signoff` runs |
+| `benches/` | ngspice decks that `signoff` runs, and `run_slice.py` for slice studies on the schematic netlists |
+| `studies/` | configurations for runs made once outside CI |
 | `signoff/` | configurations, copies of the locked limits, and `pending` |
 | `tests/` | unit tests, `cases/` written here, and `run`, the test driver |
-| `doc/` | the design review record |
+| `doc/` | the design review record, and reports of studies in `doc/reports/` |
 
 ## Development
 
-The primitive sign-off (drc, lvs and pex on eleven wrapped variants, and the `cell` bench at the
-seven corners at 1.2 V and again at 1.14 V) took 6 s of wall time on two cores in the `make test`
-run of 2026-12-22 at 19:33 UTC, and the whole `make test` took 14 s. The figures quoted in
-`doc/design_review.rst` come from that run's `build/signoff/primitives/spec/values.csv`.
+The primitive sign-off (drc, lvs and pex on eleven wrapped variants, the `cell` bench and both
+unit-slice benches at the seven corners at 1.2 V and again at 1.14 V, and the `dummy_shorted`
+fault) took 12 s of wall time on eight cores in the `make test` run of 2026-12-22 at 20:25 UTC,
+and the whole `make test` took 20 s. The figures quoted in `doc/design_review.rst` and in the
+unit-slice report come from `build/signoff/primitives/spec/values.csv` of the same commit, whose
+slice figures are kept in `sizing/slice.csv`.
 
 The specification tables in `signoff/*.limits.toml` and the locked pending list are copies of
 the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` and compared
