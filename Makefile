@@ -29,11 +29,9 @@ slice-figures:
 	mv sizing/slice.csv.new sizing/slice.csv
 
 # Once, outside CI: the slice at 1.14 V, with the passives along with the process and against it
-# signoff sim exits 1 on a missed row, and the switch margin misses at the hot corners
 crossings: views
-	status=0; for bench in slice_lvt slice_nvt; do \
-		signoff sim studies/slice_crossings.toml $$bench || status=1; \
-	done; exit $$status
+	signoff sim studies/slice_crossings.toml slice_lvt
+	signoff sim studies/slice_crossings.toml slice_nvt
 
 signoff: views
 	@for config in $(CONFIGS); do \

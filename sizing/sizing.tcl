@@ -168,27 +168,36 @@ proc sizing::read_values {path} {
         error "$path: no such file"
     }
     set channel [open $path r]
-    set lines [lmap line [split [string trim [read $channel]] \n] {
-        expr {[string index $line 0] eq "#" ? [continue] : $line}
-    }]
+    set lines [split [string trim [read $channel]] \n]
     close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: unexpected header '[lindex $lines 0]'"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
+    set header {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] eq "#"} continue
+        if {$header eq ""} {
+            set header $line
+            if {$header ne "row,where,value,unit,netlist"} {
+                error "$path:$number: unexpected header '$header'"
+            }
+            continue
+        }
         set fields [split $line ,]
         if {[llength $fields] != 5} {
-            error "$path: expected 5 fields in '$line'"
+            error "$path:$number: expected 5 fields in '$line'"
         }
         lassign $fields row where value
         if {![string is double -strict $value]} {
-            error "$path: value '$value' of $row at $where is not a number"
+            error "$path:$number: value '$value' is not a number"
         }
         if {[dict exists $values $row $where]} {
-            error "$path: $row at $where appears twice"
+            error "$path:$number: $row at $where appears twice"
         }
         dict set values $row $where $value
+    }
+    if {$header eq ""} {
+        error "$path: no header"
     }
     return $values
 }

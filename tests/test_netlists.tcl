@@ -421,20 +421,19 @@ report "case bench with a stale cell" [expect_problem [check_bench $stale $bench
 
 # Slice decks: the lvt deck holds the sized switch, the native deck the native candidate
 source [file join $root sizing sizing.tcl]
-set slice_devices {xbias bias xsource source xcascode cascode xswitch switch}
 foreach {name candidate} {lvt lvt nvt nvt} {
     set switch [dict get $sizing::switch_candidates $candidate]
     set deck_sizes [dict replace $::sizes switch $switch]
     set pair [pantile::wrapper_name [pantile::switch_pair_name $switch]]
     set deck [file join $root benches primitives slice_$name.sp]
-    report "bench slice_$name sizes" [check_bench $deck $slice_devices $sized_wrapper $deck_sizes $pair]
+    report "bench slice_$name sizes" [check_bench $deck $bench_devices $sized_wrapper $deck_sizes $pair]
 }
 set deck [file join $root benches primitives slice_lvt.sp]
 report "case slice deck with the other switch pair" [expect_problem \
-    [check_bench $deck $slice_devices $sized_wrapper $::sizes switch_pair_nvt_w2p0_l0p5_f2_wrap] \
+    [check_bench $deck $bench_devices $sized_wrapper $::sizes switch_pair_nvt_w2p0_l0p5_f2_wrap] \
     "calls switch_pair_lvt_w4p0_l0p35_f2_wrap, not switch_pair_nvt_w2p0_l0p5_f2_wrap"]
 report "case slice deck with the other switch" [expect_problem \
-    [check_bench $deck $slice_devices $sized_wrapper \
+    [check_bench $deck $bench_devices $sized_wrapper \
         [dict replace $::sizes switch [dict get $sizing::switch_candidates nvt]]] \
     "xswitch is not a sky130_fd_pr__nfet_03v3_nvt"]
 

@@ -111,6 +111,9 @@ case slice_table_comment_skipped {
 case slice_table_missing {
     expect_error [list sizing::read_values [file join $root tests cases slice_absent.csv]] "no such file"
 }
+case slice_table_no_header {
+    expect_error [list sizing::read_values [file join $root tests cases slice_no_header.csv]] "no header"
+}
 case slice_table_garbled {
     expect_error [list sizing::read_values [file join $root tests cases slice_garbled.csv]] "is not a number"
 }
