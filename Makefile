@@ -1,9 +1,10 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = primitives subdac ota
 
-.PHONY: all views layouts netlists sizing slice-figures crossings signoff test clean
+.PHONY: all views layouts layout-check netlists sizing slice-figures crossings signoff test clean
 
 all: views signoff
 
@@ -15,6 +16,11 @@ layouts:
 	mkdir -p build/magic
 	cd build/magic && PANTILE_RUN=../../lib/build_layouts.tcl \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../lib/magic_run.tcl </dev/null
+
+# Ring closure on every wrapper, and the common centroid of every array
+layout-check:
+	$(PYTHON_EXE) checks/layout_check.py build/gds/*_wrap.gds
+	$(PYTHON_EXE) checks/layout_check.py --centroid build/gds/unit_array_*_wrap.gds
 
 netlists:
 	tclsh xschem/export.tcl

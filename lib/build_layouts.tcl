@@ -13,7 +13,7 @@ if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
 file mkdir $gds_dir
 
 # Layouts of variants that left the sweep would otherwise stay behind
-foreach pattern {current_cell_n_* switch_pair_* ptap_ring_*} {
+foreach pattern {current_cell_n_* switch_pair_* unit_array_* ptap_ring_*} {
     foreach path [glob -nocomplain -directory $gds_dir $pattern.gds] {
         file delete $path
     }
@@ -41,6 +41,14 @@ foreach params [dict get $sweep current_cell] ring_width [dict get $sweep curren
 foreach params [dict get $sweep switch_pair] ring_width [dict get $sweep switch_pair_ring] {
     build {
         lassign [pantile::switch_pair $params] cell
+        lassign [pantile::wrap $cell $ring_width] wrapper
+        puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+foreach params [dict get $sweep unit_array] ring_width [dict get $sweep unit_array_ring] {
+    build {
+        lassign [pantile::unit_array $params] cell
         lassign [pantile::wrap $cell $ring_width] wrapper
         puts "wrote [pantile::write_gds $wrapper $gds_dir]"
     }

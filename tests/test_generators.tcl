@@ -125,6 +125,79 @@ case ring_at_floor {
     expect_equal $cell ptap_ring_w3p0_h2p0_t0p29
 }
 
+# unit arrays
+proc array_params {args} {
+    return [dict merge {groups 2 segments 2 device nfet_01v8_lvt w 0.84 l 0.35 fingers 2
+        pattern {{0 1 1 0}}} $args]
+}
+case array_one_group {
+    refused {pantile::unit_array [array_params groups 1 segments 4 pattern {{0 0 0 0}}]} \
+        "groups '1' must be a whole number from 2"
+}
+case array_odd_pattern {
+    # three segments each in one row of six: no order gives both groups one centroid
+    refused {pantile::unit_array [array_params segments 3 pattern {{0 1 0 1 0 1}}]} "has no common centroid"
+}
+case array_group_one_step_off {
+    refused {pantile::unit_array [array_params pattern {{0 1 0 1}}]} \
+        "group 0 sits -0.5 columns and 0 rows off the centre"
+}
+case array_rows_swapped_off {
+    refused {pantile::unit_array [array_params pattern {{0 0} {1 1}}]} \
+        "group 0 sits 0 columns and -0.5 rows off the centre"
+}
+case array_wrong_count {
+    refused {pantile::unit_array [array_params pattern {{0 1 1 1}}]} "gives group 0 1 segments, not 2"
+}
+case array_ragged_rows {
+    refused {pantile::unit_array [array_params pattern {{0 1} {1}}]} "row 2 has 1 segments, the first has 2"
+}
+case array_unknown_group {
+    refused {pantile::unit_array [array_params pattern {{0 2 2 0}}]} "entry '2' is not a group from 0 to 1"
+}
+case array_l_under_floor {
+    refused {pantile::unit_array [array_params l 0.345]} "l = 0.345 um is under the 0.35 um floor"
+}
+case array_finger_under_floor {
+    refused {pantile::unit_array [array_params w 0.83]} "unit_array segment finger width 0.415 um"
+}
+case array_unknown_device {
+    refused {pantile::unit_array [array_params device nfet_nokit]} "device 'nfet_nokit' is unknown"
+}
+case array_missing_pattern {
+    refused {pantile::unit_array [dict remove [array_params] pattern]} "unit_array needs parameter 'pattern'"
+}
+case array_at_floor {
+    lassign [pantile::unit_array [array_params]] cell
+    expect_equal $cell unit_array_lvt_w0p84_l0p35_f2_g2_0110
+}
+
+# ring teeth
+case teeth_too_narrow {
+    refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.285 8.0}}} \
+        "tooth height 0.285 um is under 0.29 um"
+}
+case teeth_reach_far_side {
+    refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4 9.735}}} \
+        "come within 0.27 um of the ring's other sides"
+}
+case teeth_reach_top {
+    refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {3 3.335 3.0 0.4 8.0}}} \
+        "come within 0.27 um of the ring's other sides"
+}
+case teeth_too_close {
+    refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {2 2.0 0.665 0.4 8.0}}} \
+        "leave less than 0.27 um between them"
+}
+case teeth_garbled {
+    refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4}}} \
+        "must be {count first pitch height length}"
+}
+case teeth_at_limits {
+    lassign [pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {2 0.27 0.67 0.29 9.73}}] cell
+    expect_equal $cell ptap_ring_w10p0_h10p0_t0p5_k2_y0p27_p0p67_s0p29_x9p73
+}
+
 # a drawn cell labels every port of its kind on metal
 # After a load of a cell already in memory, port finds nothing until the cell is made the edit cell
 proc missing_ports {cell names} {
@@ -143,6 +216,11 @@ case switch_pair_ports {
     lassign [pantile::switch_pair [pair_params]] cell
     lassign [pantile::wrap $cell 0.5] wrapper
     expect_equal [missing_ports $wrapper [dict get $pantile::ports switch_pair]] {}
+}
+case unit_array_ports {
+    lassign [pantile::unit_array [array_params]] cell
+    lassign [pantile::wrap $cell 0.5] wrapper
+    expect_equal [missing_ports $wrapper {d0 d1 g s vsub}] {}
 }
 case missing_port_is_seen {
     expect_equal [missing_ports current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap {d nowhere}] nowhere

@@ -294,6 +294,67 @@ proc check_switch_pair {path params {sizes {}}} {
     return [check_devices $subckts $cell $ports $expected]
 }
 
+# Segments of each group on its own drain, and dummies with every pin on the source net
+proc check_unit_array {path params {sizes {}}} {
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    set cell [pantile::unit_array_name $params]
+    set ports [pantile::unit_array_ports [dict get $params groups]]
+    set problems [check_wrapper $subckts [pantile::wrapper_name $cell] $cell $ports]
+    lappend problems {*}[check_ports $subckts $cell $ports]
+    if {[llength $problems]} {
+        return $problems
+    }
+    dict with params {}
+    set rows [llength $pattern]
+    set columns [llength [lindex $pattern 0]]
+    set want [dict create "s s s vsub" [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
+    for {set group 0} {$group < $groups} {incr group} {
+        dict set want "d$group g s vsub" $segments
+    }
+    set found [dict create]
+    set widths [dict create]
+    foreach instance [dict get $subckts $cell instances] {
+        set name [dict get $instance name]
+        set nodes [dict get $instance nodes]
+        set params [dict get $instance params]
+        if {![dict exists $want $nodes]} {
+            lappend problems "$cell: $name is connected as $nodes, neither a segment nor a dummy"
+            continue
+        }
+        dict incr found $nodes
+        if {[dict get $instance target] ne "sky130_fd_pr__$device"} {
+            lappend problems "$cell: $name is [dict get $instance target], not sky130_fd_pr__$device"
+        }
+        foreach {key value} [list w $w l $l nf $fingers] {
+            if {![dict exists $params $key] || ![same_number [dict get $params $key] $value]} {
+                lappend problems "$cell: $name has $key=[expr {[dict exists $params $key] ? [dict get $params $key] : {none}}], not $value"
+            }
+        }
+        if {[dict exists $params m] && ![same_number [dict get $params m] 1]} {
+            lappend problems "$cell: $name has m=[dict get $params m]"
+        }
+    }
+    dict for {nodes count} $want {
+        set seen [expr {[dict exists $found $nodes] ? [dict get $found $nodes] : 0}]
+        if {$seen != $count} {
+            lappend problems "$cell: $seen devices connected as $nodes, not $count"
+        }
+    }
+
+    # The segments of a group add up to the sized source device
+    if {$sizes ne ""} {
+        set source [dict get $sizes source]
+        foreach {key total} [list w [expr {$w * $segments}] fingers [expr {$fingers * $segments}] l $l] {
+            if {![same_number $total [dict get $source $key]]} {
+                lappend problems "$cell: a group's segments give $key $total, the sized source has [dict get $source $key]"
+            }
+        }
+    }
+    return $problems
+}
+
 # A bench's kit devices that stand for sized ones, {instance role}, and its calls of the sized cell
 proc check_bench {path devices cell {sizes {}} {pair {}}} {
     if {$sizes eq ""} {
@@ -419,6 +480,23 @@ set stale [stale_bench stale_cell {^(xprobe .* )current_cell_\w+$} {\1current_ce
 report "case bench with a stale cell" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
     "calls current_cell_n_w1p0_l1p0_f1_clvt_wc1p0_lc1p0_fc1_wrap, not the sized"]
 
+# Array netlists
+set case_array {groups 2 segments 2 device nfet_01v8_lvt w 0.84 l 0.35 fingers 2 pattern {{0 1 1 0}}}
+report "case good unit_array" [check_unit_array [file join $case_dir netlist_good_array.spice] $case_array]
+report "case array segment on the other group" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_array_swapped.spice] $case_array] \
+        "1 devices connected as d0 g s vsub, not 2"]
+report "case array dummy missing" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_array_no_dummy.spice] $case_array] \
+        "13 devices connected as s s s vsub, not 14"]
+report "case array dummy gate on g" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_array_dummy_gate.spice] $case_array] \
+        "neither a segment nor a dummy"]
+report "case array against a sizing of another width" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_good_array.spice] $case_array \
+        {source {device nfet_01v8_lvt w 1.7 l 0.35 fingers 4}}] \
+        "a group's segments give w 1.68, the sized source has 1.7"]
+
 # Slice decks: the lvt deck holds the sized switch, the native deck the native candidate
 source [file join $root sizing sizing.tcl]
 foreach {name candidate} {lvt lvt nvt nvt} {
@@ -462,6 +540,15 @@ foreach params [dict get $sweep switch_pair] {
     }
     incr index
 }
+
+foreach params [dict get $sweep unit_array] {
+    set cell [pantile::unit_array_name $params]
+    set path [file join $netlist_dir [pantile::wrapper_name $cell].spice]
+    report "netlist $cell" [check_unit_array $path $params]
+}
+set sized_array [pantile::sized_unit_array]
+set path [file join $netlist_dir [pantile::wrapper_name [pantile::unit_array_name $sized_array]].spice]
+report "sizes sub-DAC array" [check_unit_array $path $sized_array $::sizes]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -58,6 +58,121 @@ proc write_cell {kind cell values wrapped} {
     return [file join $sch_dir $wrapper.sch]
 }
 
+# Array schematics are drawn here, since their pins and devices follow the group count and pattern
+set sch_header "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+proc pin_direction {port} {
+    return [expr {$port eq "g" ? "ipin" : "iopin"}]
+}
+
+proc port_pins {ports} {
+    set text ""
+    set y -80
+    foreach port $ports {
+        append text "C {[pin_direction $port].sym} -40 $y 0 0 {name=p_$port lab=$port}\n"
+        incr y 30
+    }
+    return $text
+}
+
+# Symbol pin positions: drains along the top, g left, s bottom, vsub right
+proc array_pin_places {ports} {
+    set drains [lrange $ports 0 end-3]
+    set half [expr {max(60, 10 * [llength $drains] + 10)}]
+    set places [dict create g [list [expr {-$half - 20}] 0] s {0 70} vsub [list [expr {$half + 20}] 0]]
+    set x [expr {-10 * ([llength $drains] - 1)}]
+    foreach port $drains {
+        dict set places $port [list $x -70]
+        incr x 20
+    }
+    return [list $half $places]
+}
+
+proc unit_array_symbol {ports} {
+    lassign [array_pin_places $ports] half places
+    set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append text "L 4 -$half -50 $half -50 {}\nL 4 $half -50 $half 50 {}\nL 4 $half 50 -$half 50 {}\nL 4 -$half 50 -$half -50 {}\n"
+    foreach port $ports {
+        lassign [dict get $places $port] x y
+        set direction [expr {$port eq "g" ? "in" : "inout"}]
+        switch -- $port {
+            g {append text "L 4 $x 0 -$half 0 {}\n"}
+            vsub {append text "L 4 $half 0 $x 0 {}\n"}
+            s {append text "L 4 0 50 0 70 {}\n"}
+            default {append text "L 4 $x -70 $x -50 {}\n"}
+        }
+        append text "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+        append text "T {$port} [expr {$x + 3}] [expr {$y + ($y < 0 ? 5 : -15)}] 0 0 0.15 0.15 {}\n"
+    }
+    append text "T {@symname} 0 -5 0 0 0.2 0.2 {hcenter=true}\nT {@name} [expr {$half + 5}] -65 0 0 0.2 0.2 {}\n"
+    return $text
+}
+
+# One kit device a segment and a dummy, each with a net label on every pin
+proc array_device {name x y model w l fingers drain gate source} {
+    set text "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name\nW=$w\nL=$l\nnf=$fingers\nmult=1\n"
+    append text "ad=0 pd=0 as=0 ps=0\nnrd=0 nrs=0\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"
+    foreach {net dx dy flip} [list $drain 20 -30 1 $gate -20 0 0 $source 20 30 1 vsub 20 0 1] {
+        append text "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_${name}_[incr ::label_count] sig_type=std_logic lab=$net}\n"
+    }
+    return $text
+}
+
+proc unit_array_schematic {params ports} {
+    global sch_header
+    dict with params {}
+    set text $sch_header
+    set rows [llength $pattern]
+    set columns [llength [lindex $pattern 0]]
+    set dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]
+    set w [number $w]
+    set l [number $l]
+    set count [dict create]
+    set row_index 0
+    foreach row $pattern {
+        set column_index 0
+        foreach group $row {
+            dict incr count $group
+            set name "Md${group}_[dict get $count $group]"
+            append text [array_device $name [expr {200 * $column_index}] [expr {150 * $row_index}] \
+                $device $w $l $fingers d$group g s]
+            incr column_index
+        }
+        incr row_index
+    }
+    for {set dummy 1} {$dummy <= $dummies} {incr dummy} {
+        append text [array_device "Mdummy_$dummy" [expr {200 * ($dummy - 1)}] [expr {150 * ($rows + 1)}] \
+            $device $w $l $fingers s s s]
+    }
+    append text [port_pins $ports]
+    return $text
+}
+
+proc unit_array_wrapper {cell ports} {
+    global sch_header
+    lassign [array_pin_places $ports] half places
+    set text $sch_header
+    append text "C {$cell.sym} 400 0 0 0 {name=x1}\n"
+    foreach port $ports {
+        lassign [dict get $places $port] x y
+        set flip [expr {$x < 0 ? 0 : 1}]
+        append text "C {lab_pin.sym} [expr {400 + $x}] $y 0 $flip {name=l_$port sig_type=std_logic lab=$port}\n"
+    }
+    append text [port_pins $ports]
+    return $text
+}
+
+proc write_unit_array {params} {
+    global sch_dir
+    set cell [pantile::unit_array_name $params]
+    set ports [pantile::unit_array_ports [dict get $params groups]]
+    write_text [file join $sch_dir $cell.sch] [unit_array_schematic $params $ports]
+    write_text [file join $sch_dir $cell.sym] [unit_array_symbol $ports]
+    set wrapper [pantile::wrapper_name $cell]
+    write_text [file join $sch_dir $wrapper.sch] [unit_array_wrapper [file join $sch_dir $cell] $ports]
+    return [list $cell [file join $sch_dir $wrapper.sch] $ports]
+}
+
 proc netlist_problem {path top ports cells} {
     if {![file isfile $path] || [file size $path] == 0} {
         return "no netlist written"
@@ -118,7 +233,7 @@ set sweep [pantile::sweep]
 set failures 0
 
 # Variants dropped from the sweep, such as an old sizing, would otherwise stay behind
-set patterns {current_cell_n_* switch_pair_* ptap_ring_*}
+set patterns {current_cell_n_* switch_pair_* unit_array_* ptap_ring_*}
 foreach pattern $patterns {
     foreach path [glob -nocomplain -directory $sch_dir $pattern] {
         file delete $path
@@ -156,6 +271,17 @@ foreach params [dict get $sweep switch_pair] {
             dummy_w [number $dummy_w] dummy_fingers $dummy_fingers]
         set sch [write_cell switch_pair $cell $values 1]
         set ports [dict get $pantile::ports switch_pair]
+        export_netlist $sch [pantile::wrapper_name $cell] $ports [list [pantile::wrapper_name $cell] $cell]
+    } message]
+    if {$status} {
+        puts stderr $message
+        incr failures
+    }
+}
+
+foreach params [dict get $sweep unit_array] {
+    set status [catch {
+        lassign [write_unit_array $params] cell sch ports
         export_netlist $sch [pantile::wrapper_name $cell] $ports [list [pantile::wrapper_name $cell] $cell]
     } message]
     if {$status} {

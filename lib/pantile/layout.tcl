@@ -7,6 +7,7 @@ namespace eval pantile {
     variable m1_min_area 0.09
     variable via1_size 0.26
     variable drawn [dict create]
+    variable teeth_wanted [dict create]
 }
 
 proc pantile::grid_round {value} {
@@ -74,6 +75,12 @@ proc pantile::record {cell kind ports} {
     dict set drawn $cell [dict create kind $kind ports $ports]
 }
 
+# Tap teeth that a cell wants from its ring, {count first pitch height right} in its own coordinates
+proc pantile::record_teeth {cell teeth} {
+    variable teeth_wanted
+    dict set teeth_wanted $cell $teeth
+}
+
 proc pantile::recorded {cell} {
     variable drawn
     if {![dict exists $drawn $cell]} {
@@ -97,9 +104,17 @@ proc pantile::port_boxes {ports} {
     return $boxes
 }
 
-proc pantile::label_ports {kind shapes} {
+# An array's ports follow its group count
+proc pantile::port_order {kind shapes} {
     variable ports
-    set order [dict get $ports $kind]
+    if {$kind eq "unit_array"} {
+        return [unit_array_ports [llength [lsearch -all -regexp [dict keys $shapes] {^d[0-9]+$}]]]
+    }
+    return [dict get $ports $kind]
+}
+
+proc pantile::label_ports {kind shapes} {
+    set order [port_order $kind $shapes]
     dict for {port shape} $shapes {
         lassign $shape layer rect
         label_rect $port $layer $rect [expr {[lsearch -exact $order $port] + 1}]

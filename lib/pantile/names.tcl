@@ -5,6 +5,8 @@ namespace eval pantile {
     variable min_l {nfet_01v8_lvt 0.35 nfet_03v3_nvt 0.5}
     variable min_finger_w 0.42
     variable grid 0.005
+    variable tooth_min_height 0.29
+    variable tap_spacing 0.27
     variable ports {
         current_cell {d cg g s vsub}
         switch_pair  {outp outn q qb com vsub}
@@ -56,14 +58,14 @@ proc pantile::check_device {what device w l fingers} {
     return $finger_w
 }
 
-proc pantile::require {params keys what} {
+proc pantile::require {params keys what {optional {}}} {
     foreach key $keys {
         if {![dict exists $params $key]} {
             error "pantile: $what needs parameter '$key'"
         }
     }
     foreach key [dict keys $params] {
-        if {$key ni $keys} {
+        if {$key ni $keys && $key ni $optional} {
             error "pantile: $what has no parameter '$key'"
         }
     }
@@ -98,8 +100,37 @@ proc pantile::switch_pair_name {params} {
     return "switch_pair_[device_token $device]_w[token $w]_l[token $l]_f${fingers}"
 }
 
+# Teeth {count first pitch height length} are tap strips out from the ring's left side into its box,
+# one every pitch from first up, all clear of the other three sides
+proc pantile::check_teeth {teeth box_w box_h} {
+    variable tooth_min_height
+    variable tap_spacing
+    if {[llength $teeth] != 5} {
+        error "pantile: ptap_ring teeth '$teeth' must be {count first pitch height length} in um"
+    }
+    lassign $teeth count first pitch height length
+    if {![string is integer -strict $count] || $count < 1} {
+        error "pantile: ptap_ring teeth count '$count' must be a whole number of at least 1"
+    }
+    foreach value [list $first $pitch $height $length] {
+        if {![string is double -strict $value] || ![on_grid $value]} {
+            error "pantile: ptap_ring teeth '$teeth' must be numbers on the 0.005 um grid"
+        }
+    }
+    if {$height < $tooth_min_height - 1e-9} {
+        error "pantile: ptap_ring tooth height $height um is under $tooth_min_height um, too narrow for a tap contact"
+    }
+    if {$count > 1 && $pitch - $height < $tap_spacing - 1e-9} {
+        error "pantile: ptap_ring teeth $pitch um apart leave less than $tap_spacing um between them"
+    }
+    set top [expr {$first + ($count - 1) * $pitch + $height}]
+    if {$first < $tap_spacing - 1e-9 || $top > $box_h - $tap_spacing + 1e-9 || $length > $box_w - $tap_spacing + 1e-9} {
+        error "pantile: ptap_ring teeth '$teeth' come within $tap_spacing um of the ring's other sides"
+    }
+}
+
 proc pantile::ptap_ring_name {params} {
-    require $params {box width net} ptap_ring
+    require $params {box width net} ptap_ring teeth
     dict with params {}
     if {[llength $box] != 4} {
         error "pantile: ptap_ring box '$box' must be {x1 y1 x2 y2} in um"
@@ -111,9 +142,90 @@ proc pantile::ptap_ring_name {params} {
     if {$width < 0.29} {
         error "pantile: ptap_ring width $width um is under 0.29 um, too narrow for a tap contact"
     }
-    return "ptap_ring_w[token [expr {$x2 - $x1}]]_h[token [expr {$y2 - $y1}]]_t[token $width]"
+    set name "ptap_ring_w[token [expr {$x2 - $x1}]]_h[token [expr {$y2 - $y1}]]_t[token $width]"
+    if {[info exists teeth]} {
+        check_teeth $teeth [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+        lassign $teeth count first pitch height length
+        append name "_k${count}_y[token $first]_p[token $pitch]_s[token $height]_x[token $length]"
+    }
+    return $name
 }
 
 proc pantile::wrapper_name {cell} {
     return "${cell}_wrap"
+}
+
+# Pattern rows are lists of group numbers, bottom row first; one digit or letter a segment in the name
+proc pantile::pattern_token {pattern} {
+    set digits 0123456789abcdefghijklmnopqrstuvwxyz
+    return [join [lmap row $pattern {join [lmap group $row {string index $digits $group}] ""}] _]
+}
+
+# Every group must hold its count of segments, placed so that its centroid is the array's.
+# The check is made on doubled pattern coordinates, which are whole numbers.
+proc pantile::check_pattern {groups segments pattern} {
+    if {![string is integer -strict $groups] || $groups < 2 || $groups > 36} {
+        error "pantile: unit_array groups '$groups' must be a whole number from 2 to 36"
+    }
+    if {![string is integer -strict $segments] || $segments < 1} {
+        error "pantile: unit_array segments '$segments' must be a whole number of at least 1"
+    }
+    set rows [llength $pattern]
+    if {$rows < 1} {
+        error "pantile: unit_array pattern is empty"
+    }
+    set columns [llength [lindex $pattern 0]]
+    set count [dict create]
+    set offset [dict create]
+    for {set group 0} {$group < $groups} {incr group} {
+        dict set count $group 0
+        dict set offset $group {0 0}
+    }
+    set row_index 0
+    foreach row $pattern {
+        if {[llength $row] != $columns} {
+            error "pantile: unit_array pattern row [expr {$row_index + 1}] has [llength $row] segments, the first has $columns"
+        }
+        set column_index 0
+        foreach group $row {
+            if {![string is integer -strict $group] || $group < 0 || $group >= $groups} {
+                error "pantile: unit_array pattern entry '$group' is not a group from 0 to [expr {$groups - 1}]"
+            }
+            dict incr count $group
+            lassign [dict get $offset $group] dx dy
+            dict set offset $group [list [expr {$dx + 2 * $column_index - ($columns - 1)}] \
+                [expr {$dy + 2 * $row_index - ($rows - 1)}]]
+            incr column_index
+        }
+        incr row_index
+    }
+    dict for {group found} $count {
+        if {$found != $segments} {
+            error "pantile: unit_array pattern gives group $group $found segments, not $segments"
+        }
+    }
+    dict for {group shift} $offset {
+        lassign $shift dx dy
+        if {$dx != 0 || $dy != 0} {
+            error "pantile: unit_array pattern has no common centroid: group $group sits\
+                [format %g [expr {$dx / (2.0 * $segments)}]] columns and [format %g [expr {$dy / (2.0 * $segments)}]] rows off the centre"
+        }
+    }
+}
+
+proc pantile::unit_array_name {params} {
+    require $params {groups segments device w l fingers pattern} unit_array
+    dict with params {}
+    check_pattern $groups $segments $pattern
+    check_device "unit_array segment" $device $w $l $fingers
+    return "unit_array_[device_token $device]_w[token $w]_l[token $l]_f${fingers}_g${groups}_[pattern_token $pattern]"
+}
+
+# Group drains first, then the shared gate and source
+proc pantile::unit_array_ports {groups} {
+    set names {}
+    for {set group 0} {$group < $groups} {incr group} {
+        lappend names d$group
+    }
+    return [concat $names g s vsub]
 }

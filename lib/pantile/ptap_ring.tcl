@@ -75,6 +75,22 @@ proc pantile::ptap_ring {params} {
             paint_rect viali $rect
         }
 
+        # Teeth carry tap and li only, so metal1 can cross them
+        if {[info exists teeth]} {
+            variable ring_contact_side
+            variable ring_contact_end
+            variable ring_contact_gap
+            lassign $teeth count first pitch height length
+            for {set tooth 0} {$tooth < $count} {incr tooth} {
+                set bottom [expr {$first + $tooth * $pitch}]
+                set rect [list [expr {-$width}] $bottom $length [expr {$bottom + $height}]]
+                paint_rect psubstratepdiff $rect
+                paint_rect locali $rect
+                paint_rect psubstratepcontact [list $ring_contact_gap [expr {$bottom + $ring_contact_side}] \
+                    [expr {$length - $ring_contact_end}] [expr {$bottom + $height - $ring_contact_side}]]
+            }
+        }
+
         set shapes [dict create $net [list metal1 [lmap value $own_side {grid_round $value}]]]
         label_rect $net metal1 $own_side 1
         record $cell ptap_ring $shapes

@@ -19,6 +19,25 @@ proc pantile::sized_switch_pair {} {
         w [dict get $switch w] l [dict get $switch l] fingers [dict get $switch fingers]]
 }
 
+# The sub-DAC's array: the reference and seven units, each the sized source device split in four
+# segments, one segment of every group in each row
+proc pantile::sized_unit_array {} {
+    set source [dict get $::sizes source]
+    set segments 4
+    set fingers [dict get $source fingers]
+    if {$fingers % $segments != 0} {
+        error "pantile: the sized source's $fingers fingers do not split into $segments segments"
+    }
+    return [dict create groups 8 segments $segments device [dict get $source device] \
+        w [expr {[dict get $source w] / $segments}] l [dict get $source l] \
+        fingers [expr {$fingers / $segments}] pattern {
+            {0 1 2 3 4 5 6 7}
+            {4 5 6 7 0 1 2 3}
+            {3 2 1 0 7 6 5 4}
+            {7 6 5 4 3 2 1 0}
+        }]
+}
+
 # generator -> list of parameter dicts
 proc pantile::sweep {} {
     set sized_cell [pantile::sized_current_cell]
@@ -39,12 +58,23 @@ proc pantile::sweep {} {
         [dict create device nfet_03v3_nvt w 8.0 l 1.0 fingers 4] \
     ]
 
+    set arrays [list \
+        [dict create groups 2 segments 2 device nfet_01v8_lvt w 0.84 l 0.35 fingers 2 pattern {{0 1 1 0}}] \
+        [dict create groups 4 segments 4 device nfet_01v8_lvt w 4.0 l 2.0 fingers 2 pattern {
+            {0 1 2 3 3 2 1 0}
+            {0 1 2 3 3 2 1 0}
+        }] \
+        [pantile::sized_unit_array] \
+    ]
+
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
     set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0}
     set pair_rings {0.5 0.5 1.0 0.75 1.0}
-    if {[llength $cell_rings] != [llength $cells] || [llength $pair_rings] != [llength $pairs]} {
+    set array_rings {0.5 0.75 1.0}
+    if {[llength $cell_rings] != [llength $cells] || [llength $pair_rings] != [llength $pairs]
+            || [llength $array_rings] != [llength $arrays]} {
         error "pantile: the sweep needs one ring width for each wrapped variant"
     }
     return [dict create current_cell $cells current_cell_ring $cell_rings \
-        switch_pair $pairs switch_pair_ring $pair_rings]
+        switch_pair $pairs switch_pair_ring $pair_rings unit_array $arrays unit_array_ring $array_rings]
 }

@@ -19,7 +19,15 @@ proc pantile::wrap {cell {ring_width 0.5}} {
     lassign [cell_bbox] x1 y1 x2 y2
     set ring_box [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
         [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]] {grid_round $value}]
-    lassign [ptap_ring [dict create box $ring_box width $ring_width net vsub]] ring ring_ports
+    set ring_params [dict create box $ring_box width $ring_width net vsub]
+    variable teeth_wanted
+    if {[dict exists $teeth_wanted $cell]} {
+        lassign [dict get $teeth_wanted $cell] count first pitch height right
+        lassign $ring_box ring_x1 ring_y1
+        dict set ring_params teeth [list $count [grid_round [expr {$first - $ring_y1}]] $pitch $height \
+            [grid_round [expr {$right - $ring_x1}]]]
+    }
+    lassign [ptap_ring $ring_params] ring ring_ports
 
     open_cell $wrapper
     place $cell 0 0

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Guard ring closure and common-centroid check of Magic GDS for sky130."""
+
+import argparse
+import os
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise CheckError("no such file")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise CheckError("not a GDS file (no GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as problem:
+        raise CheckError(f"cannot read: {str(problem).split(' in Layout.read')[0]}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise CheckError(f"expected one top cell, found {len(tops)} ({names})")
+    return layout, tops[0]
+
+
+def flat_region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    region = db.Region(top.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def flat_texts(layout, top):
+    texts = []
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        while not shapes.at_end():
+            text = shapes.shape().text
+            texts.append((text.string, shapes.trans() * db.Point(text.x, text.y)))
+            shapes.next()
+    return texts
+
+
+def where(box, dbu):
+    return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-"
+            f"({box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
+
+
+def contour_moments(points):
+    area2 = moment_x6 = moment_y6 = 0
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+        cross = x0 * y1 - x1 * y0
+        area2 += cross
+        moment_x6 += (x0 + x1) * cross
+        moment_y6 += (y0 + y1) * cross
+    if area2 < 0:
+        return -area2, -moment_x6, -moment_y6
+    return area2, moment_x6, moment_y6
+
+
+def polygon_moments(polygon):
+    """Twice the area and six times the first moments, exact in dbu."""
+    totals = list(contour_moments([(p.x, p.y) for p in polygon.each_point_hull()]))
+    for hole in range(polygon.holes()):
+        moments = contour_moments([(p.x, p.y) for p in polygon.each_point_hole(hole)])
+        totals = [total - part for total, part in zip(totals, moments)]
+    return tuple(totals)
+
+
+class Moments:
+    def __init__(self):
+        self.gates = 0
+        self.area2 = 0
+        self.moment_x6 = 0
+        self.moment_y6 = 0
+
+    def add(self, polygon):
+        area2, moment_x6, moment_y6 = polygon_moments(polygon)
+        self.gates += 1
+        self.area2 += area2
+        self.moment_x6 += moment_x6
+        self.moment_y6 += moment_y6
+
+    def centroid(self):
+        """Centroid in dbu as exact fractions."""
+        return (Fraction(self.moment_x6, 3 * self.area2),
+                Fraction(self.moment_y6, 3 * self.area2))
+
+    def centred_on(self, whole):
+        return (self.moment_x6 * whole.area2 == whole.moment_x6 * self.area2
+                and self.moment_y6 * whole.area2 == whole.moment_y6 * self.area2)
+
+
+def check_rings(taps, devices, dbu):
+    problems = []
+    holes = []
+    if taps.is_empty():
+        problems.append("no guard ring: no tap (65/44) shapes")
+    for ring in taps.each():
+        count = ring.holes()
+        if count == 0:
+            problems.append(f"guard ring open: tap region at {where(ring.bbox(), dbu)} has no hole")
+        elif count > 1:
+            problems.append(f"guard ring at {where(ring.bbox(), dbu)} has {count} holes")
+        else:
+            holes.append(db.Region(db.Polygon(list(ring.each_point_hole(0)))))
+    if devices.is_empty():
+        problems.append("no device: no diff (65/20) shapes")
+    for device in devices.each():
+        alone = db.Region(device)
+        if not any((alone - hole).is_empty() for hole in holes):
+            problems.append(f"device at {where(device.bbox(), dbu)} is not inside a guard ring's hole")
+    return problems, taps.count()
+
+
+def check_centroid(devices, gates, texts, dummy_net, dbu):
+    problems = []
+    groups = {}
+    whole = Moments()
+    for device in devices.each():
+        place = where(device.bbox(), dbu)
+        own_gates = list((db.Region(device) & gates).each())
+        labels = sorted({name for name, point in texts if device.inside(point)})
+        if not own_gates:
+            problems.append(f"device at {place} has no gate")
+        if not labels:
+            problems.append(f"device at {place} has no drain label")
+        elif len(labels) > 1:
+            count = "two" if len(labels) == 2 else str(len(labels))
+            problems.append(f"device at {place} has {count} labels: {', '.join(labels)}")
+        if len(labels) != 1 or not own_gates or labels[0] == dummy_net:
+            continue
+        group = groups.setdefault(labels[0], Moments())
+        for gate in own_gates:
+            group.add(gate)
+            whole.add(gate)
+
+    if len(groups) < 2:
+        problems.append(f"fewer than two groups ({', '.join(sorted(groups)) or 'none'})")
+        return problems, groups, whole
+
+    centre = whole.centroid()
+    for name in sorted(groups):
+        group = groups[name]
+        if group.centred_on(whole):
+            continue
+        x, y = group.centroid()
+        offset_x = float(x - centre[0]) * dbu * 1000
+        offset_y = float(y - centre[1]) * dbu * 1000
+        problems.append(f"group {name} centroid {point_text(group.centroid(), dbu)} um is off "
+                        f"the array centroid {point_text(centre, dbu)} um "
+                        f"by ({offset_x:.3f}, {offset_y:.3f}) nm")
+    return problems, groups, whole
+
+
+def point_text(point, dbu):
+    return f"({float(point[0]) * dbu:.4f}, {float(point[1]) * dbu:.4f})"
+
+
+def check_file(path, centroid=False, dummy_net="s"):
+    """Return the problems and figures of one GDS file."""
+    try:
+        layout, top = read_layout(path)
+    except CheckError as problem:
+        return [str(problem)], {}
+    dbu = layout.dbu
+    taps = flat_region(layout, top, TAP)
+    devices = flat_region(layout, top, DIFF)
+    problems, rings = check_rings(taps, devices, dbu)
+    figures = {"dbu": dbu, "rings": rings, "devices": devices.count()}
+
+    if centroid:
+        gates = devices & flat_region(layout, top, POLY)
+        texts = flat_texts(layout, top)
+        found, groups, whole = check_centroid(devices, gates, texts, dummy_net, dbu)
+        problems += found
+        figures["groups"] = groups
+        figures["array"] = whole
+    return problems, figures
+
+
+def figure_lines(figures):
+    dbu = figures.get("dbu", 0.001)
+    lines = []
+    groups = figures.get("groups", {})
+    for name in sorted(groups):
+        group = groups[name]
+        area = group.area2 / 2 * dbu * dbu
+        lines.append(f"group {name}: {group.gates} gates, gate area {area:.4f} um2, "
+                     f"centroid {point_text(group.centroid(), dbu)} um")
+    whole = figures.get("array")
+    if whole is not None and whole.area2:
+        lines.append(f"array: centroid {point_text(whole.centroid(), dbu)} um")
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Check guard rings and gate centroids in GDS.")
+    parser.add_argument("--centroid", action="store_true", help="check common-centroid groups")
+    parser.add_argument("--dummy-net", default="s", metavar="NET", help="label of dummy devices")
+    parser.add_argument("files", nargs="+", metavar="GDS")
+    options = parser.parse_args(arguments)
+
+    passed = failed = 0
+    for path in options.files:
+        problems, figures = check_file(path, options.centroid, options.dummy_net)
+        for line in figure_lines(figures):
+            print(f"{path}: {line}")
+        if problems:
+            for problem in problems:
+                print(f"{path}: FAIL: {problem}")
+            failed += 1
+            continue
+        summary = f"{figures['rings']} rings, {figures['devices']} devices"
+        if options.centroid:
+            summary += f", {len(figures['groups'])} groups"
+        print(f"{path}: pass ({summary})")
+        passed += 1
+
+    print(f"layout check: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

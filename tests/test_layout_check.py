@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Tests of the guard ring and common-centroid layout check."""
+
+import os
+import subprocess
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+BUILD = os.path.join(ROOT, "build", "tests", "layout_check")
+CHECK = os.path.join(ROOT, "checks", "layout_check.py")
+sys.path.insert(0, os.path.join(ROOT, "checks"))
+import layout_check  # noqa: E402
+
+passed = 0
+failed = 0
+
+
+def case(name, body):
+    global passed, failed
+    try:
+        body()
+    except Exception as problem:  # a failing case is printed and counted
+        print(f"FAIL {name}: {problem!r}")
+        failed += 1
+    else:
+        print(f"PASS {name}")
+        passed += 1
+
+
+def expect_raises(kind, text, body):
+    try:
+        body()
+    except kind as problem:
+        if text not in str(problem):
+            raise AssertionError(f"'{problem}' does not say '{text}'")
+        return
+    raise AssertionError("no exception")
+
+
+def case_path(name):
+    return os.path.join(CASES, f"layout_{name}.txt")
+
+
+def layer_of(word):
+    layer, datatype = word.split("/")
+    return db.LayerInfo(int(layer), int(datatype))
+
+
+def read_case(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {}
+
+    def cell(name):
+        if name not in cells:
+            cells[name] = layout.create_cell(name)
+        return cells[name]
+
+    current = "top"
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            try:
+                keyword, values = words[0], words[1:]
+                if keyword == "box" and len(values) == 5:
+                    box = db.Box(*(int(value) for value in values[1:]))
+                    cell(current).shapes(layout.layer(layer_of(values[0]))).insert(box)
+                elif keyword == "text" and len(values) == 4:
+                    text = db.Text(values[1], int(values[2]), int(values[3]))
+                    cell(current).shapes(layout.layer(layer_of(values[0]))).insert(text)
+                elif keyword == "cell" and len(values) == 1:
+                    current = values[0]
+                elif keyword == "place" and len(values) == 3:
+                    shift = db.Trans(db.Vector(int(values[1]), int(values[2])))
+                    cell(current).insert(db.CellInstArray(cell(values[0]).cell_index(), shift))
+                else:
+                    raise ValueError("unknown keyword or wrong count")
+            except ValueError:
+                raise ValueError(f"{os.path.basename(path)}:{number}: cannot read '{line.strip()}'")
+    return layout
+
+
+def render(name):
+    os.makedirs(BUILD, exist_ok=True)
+    path = os.path.join(BUILD, f"{name}.gds")
+    read_case(case_path(name)).write(path)
+    return path
+
+
+def check(name, centroid=False, dummy_net="s"):
+    return layout_check.check_file(render(name), centroid, dummy_net)
+
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, CHECK, *arguments],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def only(problems, text):
+    found = [problem for problem in problems if text in problem]
+    assert found, problems
+    return found
+
+
+def offset_of(problems, group):
+    """Offset in nm of a failing group, as printed."""
+    line = only(problems, f"group {group} centroid")[0]
+    return line.split(" by ")[1]
+
+
+def garbled_refused():
+    expect_raises(ValueError, "layout_garbled.txt:5: cannot read", lambda: read_case(case_path("garbled")))
+
+
+def closed_ring():
+    problems, figures = check("closed_ring")
+    assert problems == [], problems
+    assert (figures["rings"], figures["devices"]) == (1, 2), figures
+
+
+def ring_gap():
+    problems, _ = check("ring_gap")
+    assert problems[0] == ("guard ring open: tap region at (-2.000, -2.000)-(4.000, 2.000) um "
+                           "has no hole"), problems
+    assert len(only(problems, "is not inside a guard ring's hole")) == 2, problems
+
+
+def two_holes():
+    only(check("two_holes")[0], "guard ring at (-2.000, -2.000)-(4.000, 2.000) um has 2 holes")
+
+
+def partial_ring():
+    problems, _ = check("partial_ring")
+    assert problems == [
+        "device at (1.100, -0.420)-(2.300, 0.420) um is not inside a guard ring's hole",
+        "device at (4.400, -0.420)-(5.600, 0.420) um is not inside a guard ring's hole"], problems
+
+
+def no_tap():
+    assert check("no_tap")[0] == ["no guard ring: no tap (65/44) shapes"] + [
+        f"device at ({left:.3f}, -0.420)-({left + 1.2:.3f}, 0.420) um is not inside a guard ring's hole"
+        for left in (-0.6, 1.4)]
+
+
+def no_top_cell():
+    assert check("empty")[0] == ["expected one top cell, found 0 (none)"]
+
+
+def two_top_cells():
+    only(check("two_tops")[0], "expected one top cell, found 2")
+
+
+def missing_file():
+    path = os.path.join(BUILD, "absent.gds")
+    assert layout_check.check_file(path) == (["no such file"], {})
+    status, output = run(path)
+    assert status == 1 and f"{path}: FAIL: no such file" in output, output
+
+
+def not_gds():
+    only(layout_check.check_file(case_path("closed_ring"))[0], "not a GDS file")
+
+
+def truncated():
+    path = render("balanced")
+    with open(path, "rb") as stream:
+        data = stream.read()
+    with open(path, "wb") as stream:
+        stream.write(data[:len(data) // 2])
+    status, output = run("--centroid", path)
+    assert status == 1, output
+    assert f"{path}: FAIL: cannot read: Unexpected end-of-file" in output, output
+    assert "Traceback" not in output and "layout check: 0 passed, 1 failed" in output, output
+
+
+def balanced():
+    problems, figures = check("balanced", centroid=True)
+    assert problems == [], problems
+    assert sorted(figures["groups"]) == ["d0", "d1"], figures
+    assert figures["groups"]["d0"].gates == 2 and figures["devices"] == 18, figures
+
+
+def balanced_command():
+    status, output = run("--centroid", render("balanced"))
+    assert status == 0, output
+    assert "balanced.gds: pass (1 rings, 18 devices, 2 groups)" in output, output
+    assert "balanced.gds: array: centroid (5.0000, 0.0000) um" in output, output
+
+
+def dummy_net_option():
+    problems, figures = check("balanced", centroid=True, dummy_net="none")
+    assert problems == [] and sorted(figures["groups"]) == ["d0", "d1", "s"], (problems, figures)
+
+
+def shift_x():
+    problems, _ = check("shift_x", centroid=True)
+    assert offset_of(problems, "d0") == "(1.250, 0.000) nm", problems
+    assert offset_of(problems, "d1") == "(-1.250, 0.000) nm", problems
+
+
+def shift_y():
+    problems, _ = check("shift_y", centroid=True)
+    assert offset_of(problems, "d1") == "(0.000, 1.250) nm", problems
+    assert offset_of(problems, "d0") == "(0.000, -1.250) nm", problems
+
+
+def opposite_both_orders():
+    centre = check("balanced", centroid=True)[1]["array"].centroid()
+    for name, sign in (("opposite_a", 1), ("opposite_b", -1)):
+        problems, figures = check(name, centroid=True)
+        assert figures["array"].centroid() == centre, name
+        assert offset_of(problems, "d0") == f"({2.5 * sign:.3f}, 0.000) nm", problems
+        assert offset_of(problems, "d1") == f"({-2.5 * sign:.3f}, 0.000) nm", problems
+
+
+def array_4x8():
+    problems, figures = check("array_4x8", centroid=True)
+    assert problems == [], problems
+    assert [group.gates for group in figures["groups"].values()] == [4] * 8, figures
+
+
+def array_4x8_shift():
+    # one segment moved 5 dbu moves its group by 5/4 and the array by 5/32
+    problems, figures = check("array_4x8_shift", centroid=True)
+    assert len(problems) == 8, problems
+    centre = figures["array"].centroid()
+    for name, group in figures["groups"].items():
+        expected = Fraction(35, 32) if name == "d3" else Fraction(-5, 32)
+        assert group.centroid()[0] - centre[0] == expected, name
+    assert offset_of(problems, "d3") == "(1.094, 0.000) nm", problems
+
+
+def no_label():
+    only(check("no_label", centroid=True)[0], "device at (5.400, -0.420)-(6.600, 0.420) um has no drain label")
+
+
+def two_labels():
+    only(check("two_labels", centroid=True)[0], "device at (1.400, -0.420)-(2.600, 0.420) um has two labels: d0, d1")
+
+
+def no_poly():
+    problems, _ = check("no_poly", centroid=True)
+    assert len(only(problems, "has no gate")) == 4, problems
+    only(problems, "fewer than two groups (none)")
+
+
+def hand_centroid():
+    _, figures = check("hand_centroid", centroid=True)
+    groups = figures["groups"]
+    assert groups["a"].area2 == 4_000_000 and groups["b"].area2 == 8_000_000, figures
+    assert groups["a"].centroid() == (2000, 500), groups["a"].centroid()
+    assert groups["b"].centroid() == (Fraction(625, 2), 6125), groups["b"].centroid()
+    assert figures["array"].centroid() == (875, 4250), figures["array"].centroid()
+    status, output = run("--centroid", render("hand_centroid"))
+    assert status == 1, output
+    for line in ("group a: 1 gates, gate area 2.0000 um2, centroid (2.0000, 0.5000) um",
+                 "group b: 1 gates, gate area 4.0000 um2, centroid (0.3125, 6.1250) um",
+                 "array: centroid (0.8750, 4.2500) um"):
+        assert f"hand_centroid.gds: {line}\n" in output, output
+
+
+def pick_both_orders():
+    first, _ = check("pick_a", centroid=True)
+    second, _ = check("pick_b", centroid=True)
+    assert first == second, (first, second)
+    assert len(first) == 2, first
+    assert offset_of(first, "d0") == "(5.000, 0.000) nm", first
+    assert offset_of(first, "d1") == "(-2.500, 0.000) nm", first
+
+
+def several_files():
+    status, output = run(render("closed_ring"), render("ring_gap"))
+    assert status == 1, output
+    assert "ring_gap.gds: FAIL: guard ring open" in output, output
+    assert output.rstrip().endswith("layout check: 1 passed, 1 failed"), output
+
+
+def bad_command_line():
+    status, output = run("--centroid")
+    assert status == 2 and "usage" in output, output
+
+
+case("garbled_refused", garbled_refused)
+case("closed_ring", closed_ring)
+case("ring_gap", ring_gap)
+case("two_holes", two_holes)
+case("partial_ring", partial_ring)
+case("no_tap", no_tap)
+case("no_top_cell", no_top_cell)
+case("two_top_cells", two_top_cells)
+case("missing_file", missing_file)
+case("not_gds", not_gds)
+case("truncated", truncated)
+case("balanced", balanced)
+case("balanced_command", balanced_command)
+case("dummy_net_option", dummy_net_option)
+case("shift_x", shift_x)
+case("shift_y", shift_y)
+case("opposite_both_orders", opposite_both_orders)
+case("array_4x8", array_4x8)
+case("array_4x8_shift", array_4x8_shift)
+case("no_label", no_label)
+case("two_labels", two_labels)
+case("no_poly", no_poly)
+case("hand_centroid", hand_centroid)
+case("pick_both_orders", pick_both_orders)
+case("several_files", several_files)
+case("bad_command_line", bad_command_line)
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
