@@ -96,6 +96,10 @@ grid = [(f"d{group}", column * 2000, line * 2000) for line, groups in enumerate(
 ring_grid = ring(-1500, -1500, 15500, 7500)
 write("array_4x8", "# eight groups of four, rows d0..d7, d7..d0, d7..d0, d0..d7",
       ["# ring"] + ring_grid + ["", "# segments"] + array(grid) + segments(f"d{group}" for group in range(8)))
+write("array_4x8_group_shift", "# 4 x 8 array with all four d3 segments moved +5 dbu in x",
+      ["# ring"] + ring_grid + ["", "# segments"]
+      + array(grid, {index: (5, 0) for index, site in enumerate(grid) if site[0] == "d3"})
+      + segments(f"d{group}" for group in range(8)))
 write("array_4x8_shift", "# 4 x 8 array with the d3 segment of the first row moved +5 dbu in x",
       ["# ring"] + ring_grid + ["", "# segments"] + array(grid, {3: (5, 0)}) + segments(f"d{group}" for group in range(8)))
 

@@ -237,6 +237,15 @@ def array_4x8_shift():
     assert offset_of(problems, "d3") == "(1.094, 0.000) nm", problems
 
 
+def array_4x8_group_shift():
+    # the whole group moved 5 dbu: the array follows by 5/8, leaving the group 4.375 nm off,
+    # which a tolerance of one grid step would let through
+    problems, figures = check("array_4x8_group_shift", centroid=True)
+    assert len(problems) == 8, problems
+    assert offset_of(problems, "d3") == "(4.375, 0.000) nm", problems
+    assert offset_of(problems, "d0") == "(-0.625, 0.000) nm", problems
+
+
 def no_label():
     only(check("no_label", centroid=True)[0], "device at (5.400, -0.420)-(6.600, 0.420) um has no drain label")
 
@@ -306,6 +315,7 @@ case("shift_y", shift_y)
 case("opposite_both_orders", opposite_both_orders)
 case("array_4x8", array_4x8)
 case("array_4x8_shift", array_4x8_shift)
+case("array_4x8_group_shift", array_4x8_group_shift)
 case("no_label", no_label)
 case("two_labels", two_labels)
 case("no_poly", no_poly)
