@@ -78,13 +78,16 @@ First review
      - Every transistor variant is signed off inside a wrapper that adds our p-tap ring and a
        labelled ``vsub`` pin, and its schematic wrapper has the same pin.
      - ``signoff run signoff/primitives.toml``: lvs passes on all six ``current_cell`` and five
-       ``switch_pair`` wrappers.
+       ``switch_pair`` wrappers and the three ``unit_array`` wrappers.
    * - 7
      - medium
      - A centroid tolerance of one grid step lets a unit displaced by one step through, because
        the centroid of the 32-segment array moves only 0.625 nm with it.
      - The centroid is compared exactly, as integer area-weighted sums in database units.
-     - The layout check and its one-step test cases, with the ``unit_array`` generator.
+     - ``tests/test_layout_check.py`` in ``make test``: with every segment of one group of the
+       4 × 8 case moved by 5 nm the group stays 4.375 nm off the array centroid and fails, and
+       so do one segment moved in x or in y and two groups moved in opposite orders. The built
+       arrays pass ``make layout-check``.
    * - 8
      - medium
      - A wildcard pending row let a met item fall back to SIGNOFF OPEN unnoticed, the layout
@@ -92,7 +95,8 @@ First review
      - CI fails on any non-zero exit and on a last line other than SIGNOFF PASS or SIGNOFF
        OPEN. The wildcard rows are replaced by one row for each unmet item.
      - ``tests/run`` (what ``make test`` and ``.ci/run`` call). ``signoff/pending`` has no
-       wildcard row. The layout check joins CI as its own step when it is written.
+       wildcard row. The layout check is its own step of ``make test``, and it is the command
+       of the ``guard_ring_broken`` fault, which signoff's faults check catches.
    * - 9
      - medium
      - A two-pole loop crossing at 50 MHz with 60° of margin needs about 22 ns to settle to

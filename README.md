@@ -13,7 +13,7 @@ what the build has just made.
 | Magic with sky130A under `$PDK_ROOT` (default `/opt/pdk`) | drawing every layout |
 | xschem | schematics, exported as LVS netlists in batch mode |
 | netgen | LVS, run by `signoff` |
-| KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`, and its Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`) for the layout check |
 | ngspice | benches and the sizing script's comparison |
 | tclsh 8.6, GNU make | the build and the tests |
 | `signoff` | the project's sign-off, required |
@@ -32,6 +32,7 @@ make test    # what CI runs: unit tests, the build, signoff, the pending list, "
 ```
 
 `make views` builds only the layouts (`build/gds/`) and netlists (`build/netlist/`).
+`make layout-check` runs the layout check on the built wrappers.
 `make sizing` reruns the sizing script, which rewrites `sizing/sizes.tcl`. `make slice-figures`
 copies the unit-slice figures of the last primitive sign-off into `sizing/slice.csv`, from which
 the sizing script chooses the switch. `make crossings` runs the unit slice once at the crossings
@@ -47,13 +48,45 @@ message before anything is drawn.
 |---|---|---|
 | `current_cell` | `nfet_01v8_lvt` source device under an `nfet_01v8_lvt` or `nfet_03v3_nvt` cascode, with drain, gate and source straps | `d cg g s` |
 | `switch_pair` | two switches, each with a half-width dummy on the opposite phase | `outp outn q qb com` |
-| `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box | its net |
+| `unit_array` | common-centroid array of `nfet_01v8_lvt` segments in groups, inside one ring of shorted dummy segments | `d0` … `dN-1 g s` |
+| `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box, optionally with tap teeth from its left side | its net |
 | `wrap` | a bare cell inside a `ptap_ring`, with the `vsub` body pin | the cell's, and `vsub` |
 
 A bare transistor cell has no tap, so every variant is signed off in its wrapper, and the
-schematic wrapper has the same `vsub` pin. The variants are listed in `lib/pantile/sweep.tcl`:
+schematic wrapper has the same `vsub` pin. An array is too wide for its ring alone to keep every
+diffusion within the kit's 15 um latch-up distance of a tap, so its wrapper's ring grows a tap
+tooth along each gap between device rows. The teeth hang from the left side only, which keeps the
+ring one polygon with one hole.
+
+`unit_array` takes the group count, the segments per group, the segment device (`w`, `l`,
+`fingers`) and the pattern, a list of rows of group numbers with the bottom row first. It refuses
+a pattern in which any group's centroid is off the array's. Each segment's drain carries a label
+with its group's net, and each dummy's a label `s`, so that the layout check can tell the groups
+apart from the layout alone. The sub-DAC's array is eight groups (the reference `d0` and the
+units `d1` to `d7`) of four segments, each segment a quarter of the sized source device, with one
+segment of every group in each of the four rows. The variants are listed in `lib/pantile/sweep.tcl`:
 the sized unit, the ends and a middle of each parameter, both cascode devices, and rings of
 0.5 um to 2 um width around cells from 4 um to 60 um across.
+
+## Layout check
+
+`checks/layout_check.py` reads the GDS that Magic wrote, flattened, and knows nothing of the
+generators' parameters. Run it in `$PYTHON_EXE`:
+
+```
+$PYTHON_EXE checks/layout_check.py build/gds/*_wrap.gds
+$PYTHON_EXE checks/layout_check.py --centroid build/gds/unit_array_*_wrap.gds
+```
+
+Every merged tap polygon must be a ring with exactly one hole, and every diffusion must lie inside
+a ring's hole. With `--centroid`, each diffusion is a segment of the group that its label names,
+or a dummy if the label is `s`, and the gate areas (poly over diffusion) of every group must have
+the array's centroid exactly. The comparison uses the integer sums Σ(a·x) · A_all = Σ_all(a·x) ·
+A_group in database units, because a 5 nm tolerance would let a whole group of the 32-segment
+array through one grid step off (it stays 4.375 nm off, since the array follows it by 0.625 nm).
+The check prints each group's gate area and centroid, and exits 1 on a failure, on a missing
+layer or label, and on a file that cannot be read. `make test` runs it as its own step, and the
+`guard_ring_broken` fault runs it on layouts whose rings have a 5 nm gap.
 
 ## Sizing
 
@@ -71,6 +104,7 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 |---|---|
 | `lib/pantile/` | the generators and shared helpers |
 | `lib/build_layouts.tcl` | the Magic script that draws every swept variant |
+| `checks/` | the layout check |
 | `sizing/` | the sizing script, the device fits and the generated sizes |
 | `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
 | `benches/` | ngspice decks that `signoff` runs, and `run_slice.py` for slice studies on the schematic netlists |
@@ -81,10 +115,10 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 
 ## Development
 
-The primitive sign-off (drc, lvs and pex on eleven wrapped variants, the `cell` bench and both
-unit-slice benches at the seven corners at 1.2 V and again at 1.14 V, and the `dummy_shorted`
-fault) took 12 s of wall time on eight cores in the `make test` run of 2026-12-22 at 20:25 UTC,
-and the whole `make test` took 20 s. The figures quoted in `doc/design_review.rst` and in the
+The primitive sign-off (drc, lvs and pex on fourteen wrapped variants, the `cell` bench and both
+unit-slice benches at the seven corners at 1.2 V and again at 1.14 V, and the `dummy_shorted` and
+`guard_ring_broken` faults) took 12 s of wall time in the `make test` run of 2026-12-22 at
+21:14 UTC, and the whole `make test` took 20 s. The figures quoted in `doc/design_review.rst` and in the
 unit-slice report come from `build/signoff/primitives/spec/values.csv` of the same commit, whose
 slice figures are kept in `sizing/slice.csv`.
 
