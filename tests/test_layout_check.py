@@ -14,31 +14,7 @@ BUILD = os.path.join(ROOT, "build", "tests", "layout_check")
 CHECK = os.path.join(ROOT, "checks", "layout_check.py")
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 import layout_check  # noqa: E402
-
-passed = 0
-failed = 0
-
-
-def case(name, body):
-    global passed, failed
-    try:
-        body()
-    except Exception as problem:  # a failing case is printed and counted
-        print(f"FAIL {name}: {problem!r}")
-        failed += 1
-    else:
-        print(f"PASS {name}")
-        passed += 1
-
-
-def expect_raises(kind, text, body):
-    try:
-        body()
-    except kind as problem:
-        if text not in str(problem):
-            raise AssertionError(f"'{problem}' does not say '{text}'")
-        return
-    raise AssertionError("no exception")
+from testlib import case, expect_raises, finish  # noqa: E402
 
 
 def case_path(name):
@@ -323,5 +299,4 @@ case("hand_centroid", hand_centroid)
 case("pick_both_orders", pick_both_orders)
 case("several_files", several_files)
 case("bad_command_line", bad_command_line)
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

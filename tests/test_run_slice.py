@@ -7,32 +7,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "primitives"))
 import run_slice  # noqa: E402
+from testlib import case, expect_raises, finish  # noqa: E402
 
 GOOD = "\n".join(f"{name} = 1.5" for name in run_slice.FIGURES)
-passed = 0
-failed = 0
-
-
-def case(name, body):
-    global passed, failed
-    try:
-        body()
-    except Exception as problem:  # a failing case is printed and counted
-        print(f"FAIL {name}: {problem!r}")
-        failed += 1
-    else:
-        print(f"PASS {name}")
-        passed += 1
-
-
-def expect_raises(kind, text, body):
-    try:
-        body()
-    except kind as problem:
-        if text not in str(problem):
-            raise AssertionError(f"'{problem}' does not say '{text}'")
-        return
-    raise AssertionError("no exception")
 
 
 def parse_good():
@@ -74,5 +51,4 @@ case("parse_garbled", parse_garbled)
 case("least_both_orders", least_both_orders)
 case("least_empty", least_empty)
 case("cascode_override", cascode_override)
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()
