@@ -177,6 +177,14 @@ case teeth_too_narrow {
     refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.285 8.0}}} \
         "tooth height 0.285 um is under 0.29 um"
 }
+case teeth_too_short {
+    refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4 0.485}}} \
+        "tooth length 0.485 um is under 0.49 um"
+}
+case teeth_at_shortest {
+    lassign [pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4 0.49}}] cell
+    expect_equal $cell ptap_ring_w10p0_h10p0_t0p5_k1_y2p0_p3p0_s0p4_x0p49
+}
 case teeth_reach_far_side {
     refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4 9.735}}} \
         "come within 0.27 um of the ring's other sides"

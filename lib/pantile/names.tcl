@@ -6,6 +6,8 @@ namespace eval pantile {
     variable min_finger_w 0.42
     variable grid 0.005
     variable tooth_min_height 0.29
+    # A tooth's contact row starts 0.2 um in and stops 0.12 um short of its end
+    variable tooth_min_length 0.49
     variable tap_spacing 0.27
     variable ports {
         current_cell {d cg g s vsub}
@@ -119,6 +121,10 @@ proc pantile::check_teeth {teeth box_w box_h} {
     }
     if {$height < $tooth_min_height - 1e-9} {
         error "pantile: ptap_ring tooth height $height um is under $tooth_min_height um, too narrow for a tap contact"
+    }
+    variable tooth_min_length
+    if {$length < $tooth_min_length - 1e-9} {
+        error "pantile: ptap_ring tooth length $length um is under $tooth_min_length um, too short for its contact row"
     }
     if {$count > 1 && $pitch - $height < $tap_spacing - 1e-9} {
         error "pantile: ptap_ring teeth $pitch um apart leave less than $tap_spacing um between them"
