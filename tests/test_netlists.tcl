@@ -318,7 +318,7 @@ proc check_unit_array {path params {sizes {}}} {
     foreach instance [dict get $subckts $cell instances] {
         set name [dict get $instance name]
         set nodes [dict get $instance nodes]
-        set params [dict get $instance params]
+        set values [dict get $instance params]
         if {![dict exists $want $nodes]} {
             lappend problems "$cell: $name is connected as $nodes, neither a segment nor a dummy"
             continue
@@ -328,12 +328,12 @@ proc check_unit_array {path params {sizes {}}} {
             lappend problems "$cell: $name is [dict get $instance target], not sky130_fd_pr__$device"
         }
         foreach {key value} [list w $w l $l nf $fingers] {
-            if {![dict exists $params $key] || ![same_number [dict get $params $key] $value]} {
-                lappend problems "$cell: $name has $key=[expr {[dict exists $params $key] ? [dict get $params $key] : {none}}], not $value"
+            if {![dict exists $values $key] || ![same_number [dict get $values $key] $value]} {
+                lappend problems "$cell: $name has $key=[expr {[dict exists $values $key] ? [dict get $values $key] : {none}}], not $value"
             }
         }
-        if {[dict exists $params m] && ![same_number [dict get $params m] 1]} {
-            lappend problems "$cell: $name has m=[dict get $params m]"
+        if {[dict exists $values m] && ![same_number [dict get $values m] 1]} {
+            lappend problems "$cell: $name has m=[dict get $values m]"
         }
     }
     dict for {nodes count} $want {

@@ -243,8 +243,22 @@ foreach pattern $patterns {
     }
 }
 
+# One variant's schematic and netlist; a failure is counted and the others go on
+proc export_variant {script} {
+    global failures
+    if {[catch {uplevel 1 $script} message]} {
+        puts stderr $message
+        incr failures
+    }
+}
+
+proc export_wrapped {sch cell ports} {
+    set wrapper [pantile::wrapper_name $cell]
+    export_netlist $sch $wrapper $ports [list $wrapper $cell]
+}
+
 foreach params [dict get $sweep current_cell] {
-    set status [catch {
+    export_variant {
         set cell [pantile::current_cell_name $params]
         set values [dict create \
             w [number [dict get $params w]] l [number [dict get $params l]] \
@@ -252,17 +266,12 @@ foreach params [dict get $sweep current_cell] {
             cascode_w [number [dict get $params cascode_w]] cascode_l [number [dict get $params cascode_l]] \
             cascode_fingers [dict get $params cascode_fingers]]
         set sch [write_cell current_cell $cell $values 1]
-        set ports [dict get $pantile::ports current_cell]
-        export_netlist $sch [pantile::wrapper_name $cell] $ports [list [pantile::wrapper_name $cell] $cell]
-    } message]
-    if {$status} {
-        puts stderr $message
-        incr failures
+        export_wrapped $sch $cell [dict get $pantile::ports current_cell]
     }
 }
 
 foreach params [dict get $sweep switch_pair] {
-    set status [catch {
+    export_variant {
         set cell [pantile::switch_pair_name $params]
         lassign [pantile::dummy_size $params] dummy_w dummy_fingers
         set values [dict create \
@@ -270,23 +279,14 @@ foreach params [dict get $sweep switch_pair] {
             l [number [dict get $params l]] fingers [dict get $params fingers] \
             dummy_w [number $dummy_w] dummy_fingers $dummy_fingers]
         set sch [write_cell switch_pair $cell $values 1]
-        set ports [dict get $pantile::ports switch_pair]
-        export_netlist $sch [pantile::wrapper_name $cell] $ports [list [pantile::wrapper_name $cell] $cell]
-    } message]
-    if {$status} {
-        puts stderr $message
-        incr failures
+        export_wrapped $sch $cell [dict get $pantile::ports switch_pair]
     }
 }
 
 foreach params [dict get $sweep unit_array] {
-    set status [catch {
+    export_variant {
         lassign [write_unit_array $params] cell sch ports
-        export_netlist $sch [pantile::wrapper_name $cell] $ports [list [pantile::wrapper_name $cell] $cell]
-    } message]
-    if {$status} {
-        puts stderr $message
-        incr failures
+        export_wrapped $sch $cell $ports
     }
 }
 

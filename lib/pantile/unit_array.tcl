@@ -35,6 +35,8 @@ proc pantile::unit_array {params} {
     variable gate_via_drop
     variable spine_gap
     variable spine_pitch
+    variable tooth_gap
+    variable tooth_height
     variable via1_size
     variable grid
     set cell [unit_array_name $params]
@@ -75,6 +77,10 @@ proc pantile::unit_array {params} {
         set source_xs {}
         set gate_xs {}
         set drain_xs [dict create]
+        set track_ys {}
+        for {set group 0} {$group < $groups} {incr group} {
+            lappend track_ys [grid_round [expr {$y + $finger_w / 2.0 + $first_track + $group * $track_pitch}]]
+        }
         for {set column 0} {$column < $columns} {incr column} {
             set x [grid_round [expr {$column * $pitch_x}]]
             set segment [draw_device $device $x $y $finger_w $l $fingers bottom]
@@ -105,7 +111,7 @@ proc pantile::unit_array {params} {
                 via1_at $gate_x $gate_y $via1_size
                 lappend gate_xs $gate_x
             }
-            set track_y [grid_round [expr {$y + $finger_w / 2.0 + $first_track + $group * $track_pitch}]]
+            set track_y [lindex $track_ys $group]
             foreach drain_x $drains {
                 paint_rect metal1 [column_strip $drain_x $y $track_y]
                 via1_at $drain_x $track_y $via1_size
@@ -125,7 +131,7 @@ proc pantile::unit_array {params} {
             lappend gate_ys $gate_y
         }
         dict for {group xs} $drain_xs {
-            set track_y [grid_round [expr {$y + $finger_w / 2.0 + $first_track + $group * $track_pitch}]]
+            set track_y [lindex $track_ys $group]
             track_to_spine $xs $track_y $track_half [lindex $spines $group]
             dict lappend drain_ys $group $track_y
         }
@@ -148,8 +154,6 @@ proc pantile::unit_array {params} {
     }
     label_ports unit_array $shapes
     record $cell unit_array $shapes
-    variable tooth_gap
-    variable tooth_height
     record_teeth $cell [list [expr {$rows - 1}] [grid_round [expr {$finger_w / 2.0 + $tooth_gap}]] \
         $pitch_y $tooth_height [grid_round $right_edge]]
     return [list $cell [port_boxes $shapes]]
