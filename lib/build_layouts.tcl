@@ -13,7 +13,7 @@ if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
 file mkdir $gds_dir
 
 # Layouts of variants that left the sweep would otherwise stay behind
-foreach pattern {current_cell_n_* switch_pair_* unit_array_* ptap_ring_*} {
+foreach pattern {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_*} {
     foreach path [glob -nocomplain -directory $gds_dir $pattern.gds] {
         file delete $path
     }

@@ -57,7 +57,31 @@ case unknown_cascode_device {
     refused {pantile::current_cell [cell_params cascode_device nfet_nokit]} "device 'nfet_nokit' is unknown"
 }
 case unknown_polarity {
-    refused {pantile::current_cell [cell_params polarity p]} "polarity 'p' is unknown"
+    refused {pantile::current_cell [cell_params polarity q]} "polarity 'q' is unknown"
+}
+
+# PMOS cells take the pfet for both devices
+proc pmos_params {args} {
+    return [dict merge [cell_params polarity p cascode_device pfet_01v8_lvt] $args]
+}
+case pmos_source_l_under_floor {
+    refused {pantile::current_cell [pmos_params l 0.345]} "l = 0.345 um is under the 0.35 um floor of pfet_01v8_lvt"
+}
+case pmos_cascode_l_under_floor {
+    refused {pantile::current_cell [pmos_params cascode_l 0.345]} "under the 0.35 um floor of pfet_01v8_lvt"
+}
+case pmos_with_nmos_cascode {
+    refused {pantile::current_cell [pmos_params cascode_device nfet_01v8_lvt]} "does not match polarity p"
+}
+case nmos_with_pmos_cascode {
+    refused {pantile::current_cell [cell_params cascode_device pfet_01v8_lvt]} "does not match polarity n"
+}
+case pmos_finger_under_floor {
+    refused {pantile::current_cell [pmos_params w 0.83]} "under 0.42 um"
+}
+case pmos_at_floor {
+    lassign [pantile::current_cell [pmos_params]] cell
+    expect_equal $cell current_cell_p_w0p84_l0p35_f2_cplvt_wc0p42_lc0p35_fc1
 }
 case missing_parameter {
     refused {pantile::current_cell [dict remove [cell_params] cascode_l]} "needs parameter 'cascode_l'"
@@ -123,6 +147,24 @@ case ring_short_box {
 case ring_at_floor {
     lassign [pantile::ptap_ring {box {0 0 3 2} width 0.29 net vsub}] cell
     expect_equal $cell ptap_ring_w3p0_h2p0_t0p29
+}
+case nwell_ring_width_under_floor {
+    refused {pantile::nwell_ring {box {0 0 5 5} width 0.285 net vwell}} "nwell_ring width 0.285 um is under 0.29 um"
+}
+case nwell_ring_unknown_well {
+    refused {pantile::nwell_ring {box {0 0 5 5} width 0.5 net vwell well half}} "well 'half' is unknown"
+}
+case nwell_ring_teeth_too_narrow {
+    refused {pantile::nwell_ring {box {0 0 10 10} width 0.5 net vwell teeth {1 2.0 3.0 0.285 8.0}}} \
+        "nwell_ring tooth height 0.285 um"
+}
+case nwell_ring_at_floor {
+    lassign [pantile::nwell_ring {box {0 0 3 2} width 0.29 net vwell}] cell
+    expect_equal $cell nwell_ring_w3p0_h2p0_t0p29
+}
+case nwell_ring_full {
+    lassign [pantile::nwell_ring {box {0 0 3 2} width 0.29 net vwell well full}] cell
+    expect_equal $cell nwell_ring_w3p0_h2p0_t0p29_full
 }
 
 # unit arrays
@@ -219,6 +261,11 @@ case current_cell_ports {
     lassign [pantile::current_cell [cell_params]] cell
     lassign [pantile::wrap $cell 0.5] wrapper
     expect_equal [missing_ports $wrapper [dict get $pantile::ports current_cell]] {}
+}
+case pmos_cell_ports {
+    lassign [pantile::current_cell [pmos_params]] cell
+    lassign [pantile::wrap $cell 0.5] wrapper
+    expect_equal [missing_ports $wrapper [dict get $pantile::ports current_cell_p]] {}
 }
 case switch_pair_ports {
     lassign [pantile::switch_pair [pair_params]] cell

@@ -229,10 +229,10 @@ proc check_devices {subckts cell ports expected} {
     return $problems
 }
 
-proc current_cell_devices {source cascode} {
+proc current_cell_devices {source cascode {body vsub}} {
     return [list \
-        [list source {=mid g s vsub} {*}$source] \
-        [list cascode {d cg =mid vsub} {*}$cascode]]
+        [list source [list =mid g s $body] {*}$source] \
+        [list cascode [list d cg =mid $body] {*}$cascode]]
 }
 
 proc switch_pair_devices {switch dummy} {
@@ -253,7 +253,7 @@ proc check_current_cell {path params {sizes {}}} {
         return [list $subckts]
     }
     set cell [pantile::current_cell_name $params]
-    set ports [dict get $pantile::ports current_cell]
+    set ports [dict get $pantile::ports [pantile::current_cell_kind $params]]
     set problems [check_wrapper $subckts [pantile::wrapper_name $cell] $cell $ports]
     lappend problems {*}[check_ports $subckts $cell $ports]
     if {[llength $problems]} {
@@ -264,9 +264,10 @@ proc check_current_cell {path params {sizes {}}} {
             [size_of [dict get $sizes source]] [size_of [dict get $sizes cascode]]]
     } else {
         dict with params {}
+        set source_device [expr {$polarity eq "p" ? "pfet_01v8_lvt" : "nfet_01v8_lvt"}]
         set expected [current_cell_devices \
-            [list nfet_01v8_lvt $w $l $fingers] \
-            [list $cascode_device $cascode_w $cascode_l $cascode_fingers]]
+            [list $source_device $w $l $fingers] \
+            [list $cascode_device $cascode_w $cascode_l $cascode_fingers] [lindex $ports end]]
     }
     return [check_devices $subckts $cell $ports $expected]
 }
@@ -473,6 +474,14 @@ proc expect_problem {problems pattern} {
     }
     return {}
 }
+set case_pmos {polarity p w 0.84 l 0.35 fingers 2 cascode_device pfet_01v8_lvt cascode_w 0.42 cascode_l 0.35 cascode_fingers 1}
+report "case good PMOS current_cell" [check_current_cell [file join $case_dir netlist_good_pmos.spice] $case_pmos]
+report "case PMOS cell with an NMOS source" [expect_problem \
+    [check_current_cell [file join $case_dir netlist_pmos_nmos_source.spice] $case_pmos] \
+    "Msource is sky130_fd_pr__nfet_01v8_lvt, not sky130_fd_pr__pfet_01v8_lvt"]
+report "case PMOS cell with its body on vsub" [expect_problem \
+    [check_current_cell [file join $case_dir netlist_pmos_vsub.spice] $case_pmos] \
+    "has ports 'd cg g s vsub', not 'd cg g s vwell'"]
 set stale [stale_bench stale_size {^(xcascode .* w=)\S+} {\1100.0}]
 report "case bench with a stale size" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
     "xcascode has w=100.0"]

@@ -233,7 +233,7 @@ set sweep [pantile::sweep]
 set failures 0
 
 # Variants dropped from the sweep, such as an old sizing, would otherwise stay behind
-set patterns {current_cell_n_* switch_pair_* unit_array_* ptap_ring_*}
+set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_*}
 foreach pattern $patterns {
     foreach path [glob -nocomplain -directory $sch_dir $pattern] {
         file delete $path
@@ -260,13 +260,14 @@ proc export_wrapped {sch cell ports} {
 foreach params [dict get $sweep current_cell] {
     export_variant {
         set cell [pantile::current_cell_name $params]
+        set kind [pantile::current_cell_kind $params]
         set values [dict create \
             w [number [dict get $params w]] l [number [dict get $params l]] \
             fingers [dict get $params fingers] cascode_device [dict get $params cascode_device] \
             cascode_w [number [dict get $params cascode_w]] cascode_l [number [dict get $params cascode_l]] \
             cascode_fingers [dict get $params cascode_fingers]]
-        set sch [write_cell current_cell $cell $values 1]
-        export_wrapped $sch $cell [dict get $pantile::ports current_cell]
+        set sch [write_cell $kind $cell $values 1]
+        export_wrapped $sch $cell [dict get $pantile::ports $kind]
     }
 }
 

@@ -1,10 +1,10 @@
-# NMOS cascode current cell: lvt source device below, cascode above, no tap
+# Cascode current cell: lvt source device below, cascode above, no tap; NMOS or PMOS
 
 namespace eval pantile {
     # Metal1 strap joining the source device's drains to the cascode's sources
     variable strap_gap 0.2
     variable strap_height 0.4
-    variable cascode_gap {nfet_01v8_lvt 0.2 nfet_03v3_nvt 0.2}
+    variable cascode_gap {nfet_01v8_lvt 0.2 nfet_03v3_nvt 0.2 pfet_01v8_lvt 0.2}
 }
 
 # Via rows on a contact column: tall enough for several cuts on wide fingers
@@ -40,12 +40,14 @@ proc pantile::current_cell {params} {
     if {[cell_exists $cell]} {
         return [list $cell [port_boxes [recorded $cell]]]
     }
+    set kind [current_cell_kind $params]
     dict with params {}
+    set source_device [expr {$polarity eq "p" ? "pfet_01v8_lvt" : "nfet_01v8_lvt"}]
     set source_w [grid_round [expr {double($w) / $fingers}]]
     set cascode_finger_w [grid_round [expr {double($cascode_w) / $cascode_fingers}]]
 
     open_cell $cell
-    set source [draw_device nfet_01v8_lvt 0 0 $source_w $l $fingers bottom]
+    set source [draw_device $source_device 0 0 $source_w $l $fingers bottom]
 
     # Drain to cascode strap
     set strap_y1 [expr {$source_w / 2.0 + $strap_gap}]
@@ -79,12 +81,17 @@ proc pantile::current_cell {params} {
     set source_bar [via_bar [every_other [dict get $source columns] 1] 0 [via_height $source_w]]
     set drain_bar [via_bar [every_other [dict get $cascode columns] 0] $cascode_y [via_height $cascode_finger_w]]
 
+    # One n-well over both devices, as their own wells would stand too close apart
+    if {$polarity eq "p"} {
+        paint_rect nwell [cell_bbox]
+    }
+
     set shapes [dict create \
         d [list metal2 $drain_bar] \
         cg [list metal1 [dict get $cascode gate_bar]] \
         g [list metal1 [dict get $source gate_bar]] \
         s [list metal2 $source_bar]]
-    label_ports current_cell $shapes
-    record $cell current_cell $shapes
+    label_ports $kind $shapes
+    record $cell $kind $shapes
     return [list $cell [port_boxes $shapes]]
 }

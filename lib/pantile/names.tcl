@@ -1,8 +1,9 @@
 # Cell names, ports and parameter rules shared by the layout generators and the schematic export
 
 namespace eval pantile {
-    variable devices {nfet_01v8_lvt nfet_03v3_nvt}
-    variable min_l {nfet_01v8_lvt 0.35 nfet_03v3_nvt 0.5}
+    variable devices {nfet_01v8_lvt nfet_03v3_nvt pfet_01v8_lvt}
+    variable min_l {nfet_01v8_lvt 0.35 nfet_03v3_nvt 0.5 pfet_01v8_lvt 0.35}
+    variable polarity_devices {n {nfet_01v8_lvt nfet_03v3_nvt} p {pfet_01v8_lvt}}
     variable min_finger_w 0.42
     variable grid 0.005
     variable tooth_min_height 0.29
@@ -11,8 +12,10 @@ namespace eval pantile {
     variable tap_spacing 0.27
     variable ports {
         current_cell {d cg g s vsub}
+        current_cell_p {d cg g s vwell}
         switch_pair  {outp outn q qb com vsub}
         ptap_ring    {vsub}
+        nwell_ring   {vwell}
     }
 }
 
@@ -23,7 +26,7 @@ proc pantile::token {value} {
 }
 
 proc pantile::device_token {device} {
-    return [dict get {nfet_01v8_lvt lvt nfet_03v3_nvt nvt} $device]
+    return [dict get {nfet_01v8_lvt lvt nfet_03v3_nvt nvt pfet_01v8_lvt plvt} $device]
 }
 
 proc pantile::on_grid {value} {
@@ -74,14 +77,24 @@ proc pantile::require {params keys what {optional {}}} {
 }
 
 proc pantile::current_cell_name {params} {
+    variable polarity_devices
     require $params {polarity w l fingers cascode_device cascode_w cascode_l cascode_fingers} current_cell
     dict with params {}
-    if {$polarity ne "n"} {
-        error "pantile: current_cell polarity '$polarity' is unknown (only n is drawn)"
+    if {![dict exists $polarity_devices $polarity]} {
+        error "pantile: current_cell polarity '$polarity' is unknown (use n or p)"
     }
-    check_device "current_cell source" nfet_01v8_lvt $w $l $fingers
+    set source_device [lindex [dict get $polarity_devices $polarity] 0]
+    check_device "current_cell source" $source_device $w $l $fingers
     check_device "current_cell cascode" $cascode_device $cascode_w $cascode_l $cascode_fingers
-    return "current_cell_n_w[token $w]_l[token $l]_f${fingers}_c[device_token $cascode_device]_wc[token $cascode_w]_lc[token $cascode_l]_fc${cascode_fingers}"
+    if {$cascode_device ni [dict get $polarity_devices $polarity]} {
+        error "pantile: current_cell cascode '$cascode_device' does not match polarity $polarity"
+    }
+    return "current_cell_${polarity}_w[token $w]_l[token $l]_f${fingers}_c[device_token $cascode_device]_wc[token $cascode_w]_lc[token $cascode_l]_fc${cascode_fingers}"
+}
+
+# Layout and schematic kind of a current cell, which sets its body port
+proc pantile::current_cell_kind {params} {
+    return [expr {[dict get $params polarity] eq "p" ? "current_cell_p" : "current_cell"}]
 }
 
 # The dummy takes half the fingers of an even switch, or one finger of half its width
@@ -104,53 +117,69 @@ proc pantile::switch_pair_name {params} {
 
 # Teeth {count first pitch height length} are tap strips out from the ring's left side into its box,
 # one every pitch from first up, all clear of the other three sides
-proc pantile::check_teeth {teeth box_w box_h} {
+proc pantile::check_teeth {kind teeth box_w box_h} {
     variable tooth_min_height
     variable tap_spacing
     if {[llength $teeth] != 5} {
-        error "pantile: ptap_ring teeth '$teeth' must be {count first pitch height length} in um"
+        error "pantile: $kind teeth '$teeth' must be {count first pitch height length} in um"
     }
     lassign $teeth count first pitch height length
     if {![string is integer -strict $count] || $count < 1} {
-        error "pantile: ptap_ring teeth count '$count' must be a whole number of at least 1"
+        error "pantile: $kind teeth count '$count' must be a whole number of at least 1"
     }
     foreach value [list $first $pitch $height $length] {
         if {![string is double -strict $value] || ![on_grid $value]} {
-            error "pantile: ptap_ring teeth '$teeth' must be numbers on the 0.005 um grid"
+            error "pantile: $kind teeth '$teeth' must be numbers on the 0.005 um grid"
         }
     }
     if {$height < $tooth_min_height - 1e-9} {
-        error "pantile: ptap_ring tooth height $height um is under $tooth_min_height um, too narrow for a tap contact"
+        error "pantile: $kind tooth height $height um is under $tooth_min_height um, too narrow for a tap contact"
     }
     variable tooth_min_length
     if {$length < $tooth_min_length - 1e-9} {
-        error "pantile: ptap_ring tooth length $length um is under $tooth_min_length um, too short for its contact row"
+        error "pantile: $kind tooth length $length um is under $tooth_min_length um, too short for its contact row"
     }
     if {$count > 1 && $pitch - $height < $tap_spacing - 1e-9} {
-        error "pantile: ptap_ring teeth $pitch um apart leave less than $tap_spacing um between them"
+        error "pantile: $kind teeth $pitch um apart leave less than $tap_spacing um between them"
     }
     set top [expr {$first + ($count - 1) * $pitch + $height}]
     if {$first < $tap_spacing - 1e-9 || $top > $box_h - $tap_spacing + 1e-9 || $length > $box_w - $tap_spacing + 1e-9} {
-        error "pantile: ptap_ring teeth '$teeth' come within $tap_spacing um of the ring's other sides"
+        error "pantile: $kind teeth '$teeth' come within $tap_spacing um of the ring's other sides"
     }
 }
 
 proc pantile::ptap_ring_name {params} {
-    require $params {box width net} ptap_ring teeth
+    return [ring_name ptap_ring $params {}]
+}
+
+proc pantile::nwell_ring_name {params} {
+    set name [ring_name nwell_ring $params well]
+    if {[dict exists $params well]} {
+        set well [dict get $params well]
+        if {$well ni {band full}} {
+            error "pantile: nwell_ring well '$well' is unknown (use band or full)"
+        }
+        append name _$well
+    }
+    return $name
+}
+
+proc pantile::ring_name {kind params optional} {
+    require $params {box width net} $kind [concat teeth $optional]
     dict with params {}
     if {[llength $box] != 4} {
-        error "pantile: ptap_ring box '$box' must be {x1 y1 x2 y2} in um"
+        error "pantile: $kind box '$box' must be {x1 y1 x2 y2} in um"
     }
     lassign $box x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
-        error "pantile: ptap_ring box '$box' is empty"
+        error "pantile: $kind box '$box' is empty"
     }
     if {$width < 0.29} {
-        error "pantile: ptap_ring width $width um is under 0.29 um, too narrow for a tap contact"
+        error "pantile: $kind width $width um is under 0.29 um, too narrow for a tap contact"
     }
-    set name "ptap_ring_w[token [expr {$x2 - $x1}]]_h[token [expr {$y2 - $y1}]]_t[token $width]"
+    set name "${kind}_w[token [expr {$x2 - $x1}]]_h[token [expr {$y2 - $y1}]]_t[token $width]"
     if {[info exists teeth]} {
-        check_teeth $teeth [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+        check_teeth $kind $teeth [expr {$x2 - $x1}] [expr {$y2 - $y1}]
         lassign $teeth count first pitch height length
         append name "_k${count}_y[token $first]_p[token $pitch]_s[token $height]_x[token $length]"
     }

@@ -49,6 +49,9 @@ proc pantile::sweep {} {
         [dict create polarity n w 48.0 l 20.0 fingers 8 cascode_device nfet_01v8_lvt cascode_w 32.0 cascode_l 2.0 cascode_fingers 4] \
         [dict create polarity n w 8.0 l 4.0 fingers 2 cascode_device nfet_03v3_nvt cascode_w 0.42 cascode_l 0.5 cascode_fingers 1] \
         [dict create polarity n w 25.0 l 12.5 fingers 4 cascode_device nfet_03v3_nvt cascode_w 16.0 cascode_l 2.0 cascode_fingers 2] \
+        [dict create polarity p w 0.84 l 0.35 fingers 2 cascode_device pfet_01v8_lvt cascode_w 0.42 cascode_l 0.35 cascode_fingers 1] \
+        [dict create polarity p w 16.0 l 2.0 fingers 4 cascode_device pfet_01v8_lvt cascode_w 8.0 cascode_l 0.5 cascode_fingers 2] \
+        [dict create polarity p w 24.0 l 4.0 fingers 4 cascode_device pfet_01v8_lvt cascode_w 12.0 cascode_l 1.0 cascode_fingers 2] \
     ]
     set pairs [list \
         $sized_pair \
@@ -68,7 +71,7 @@ proc pantile::sweep {} {
     ]
 
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
-    set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0}
+    set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0 0.5 0.5 0.75}
     set pair_rings {0.5 0.5 1.0 0.75 1.0}
     set array_rings {0.5 0.75 1.0}
     if {[llength $cell_rings] != [llength $cells] || [llength $pair_rings] != [llength $pairs]

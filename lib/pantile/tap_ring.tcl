@@ -1,4 +1,4 @@
-# Closed p-tap guard ring: tap diffusion, licon, li, mcon and metal1 all the way round
+# Closed guard rings of p-tap or n-tap: tap diffusion, licon, li, mcon and metal1 all the way round
 
 namespace eval pantile {
     # Tap beyond a contact row: across the ring, and past its ends (licon.7 wants 0.12 one way)
@@ -6,6 +6,12 @@ namespace eval pantile {
     variable ring_contact_end 0.12
     # Gap between the side rows and the top and bottom rows, over licon and mcon spacing
     variable ring_contact_gap 0.2
+    # N-well beyond an n-tap on each side (difftap.10)
+    variable ntap_well_enclosure 0.18
+    variable ring_layers {
+        p {tap psubstratepdiff contact psubstratepcontact}
+        n {tap nsubstratendiff contact nsubstratencontact}
+    }
 }
 
 # Rectangles of a ring of thickness width around the inner rect; the corners overlap
@@ -48,11 +54,23 @@ proc pantile::ring_contacts {inner width} {
 # The cell is drawn with the box's lower left corner at its origin, so that rings of one size
 # share one cell; the ports and outer box come back in the box's own coordinates
 proc pantile::ptap_ring {params} {
-    set cell [ptap_ring_name $params]
+    return [tap_ring p [ptap_ring_name $params] $params]
+}
+
+# An n-tap ring sits in a band of n-well over the ring, or in n-well over its whole box (well full)
+proc pantile::nwell_ring {params} {
+    return [tap_ring n [nwell_ring_name $params] $params]
+}
+
+proc pantile::tap_ring {type cell params} {
+    variable ring_layers
+    set well band
     dict with params {}
     lassign $box x1 y1 x2 y2
     set inner [list 0 0 [grid_round [expr {$x2 - $x1}]] [grid_round [expr {$y2 - $y1}]]]
     set width [grid_round $width]
+    set tap [dict get $ring_layers $type tap]
+    set tap_contact [dict get $ring_layers $type contact]
 
     set own_side [lindex [ring_sides $inner $width] 0]
     if {[cell_exists $cell]} {
@@ -65,17 +83,18 @@ proc pantile::ptap_ring {params} {
 
         # Tap, li and metal1 over the whole ring
         foreach rect [ring_sides $inner $width] {
-            paint_rect psubstratepdiff $rect
+            paint_rect $tap $rect
             paint_rect locali $rect
             paint_rect metal1 $rect
         }
 
         foreach rect [ring_contacts $inner $width] {
-            paint_rect psubstratepcontact $rect
+            paint_rect $tap_contact $rect
             paint_rect viali $rect
         }
 
         # Teeth carry tap and li only, so metal1 can cross them
+        set tooth_rects {}
         if {[info exists teeth]} {
             variable ring_contact_side
             variable ring_contact_end
@@ -84,16 +103,36 @@ proc pantile::ptap_ring {params} {
             for {set tooth 0} {$tooth < $count} {incr tooth} {
                 set bottom [expr {$first + $tooth * $pitch}]
                 set rect [list [expr {-$width}] $bottom $length [expr {$bottom + $height}]]
-                paint_rect psubstratepdiff $rect
+                lappend tooth_rects $rect
+                paint_rect $tap $rect
                 paint_rect locali $rect
-                paint_rect psubstratepcontact [list $ring_contact_gap [expr {$bottom + $ring_contact_side}] \
+                paint_rect $tap_contact [list $ring_contact_gap [expr {$bottom + $ring_contact_side}] \
                     [expr {$length - $ring_contact_end}] [expr {$bottom + $height - $ring_contact_side}]]
+            }
+        }
+
+        # N-well
+        if {$type eq "n"} {
+            variable ntap_well_enclosure
+            set margin $ntap_well_enclosure
+            if {$well eq "full"} {
+                paint_rect nwell [list [expr {-$width - $margin}] [expr {-$width - $margin}] \
+                    [expr {[lindex $inner 2] + $width + $margin}] [expr {[lindex $inner 3] + $width + $margin}]]
+            } else {
+                set band_inner [list $margin $margin [expr {[lindex $inner 2] - $margin}] [expr {[lindex $inner 3] - $margin}]]
+                foreach rect [ring_sides $band_inner [expr {$width + 2 * $margin}]] {
+                    paint_rect nwell $rect
+                }
+                foreach rect $tooth_rects {
+                    lassign $rect left bottom right top
+                    paint_rect nwell [list $left [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]]
+                }
             }
         }
 
         set shapes [dict create $net [list metal1 [lmap value $own_side {grid_round $value}]]]
         label_rect $net metal1 $own_side 1
-        record $cell ptap_ring $shapes
+        record $cell [expr {$type eq "p" ? "ptap_ring" : "nwell_ring"}] $shapes
     }
 
     set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
