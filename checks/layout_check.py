@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Guard ring closure and common-centroid check of Magic GDS for sky130."""
+"""Guard ring, deep n-well and common-centroid check of Magic GDS for sky130."""
 
 import argparse
 import os
@@ -11,6 +11,10 @@ import klayout.db as db
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NWELL = (64, 20)
+DNWELL = (64, 18)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -107,26 +111,101 @@ class Moments:
                 and self.moment_y6 * whole.area2 == whole.moment_y6 * self.area2)
 
 
-def check_rings(taps, devices, dbu):
+class Ring:
+    def __init__(self, kind, polygon):
+        self.kind = kind
+        self.box = polygon.bbox()
+        self.region = db.Region(polygon)
+        self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+
+
+def with_implants(region, psdm, nsdm):
+    """Each polygon of region with whether it overlaps psdm and whether it overlaps nsdm."""
+    on_psdm = set(region.overlapping(psdm).each())
+    on_nsdm = set(region.overlapping(nsdm).each())
+    return [(polygon, polygon in on_psdm, polygon in on_nsdm) for polygon in region.each()]
+
+
+def implant_problem(name, place, on_psdm, on_nsdm):
+    if on_psdm and on_nsdm:
+        return f"{name} at {place} has both implants (psdm 94/20 and nsdm 93/44)"
+    if not on_psdm and not on_nsdm:
+        return f"{name} at {place} has no implant (psdm 94/20 or nsdm 93/44)"
+    return None
+
+
+def check_rings(taps, devices, psdm, nsdm, dbu):
     problems = []
-    holes = []
+    rings = []
+    counts = {"p-tap": 0, "n-tap": 0}
     if taps.is_empty():
         problems.append("no guard ring: no tap (65/44) shapes")
-    for ring in taps.each():
-        count = ring.holes()
-        if count == 0:
-            problems.append(f"guard ring open: tap region at {where(ring.bbox(), dbu)} has no hole")
-        elif count > 1:
-            problems.append(f"guard ring at {where(ring.bbox(), dbu)} has {count} holes")
+    for tap, on_psdm, on_nsdm in with_implants(taps, psdm, nsdm):
+        place = where(tap.bbox(), dbu)
+        problem = implant_problem("tap region", place, on_psdm, on_nsdm)
+        if problem:
+            problems.append(problem)
+            continue
+        kind = "p-tap" if on_psdm else "n-tap"
+        counts[kind] += 1
+        holes = tap.holes()
+        if holes == 0:
+            problems.append(f"guard ring open: {kind} region at {place} has no hole")
+        elif holes > 1:
+            problems.append(f"{kind} guard ring at {place} has {holes} holes")
         else:
-            holes.append(db.Region(db.Polygon(list(ring.each_point_hole(0)))))
+            rings.append(Ring(kind, tap))
+
     if devices.is_empty():
         problems.append("no device: no diff (65/20) shapes")
-    for device in devices.each():
+    for device, on_psdm, on_nsdm in with_implants(devices, psdm, nsdm):
+        place = where(device.bbox(), dbu)
+        problem = implant_problem("device", place, on_psdm, on_nsdm)
+        if problem:
+            problems.append(problem)
+            continue
+        kind, needed, article = ("PMOS", "n-tap", "an") if on_psdm else ("NMOS", "p-tap", "a")
         alone = db.Region(device)
-        if not any((alone - hole).is_empty() for hole in holes):
-            problems.append(f"device at {where(device.bbox(), dbu)} is not inside a guard ring's hole")
-    return problems, taps.count()
+        if not any(ring.kind == needed and (alone - ring.hole).is_empty() for ring in rings):
+            problems.append(f"{kind} device at {place} is not inside {article} {needed} ring's hole")
+    return problems, rings, counts
+
+
+def check_deep_nwells(deep_nwells, nwells, devices, rings, dbu):
+    problems = []
+    p_rings = [ring for ring in rings if ring.kind == "p-tap"]
+    n_rings = [ring for ring in rings if ring.kind == "n-tap"]
+    for deep in deep_nwells.each():
+        place = where(deep.bbox(), dbu)
+        well = db.Region(deep)
+
+        # isolated p-well rings
+        held = [ring for ring in p_rings if not ring.region.interacting(well).is_empty()]
+        if not held:
+            problems.append(f"deep n-well at {place} holds no p-tap ring")
+        inner = db.Region()
+        for ring in held:
+            if not (ring.region - well).is_empty():
+                problems.append(f"p-tap ring at {where(ring.box, dbu)} is not wholly inside "
+                                f"the deep n-well at {place}")
+            inner += ring.hole
+
+        # devices of those rings
+        for device in devices.overlapping(inner).each():
+            if not (db.Region(device) - well).is_empty():
+                problems.append(f"device at {where(device.bbox(), dbu)} is not inside "
+                                f"the deep n-well at {place}")
+
+        # n-well over the edge, where lying on the n-well's own edge counts as bare
+        edges = well.edges()
+        for bare in edges.outside_part(nwells).merged().each():
+            problems.append(f"deep n-well edge bare: {where(bare.bbox(), dbu)} is not inside n-well")
+        for cover in nwells.interacting(edges.inside_part(nwells)).each():
+            cover_region = db.Region(cover)
+            if not any((ring.region - cover_region).is_empty() for ring in n_rings):
+                problems.append(f"n-well at {where(cover.bbox(), dbu)} over the deep n-well edge "
+                                f"holds no closed n-tap ring")
+    return problems
 
 
 def check_centroid(devices, gates, texts, dummy_net, dbu):
@@ -182,8 +261,13 @@ def check_file(path, centroid=False, dummy_net="s"):
     dbu = layout.dbu
     taps = flat_region(layout, top, TAP)
     devices = flat_region(layout, top, DIFF)
-    problems, rings = check_rings(taps, devices, dbu)
-    figures = {"dbu": dbu, "rings": rings, "devices": devices.count()}
+    psdm = flat_region(layout, top, PSDM)
+    nsdm = flat_region(layout, top, NSDM)
+    problems, rings, counts = check_rings(taps, devices, psdm, nsdm, dbu)
+    deep_nwells = flat_region(layout, top, DNWELL)
+    problems += check_deep_nwells(deep_nwells, flat_region(layout, top, NWELL), devices, rings, dbu)
+    figures = {"dbu": dbu, "rings": taps.count(), "p_rings": counts["p-tap"], "n_rings": counts["n-tap"],
+               "deep_nwells": deep_nwells.count(), "devices": devices.count()}
 
     if centroid:
         gates = devices & flat_region(layout, top, POLY)
@@ -227,7 +311,8 @@ def main(arguments=None):
                 print(f"{path}: FAIL: {problem}")
             failed += 1
             continue
-        summary = f"{figures['rings']} rings, {figures['devices']} devices"
+        summary = (f"{figures['rings']} rings ({figures['p_rings']} p-tap, {figures['n_rings']} n-tap), "
+                   f"{figures['deep_nwells']} deep n-wells, {figures['devices']} devices")
         if options.centroid:
             summary += f", {len(figures['groups'])} groups"
         print(f"{path}: pass ({summary})")

@@ -17,6 +17,11 @@ import layout_check  # noqa: E402
 from testlib import case, expect_raises, finish  # noqa: E402
 
 
+RING = "(-2.000, -2.000)-(2.000, 2.000) um"
+DEVICE = "(-0.600, -0.420)-(0.600, 0.420) um"
+DEEP = "(-6.000, -5.000)-(6.000, 5.000) um"
+
+
 def case_path(name):
     return os.path.join(CASES, f"layout_{name}.txt")
 
@@ -98,31 +103,95 @@ def garbled_refused():
 def closed_ring():
     problems, figures = check("closed_ring")
     assert problems == [], problems
-    assert (figures["rings"], figures["devices"]) == (1, 2), figures
+    assert (figures["rings"], figures["p_rings"], figures["n_rings"], figures["devices"]) == (1, 1, 0, 2), figures
 
 
 def ring_gap():
     problems, _ = check("ring_gap")
-    assert problems[0] == ("guard ring open: tap region at (-2.000, -2.000)-(4.000, 2.000) um "
+    assert problems[0] == ("guard ring open: p-tap region at (-2.000, -2.000)-(4.000, 2.000) um "
                            "has no hole"), problems
-    assert len(only(problems, "is not inside a guard ring's hole")) == 2, problems
+    assert len(only(problems, "is not inside a p-tap ring's hole")) == 2, problems
 
 
 def two_holes():
-    only(check("two_holes")[0], "guard ring at (-2.000, -2.000)-(4.000, 2.000) um has 2 holes")
+    only(check("two_holes")[0], "p-tap guard ring at (-2.000, -2.000)-(4.000, 2.000) um has 2 holes")
 
 
 def partial_ring():
     problems, _ = check("partial_ring")
     assert problems == [
-        "device at (1.100, -0.420)-(2.300, 0.420) um is not inside a guard ring's hole",
-        "device at (4.400, -0.420)-(5.600, 0.420) um is not inside a guard ring's hole"], problems
+        "NMOS device at (1.100, -0.420)-(2.300, 0.420) um is not inside a p-tap ring's hole",
+        "NMOS device at (4.400, -0.420)-(5.600, 0.420) um is not inside a p-tap ring's hole"], problems
 
 
 def no_tap():
     assert check("no_tap")[0] == ["no guard ring: no tap (65/44) shapes"] + [
-        f"device at ({left:.3f}, -0.420)-({left + 1.2:.3f}, 0.420) um is not inside a guard ring's hole"
+        f"NMOS device at ({left:.3f}, -0.420)-({left + 1.2:.3f}, 0.420) um is not inside a p-tap ring's hole"
         for left in (-0.6, 1.4)]
+
+
+def nwell_ring():
+    problems, figures = check("nwell_ring")
+    assert problems == [], problems
+    assert (figures["p_rings"], figures["n_rings"], figures["devices"]) == (0, 1, 1), figures
+
+
+def nwell_ring_gap():
+    assert check("nwell_ring_gap")[0] == [
+        f"guard ring open: n-tap region at {RING} has no hole",
+        f"PMOS device at {DEVICE} is not inside an n-tap ring's hole"]
+
+
+def ntap_around_nmos():
+    assert check("ntap_around_nmos")[0] == [f"NMOS device at {DEVICE} is not inside a p-tap ring's hole"]
+
+
+def swapped():
+    assert check("swapped")[0] == [
+        f"NMOS device at {DEVICE} is not inside a p-tap ring's hole",
+        "PMOS device at (5.400, -0.420)-(6.600, 0.420) um is not inside an n-tap ring's hole"]
+
+
+def implants():
+    for name, first in (("tap_no_implant", f"tap region at {RING} has no implant (psdm 94/20 or nsdm 93/44)"),
+                        ("tap_both_implants", f"tap region at {RING} has both implants (psdm 94/20 and nsdm 93/44)"),
+                        ("diff_no_implant", f"device at {DEVICE} has no implant (psdm 94/20 or nsdm 93/44)"),
+                        ("diff_both_implants", f"device at {DEVICE} has both implants (psdm 94/20 and nsdm 93/44)")):
+        problems, _ = check(name)
+        assert problems[0] == first, (name, problems)
+
+
+def deep_nwell():
+    problems, figures = check("dnwell")
+    assert problems == [], problems
+    assert (figures["rings"], figures["p_rings"], figures["n_rings"], figures["deep_nwells"]) == (3, 2, 1, 1), figures
+    status, output = run(render("dnwell"))
+    assert status == 0, output
+    assert "dnwell.gds: pass (3 rings (2 p-tap, 1 n-tap), 1 deep n-wells, 2 devices)" in output, output
+
+
+def deep_nwell_short():
+    # the right device sticks out of the deep n-well by 5 dbu, and so does the ring around it
+    short = "(-6.000, -5.000)-(1.595, 5.000) um"
+    assert check("dnwell_short")[0] == [
+        f"p-tap ring at (-3.500, -2.500)-(3.500, 2.500) um is not wholly inside the deep n-well at {short}",
+        f"device at (0.400, -0.420)-(1.600, 0.420) um is not inside the deep n-well at {short}",
+        "deep n-well edge bare: (1.595, -3.500)-(1.595, 3.500) um is not inside n-well"]
+
+
+def deep_nwell_bare_edge():
+    assert sorted(check("dnwell_bare_edge")[0]) == [
+        "deep n-well edge bare: (5.995, 5.000)-(6.000, 5.000) um is not inside n-well",
+        "deep n-well edge bare: (6.000, 4.995)-(6.000, 5.000) um is not inside n-well"]
+
+
+def deep_nwell_no_inner_ring():
+    assert check("dnwell_no_inner_ring")[0] == [f"deep n-well at {DEEP} holds no p-tap ring"]
+
+
+def deep_nwell_no_ntap():
+    assert check("dnwell_no_ntap")[0] == [
+        "n-well at (-6.500, -5.500)-(6.500, 5.500) um over the deep n-well edge holds no closed n-tap ring"]
 
 
 def no_top_cell():
@@ -166,7 +235,7 @@ def balanced():
 def balanced_command():
     status, output = run("--centroid", render("balanced"))
     assert status == 0, output
-    assert "balanced.gds: pass (1 rings, 18 devices, 2 groups)" in output, output
+    assert "balanced.gds: pass (1 rings (1 p-tap, 0 n-tap), 0 deep n-wells, 18 devices, 2 groups)" in output, output
     assert "balanced.gds: array: centroid (5.0000, 0.0000) um" in output, output
 
 
@@ -278,6 +347,16 @@ case("ring_gap", ring_gap)
 case("two_holes", two_holes)
 case("partial_ring", partial_ring)
 case("no_tap", no_tap)
+case("nwell_ring", nwell_ring)
+case("nwell_ring_gap", nwell_ring_gap)
+case("ntap_around_nmos", ntap_around_nmos)
+case("swapped", swapped)
+case("implants", implants)
+case("deep_nwell", deep_nwell)
+case("deep_nwell_short", deep_nwell_short)
+case("deep_nwell_bare_edge", deep_nwell_bare_edge)
+case("deep_nwell_no_inner_ring", deep_nwell_no_inner_ring)
+case("deep_nwell_no_ntap", deep_nwell_no_ntap)
 case("no_top_cell", no_top_cell)
 case("two_top_cells", two_top_cells)
 case("missing_file", missing_file)
