@@ -13,7 +13,7 @@ if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
 file mkdir $gds_dir
 
 # Layouts of variants that left the sweep would otherwise stay behind
-foreach pattern {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_*} {
+foreach pattern {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* deep_nwell_*} {
     foreach path [glob -nocomplain -directory $gds_dir $pattern.gds] {
         file delete $path
     }
@@ -50,6 +50,14 @@ foreach params [dict get $sweep unit_array] ring_width [dict get $sweep unit_arr
     build {
         lassign [pantile::unit_array $params] cell
         lassign [pantile::wrap $cell $ring_width] wrapper
+        puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+foreach {kind params} [dict get $sweep deep_nwell] {
+    build {
+        lassign [pantile::$kind $params] cell
+        lassign [pantile::wrap_deep_nwell $cell] wrapper
         puts "wrote [pantile::write_gds $wrapper $gds_dir]"
     }
 }

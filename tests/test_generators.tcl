@@ -144,9 +144,12 @@ case ring_empty_box {
 case ring_short_box {
     refused {pantile::ptap_ring {box {0 0 5} width 0.5 net vsub}} "must be {x1 y1 x2 y2}"
 }
+case ring_net_garbled {
+    refused {pantile::ptap_ring {box {0 0 5 5} width 0.5 net {v sub}}} "must be a plain net name"
+}
 case ring_at_floor {
     lassign [pantile::ptap_ring {box {0 0 3 2} width 0.29 net vsub}] cell
-    expect_equal $cell ptap_ring_w3p0_h2p0_t0p29
+    expect_equal $cell ptap_ring_vsub_w3p0_h2p0_t0p29
 }
 case nwell_ring_width_under_floor {
     refused {pantile::nwell_ring {box {0 0 5 5} width 0.285 net vwell}} "nwell_ring width 0.285 um is under 0.29 um"
@@ -160,11 +163,45 @@ case nwell_ring_teeth_too_narrow {
 }
 case nwell_ring_at_floor {
     lassign [pantile::nwell_ring {box {0 0 3 2} width 0.29 net vwell}] cell
-    expect_equal $cell nwell_ring_w3p0_h2p0_t0p29
+    expect_equal $cell nwell_ring_vwell_w3p0_h2p0_t0p29
 }
 case nwell_ring_full {
     lassign [pantile::nwell_ring {box {0 0 3 2} width 0.29 net vwell well full}] cell
-    expect_equal $cell nwell_ring_w3p0_h2p0_t0p29_full
+    expect_equal $cell nwell_ring_vwell_w3p0_h2p0_t0p29_full
+}
+
+# deep n-wells
+proc deep_params {args} {
+    return [dict merge {box {0 0 5 4} width 0.5 ground avss well avdd substrate vsub} $args]
+}
+case deep_nwell_pwell_too_narrow {
+    refused {pantile::deep_nwell [deep_params box {0 0 0.005 4} width 0.3]} \
+        "isolated p-well, 0.865 um across, is under the 1.27 um n-well spacing"
+}
+case deep_nwell_pwell_at_spacing {
+    lassign [pantile::deep_nwell [deep_params box {0 0 0.41 4} width 0.3]] cell
+    expect_equal $cell deep_nwell_avss_w0p41_h4p0_t0p3
+}
+case deep_nwell_ring_too_narrow {
+    refused {pantile::deep_nwell [deep_params width 0.285]} "deep_nwell width 0.285 um is under 0.29 um"
+}
+case deep_nwell_nets_shared {
+    refused {pantile::deep_nwell [deep_params substrate avss]} "must be three different nets"
+}
+case deep_nwell_missing_net {
+    refused {pantile::deep_nwell [dict remove [deep_params] well]} "deep_nwell needs parameter 'well'"
+}
+case deep_nwell_redrawn_on_other_nets {
+    refused {pantile::deep_nwell [deep_params box {0 0 0.41 4} width 0.3 well vdd]} "already drawn on nets"
+}
+case deep_nwell_steps {
+    set steps [pantile::deep_nwell_steps 0.5]
+    expect_equal [lmap key {nwell_in ntap_in ntap_out dnwell_out nwell_out substrate_in substrate_out} {
+        dict get $steps $key}] {0.630 0.810 1.310 1.660 2.060 2.190 2.690}
+}
+case deep_nwell_wide_ntap_widens_band {
+    set steps [pantile::deep_nwell_steps 1.5]
+    expect_equal [dict get $steps nwell_out] 3.490
 }
 
 # unit arrays
@@ -225,7 +262,7 @@ case teeth_too_short {
 }
 case teeth_at_shortest {
     lassign [pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4 0.49}}] cell
-    expect_equal $cell ptap_ring_w10p0_h10p0_t0p5_k1_y2p0_p3p0_s0p4_x0p49
+    expect_equal $cell ptap_ring_vsub_w10p0_h10p0_t0p5_k1_y2p0_p3p0_s0p4_x0p49
 }
 case teeth_reach_far_side {
     refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.4 9.735}}} \
@@ -245,7 +282,7 @@ case teeth_garbled {
 }
 case teeth_at_limits {
     lassign [pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {2 0.27 0.67 0.29 9.73}}] cell
-    expect_equal $cell ptap_ring_w10p0_h10p0_t0p5_k2_y0p27_p0p67_s0p29_x9p73
+    expect_equal $cell ptap_ring_vsub_w10p0_h10p0_t0p5_k2_y0p27_p0p67_s0p29_x9p73
 }
 
 # a drawn cell labels every port of its kind on metal
@@ -276,6 +313,15 @@ case unit_array_ports {
     lassign [pantile::unit_array [array_params]] cell
     lassign [pantile::wrap $cell 0.5] wrapper
     expect_equal [missing_ports $wrapper {d0 d1 g s vsub}] {}
+}
+case deep_nwell_wrapper_ports {
+    lassign [pantile::switch_pair [pair_params]] cell
+    lassign [pantile::wrap_deep_nwell $cell 0.5] wrapper
+    expect_equal [missing_ports $wrapper {outp outn q qb com avss avdd vsub}] {}
+}
+case deep_nwell_refuses_pmos {
+    lassign [pantile::current_cell [pmos_params]] cell
+    refused [list pantile::wrap_deep_nwell $cell 0.5] "takes a current_cell or switch_pair, not a current_cell_p"
 }
 case missing_port_is_seen {
     expect_equal [missing_ports current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap {d nowhere}] nowhere

@@ -137,8 +137,11 @@ proc check_ports {subckts name ports} {
     return {}
 }
 
-# wrapper holds one call of the cell, pins passed straight through
-proc check_wrapper {subckts wrapper cell ports} {
+# wrapper holds one call of the cell, pins passed straight through unless nodes says otherwise
+proc check_wrapper {subckts wrapper cell ports {nodes ""}} {
+    if {$nodes eq ""} {
+        set nodes $ports
+    }
     set problems [check_ports $subckts $wrapper $ports]
     if {[llength $problems]} {
         return $problems
@@ -151,8 +154,8 @@ proc check_wrapper {subckts wrapper cell ports} {
     if {[dict get $instance target] ne $cell} {
         lappend problems "$wrapper calls [dict get $instance target], not $cell"
     }
-    if {[dict get $instance nodes] ne $ports} {
-        lappend problems "$wrapper passes '[dict get $instance nodes]', not '$ports'"
+    if {[dict get $instance nodes] ne $nodes} {
+        lappend problems "$wrapper passes '[dict get $instance nodes]', not '$nodes'"
     }
     if {[dict size [dict get $instance params]]} {
         lappend problems "$wrapper passes parameters to $cell: [dict get $instance params]"
@@ -270,6 +273,17 @@ proc check_current_cell {path params {sizes {}}} {
             [list $cascode_device $cascode_w $cascode_l $cascode_fingers] [lindex $ports end]]
     }
     return [check_devices $subckts $cell $ports $expected]
+}
+
+# A deep n-well wrapper hands avss to the cell as its body; avdd and vsub reach no device
+proc check_deep_wrapper {path kind params} {
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    set cell [pantile::${kind}_name $params]
+    set ports [dict get $pantile::ports $kind]
+    return [check_wrapper $subckts [pantile::dnwell_wrapper_name $cell] $cell \
+        [pantile::dnwell_wrapper_ports $ports] [concat [lrange $ports 0 end-1] avss]]
 }
 
 proc check_switch_pair {path params {sizes {}}} {
@@ -482,6 +496,14 @@ report "case PMOS cell with an NMOS source" [expect_problem \
 report "case PMOS cell with its body on vsub" [expect_problem \
     [check_current_cell [file join $case_dir netlist_pmos_vsub.spice] $case_pmos] \
     "has ports 'd cg g s vsub', not 'd cg g s vwell'"]
+report "case good deep n-well wrapper" \
+    [check_deep_wrapper [file join $case_dir netlist_good_dnwell.spice] switch_pair $case_pair]
+report "case deep n-well wrapper with the body on vsub" [expect_problem \
+    [check_deep_wrapper [file join $case_dir netlist_dnwell_body_vsub.spice] switch_pair $case_pair] \
+    "passes 'outp outn q qb com vsub', not 'outp outn q qb com avss'"]
+report "case deep n-well wrapper without avdd" [expect_problem \
+    [check_deep_wrapper [file join $case_dir netlist_dnwell_no_avdd.spice] switch_pair $case_pair] \
+    "has ports 'outp outn q qb com avss vsub'"]
 set stale [stale_bench stale_size {^(xcascode .* w=)\S+} {\1100.0}]
 report "case bench with a stale size" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
     "xcascode has w=100.0"]
@@ -554,6 +576,11 @@ foreach params [dict get $sweep unit_array] {
     set cell [pantile::unit_array_name $params]
     set path [file join $netlist_dir [pantile::wrapper_name $cell].spice]
     report "netlist $cell" [check_unit_array $path $params]
+}
+foreach {kind params} [dict get $sweep deep_nwell] {
+    set cell [pantile::${kind}_name $params]
+    report "netlist $cell in deep n-well" \
+        [check_deep_wrapper [file join $netlist_dir [pantile::dnwell_wrapper_name $cell].spice] $kind $params]
 }
 set sized_array [pantile::sized_unit_array]
 set path [file join $netlist_dir [pantile::wrapper_name [pantile::unit_array_name $sized_array]].spice]

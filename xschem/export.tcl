@@ -58,6 +58,26 @@ proc write_cell {kind cell values wrapped} {
     return [file join $sch_dir $wrapper.sch]
 }
 
+# The deep n-well wrapper is the plain one with the body on avss, and the n-well ring and substrate
+# as pins of their own that no device touches
+proc write_dnwell_wrapper {kind cell} {
+    global template_dir sch_dir
+    set text [fill [file join $template_dir ${kind}_wrap.sch] [dict create cell [file join $sch_dir $cell]]]
+    set text [string map {lab=vsub\} lab=avss\}} $text]
+    set places {}
+    foreach {line place} [regexp -all -inline -line {^C \{i\w*pin\.sym\} -40 (-?\d+)} $text] {
+        lappend places $place
+    }
+    set y [expr {[lindex [lsort -integer $places] end] + 30}]
+    foreach pin {avdd vsub} {
+        append text "C {iopin.sym} -40 $y 0 0 {name=p_$pin lab=$pin}\n"
+        incr y 30
+    }
+    set wrapper [pantile::dnwell_wrapper_name $cell]
+    write_text [file join $sch_dir $wrapper.sch] $text
+    return [file join $sch_dir $wrapper.sch]
+}
+
 # Array schematics are drawn here, since their pins and devices follow the group count and pattern
 set sch_header "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -281,6 +301,16 @@ foreach params [dict get $sweep switch_pair] {
             dummy_w [number $dummy_w] dummy_fingers $dummy_fingers]
         set sch [write_cell switch_pair $cell $values 1]
         export_wrapped $sch $cell [dict get $pantile::ports switch_pair]
+    }
+}
+
+foreach {kind params} [dict get $sweep deep_nwell] {
+    export_variant {
+        set cell [pantile::${kind}_name $params]
+        set sch [write_dnwell_wrapper $kind $cell]
+        set wrapper [pantile::dnwell_wrapper_name $cell]
+        export_netlist $sch $wrapper [pantile::dnwell_wrapper_ports [dict get $pantile::ports $kind]] \
+            [list $wrapper]
     }
 }
 

@@ -10,11 +10,6 @@ namespace eval pantile {
     variable teeth_wanted [dict create]
 }
 
-proc pantile::grid_round {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
 proc pantile::set_box {rect} {
     set corners {}
     foreach value $rect {
@@ -104,9 +99,12 @@ proc pantile::port_boxes {ports} {
     return $boxes
 }
 
-# An array's ports follow its group count
+# An array's ports follow its group count, and a deep n-well wrapper's its cell's
 proc pantile::port_order {kind shapes} {
     variable ports
+    if {[string match *_dnwell $kind]} {
+        return [dnwell_wrapper_ports [port_order [string range $kind 0 end-7] $shapes]]
+    }
     if {$kind eq "unit_array"} {
         return [unit_array_ports [llength [lsearch -all -regexp [dict keys $shapes] {^d[0-9]+$}]]]
     }

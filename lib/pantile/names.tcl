@@ -19,6 +19,11 @@ namespace eval pantile {
     }
 }
 
+proc pantile::grid_round {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
 proc pantile::token {value} {
     set text [format %g $value]
     if {[string first . $text] < 0} {append text .0}
@@ -177,7 +182,10 @@ proc pantile::ring_name {kind params optional} {
     if {$width < 0.29} {
         error "pantile: $kind width $width um is under 0.29 um, too narrow for a tap contact"
     }
-    set name "${kind}_w[token [expr {$x2 - $x1}]]_h[token [expr {$y2 - $y1}]]_t[token $width]"
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        error "pantile: $kind net '$net' must be a plain net name"
+    }
+    set name "${kind}_${net}_w[token [expr {$x2 - $x1}]]_h[token [expr {$y2 - $y1}]]_t[token $width]"
     if {[info exists teeth]} {
         check_teeth $kind $teeth [expr {$x2 - $x1}] [expr {$y2 - $y1}]
         lassign $teeth count first pitch height length
@@ -186,8 +194,73 @@ proc pantile::ring_name {kind params optional} {
     return $name
 }
 
+namespace eval pantile {
+    # N-well beyond an n-tap on each side (difftap.10)
+    variable ntap_well_enclosure 0.18
+    # Tap to n-well (psd.5), n-tap inside n-well (difftap.10), n-well over the deep n-well's edge
+    # outside and inside (nwell.5a)
+    variable ptap_nwell_space 0.13
+    variable nwell_dnwell_out 0.4
+    variable nwell_dnwell_in 1.03
+    variable nwell_space 1.27
+    # Deep n-well to an n-well on another net (nwell.7); not drawn, but a neighbour must keep it
+    variable dnwell_nwell_space 4.5
+}
+
+# Distances out from the box edge to each ring and well edge, all on the grid
+proc pantile::deep_nwell_steps {width} {
+    variable ptap_nwell_space
+    variable ntap_well_enclosure
+    variable nwell_dnwell_out
+    variable nwell_dnwell_in
+    set ground_out $width
+    set nwell_in [grid_round [expr {$ground_out + $ptap_nwell_space}]]
+    set ntap_in [grid_round [expr {$nwell_in + $ntap_well_enclosure}]]
+    set ntap_out [grid_round [expr {$ntap_in + $width}]]
+    set nwell_out [grid_round [expr {max($nwell_in + $nwell_dnwell_in + $nwell_dnwell_out,
+        $ntap_out + $ntap_well_enclosure)}]]
+    set dnwell_out [grid_round [expr {$nwell_out - $nwell_dnwell_out}]]
+    set substrate_in [grid_round [expr {$nwell_out + $ptap_nwell_space}]]
+    set substrate_out [grid_round [expr {$substrate_in + $width}]]
+    return [dict create ground_out $ground_out nwell_in $nwell_in ntap_in $ntap_in ntap_out $ntap_out \
+        dnwell_out $dnwell_out nwell_out $nwell_out substrate_in $substrate_in substrate_out $substrate_out]
+}
+
+# The n-well band's inner edges face each other across the isolated p-well, so the box
+# with its ground ring must be at least one n-well spacing across.
+proc pantile::deep_nwell_name {params} {
+    variable nwell_space
+    require $params {box width ground well substrate} deep_nwell teeth
+    dict with params {}
+    set name [ring_name deep_nwell [dict create box $box width $width net $ground] {}]
+    if {[llength [lsort -unique [list $ground $well $substrate]]] != 3} {
+        error "pantile: deep_nwell nets '$ground $well $substrate' must be three different nets"
+    }
+    lassign $box x1 y1 x2 y2
+    set nwell_in [dict get [deep_nwell_steps [grid_round $width]] nwell_in]
+    set hole [expr {min($x2 - $x1, $y2 - $y1) + 2 * $nwell_in}]
+    if {$hole < $nwell_space - 1e-9} {
+        error "pantile: deep_nwell's isolated p-well, [format %g $hole] um across, is under the $nwell_space um n-well spacing (nwell.2a)"
+    }
+    if {[info exists teeth]} {
+        check_teeth deep_nwell $teeth [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+        lassign $teeth count first pitch height length
+        append name "_k${count}_y[token $first]_p[token $pitch]_s[token $height]_x[token $length]"
+    }
+    return $name
+}
+
 proc pantile::wrapper_name {cell} {
     return "${cell}_wrap"
+}
+
+# An NMOS cell in a deep n-well: its body is the isolated ground, beside the well and the substrate
+proc pantile::dnwell_wrapper_name {cell} {
+    return "${cell}_dnwell_wrap"
+}
+
+proc pantile::dnwell_wrapper_ports {ports} {
+    return [concat [lrange $ports 0 end-1] avss avdd vsub]
 }
 
 # Pattern rows are lists of group numbers, bottom row first; one digit or letter a segment in the name

@@ -70,6 +70,9 @@ proc pantile::sweep {} {
         [pantile::sized_unit_array] \
     ]
 
+    # NMOS cells wrapped in a deep n-well, {generator params} each
+    set deep [list switch_pair $sized_pair current_cell $sized_cell]
+
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
     set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0 0.5 0.5 0.75}
     set pair_rings {0.5 0.5 1.0 0.75 1.0}
@@ -79,5 +82,6 @@ proc pantile::sweep {} {
         error "pantile: the sweep needs one ring width for each wrapped variant"
     }
     return [dict create current_cell $cells current_cell_ring $cell_rings \
-        switch_pair $pairs switch_pair_ring $pair_rings unit_array $arrays unit_array_ring $array_rings]
+        switch_pair $pairs switch_pair_ring $pair_rings unit_array $arrays unit_array_ring $array_rings \
+        deep_nwell $deep]
 }

@@ -6,8 +6,6 @@ namespace eval pantile {
     variable ring_contact_end 0.12
     # Gap between the side rows and the top and bottom rows, over licon and mcon spacing
     variable ring_contact_gap 0.2
-    # N-well beyond an n-tap on each side (difftap.10)
-    variable ntap_well_enclosure 0.18
     variable ring_layers {
         p {tap psubstratepdiff contact psubstratepcontact}
         n {tap nsubstratendiff contact nsubstratencontact}

@@ -51,3 +51,46 @@ proc pantile::wrap {cell {ring_width 0.5}} {
     record $wrapper $kind $shapes
     return [list $wrapper [port_boxes $shapes]]
 }
+
+# Bare NMOS cell in a deep n-well enclosure: avss on the isolated p-well's ring, avdd on the
+# n-well ring, vsub on the substrate ring outside
+proc pantile::wrap_deep_nwell {cell {ring_width 0.5}} {
+    variable drawn
+    variable ring_space
+    variable teeth_wanted
+    set shapes [recorded $cell]
+    set kind [dict get $drawn $cell kind]
+    if {$kind in {current_cell_p unit_array}} {
+        error "pantile: wrap_deep_nwell takes a current_cell or switch_pair, not a $kind"
+    }
+    set wrapper [dnwell_wrapper_name $cell]
+    if {[cell_exists $wrapper]} {
+        return [list $wrapper [port_boxes [recorded $wrapper]]]
+    }
+
+    open_cell $cell
+    lassign [cell_bbox] x1 y1 x2 y2
+    set box [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
+        [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]] {grid_round $value}]
+    set params [dict create box $box width $ring_width ground avss well avdd substrate vsub]
+    if {[dict exists $teeth_wanted $cell]} {
+        lassign [dict get $teeth_wanted $cell] count first pitch height right
+        dict set params teeth [list $count [grid_round [expr {$first - [lindex $box 1]}]] $pitch $height \
+            [grid_round [expr {$right - [lindex $box 0]}]]]
+    }
+    lassign [deep_nwell $params] enclosure enclosure_ports
+
+    open_cell $wrapper
+    place $cell 0 0
+    place $enclosure [lindex $box 0] [lindex $box 1]
+    dict for {net rect} $enclosure_ports {
+        dict set shapes $net [list metal1 $rect]
+    }
+    dict for {port shape} $shapes {
+        lassign $shape layer rect
+        paint_rect $layer $rect
+    }
+    label_ports ${kind}_dnwell $shapes
+    record $wrapper ${kind}_dnwell $shapes
+    return [list $wrapper [port_boxes $shapes]]
+}
