@@ -13,7 +13,7 @@ if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
 file mkdir $gds_dir
 
 # Layouts of variants that left the sweep would otherwise stay behind
-foreach pattern {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* deep_nwell_*} {
+foreach pattern {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* deep_nwell_* shielded_route_* bare_route_*} {
     foreach path [glob -nocomplain -directory $gds_dir $pattern.gds] {
         file delete $path
     }
@@ -51,6 +51,21 @@ foreach params [dict get $sweep unit_array] ring_width [dict get $sweep unit_arr
         lassign [pantile::unit_array $params] cell
         lassign [pantile::wrap $cell $ring_width] wrapper
         puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+foreach params [dict get $sweep shielded_route] {
+    build {
+        lassign [pantile::shielded_route $params] cell
+        lassign [pantile::wrap_route $cell] wrapper
+        puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+foreach params [dict get $sweep route_coupling] {
+    build {
+        lassign [pantile::route_coupling $params] cell
+        puts "wrote [pantile::write_gds $cell $gds_dir]"
     }
 }
 

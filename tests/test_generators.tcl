@@ -204,6 +204,73 @@ case deep_nwell_wide_ntap_widens_band {
     expect_equal [dict get $steps nwell_out] 3.490
 }
 
+# shielded routes
+proc route_params {args} {
+    return [dict merge {path {0 0 20 0} layer metal2 width 0.3 space 0.3 shield_width 0.52 plane 0} $args]
+}
+case route_turns_back {
+    refused {pantile::shielded_route [route_params path {0 0 10 0 4 0}]} "turns back on itself at point 2"
+}
+# Shields 0.97 um out from the axis on each leg, plus the 0.14 um metal2 spacing: legs 2.08 um apart
+case route_runs_into_itself {
+    refused {pantile::shielded_route [route_params path {0 0 10 0 10 2.075 0 2.075}]} "runs into itself: segments 1 and 3"
+}
+case route_clears_itself {
+    lassign [pantile::shielded_route [route_params path {0 0 10 0 10 2.08 0 2.08}]] cell
+    expect_equal $cell shielded_route_m2_w0p3_s0p3_t0p52_e10p0n2p08w10p0
+}
+case route_not_manhattan {
+    refused {pantile::shielded_route [route_params path {0 0 10 0 12 3}]} "segment 2 of '0 0 10 0 12 3' is not horizontal or vertical"
+}
+case route_no_length {
+    refused {pantile::shielded_route [route_params path {0 0 10 0 10 0}]} "segment 2 of '0 0 10 0 10 0' has no length"
+}
+case route_straight_points_merge {
+    lassign [pantile::shielded_route [route_params path {0 0 5 0 20 0}]] cell
+    expect_equal $cell shielded_route_m2_w0p3_s0p3_t0p52_e20p0
+}
+case route_garbled_path {
+    refused {pantile::shielded_route [route_params path {0 0 20}]} "must be at least two points"
+}
+case route_unknown_layer {
+    refused {pantile::shielded_route [route_params layer metal7]} "layer 'metal7' is unknown"
+}
+case route_width_under_floor {
+    refused {pantile::shielded_route [route_params layer metal3 width 0.295 space 0.45]} "width 0.295 um is under the 0.3 um floor of metal3"
+}
+case route_space_under_pad {
+    refused {pantile::shielded_route [route_params layer metal3 space 0.405]} "leaves the end via pad under the 0.3 um spacing"
+}
+case route_space_at_pad {
+    lassign [pantile::shielded_route [route_params layer metal3 space 0.41]] cell
+    expect_equal $cell shielded_route_m3_w0p3_s0p41_t0p52_e20p0
+}
+case route_shield_under_pad {
+    refused {pantile::shielded_route [route_params shield_width 0.515]} "shield width 0.515 um is under the 0.52 um pad"
+}
+case route_plane_without_shields {
+    refused {pantile::shielded_route [route_params shielded 0 plane 1]} "plane needs the shields"
+}
+case route_plane_short_end {
+    refused {pantile::shielded_route [route_params path {0 0 1.995 0 1.995 10 20 10} plane 1]} "end segments of at least 2.0 um"
+}
+case route_wrap_vertical_end {
+    lassign [pantile::shielded_route [route_params path {0 0 10 0 10 10}]] cell
+    refused [list pantile::wrap_route $cell] "needs the end of $cell to run horizontally"
+}
+case route_wrap_end_inside {
+    lassign [pantile::shielded_route [route_params path {0 0 10 0 10 10 20 10 20 5 15 5}]] cell
+    refused [list pantile::wrap_route $cell] "needs the end of $cell at the route's left edge"
+}
+case route_wrap_ends_too_close {
+    lassign [pantile::shielded_route [route_params path {0 0 10 0 10 2.995 0 2.995}]] cell
+    refused [list pantile::wrap_route $cell] "at least 3 um apart when they face the same way"
+}
+case coupling_gap_at_shield {
+    refused {pantile::route_coupling {layer metal2 length 20 width 0.3 space 0.3 shield_width 0.52 shielded 1
+        gap 0.955 aggressor_width 0.3}} "gap 0.955 um leaves the aggressor within 0.14 um"
+}
+
 # unit arrays
 proc array_params {args} {
     return [dict merge {groups 2 segments 2 device nfet_01v8_lvt w 0.84 l 0.35 fingers 2
@@ -322,6 +389,16 @@ case deep_nwell_wrapper_ports {
 case deep_nwell_refuses_pmos {
     lassign [pantile::current_cell [pmos_params]] cell
     refused [list pantile::wrap_deep_nwell $cell 0.5] "takes a current_cell or switch_pair, not a current_cell_p"
+}
+case route_wrapper_ports {
+    lassign [pantile::shielded_route [route_params path {0 0 10 0 10 8 25 8} plane 1]] cell
+    lassign [pantile::wrap_route $cell] wrapper
+    expect_equal [missing_ports $wrapper {sig shield vsub}] {}
+}
+case coupling_ports {
+    lassign [pantile::route_coupling {layer metal2 length 20 width 0.3 space 0.3 shield_width 0.52 shielded 1
+        gap 1.12 aggressor_width 0.3}] cell
+    expect_equal [missing_ports $cell {sig shield side cross vsub}] {}
 }
 case missing_port_is_seen {
     expect_equal [missing_ports current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap {d nowhere}] nowhere

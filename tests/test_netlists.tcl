@@ -286,6 +286,38 @@ proc check_deep_wrapper {path kind params} {
         [pantile::dnwell_wrapper_ports $ports] [concat [lrange $ports 0 end-1] avss]]
 }
 
+# A route wrapper holds exactly two diode-connected end devices on sig, nothing else
+proc check_route_wrapper {path cell ports} {
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    set problems [check_ports $subckts $cell $ports]
+    if {[llength $problems]} {
+        return $problems
+    }
+    lassign $pantile::end_device model w l
+    set seen 0
+    foreach instance [dict get $subckts $cell instances] {
+        set params [dict get $instance params]
+        set fits [expr {[dict get $instance nodes] eq "sig sig vsub vsub"
+            && [dict get $instance target] eq "sky130_fd_pr__$model"}]
+        foreach {key value} [list w $w l $l nf 1] {
+            if {![dict exists $params $key] || ![same_number [dict get $params $key] $value]} {
+                set fits 0
+            }
+        }
+        if {!$fits} {
+            lappend problems "$cell: [dict get $instance name] is not an end device ($model w=$w l=$l on sig sig vsub vsub)"
+        } else {
+            incr seen
+        }
+    }
+    if {$seen != 2} {
+        lappend problems "$cell: $seen end devices, not 2"
+    }
+    return $problems
+}
+
 proc check_switch_pair {path params {sizes {}}} {
     if {[catch {parse_netlist $path} subckts]} {
         return [list $subckts]
@@ -504,6 +536,15 @@ report "case deep n-well wrapper with the body on vsub" [expect_problem \
 report "case deep n-well wrapper without avdd" [expect_problem \
     [check_deep_wrapper [file join $case_dir netlist_dnwell_no_avdd.spice] switch_pair $case_pair] \
     "has ports 'outp outn q qb com avss vsub'"]
+set case_route shielded_route_m2_w0p3_s0p3_t0p52_e20p0_wrap
+report "case good route wrapper" \
+    [check_route_wrapper [file join $case_dir netlist_good_route.spice] $case_route {sig shield vsub}]
+report "case route wrapper with one end device" [expect_problem \
+    [check_route_wrapper [file join $case_dir netlist_route_one_end.spice] $case_route {sig shield vsub}] \
+    "1 end devices, not 2"]
+report "case route wrapper with an end device off the signal" [expect_problem \
+    [check_route_wrapper [file join $case_dir netlist_route_gate_off.spice] $case_route {sig shield vsub}] \
+    "XMend is not an end device"]
 set stale [stale_bench stale_size {^(xcascode .* w=)\S+} {\1100.0}]
 report "case bench with a stale size" [expect_problem [check_bench $stale $bench_devices $sized_wrapper] \
     "xcascode has w=100.0"]
@@ -581,6 +622,16 @@ foreach {kind params} [dict get $sweep deep_nwell] {
     set cell [pantile::${kind}_name $params]
     report "netlist $cell in deep n-well" \
         [check_deep_wrapper [file join $netlist_dir [pantile::dnwell_wrapper_name $cell].spice] $kind $params]
+}
+foreach params [dict get $sweep shielded_route] {
+    set wrapper [pantile::wrapper_name [pantile::shielded_route_name $params]]
+    report "netlist $wrapper" [check_route_wrapper [file join $netlist_dir $wrapper.spice] $wrapper \
+        [dict get $pantile::ports shielded_route]]
+}
+foreach params [dict get $sweep route_coupling] {
+    set cell [pantile::route_coupling_name $params]
+    set kind [expr {[dict get $params shielded] ? "route_coupling" : "bare_route_coupling"}]
+    report "netlist $cell" [check_route_wrapper [file join $netlist_dir $cell.spice] $cell [dict get $pantile::ports $kind]]
 }
 set sized_array [pantile::sized_unit_array]
 set path [file join $netlist_dir [pantile::wrapper_name [pantile::unit_array_name $sized_array]].spice]

@@ -193,6 +193,19 @@ proc write_unit_array {params} {
     return [list $cell [file join $sch_dir $wrapper.sch] $ports]
 }
 
+# A route wrapper is flat: a diode-connected end device at each end of the signal
+proc write_route_wrapper {cell ports} {
+    global sch_dir sch_header
+    lassign $pantile::end_device device finger_w l
+    set text $sch_header
+    foreach name {Mstart Mend} x {0 200} {
+        append text [array_device $name $x 0 $device [number $finger_w] [number $l] 1 sig sig vsub]
+    }
+    append text [port_pins $ports]
+    write_text [file join $sch_dir $cell.sch] $text
+    return [file join $sch_dir $cell.sch]
+}
+
 proc netlist_problem {path top ports cells} {
     if {![file isfile $path] || [file size $path] == 0} {
         return "no netlist written"
@@ -253,7 +266,7 @@ set sweep [pantile::sweep]
 set failures 0
 
 # Variants dropped from the sweep, such as an old sizing, would otherwise stay behind
-set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_*}
+set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* shielded_route_* bare_route_*}
 foreach pattern $patterns {
     foreach path [glob -nocomplain -directory $sch_dir $pattern] {
         file delete $path
@@ -311,6 +324,24 @@ foreach {kind params} [dict get $sweep deep_nwell] {
         set wrapper [pantile::dnwell_wrapper_name $cell]
         export_netlist $sch $wrapper [pantile::dnwell_wrapper_ports [dict get $pantile::ports $kind]] \
             [list $wrapper]
+    }
+}
+
+foreach params [dict get $sweep shielded_route] {
+    export_variant {
+        set cell [pantile::shielded_route_name $params]
+        set kind [expr {[dict exists $params shielded] && ![dict get $params shielded] ? "bare_route" : "shielded_route"}]
+        set wrapper [pantile::wrapper_name $cell]
+        set ports [dict get $pantile::ports $kind]
+        export_netlist [write_route_wrapper $wrapper $ports] $wrapper $ports [list $wrapper]
+    }
+}
+
+foreach params [dict get $sweep route_coupling] {
+    export_variant {
+        set cell [pantile::route_coupling_name $params]
+        set ports [dict get $pantile::ports [expr {[dict get $params shielded] ? "route_coupling" : "bare_route_coupling"}]]
+        export_netlist [write_route_wrapper $cell $ports] $cell $ports [list $cell]
     }
 }
 

@@ -15,6 +15,10 @@ namespace eval pantile {
         current_cell_p {d cg g s vwell}
         switch_pair  {outp outn q qb com vsub}
         ptap_ring    {vsub}
+        shielded_route {sig shield vsub}
+        bare_route   {sig vsub}
+        route_coupling {sig shield side cross vsub}
+        bare_route_coupling {sig side cross vsub}
         nwell_ring   {vwell}
     }
 }
@@ -336,4 +340,194 @@ proc pantile::unit_array_ports {groups} {
         lappend names d$group
     }
     return [concat $names g s vsub]
+}
+
+# Routes: the metals a signal may run on, each with its width and spacing floor (met2.1, 2, met3.1, 2,
+# met4.1, 2), and the pad that a via stack or a plane via needs on a wire
+namespace eval pantile {
+    variable route_layers {metal2 {0.14 0.14} metal3 {0.3 0.3} metal4 {0.3 0.3}}
+    variable route_pad 0.52
+    # Device at each end of a wrapped route: model, finger width and length
+    variable end_device {nfet_01v8_lvt 0.84 0.35}
+    # The plane stops this far along the route from each end, clear of the end's via stack
+    variable plane_setback 1.0
+}
+
+proc pantile::layer_token {layer} {
+    return [string map {metal m} $layer]
+}
+
+# Turns a path {x0 y0 x1 y1 ...} into Manhattan segments {dx dy length}; points where the path goes
+# straight on are dropped
+proc pantile::route_segments {path} {
+    if {[llength $path] < 4 || [llength $path] % 2} {
+        error "pantile: shielded_route path '$path' must be at least two points {x0 y0 x1 y1 ...} in um"
+    }
+    foreach value $path {
+        if {![string is double -strict $value] || ![on_grid $value]} {
+            error "pantile: shielded_route path '$path' must be numbers on the 0.005 um grid"
+        }
+    }
+    set segments {}
+    set point 1
+    foreach {x1 y1} [lrange $path 0 end-2] {x2 y2} [lrange $path 2 end] {
+        if {$x2 eq ""} {
+            break
+        }
+        set dx [expr {$x2 - $x1}]
+        set dy [expr {$y2 - $y1}]
+        if {abs($dx) > 1e-9 && abs($dy) > 1e-9} {
+            error "pantile: shielded_route segment $point of '$path' is not horizontal or vertical"
+        }
+        set length [expr {abs($dx) + abs($dy)}]
+        if {$length < 1e-9} {
+            error "pantile: shielded_route segment $point of '$path' has no length"
+        }
+        set direction [list [expr {$dx > 1e-9 ? 1 : ($dx < -1e-9 ? -1 : 0)}] [expr {$dy > 1e-9 ? 1 : ($dy < -1e-9 ? -1 : 0)}]]
+        if {[llength $segments]} {
+            lassign [lindex $segments end] last_dx last_dy last_length
+            if {[list $last_dx $last_dy] eq $direction} {
+                lset segments end 2 [expr {$last_length + $length}]
+                incr point
+                continue
+            }
+            if {$last_dx == -[lindex $direction 0] && $last_dy == -[lindex $direction 1]} {
+                error "pantile: shielded_route path '$path' turns back on itself at point [expr {$point}]"
+            }
+        }
+        lappend segments [list {*}$direction $length]
+        incr point
+    }
+    return $segments
+}
+
+# Half the width that the route takes across its axis, shields included
+proc pantile::route_reach {params} {
+    set shielded 1
+    dict with params {}
+    if {!$shielded} {
+        return [expr {$width / 2.0}]
+    }
+    return [expr {$width / 2.0 + $space + $shield_width}]
+}
+
+# Every pair of segments that do not meet at a corner must keep their envelopes a spacing apart
+proc pantile::check_route_crossing {params segments} {
+    variable route_layers
+    set shielded 1
+    dict with params {}
+    set spacing [lindex [dict get $route_layers $layer] 1]
+    set reach [expr {[route_reach $params] + $spacing / 2.0}]
+    # The end caps reach past the path's ends
+    variable route_pad
+    set cap [expr {$route_pad / 2.0 + ($shielded ? $space + $shield_width : 0)}]
+    set x [lindex $path 0]
+    set y [lindex $path 1]
+    set boxes {}
+    set last [expr {[llength $segments] - 1}]
+    set index 0
+    foreach segment $segments {
+        lassign $segment dx dy length
+        if {$index == 0} {
+            set x [expr {$x - $dx * $cap}]
+            set y [expr {$y - $dy * $cap}]
+            set length [expr {$length + $cap}]
+        }
+        if {$index == $last} {
+            set length [expr {$length + $cap}]
+        }
+        incr index
+        set x2 [expr {$x + $dx * $length}]
+        set y2 [expr {$y + $dy * $length}]
+        lappend boxes [list [expr {min($x, $x2) - $reach}] [expr {min($y, $y2) - $reach}] \
+            [expr {max($x, $x2) + $reach}] [expr {max($y, $y2) + $reach}]]
+        set x $x2
+        set y $y2
+    }
+    for {set first 0} {$first < [llength $boxes]} {incr first} {
+        for {set second [expr {$first + 2}]} {$second < [llength $boxes]} {incr second} {
+            lassign [lindex $boxes $first] a1 b1 a2 b2
+            lassign [lindex $boxes $second] c1 d1 c2 d2
+            if {$a1 < $c2 - 1e-9 && $c1 < $a2 - 1e-9 && $b1 < $d2 - 1e-9 && $d1 < $b2 - 1e-9} {
+                error "pantile: shielded_route path '$path' runs into itself: segments [expr {$first + 1}] and [expr {$second + 1}] come within [format %g $spacing] um"
+            }
+        }
+    }
+}
+
+proc pantile::shielded_route_name {params} {
+    variable route_layers
+    variable route_pad
+    require $params {path layer width space shield_width plane} shielded_route shielded
+    set shielded 1
+    dict with params {}
+    if {![dict exists $route_layers $layer]} {
+        error "pantile: shielded_route layer '$layer' is unknown (use one of: [dict keys $route_layers])"
+    }
+    lassign [dict get $route_layers $layer] min_width min_space
+    foreach {key value} [list width $width space $space shield_width $shield_width] {
+        if {![string is double -strict $value] || ![on_grid $value]} {
+            error "pantile: shielded_route $key '$value' must be a number on the 0.005 um grid"
+        }
+    }
+    if {$width < $min_width - 1e-9} {
+        error "pantile: shielded_route width $width um is under the $min_width um floor of $layer"
+    }
+    if {$shielded ni {0 1} || $plane ni {0 1}} {
+        error "pantile: shielded_route shielded '$shielded' and plane '$plane' must be 0 or 1"
+    }
+    if {$plane && !$shielded} {
+        error "pantile: shielded_route plane needs the shields, which carry its vias"
+    }
+    set pad_overhang [expr {max($route_pad - $width, 0) / 2.0}]
+    if {$shielded} {
+        if {$space - $pad_overhang < $min_space - 1e-9} {
+            error "pantile: shielded_route space $space um leaves the end via pad under the $min_space um spacing of $layer"
+        }
+        if {$shield_width < $route_pad - 1e-9} {
+            error "pantile: shielded_route shield width $shield_width um is under the $route_pad um pad of a via"
+        }
+    }
+    set segments [route_segments $path]
+    check_route_crossing $params $segments
+    variable plane_setback
+    if {$plane} {
+        foreach end [list [lindex $segments 0] [lindex $segments end]] {
+            if {[lindex $end 2] < 2 * $plane_setback - 1e-9} {
+                error "pantile: shielded_route plane needs end segments of at least [expr {2 * $plane_setback}] um"
+            }
+        }
+    }
+
+    set moves ""
+    foreach segment $segments {
+        lassign $segment dx dy length
+        append moves [dict get {1,0 e -1,0 w 0,1 n 0,-1 s} $dx,$dy][token $length]
+    }
+    set name "[expr {$shielded ? "shielded" : "bare"}]_route_[layer_token $layer]_w[token $width]"
+    if {$shielded} {
+        append name "_s[token $space]_t[token $shield_width]"
+    }
+    append name "_$moves"
+    if {$plane} {
+        append name _plane
+    }
+    return $name
+}
+
+proc pantile::route_coupling_name {params} {
+    variable route_layers
+    require $params {layer length width space shield_width shielded gap aggressor_width} route_coupling ring_width
+    dict with params {}
+    set route [shielded_route_name [dict create path [list 0 0 $length 0] layer $layer width $width \
+        space $space shield_width $shield_width plane 0 shielded $shielded]]
+    lassign [dict get $route_layers $layer] min_width min_space
+    set least [expr {$shielded ? $space + $shield_width + $min_space : $min_space}]
+    if {$gap < $least - 1e-9} {
+        error "pantile: route_coupling gap $gap um leaves the aggressor within $min_space um of the route"
+    }
+    if {$aggressor_width < $min_width - 1e-9} {
+        error "pantile: route_coupling aggressor width $aggressor_width um is under the $min_width um floor of $layer"
+    }
+    return "${route}_g[token $gap]_a[token $aggressor_width]_coupling"
 }

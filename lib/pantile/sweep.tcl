@@ -70,6 +70,19 @@ proc pantile::sweep {} {
         [pantile::sized_unit_array] \
     ]
 
+    # Routes: layer, length, bends and plane
+    set route {width 0.3 shield_width 0.52}
+    set routes [list \
+        [dict merge $route {path {0 0 20 0} layer metal2 space 0.3 plane 0}] \
+        [dict merge $route {path {0 0 10 0 10 8 25 8} layer metal3 space 0.45 plane 1}] \
+        [dict merge $route {path {0 0 12 0 12 10 0 10} layer metal2 space 0.3 plane 1}] \
+        [dict merge $route {path {0 0 8 0 8 6 16 6 16 0 24 0} layer metal4 space 0.45 plane 0}] \
+    ]
+
+    # The coupling bench's pair: one route shielded, one bare, the aggressors as far from the signal
+    set coupling {layer metal2 length 50 width 0.3 space 0.3 shield_width 0.52 gap 1.12 aggressor_width 0.3}
+    set couplings [list [dict merge $coupling {shielded 1}] [dict merge $coupling {shielded 0}]]
+
     # NMOS cells wrapped in a deep n-well, {generator params} each
     set deep [list switch_pair $sized_pair current_cell $sized_cell]
 
@@ -83,5 +96,5 @@ proc pantile::sweep {} {
     }
     return [dict create current_cell $cells current_cell_ring $cell_rings \
         switch_pair $pairs switch_pair_ring $pair_rings unit_array $arrays unit_array_ring $array_rings \
-        deep_nwell $deep]
+        deep_nwell $deep shielded_route $routes route_coupling $couplings]
 }
