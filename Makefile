@@ -17,9 +17,9 @@ layouts:
 	cd build/magic && PANTILE_RUN=../../lib/build_layouts.tcl \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../lib/magic_run.tcl </dev/null
 
-# Ring closure on every wrapper, and the common centroid of every array
+# Rings and deep n-wells of every signed-off cell, and the common centroid of every array
 layout-check:
-	$(PYTHON_EXE) checks/layout_check.py build/gds/*_wrap.gds
+	$(PYTHON_EXE) checks/layout_check.py build/gds/*_wrap.gds build/gds/*_coupling.gds
 	$(PYTHON_EXE) checks/layout_check.py --centroid build/gds/unit_array_*_wrap.gds
 
 netlists:
