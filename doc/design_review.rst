@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We keep our own record of the seventeen findings raised against the plan, so that each one has
+We keep our own record of the findings raised against the plan, so that each one has
 a place where it is tested. The figures in the "failing case" column are the reviewers' hand
 calculations and schematic runs. Figures from our own runs name the run. Where the part that
 covers a finding is not built yet, the column names that part, and ``signoff/pending`` carries
@@ -203,3 +203,45 @@ Review of the stage-network change
      - Mismatch samples run as a small-signal ``.ac`` from the supply with the decoder held.
        The transient stays on the nominal circuit for the locked row.
      - The amplifier's ``psrr_mc`` project row, open in ``signoff/pending``.
+
+Review of the rings, sub-DAC schematic and stage-network work
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - medium
+     - The plan's matching area of 270 um² a unit was an arithmetic slip: (11.3 /V × 5.46 mV·um /
+       0.35 %)² is 311 um². The drawn array is 9,467 um², 63 % of the area stretch row, and with
+       the deep n-well ring, the 4.5 um spacing to the decoder's n-well, the decoder row, the
+       cascode and switch rows, about 16 shielded routes and the outer ring the block comes to
+       about 15,900 um². The INL and DNL stretch rows need σ near 0.22 %, about 2.5 times the
+       gate area.
+     - The deep n-well's overhead is given as drawn, and the floorplan is estimated from drawn
+       pieces before the sub-DAC is laid out.
+     - The rings-and-routes report gives the enclosure's steps from the ring width and its
+       overhead as drawn: 2.19 um a side over a 0.5 um p-tap wrapper, 2.69 um a side with 1 um
+       rings, and the decoder's n-well 2.97 um beyond the outer ring. With 1 um rings the array
+       alone grows to about 10,624 um², 71 % of the row. ``tests/test_generators.tcl`` holds the
+       steps (``deep_nwell_steps``). The INL and DNL trade is left to the sub-DAC schematic, and
+       its rows are open in ``signoff/pending``.
+   * - 20
+     - medium
+     - Magic couples two wires on one metal only across empty space, so a shielded route's
+       coupling to an aggressor beside it extracts as about zero, and a ratio of shielded to
+       unshielded coupling divides by zero.
+     - The route bench prints capacitances in aF. Its row is a maximum on the shielded
+       same-layer coupling, which a missing shield fails, and the crossing coupling is reported
+       as it is.
+     - The ``coupling`` bench and the ``route_shielded_side_coupling`` row (at most 20 aF) of the
+       primitive sign-off: 1.22 aF shielded against 1,763.3 aF bare at every corner. The
+       ``shield_missing`` fault fails the row at 1,763.3 aF. ``tests/test_coupling.py`` holds the
+       bare figure within 5 % of the hand value from the tech file's sidewall rule (1,760.6 aF).
+

@@ -199,16 +199,15 @@ proc pantile::ring_name {kind params optional} {
 }
 
 namespace eval pantile {
-    # N-well beyond an n-tap on each side (difftap.10)
+    # N-well beyond an n-tap on each side (diff/tap.10)
     variable ntap_well_enclosure 0.18
-    # Tap to n-well (psd.5), n-tap inside n-well (difftap.10), n-well over the deep n-well's edge
-    # outside and inside (nwell.5a)
+    # P-tap to n-well (diff/tap.11)
     variable ptap_nwell_space 0.13
+    # N-well over the deep n-well's edge, outside and inside (nwell.5a)
     variable nwell_dnwell_out 0.4
     variable nwell_dnwell_in 1.03
+    # N-well spacing (nwell.2a)
     variable nwell_space 1.27
-    # Deep n-well to an n-well on another net (nwell.7); not drawn, but a neighbour must keep it
-    variable dnwell_nwell_space 4.5
 }
 
 # Distances out from the box edge to each ring and well edge, all on the grid

@@ -46,17 +46,24 @@ message before anything is drawn.
 
 | Generator | Draws | Ports |
 |---|---|---|
-| `current_cell` | `nfet_01v8_lvt` source device under an `nfet_01v8_lvt` or `nfet_03v3_nvt` cascode, with drain, gate and source straps | `d cg g s` |
+| `current_cell` | polarity `n`: `nfet_01v8_lvt` source device under an `nfet_01v8_lvt` or `nfet_03v3_nvt` cascode; polarity `p`: `pfet_01v8_lvt` under `pfet_01v8_lvt`, in one n-well; with drain, gate and source straps | `d cg g s` |
 | `switch_pair` | two switches, each with a half-width dummy on the opposite phase | `outp outn q qb com` |
 | `unit_array` | common-centroid array of `nfet_01v8_lvt` segments in groups, inside one ring of shorted dummy segments | `d0` … `dN-1 g s` |
 | `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box, optionally with tap teeth from its left side | its net |
-| `wrap` | a bare cell inside a `ptap_ring`, with the `vsub` body pin | the cell's, and `vsub` |
+| `nwell_ring` | closed n-tap ring in n-well, the well as a band over the ring or over the whole box | its net |
+| `deep_nwell` | deep n-well with a p-tap ring for its isolated p-well, an n-well ring over its edge and a p-tap ring in the substrate outside | its three nets |
+| `shielded_route` | signal wire on metal 2, 3 or 4 along a Manhattan path, shield wires on both sides joined by a cap past each end, optionally a plane on the metal below | `sig shield` |
+| `wrap` | a bare cell inside a `ptap_ring` with the `vsub` body pin, or a PMOS cell inside an `nwell_ring` with the `vwell` body pin | the cell's, and the body |
+| `wrap_deep_nwell` | a bare NMOS cell in a `deep_nwell`, its body on `avss` | the cell's, then `avss avdd vsub` |
+| `wrap_route` | a route with a diode-connected nfet at each end, in a `ptap_ring` | `sig shield vsub` |
+| `route_coupling` | a straight route, shielded or bare, with an aggressor beside it and one crossing above, wrapped like a route | `sig` (`shield`) `side cross vsub` |
 
 A bare transistor cell has no tap, so every variant is signed off in its wrapper, and the
-schematic wrapper has the same `vsub` pin. An array is too wide for its ring alone to keep every
+schematic wrapper has the same body pin. An array is too wide for its ring alone to keep every
 diffusion within the kit's 15 um latch-up distance of a tap, so its wrapper's ring grows a tap
 tooth along each gap between device rows. The teeth hang from the left side only, which keeps the
-ring one polygon with one hole.
+ring one polygon with one hole. The rings, the deep n-well and the routes are described with their
+variants and figures in `doc/reports/rings-and-routes.md`.
 
 `unit_array` takes the group count, the segments per group, the segment device (`w`, `l`,
 `fingers`) and the pattern, a list of rows of group numbers with the bottom row first. It refuses
@@ -74,19 +81,25 @@ the sized unit, the ends and a middle of each parameter, both cascode devices, a
 generators' parameters. Run it in `$PYTHON_EXE`:
 
 ```
-$PYTHON_EXE checks/layout_check.py build/gds/*_wrap.gds
+$PYTHON_EXE checks/layout_check.py build/gds/*_wrap.gds build/gds/*_coupling.gds
 $PYTHON_EXE checks/layout_check.py --centroid build/gds/unit_array_*_wrap.gds
 ```
 
-Every merged tap polygon must be a ring with exactly one hole, and every diffusion must lie inside
-a ring's hole. With `--centroid`, each diffusion is a segment of the group that its label names,
-or a dummy if the label is `s`, and the gate areas (poly over diffusion) of every group must have
-the array's centroid exactly. The comparison uses the integer sums Σ(a·x) · A_all = Σ_all(a·x) ·
-A_group in database units, because a 5 nm tolerance would let a whole group of the 32-segment
-array through one grid step off (it stays 4.375 nm off, since the array follows it by 0.625 nm).
-The check prints each group's gate area and centroid, and exits 1 on a failure, on a missing
-layer or label, and on a file that cannot be read. `make test` runs it as its own step, and the
-`guard_ring_broken` fault runs it on layouts whose rings have a 5 nm gap.
+A tap or a diffusion is p-type where it overlaps psdm and n-type where it overlaps nsdm, and one
+with neither or both implants fails. Every merged p-tap polygon and every merged n-tap polygon must
+be a ring with exactly one hole. Every NMOS diffusion must lie inside a p-tap ring's hole, and
+every PMOS diffusion inside an n-tap ring's hole. A deep n-well must hold a p-tap ring wholly
+inside it, with every device of that ring inside it too, and n-well must cover its whole edge and
+hold a closed n-tap ring there.
+
+With `--centroid`, each diffusion is a segment of the group that its label names, or a dummy if the
+label is `s`, and the gate areas (poly over diffusion) of every group must have the array's
+centroid exactly. The comparison uses the integer sums Σ(a·x) · A_all = Σ_all(a·x) · A_group in
+database units, because a 5 nm tolerance would let a whole group of the 32-segment array through
+one grid step off (it stays 4.375 nm off, since the array follows it by 0.625 nm). The check prints
+each group's gate area and centroid, and exits 1 on a failure, on a missing layer or label, and on
+a file that cannot be read. `make test` runs it as its own step, and the `guard_ring_broken` fault
+runs it on layouts whose rings have a 5 nm gap.
 
 ## Sizing
 
