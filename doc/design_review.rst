@@ -228,8 +228,8 @@ Review of the rings, sub-DAC schematic and stage-network work
        pieces before the sub-DAC is laid out.
      - The rings-and-routes report gives the enclosure's steps from the ring width and its
        overhead as drawn: 2.19 um a side over a 0.5 um p-tap wrapper, 2.69 um a side with 1 um
-       rings, and the decoder's n-well 2.97 um beyond the outer ring. With 1 um rings the array
-       alone grows to about 10,624 um², 71 % of the row. ``tests/test_generators.tcl`` holds the
+       rings, and the decoder's n-well 2.97 um beyond the outer ring. The sub-DAC array drawn in
+       the enclosure with 0.5 um rings is signed off at 10,191 um², 68 % of the row. ``tests/test_generators.tcl`` holds the
        steps (``deep_nwell_steps``). The INL and DNL trade is left to the sub-DAC schematic, and
        its rows are open in ``signoff/pending``.
    * - 20

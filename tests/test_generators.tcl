@@ -388,7 +388,7 @@ case deep_nwell_wrapper_ports {
 }
 case deep_nwell_refuses_pmos {
     lassign [pantile::current_cell [pmos_params]] cell
-    refused [list pantile::wrap_deep_nwell $cell 0.5] "takes a current_cell or switch_pair, not a current_cell_p"
+    refused [list pantile::wrap_deep_nwell $cell 0.5] "takes an NMOS cell, not a current_cell_p"
 }
 case route_wrapper_ports {
     lassign [pantile::shielded_route [route_params path {0 0 10 0 10 8 25 8} plane 1]] cell

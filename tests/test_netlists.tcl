@@ -281,7 +281,7 @@ proc check_deep_wrapper {path kind params} {
         return [list $subckts]
     }
     set cell [pantile::${kind}_name $params]
-    set ports [dict get $pantile::ports $kind]
+    set ports [pantile::kind_ports $kind $params]
     return [check_wrapper $subckts [pantile::dnwell_wrapper_name $cell] $cell \
         [pantile::dnwell_wrapper_ports $ports] [concat [lrange $ports 0 end-1] avss]]
 }

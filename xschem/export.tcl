@@ -60,9 +60,13 @@ proc write_cell {kind cell values wrapped} {
 
 # The deep n-well wrapper is the plain one with the body on avss, and the n-well ring and substrate
 # as pins of their own that no device touches
-proc write_dnwell_wrapper {kind cell} {
+proc write_dnwell_wrapper {kind cell ports} {
     global template_dir sch_dir
-    set text [fill [file join $template_dir ${kind}_wrap.sch] [dict create cell [file join $sch_dir $cell]]]
+    if {$kind eq "unit_array"} {
+        set text [unit_array_wrapper [file join $sch_dir $cell] $ports]
+    } else {
+        set text [fill [file join $template_dir ${kind}_wrap.sch] [dict create cell [file join $sch_dir $cell]]]
+    }
     set text [string map {lab=vsub\} lab=avss\}} $text]
     set places {}
     foreach {line place} [regexp -all -inline -line {^C \{i\w*pin\.sym\} -40 (-?\d+)} $text] {
@@ -317,16 +321,6 @@ foreach params [dict get $sweep switch_pair] {
     }
 }
 
-foreach {kind params} [dict get $sweep deep_nwell] {
-    export_variant {
-        set cell [pantile::${kind}_name $params]
-        set sch [write_dnwell_wrapper $kind $cell]
-        set wrapper [pantile::dnwell_wrapper_name $cell]
-        export_netlist $sch $wrapper [pantile::dnwell_wrapper_ports [dict get $pantile::ports $kind]] \
-            [list $wrapper]
-    }
-}
-
 foreach params [dict get $sweep shielded_route] {
     export_variant {
         set cell [pantile::shielded_route_name $params]
@@ -349,6 +343,17 @@ foreach params [dict get $sweep unit_array] {
     export_variant {
         lassign [write_unit_array $params] cell sch ports
         export_wrapped $sch $cell $ports
+    }
+}
+
+# After the plain variants, whose cell schematics these wrappers call
+foreach {kind params} [dict get $sweep deep_nwell] {
+    export_variant {
+        set cell [pantile::${kind}_name $params]
+        set ports [pantile::kind_ports $kind $params]
+        set sch [write_dnwell_wrapper $kind $cell $ports]
+        set wrapper [pantile::dnwell_wrapper_name $cell]
+        export_netlist $sch $wrapper [pantile::dnwell_wrapper_ports $ports] [list $wrapper]
     }
 }
 

@@ -332,6 +332,15 @@ proc pantile::unit_array_name {params} {
     return "unit_array_[device_token $device]_w[token $w]_l[token $l]_f${fingers}_g${groups}_[pattern_token $pattern]"
 }
 
+# Ports of a generator's cell, which for an array follow its group count
+proc pantile::kind_ports {kind params} {
+    variable ports
+    if {$kind eq "unit_array"} {
+        return [unit_array_ports [dict get $params groups]]
+    }
+    return [dict get $ports $kind]
+}
+
 # Group drains first, then the shared gate and source
 proc pantile::unit_array_ports {groups} {
     set names {}

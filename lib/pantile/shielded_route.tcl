@@ -249,22 +249,13 @@ proc pantile::strap_to_ring {straps ring_box ring_width} {
 
 # Ring around everything drawn in the open wrapper, the sources strapped to it, ports labelled
 proc pantile::finish_route_wrapper {wrapper kind shapes straps ring_width} {
-    variable ring_space
-    lassign [cell_bbox] x1 y1 x2 y2
-    set ring_box [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
-        [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]] {grid_round $value}]
+    set ring_box [ring_box_of $wrapper]
     lassign [ptap_ring [dict create box $ring_box width $ring_width net vsub]] ring ring_ports
     open_cell $wrapper
     place $ring [lindex $ring_box 0] [lindex $ring_box 1]
     strap_to_ring $straps $ring_box $ring_width
     dict set shapes vsub [list metal1 [dict get $ring_ports vsub]]
-    dict for {port shape} $shapes {
-        lassign $shape layer rect
-        paint_rect $layer $rect
-    }
-    label_ports $kind $shapes
-    record $wrapper $kind $shapes
-    return [list $wrapper [port_boxes $shapes]]
+    return [label_wrapper $wrapper $kind $shapes]
 }
 
 proc pantile::wrap_route {cell {ring_width 0.5}} {

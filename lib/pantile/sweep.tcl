@@ -84,7 +84,7 @@ proc pantile::sweep {} {
     set couplings [list [dict merge $coupling {shielded 1}] [dict merge $coupling {shielded 0}]]
 
     # NMOS cells wrapped in a deep n-well, {generator params} each
-    set deep [list switch_pair $sized_pair current_cell $sized_cell]
+    set deep [list switch_pair $sized_pair current_cell $sized_cell unit_array [pantile::sized_unit_array]]
 
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
     set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0 0.5 0.5 0.75}

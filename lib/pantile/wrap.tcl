@@ -5,44 +5,28 @@ namespace eval pantile {
     variable ring_space 0.6
 }
 
-proc pantile::wrap {cell {ring_width 0.5}} {
-    variable drawn
+# Box of a cell's ring, ring_space around the cell's outline
+proc pantile::ring_box_of {cell} {
     variable ring_space
-    set shapes [recorded $cell]
-    set kind [dict get $drawn $cell kind]
-    set wrapper [wrapper_name $cell]
-    if {[cell_exists $wrapper]} {
-        return [list $wrapper [port_boxes [recorded $wrapper]]]
-    }
-
-    # Ring box
     open_cell $cell
     lassign [cell_bbox] x1 y1 x2 y2
-    set ring_box [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
+    return [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
         [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]] {grid_round $value}]
-    if {$kind eq "current_cell_p"} {
-        set ring_params [dict create box $ring_box width $ring_width net vwell well full]
-        set ring_kind nwell_ring
-    } else {
-        set ring_params [dict create box $ring_box width $ring_width net vsub]
-        set ring_kind ptap_ring
-    }
-    set body [dict get $ring_params net]
+}
+
+# Teeth that the cell asked for, moved into the coordinates of its ring's box
+proc pantile::teeth_in_box {cell box} {
     variable teeth_wanted
-    if {[dict exists $teeth_wanted $cell]} {
-        lassign [dict get $teeth_wanted $cell] count first pitch height right
-        lassign $ring_box ring_x1 ring_y1
-        dict set ring_params teeth [list $count [grid_round [expr {$first - $ring_y1}]] $pitch $height \
-            [grid_round [expr {$right - $ring_x1}]]]
+    if {![dict exists $teeth_wanted $cell]} {
+        return {}
     }
-    lassign [$ring_kind $ring_params] ring ring_ports
+    lassign [dict get $teeth_wanted $cell] count first pitch height right
+    lassign $box x1 y1
+    return [list $count [grid_round [expr {$first - $y1}]] $pitch $height [grid_round [expr {$right - $x1}]]]
+}
 
-    open_cell $wrapper
-    place $cell 0 0
-    place $ring [lindex $ring_box 0] [lindex $ring_box 1]
-
-    # The extractor sees a top-cell label only on top-cell paint, so each port's metal is repeated
-    dict set shapes $body [list metal1 [dict get $ring_ports $body]]
+# The extractor sees a top-cell label only on top-cell paint, so each port's metal is repeated
+proc pantile::label_wrapper {wrapper kind shapes} {
     dict for {port shape} $shapes {
         lassign $shape layer rect
         paint_rect $layer $rect
@@ -52,31 +36,56 @@ proc pantile::wrap {cell {ring_width 0.5}} {
     return [list $wrapper [port_boxes $shapes]]
 }
 
+proc pantile::wrap {cell {ring_width 0.5}} {
+    variable drawn
+    set shapes [recorded $cell]
+    set kind [dict get $drawn $cell kind]
+    set wrapper [wrapper_name $cell]
+    if {[cell_exists $wrapper]} {
+        return [list $wrapper [port_boxes [recorded $wrapper]]]
+    }
+
+    set ring_box [ring_box_of $cell]
+    if {$kind eq "current_cell_p"} {
+        set ring_params [dict create box $ring_box width $ring_width net vwell well full]
+        set ring_kind nwell_ring
+    } else {
+        set ring_params [dict create box $ring_box width $ring_width net vsub]
+        set ring_kind ptap_ring
+    }
+    set body [dict get $ring_params net]
+    set teeth [teeth_in_box $cell $ring_box]
+    if {[llength $teeth]} {
+        dict set ring_params teeth $teeth
+    }
+    lassign [$ring_kind $ring_params] ring ring_ports
+
+    open_cell $wrapper
+    place $cell 0 0
+    place $ring [lindex $ring_box 0] [lindex $ring_box 1]
+    dict set shapes $body [list metal1 [dict get $ring_ports $body]]
+    return [label_wrapper $wrapper $kind $shapes]
+}
+
 # Bare NMOS cell in a deep n-well enclosure: avss on the isolated p-well's ring, avdd on the
 # n-well ring, vsub on the substrate ring outside
 proc pantile::wrap_deep_nwell {cell {ring_width 0.5}} {
     variable drawn
-    variable ring_space
-    variable teeth_wanted
     set shapes [recorded $cell]
     set kind [dict get $drawn $cell kind]
-    if {$kind in {current_cell_p unit_array}} {
-        error "pantile: wrap_deep_nwell takes a current_cell or switch_pair, not a $kind"
+    if {$kind eq "current_cell_p"} {
+        error "pantile: wrap_deep_nwell takes an NMOS cell, not a $kind"
     }
     set wrapper [dnwell_wrapper_name $cell]
     if {[cell_exists $wrapper]} {
         return [list $wrapper [port_boxes [recorded $wrapper]]]
     }
 
-    open_cell $cell
-    lassign [cell_bbox] x1 y1 x2 y2
-    set box [lmap value [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] \
-        [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]] {grid_round $value}]
+    set box [ring_box_of $cell]
     set params [dict create box $box width $ring_width ground avss well avdd substrate vsub]
-    if {[dict exists $teeth_wanted $cell]} {
-        lassign [dict get $teeth_wanted $cell] count first pitch height right
-        dict set params teeth [list $count [grid_round [expr {$first - [lindex $box 1]}]] $pitch $height \
-            [grid_round [expr {$right - [lindex $box 0]}]]]
+    set teeth [teeth_in_box $cell $box]
+    if {[llength $teeth]} {
+        dict set params teeth $teeth
     }
     lassign [deep_nwell $params] enclosure enclosure_ports
 
@@ -86,11 +95,5 @@ proc pantile::wrap_deep_nwell {cell {ring_width 0.5}} {
     dict for {net rect} $enclosure_ports {
         dict set shapes $net [list metal1 $rect]
     }
-    dict for {port shape} $shapes {
-        lassign $shape layer rect
-        paint_rect $layer $rect
-    }
-    label_ports ${kind}_dnwell $shapes
-    record $wrapper ${kind}_dnwell $shapes
-    return [list $wrapper [port_boxes $shapes]]
+    return [label_wrapper $wrapper ${kind}_dnwell $shapes]
 }

@@ -73,10 +73,12 @@ n-well ring on `avdd` and the substrate ring on `vsub`.
 |---|---|---|---|---|
 | switch pair | `switch_pair_lvt_w4p0_l0p35_f2` | 13.40 × 11.76 um | 158 um² | 67 um² |
 | current cell | `current_cell_n_w25p2_l12p6_f4_clvt_wc8p0_lc1p0_fc2` | 58.68 × 18.81 um | 1,104 um² | 784 um² |
+| sub-DAC array | the 8 × 4 `unit_array` | 149.43 × 68.20 um | 10,191 um² | 9,467 um² (1 um ring) |
 
-Both pass drc, lvs and pex with `avss` and `vsub` as separate pins. The `deep_nwell_missing` fault
-leaves the deep n-well layer out. Its lvs run fails on both wrappers with "the ports avss and vsub
-are shorted (that net is the substrate's)".
+All three pass drc, lvs and pex with `avss` and `vsub` as separate pins, and the layout check
+finds the array's centroid unchanged in the enclosure. The array's tap teeth hang from the `avss`
+ring, as they hung from the plain ring. The `deep_nwell_missing` fault leaves the deep n-well layer
+out. Its lvs run fails with "the ports avss and vsub are shorted (that net is the substrate's)".
 
 ### Overhead for the sub-DAC floorplan
 
@@ -87,9 +89,10 @@ n-well's edge (nwell.7), which is 2.97 um beyond the outer ring's tap with 1 um 
 with 0.5 um rings. The enclosure does not draw that spacing.
 
 The sub-DAC's array with its 1 um ring is 146.0 um × 64.8 um, 9,467 um², 63 % of the 15,000 um²
-area stretch row. In the enclosure with 1 um rings it becomes about 151.4 um × 70.2 um, 10,624 um²
-or 71 % of the row, before the cascode and switch rows, the bias, the routes, the decoder row and
-its 4.5 um spacing are added.
+area stretch row. As drawn in the enclosure with 0.5 um rings it is 149.4 um × 68.2 um, 10,191 um²
+or 68 % of the row. With 1 um rings it would be about 151.4 um × 70.2 um, 10,624 um² or 71 %. Either
+is before the cascode and switch rows, the bias, the routes, the decoder row and its 4.5 um
+spacing are added.
 
 ## Shielded route
 
