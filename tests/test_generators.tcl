@@ -165,6 +165,17 @@ case nwell_ring_at_floor {
     lassign [pantile::nwell_ring {box {0 0 3 2} width 0.29 net vwell}] cell
     expect_equal $cell nwell_ring_vwell_w3p0_h2p0_t0p29
 }
+case nwell_ring_band_hole_too_narrow {
+    refused {pantile::nwell_ring {box {0 0 3 1.625} width 0.5 net vwell}} "hole of 1.265 um in its well"
+}
+case nwell_ring_band_hole_at_spacing {
+    lassign [pantile::nwell_ring {box {0 0 3 1.63} width 0.5 net vwell}] cell
+    expect_equal $cell nwell_ring_vwell_w3p0_h1p63_t0p5
+}
+case nwell_ring_full_small_box {
+    lassign [pantile::nwell_ring {box {0 0 1 1} width 0.5 net vwell well full}] cell
+    expect_equal $cell nwell_ring_vwell_w1p0_h1p0_t0p5_full
+}
 case nwell_ring_full {
     lassign [pantile::nwell_ring {box {0 0 3 2} width 0.29 net vwell well full}] cell
     expect_equal $cell nwell_ring_vwell_w3p0_h2p0_t0p29_full

@@ -161,14 +161,23 @@ proc pantile::ptap_ring_name {params} {
     return [ring_name ptap_ring $params {}]
 }
 
+# A band of well leaves a hole inside the ring, which must be one n-well spacing across
 proc pantile::nwell_ring_name {params} {
+    variable ntap_well_enclosure
+    variable nwell_space
     set name [ring_name nwell_ring $params well]
+    set well band
     if {[dict exists $params well]} {
         set well [dict get $params well]
         if {$well ni {band full}} {
             error "pantile: nwell_ring well '$well' is unknown (use band or full)"
         }
         append name _$well
+    }
+    lassign [dict get $params box] x1 y1 x2 y2
+    set hole [expr {min($x2 - $x1, $y2 - $y1) - 2 * $ntap_well_enclosure}]
+    if {$well eq "band" && $hole < $nwell_space - 1e-9} {
+        error "pantile: nwell_ring band leaves a hole of [format %g $hole] um in its well, under the $nwell_space um n-well spacing (use well full)"
     }
     return $name
 }

@@ -73,9 +73,6 @@ proc pantile::tap_ring {type cell params} {
     set own_side [lindex [ring_sides $inner $width] 0]
     if {[cell_exists $cell]} {
         set shapes [recorded $cell]
-        if {[dict keys $shapes] ne [list $net]} {
-            error "pantile: ring $cell is already drawn on net [dict keys $shapes], not $net"
-        }
     } else {
         open_cell $cell
 
