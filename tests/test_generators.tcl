@@ -240,6 +240,16 @@ case route_straight_points_merge {
     lassign [pantile::shielded_route [route_params path {0 0 5 0 20 0}]] cell
     expect_equal $cell shielded_route_m2_w0p3_s0p3_t0p52_e20p0
 }
+case route_named_nets {
+    lassign [pantile::shielded_route [route_params net outp shield_net avss]] cell
+    expect_equal $cell shielded_route_m2_w0p3_s0p3_t0p52_e20p0_noutp_gavss
+}
+case route_shield_on_signal_net {
+    refused {pantile::shielded_route [route_params net outp shield_net outp]} "signal and shield are both on net 'outp'"
+}
+case route_net_on_substrate {
+    refused {pantile::shielded_route [route_params shield_net vsub]} "net 'vsub' must be a plain net name other than vsub"
+}
 case route_garbled_path {
     refused {pantile::shielded_route [route_params path {0 0 20}]} "must be at least two points"
 }
@@ -405,6 +415,11 @@ case route_wrapper_ports {
     lassign [pantile::shielded_route [route_params path {0 0 10 0 10 8 25 8} plane 1]] cell
     lassign [pantile::wrap_route $cell] wrapper
     expect_equal [missing_ports $wrapper {sig shield vsub}] {}
+}
+case route_named_net_ports {
+    lassign [pantile::shielded_route [route_params net outp shield_net avss]] cell
+    lassign [pantile::wrap_route $cell] wrapper
+    expect_equal [missing_ports $wrapper {outp avss vsub}] {}
 }
 case coupling_ports {
     lassign [pantile::route_coupling {layer metal2 length 20 width 0.3 space 0.3 shield_width 0.52 shielded 1

@@ -286,7 +286,7 @@ proc check_deep_wrapper {path kind params} {
         [pantile::dnwell_wrapper_ports $ports] [concat [lrange $ports 0 end-1] avss]]
 }
 
-# A route wrapper holds exactly two diode-connected end devices on sig, nothing else
+# A route wrapper holds exactly two diode-connected end devices on its signal, nothing else
 proc check_route_wrapper {path cell ports} {
     if {[catch {parse_netlist $path} subckts]} {
         return [list $subckts]
@@ -299,7 +299,8 @@ proc check_route_wrapper {path cell ports} {
     set seen 0
     foreach instance [dict get $subckts $cell instances] {
         set params [dict get $instance params]
-        set fits [expr {[dict get $instance nodes] eq "sig sig vsub vsub"
+        set signal [lindex $ports 0]
+        set fits [expr {[dict get $instance nodes] eq "$signal $signal vsub vsub"
             && [dict get $instance target] eq "sky130_fd_pr__$model"}]
         foreach {key value} [list w $w l $l nf 1] {
             if {![dict exists $params $key] || ![same_number [dict get $params $key] $value]} {
@@ -307,7 +308,7 @@ proc check_route_wrapper {path cell ports} {
             }
         }
         if {!$fits} {
-            lappend problems "$cell: [dict get $instance name] is not an end device ($model w=$w l=$l on sig sig vsub vsub)"
+            lappend problems "$cell: [dict get $instance name] is not an end device ($model w=$w l=$l on $signal $signal vsub vsub)"
         } else {
             incr seen
         }
@@ -626,12 +627,11 @@ foreach {kind params} [dict get $sweep deep_nwell] {
 foreach params [dict get $sweep shielded_route] {
     set wrapper [pantile::wrapper_name [pantile::shielded_route_name $params]]
     report "netlist $wrapper" [check_route_wrapper [file join $netlist_dir $wrapper.spice] $wrapper \
-        [dict get $pantile::ports shielded_route]]
+        [pantile::route_ports $params]]
 }
 foreach params [dict get $sweep route_coupling] {
     set cell [pantile::route_coupling_name $params]
-    set kind [expr {[dict get $params shielded] ? "route_coupling" : "bare_route_coupling"}]
-    report "netlist $cell" [check_route_wrapper [file join $netlist_dir $cell.spice] $cell [dict get $pantile::ports $kind]]
+    report "netlist $cell" [check_route_wrapper [file join $netlist_dir $cell.spice] $cell [pantile::route_ports $params 1]]
 }
 set sized_array [pantile::sized_unit_array]
 set path [file join $netlist_dir [pantile::wrapper_name [pantile::unit_array_name $sized_array]].spice]

@@ -197,13 +197,14 @@ proc write_unit_array {params} {
     return [list $cell [file join $sch_dir $wrapper.sch] $ports]
 }
 
-# A route wrapper is flat: a diode-connected end device at each end of the signal
+# A route wrapper is flat: a diode-connected end device at each end of the signal, the first port
 proc write_route_wrapper {cell ports} {
     global sch_dir sch_header
     lassign $pantile::end_device device finger_w l
+    set signal [lindex $ports 0]
     set text $sch_header
     foreach name {Mstart Mend} x {0 200} {
-        append text [array_device $name $x 0 $device [number $finger_w] [number $l] 1 sig sig vsub]
+        append text [array_device $name $x 0 $device [number $finger_w] [number $l] 1 $signal $signal vsub]
     }
     append text [port_pins $ports]
     write_text [file join $sch_dir $cell.sch] $text
@@ -323,10 +324,8 @@ foreach params [dict get $sweep switch_pair] {
 
 foreach params [dict get $sweep shielded_route] {
     export_variant {
-        set cell [pantile::shielded_route_name $params]
-        set kind [expr {[dict exists $params shielded] && ![dict get $params shielded] ? "bare_route" : "shielded_route"}]
-        set wrapper [pantile::wrapper_name $cell]
-        set ports [dict get $pantile::ports $kind]
+        set wrapper [pantile::wrapper_name [pantile::shielded_route_name $params]]
+        set ports [pantile::route_ports $params]
         export_netlist [write_route_wrapper $wrapper $ports] $wrapper $ports [list $wrapper]
     }
 }
@@ -334,7 +333,7 @@ foreach params [dict get $sweep shielded_route] {
 foreach params [dict get $sweep route_coupling] {
     export_variant {
         set cell [pantile::route_coupling_name $params]
-        set ports [dict get $pantile::ports [expr {[dict get $params shielded] ? "route_coupling" : "bare_route_coupling"}]]
+        set ports [pantile::route_ports $params 1]
         export_netlist [write_route_wrapper $cell $ports] $cell $ports [list $cell]
     }
 }

@@ -99,7 +99,8 @@ proc pantile::port_boxes {ports} {
     return $boxes
 }
 
-# An array's ports follow its group count, and a deep n-well wrapper's its cell's
+# An array's ports follow its group count, a route's its nets in the order drawn, and a deep
+# n-well wrapper's its cell's
 proc pantile::port_order {kind shapes} {
     variable ports
     if {[string match *_dnwell $kind]} {
@@ -107,6 +108,9 @@ proc pantile::port_order {kind shapes} {
     }
     if {$kind eq "unit_array"} {
         return [unit_array_ports [llength [lsearch -all -regexp [dict keys $shapes] {^d[0-9]+$}]]]
+    }
+    if {$kind in {shielded_route bare_route route_coupling}} {
+        return [dict keys $shapes]
     }
     return [dict get $ports $kind]
 }

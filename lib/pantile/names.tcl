@@ -15,10 +15,6 @@ namespace eval pantile {
         current_cell_p {d cg g s vwell}
         switch_pair  {outp outn q qb com vsub}
         ptap_ring    {vsub}
-        shielded_route {sig shield vsub}
-        bare_route   {sig vsub}
-        route_coupling {sig shield side cross vsub}
-        bare_route_coupling {sig side cross vsub}
         nwell_ring   {vwell}
     }
 }
@@ -475,9 +471,19 @@ proc pantile::check_route_crossing {params segments} {
 proc pantile::shielded_route_name {params} {
     variable route_layers
     variable route_pad
-    require $params {path layer width space shield_width plane} shielded_route shielded
+    require $params {path layer width space shield_width plane} shielded_route {shielded net shield_net}
     set shielded 1
+    set net sig
+    set shield_net shield
     dict with params {}
+    foreach name [list $net $shield_net] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name] || $name eq "vsub"} {
+            error "pantile: shielded_route net '$name' must be a plain net name other than vsub"
+        }
+    }
+    if {$net eq $shield_net} {
+        error "pantile: shielded_route signal and shield are both on net '$net'"
+    }
     if {![dict exists $route_layers $layer]} {
         error "pantile: shielded_route layer '$layer' is unknown (use one of: [dict keys $route_layers])"
     }
@@ -529,7 +535,25 @@ proc pantile::shielded_route_name {params} {
     if {$plane} {
         append name _plane
     }
+    if {$net ne "sig"} {
+        append name "_n$net"
+    }
+    if {$shielded && $shield_net ne "shield"} {
+        append name "_g$shield_net"
+    }
     return $name
+}
+
+# Ports of a route's wrapper: the signal, the shield if drawn, the aggressors of a coupling cell
+proc pantile::route_ports {params {coupling 0}} {
+    set ports [list [expr {[dict exists $params net] ? [dict get $params net] : "sig"}]]
+    if {![dict exists $params shielded] || [dict get $params shielded]} {
+        lappend ports [expr {[dict exists $params shield_net] ? [dict get $params shield_net] : "shield"}]
+    }
+    if {$coupling} {
+        lappend ports side cross
+    }
+    return [lappend ports vsub]
 }
 
 proc pantile::route_coupling_name {params} {

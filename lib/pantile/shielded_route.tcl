@@ -82,6 +82,8 @@ proc pantile::shielded_route {params} {
         return [list $cell [port_boxes [recorded $cell]]]
     }
     set shielded 1
+    set net sig
+    set shield_net shield
     dict with params {}
     set segments [route_segments $path]
 
@@ -101,7 +103,7 @@ proc pantile::shielded_route {params} {
     foreach rect $signal_rects {
         paint_rect $layer $rect
     }
-    set shapes [dict create sig [list $layer [lmap value [lindex $signal_rects 0] {grid_round $value}]]]
+    set shapes [dict create $net [list $layer [lmap value [lindex $signal_rects 0] {grid_round $value}]]]
 
     if {$shielded} {
         # Shields on both sides, joined by a cap beyond each end of the signal
@@ -115,7 +117,7 @@ proc pantile::shielded_route {params} {
         foreach rect $shield_rects {
             paint_rect $layer $rect
         }
-        dict set shapes shield [list $layer [lmap value [lindex $shield_rects end] {grid_round $value}]]
+        dict set shapes $shield_net [list $layer [lmap value [lindex $shield_rects end] {grid_round $value}]]
 
         if {$plane} {
             set below [dict get $metal_below $layer]
@@ -288,7 +290,7 @@ proc pantile::route_coupling {params} {
         shield_width $shield_width plane 0 shielded $shielded]
     lassign [shielded_route $route_params] route
     set shapes [recorded $route]
-    set kind [expr {$shielded ? "route_coupling" : "bare_route_coupling"}]
+    set kind route_coupling
 
     open_cell $cell
     place $route 0 0

@@ -74,7 +74,7 @@ proc pantile::sweep {} {
     set route {width 0.3 shield_width 0.52}
     set routes [list \
         [dict merge $route {path {0 0 20 0} layer metal2 space 0.3 plane 0}] \
-        [dict merge $route {path {0 0 10 0 10 8 25 8} layer metal3 space 0.45 plane 1}] \
+        [dict merge $route {path {0 0 10 0 10 8 25 8} layer metal3 space 0.45 plane 1 net outp shield_net avss}] \
         [dict merge $route {path {0 0 12 0 12 10 0 10} layer metal2 space 0.3 plane 1}] \
         [dict merge $route {path {0 0 8 0 8 6 16 6 16 0 24 0} layer metal4 space 0.45 plane 0}] \
     ]

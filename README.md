@@ -52,10 +52,10 @@ message before anything is drawn.
 | `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box, optionally with tap teeth from its left side | its net |
 | `nwell_ring` | closed n-tap ring in n-well, the well as a band over the ring or over the whole box | its net |
 | `deep_nwell` | deep n-well with a p-tap ring for its isolated p-well, an n-well ring over its edge and a p-tap ring in the substrate outside | its three nets |
-| `shielded_route` | signal wire on metal 2, 3 or 4 along a Manhattan path, shield wires on both sides joined by a cap past each end, optionally a plane on the metal below | `sig shield` |
+| `shielded_route` | signal wire on metal 2, 3 or 4 along a Manhattan path, shield wires on both sides joined by a cap past each end, optionally a plane on the metal below | the signal's and the shield's nets (`sig shield` unless named) |
 | `wrap` | a bare cell inside a `ptap_ring` with the `vsub` body pin, or a PMOS cell inside an `nwell_ring` with the `vwell` body pin | the cell's, and the body |
 | `wrap_deep_nwell` | a bare NMOS cell in a `deep_nwell`, its body on `avss` | the cell's, then `avss avdd vsub` |
-| `wrap_route` | a route with a diode-connected nfet at each end, in a `ptap_ring` | `sig shield vsub` |
+| `wrap_route` | a route with a diode-connected nfet at each end, in a `ptap_ring` | the route's, and `vsub` |
 | `route_coupling` | a straight route, shielded or bare, with an aggressor beside it and one crossing above, wrapped like a route | `sig` (`shield`) `side cross vsub` |
 
 A bare transistor cell has no tap, so every variant is signed off in its wrapper, and the

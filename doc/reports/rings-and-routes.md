@@ -109,6 +109,7 @@ of each end to clear the via stack, and joined to both shields by vias every 5 u
 | `layer` | `metal2`, `metal3` or `metal4` |
 | `width`, `space`, `shield_width` | signal width, signal-to-shield space, shield width |
 | `plane` | 0 or 1 |
+| `net`, `shield_net` | optional, the signal's and the shield's nets, `sig` and `shield` unless given |
 | `shielded` | optional, 0 draws the signal alone (the coupling bench's bare route) |
 
 The generator refuses a path that is not Manhattan, a segment of no length, a path that turns back
@@ -125,7 +126,7 @@ devices, and a break in it would split `sig`.
 | Variant | Layer | Path | Plane | Wrapper | Area |
 |---|---|---|---|---|---|
 | straight | metal 2 | 20 um east | off | 27.18 × 4.67 um | 127 um² |
-| Z | metal 3 | 10 east, 8 north, 15 east | on (metal 2) | 32.48 × 12.82 um | 416 um² |
+| Z, signal `outp`, shield `avss` | metal 3 | 10 east, 8 north, 15 east | on (metal 2) | 32.48 × 12.82 um | 416 um² |
 | U | metal 2 | 12 east, 10 north, 12 west | on (metal 1) | 17.79 × 14.67 um | 261 um² |
 | four bends | metal 4 | 8 east, 6 north, 8 east, 6 south, 8 east | off | 31.48 × 10.82 um | 340 um² |
 
