@@ -242,7 +242,7 @@ Review of the rings, sub-DAC schematic and stage-network work
        as it is.
      - The ``coupling`` bench and the ``route_shielded_side_coupling`` row (at most 20 aF) of the
        primitive sign-off: 1.22 aF shielded against 1,763.3 aF bare at every corner in the
-       ``make test`` run of 2026-12-22 at 23:13 UTC. The
+       ``make test`` run of 2026-12-22 at 23:16 UTC. The
        ``shield_missing`` fault fails the row at 1,763.3 aF. ``tests/test_coupling.py`` holds the
        bare figure within 5 % of the hand value from the tech file's sidewall rule (1,760.6 aF).
 

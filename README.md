@@ -130,9 +130,9 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 
 The primitive sign-off (drc, lvs and pex on 26 cells, the `cell` bench and both unit-slice
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` bench, and the
-`dummy_shorted`, `guard_ring_broken`, `deep_nwell_missing` and `shield_missing` faults) took 22 s
-of wall time in the `make test` run of 2026-12-22 at 23:13 UTC (commit 2af49ce), and the whole
-`make test` took 36 s. The figures quoted in `doc/design_review.rst` and in the
+`dummy_shorted`, `guard_ring_broken`, `deep_nwell_missing` and `shield_missing` faults) took 23 s
+of wall time in the `make test` run of 2026-12-22 at 23:16 UTC (commit 0a7ec33), and the whole
+`make test` took 35 s. The figures quoted in `doc/design_review.rst` and in the
 unit-slice report come from `build/signoff/primitives/spec/values.csv` of the same commit, whose
 slice figures are kept in `sizing/slice.csv`.
 

@@ -4,7 +4,7 @@ The sub-DAC's analog core sits in a deep n-well, away from the decoder's substra
 switch gates and outputs run as shielded routes. This report covers the primitives drawn for that:
 the n-well ring, the PMOS current cell that lives in one, the deep n-well enclosure, and the
 shielded route with its coupling bench. Every figure below comes from the `make test` run of
-2026-12-22 at 23:13 UTC on commit 2af49ce (primitive sign-off SIGNOFF PASS), unless the text says
+2026-12-22 at 23:16 UTC on commit 0a7ec33 (primitive sign-off SIGNOFF PASS), unless the text says
 otherwise.
 
 ## N-well ring
