@@ -147,7 +147,8 @@ a source with no ac part while one aggressor at a time is driven, and the signal
 | aggressor beside it on metal 2 | 1.22 aF | 1,763.3 aF |
 | aggressor crossing on metal 3 | 55.8 aF | 65.5 aF |
 
-The figures are the same at all seven corners, since the extraction is the same. Magic couples two
+The figures are the same at all seven corners: the wiring is extracted once, at Magic's nominal
+coefficients, and the corners' `cap` setting does not scale it. Magic couples two
 wires of one metal only across the empty space between them, so the shield takes all of the
 side coupling except about 1 aF around the ends. The project row `route_shielded_side_coupling`
 holds it to 20 aF, about 1 % of the bare figure. The `shield_missing` fault paints no shields and
