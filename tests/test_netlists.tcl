@@ -250,15 +250,21 @@ proc size_of {entry} {
     return [list [dict get $entry device] [dict get $entry w] [dict get $entry l] [dict get $entry fingers]]
 }
 
-# Each returns a list of problems; a parser error is one problem
-proc check_current_cell {path params {sizes {}}} {
+# A wrapped cell's netlist, parsed, with the problems of its wrapper and ports
+proc wrapped_netlist {path cell ports} {
     if {[catch {parse_netlist $path} subckts]} {
-        return [list $subckts]
+        return [list {} [list $subckts]]
     }
-    set cell [pantile::current_cell_name $params]
-    set ports [dict get $pantile::ports [pantile::current_cell_kind $params]]
     set problems [check_wrapper $subckts [pantile::wrapper_name $cell] $cell $ports]
     lappend problems {*}[check_ports $subckts $cell $ports]
+    return [list $subckts $problems]
+}
+
+# Each returns a list of problems; a parser error is one problem
+proc check_current_cell {path params {sizes {}}} {
+    set cell [pantile::current_cell_name $params]
+    set ports [dict get $pantile::ports [pantile::current_cell_kind $params]]
+    lassign [wrapped_netlist $path $cell $ports] subckts problems
     if {[llength $problems]} {
         return $problems
     }
@@ -296,10 +302,10 @@ proc check_route_wrapper {path cell ports} {
         return $problems
     }
     lassign $pantile::end_device model w l
+    set signal [lindex $ports 0]
     set seen 0
     foreach instance [dict get $subckts $cell instances] {
         set params [dict get $instance params]
-        set signal [lindex $ports 0]
         set fits [expr {[dict get $instance nodes] eq "$signal $signal vsub vsub"
             && [dict get $instance target] eq "sky130_fd_pr__$model"}]
         foreach {key value} [list w $w l $l nf 1] {
@@ -320,13 +326,9 @@ proc check_route_wrapper {path cell ports} {
 }
 
 proc check_switch_pair {path params {sizes {}}} {
-    if {[catch {parse_netlist $path} subckts]} {
-        return [list $subckts]
-    }
     set cell [pantile::switch_pair_name $params]
     set ports [dict get $pantile::ports switch_pair]
-    set problems [check_wrapper $subckts [pantile::wrapper_name $cell] $cell $ports]
-    lappend problems {*}[check_ports $subckts $cell $ports]
+    lassign [wrapped_netlist $path $cell $ports] subckts problems
     if {[llength $problems]} {
         return $problems
     }

@@ -41,8 +41,8 @@ proc pantile::current_cell {params} {
         return [list $cell [port_boxes [recorded $cell]]]
     }
     set kind [current_cell_kind $params]
+    set source_device [current_cell_source $params]
     dict with params {}
-    set source_device [expr {$polarity eq "p" ? "pfet_01v8_lvt" : "nfet_01v8_lvt"}]
     set source_w [grid_round [expr {double($w) / $fingers}]]
     set cascode_finger_w [grid_round [expr {double($cascode_w) / $cascode_fingers}]]
 

@@ -88,13 +88,18 @@ proc pantile::current_cell_name {params} {
     if {![dict exists $polarity_devices $polarity]} {
         error "pantile: current_cell polarity '$polarity' is unknown (use n or p)"
     }
-    set source_device [lindex [dict get $polarity_devices $polarity] 0]
-    check_device "current_cell source" $source_device $w $l $fingers
+    check_device "current_cell source" [current_cell_source $params] $w $l $fingers
     check_device "current_cell cascode" $cascode_device $cascode_w $cascode_l $cascode_fingers
     if {$cascode_device ni [dict get $polarity_devices $polarity]} {
         error "pantile: current_cell cascode '$cascode_device' does not match polarity $polarity"
     }
     return "current_cell_${polarity}_w[token $w]_l[token $l]_f${fingers}_c[device_token $cascode_device]_wc[token $cascode_w]_lc[token $cascode_l]_fc${cascode_fingers}"
+}
+
+# The source device is the lvt device of the cell's polarity
+proc pantile::current_cell_source {params} {
+    variable polarity_devices
+    return [lindex [dict get $polarity_devices [dict get $params polarity]] 0]
 }
 
 # Layout and schematic kind of a current cell, which sets its body port
