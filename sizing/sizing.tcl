@@ -34,6 +34,19 @@ namespace eval sizing {
     variable bias_w 1.0
     variable bias_lengths {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.2 2.4 2.6 2.8 3.0 3.5 4.0}
     variable bias_reserve 0.02
+    variable bias_branch_current 10e-6
+    variable mirror {device pfet_01v8_lvt w 16.0 l 2.0 fingers 4}
+
+    # Switch drivers pull up harder than they pull down, so that q and qb cross high and a pair
+    # never has both switches off
+    variable driver {
+        inverter_n {device nfet_01v8 w 0.42 l 0.15 fingers 1}
+        inverter_p {device pfet_01v8 w 0.84 l 0.15 fingers 1}
+        pass_n     {device nfet_01v8 w 0.42 l 0.15 fingers 1}
+        pass_p     {device pfet_01v8 w 0.84 l 0.15 fingers 1}
+        output_n   {device nfet_01v8 w 0.42 l 0.15 fingers 1}
+        output_p   {device pfet_01v8 w 2.0 l 0.15 fingers 1}
+    }
     variable surface_potential 0.8
 }
 
@@ -305,6 +318,7 @@ proc sizing::stack {devices corner sizes} {
     variable supply
     variable output_low
     variable vdsat_excess
+    variable bias_branch_current
     set current $unit_current
     dict with sizes {}
 
@@ -324,7 +338,7 @@ proc sizing::stack {devices corner sizes} {
     set switch_source [switch_source $switch_model $switch_ratio $current $supply]
 
     # cascode gate from the diode-connected bias device, its source settles under it
-    set cascode_gate [vgs $bias_model $bias_ratio $current 0.0]
+    set cascode_gate [vgs $bias_model $bias_ratio $bias_branch_current 0.0]
     set vds0 0.2
     for {set step 0} {$step < 200} {incr step} {
         set next [expr {$cascode_gate - [vgs $cascode_model $cascode_ratio $current $vds0]}]
@@ -378,6 +392,7 @@ proc sizing::size {devices} {
     variable bias_w
     variable bias_lengths
     variable bias_reserve
+    variable bias_branch_current
 
     # matching area at the corner of highest gm/ID, with the long-device fit
     set ratios {}
@@ -389,9 +404,10 @@ proc sizing::size {devices} {
     set source_l [round_up [expr {sqrt($area / $source_ratio)}] 0.05]
     set source_w [number [expr {$source_ratio * $source_l}]]
 
+    # the bias diode's width follows its branch current, which keeps the cascode gate in place
     set sizes [dict create source_w $source_w source_l $source_l \
         switch_w [dict get $switch w] switch_l [dict get $switch l] \
-        cascode_l $cascode_l bias_w $bias_w]
+        cascode_l $cascode_l bias_w [number [expr {$bias_w * $bias_branch_current / $unit_current}]]]
 
     # narrowest cascode that leaves the headroom reserve at every corner
     set chosen {}
@@ -434,6 +450,8 @@ proc sizing::write_sizes {path sizes} {
     variable source_fingers
     variable cascode_fingers
     variable switch
+    variable mirror
+    variable driver
     dict with sizes {}
     set switch_fingers [dict get $switch fingers]
     set dummy_fingers [expr {$switch_fingers % 2 == 0 ? $switch_fingers / 2 : 1}]
@@ -445,6 +463,11 @@ proc sizing::write_sizes {path sizes} {
     puts $handle "    switch  {device [dict get $switch device] w $switch_w l $switch_l fingers $switch_fingers} \\"
     puts $handle "    dummy   {device [dict get $switch device] w [number [expr {$switch_w / 2.0}]] l $switch_l fingers $dummy_fingers} \\"
     puts $handle "    bias    {device nfet_01v8_lvt w $bias_w l $bias_l fingers 1} \\"
+    puts $handle "    copy    {device nfet_01v8_lvt w $source_w l $source_l fingers $source_fingers} \\"
+    puts $handle "    mirror  {$mirror} \\"
+    dict for {name device} $driver {
+        puts $handle "    driver_$name {$device} \\"
+    }
     puts $handle "\]"
     close $handle
 }

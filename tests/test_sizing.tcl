@@ -156,6 +156,27 @@ case sizes_reproduced {
     }
 }
 
+# a bias branch at half the unit current halves the diode's width, and the cascode gate stays
+case bias_diode_follows_branch_current {
+    set full [dict get [sizing::size $devices] sizes]
+    set saved $sizing::bias_branch_current
+    set sizing::bias_branch_current [expr {$saved / 2.0}]
+    set half [dict get [sizing::size $devices] sizes]
+    set sizing::bias_branch_current $saved
+    expect_near [dict get $half bias_w] [expr {[dict get $full bias_w] / 2.0}] 1e-9
+    expect_equal [dict get $half bias_l] [dict get $full bias_l]
+}
+
+# the bias branch and the drivers as the sizing script holds them
+case sizes_bias_branch_and_drivers {
+    source [file join $root sizing sizes.tcl]
+    expect_equal [dict get $sizes copy] [dict get $sizes source]
+    expect_equal [dict get $sizes mirror] $sizing::mirror
+    dict for {name device} $sizing::driver {
+        expect_equal [dict get $sizes driver_$name] $device
+    }
+}
+
 # comparison with one ngspice operating point of the unit at tt
 proc ngspice_point {sizes vds0} {
     set folder [file join $::root build tests sizing]
