@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = primitives subdac ota
 
-.PHONY: all views layouts layout-check netlists sizing slice-figures crossings signoff test clean
+.PHONY: all views layouts layout-check netlists subdac-netlist sizing slice-figures crossings signoff test clean
 
 all: views signoff
 
@@ -24,6 +24,9 @@ layout-check:
 
 netlists:
 	tclsh xschem/export.tcl
+
+subdac-netlist:
+	tclsh xschem/export.tcl subdac
 
 sizing:
 	tclsh sizing/sizing.tcl

@@ -271,7 +271,18 @@ set sweep [pantile::sweep]
 set failures 0
 
 # Variants dropped from the sweep, such as an old sizing, would otherwise stay behind
-set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* shielded_route_* bare_route_*}
+set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* shielded_route_* bare_route_*
+    switch_driver* subdac*}
+
+# With the argument subdac, only the sub-DAC and the cells that it places
+if {$argv eq "subdac"} {
+    set sweep [dict create current_cell {} switch_pair [list [pantile::sized_switch_pair]] \
+        shielded_route {} route_coupling {} unit_array [list [pantile::sized_unit_array]] deep_nwell {}]
+    set patterns {switch_driver* subdac*}
+} elseif {$argv ne ""} {
+    puts stderr "usage: tclsh xschem/export.tcl ?subdac?"
+    exit 1
+}
 foreach pattern $patterns {
     foreach path [glob -nocomplain -directory $sch_dir $pattern] {
         file delete $path
@@ -354,6 +365,30 @@ foreach {kind params} [dict get $sweep deep_nwell] {
         set wrapper [pantile::dnwell_wrapper_name $cell]
         export_netlist $sch $wrapper [pantile::dnwell_wrapper_ports $ports] [list $wrapper]
     }
+}
+
+# The sub-DAC last, since it places the sized pair and array
+proc device_values {role entry} {
+    return [dict create ${role}_device [dict get $entry device] ${role}_w [number [dict get $entry w]] \
+        ${role}_l [number [dict get $entry l]] ${role}_fingers [dict get $entry fingers]]
+}
+
+export_variant {
+    set values {}
+    foreach role {inverter_n inverter_p pass_n pass_p output_n output_p} {
+        set values [dict merge $values [device_values $role [dict get $::sizes driver_$role]]]
+    }
+    write_cell switch_driver switch_driver $values 0
+
+    set values [dict create driver [file join $sch_dir switch_driver] \
+        switch_pair [file join $sch_dir [pantile::switch_pair_name [pantile::sized_switch_pair]]] \
+        unit_array [file join $sch_dir [pantile::unit_array_name [pantile::sized_unit_array]]]]
+    foreach role {cascode copy mirror bias} {
+        set values [dict merge $values [device_values $role [dict get $::sizes $role]]]
+    }
+    set sch [file join $sch_dir subdac.sch]
+    write_text $sch [fill [file join $template_dir subdac.sch] $values]
+    export_netlist $sch subdac [dict get $pantile::ports subdac] {subdac}
 }
 
 if {$failures} {

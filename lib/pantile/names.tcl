@@ -16,6 +16,8 @@ namespace eval pantile {
         switch_pair  {outp outn q qb com vsub}
         ptap_ring    {vsub}
         nwell_ring   {vwell}
+        switch_driver {t q qb dvdd dvss}
+        subdac       {b[2] b[1] b[0] outp outn iref avdd avss dvdd dvss}
     }
 }
 

@@ -1,0 +1,63 @@
+* sub-DAC static currents at each code, both outputs at the common-mode level
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vavss avss 0 0
+vdvss dvss 0 0
+iref avdd iref {iref}
+
+* the code as a voltage, swept over 0 to 7, sets the three bits at the decoder's supply
+vcode code 0 0
+bb2 b2 0 v = v(dvdd) * u(v(code) - 3.5)
+bb1 b1 0 v = v(dvdd) * (u(v(code) - 1.5) - u(v(code) - 3.5) + u(v(code) - 5.5))
+bb0 b0 0 v = v(dvdd) * (u(v(code) - 0.5) - u(v(code) - 1.5) + u(v(code) - 2.5) - u(v(code) - 3.5)
++ + u(v(code) - 4.5) - u(v(code) - 5.5) + u(v(code) - 6.5))
+vp outp 0 {vcm}
+vn outn 0 {vcm}
+xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
+
+* replicas that read the saturation voltages of unit 0 at its own terminal voltages
+xsource rsd iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=25.2 l=12.6 nf=4
+vsource rsd 0 0.3
+xcascode rcd rcg rcs 0 sky130_fd_pr__nfet_01v8_lvt w=8.0 l=1.0 nf=2
+vcascode_g rcg 0 0.8
+vcascode_d rcd 0 0.5
+vcascode_s rcs 0 0.25
+
+.control
+* the ground pins return the reference too
+dc vcode 0 7 1
+let supply = (i(vavss) + i(vdvss)) * 1e6
+let code = 0
+while code < 8
+  let this = supply[code]
+  echo "supply_current_ua = $&this"
+  let code = code + 1
+end
+
+let outp_current = -i(vp) * 1e6
+let step = 1
+while step < 8
+  let this = outp_current[step] - outp_current[step - 1]
+  echo "unit_current_ua = $&this"
+  let step = step + 1
+end
+
+* every unit at outp, which sits at the low end of its range
+alter vcode dc = 7
+alter vp dc = 0.6
+op
+set middle = $&v(xdut.m0)
+set tail = $&v(xdut.com0)
+echo "cascode_gate_v = $&v(xdut.vcas)"
+echo "switch_source_v = $tail"
+alter vcascode_g dc = $&v(xdut.vcas)
+alter vsource dc = $middle
+alter vcascode_d dc = $tail
+alter vcascode_s dc = $middle
+op
+let margin_source = ($middle - @m.xsource.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05) * 1e3
+let margin_cascode = ($tail - $middle - @m.xcascode.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3
+echo "margin_source_mv = $&margin_source"
+echo "margin_cascode_mv = $&margin_cascode"
+.endc
+.end
