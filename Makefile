@@ -37,10 +37,13 @@ slice-figures:
 		grep -E '^(row,|slice_)' build/signoff/primitives/spec/values.csv; } > sizing/slice.csv.new
 	mv sizing/slice.csv.new sizing/slice.csv
 
-# Once, outside CI: the slice at 1.14 V, with the passives along with the process and against it
+# Once, outside CI: the slice and the sub-DAC at 1.14 V, with the passives along with the process and against it
 crossings: views
 	signoff sim studies/slice_crossings.toml slice_lvt
 	signoff sim studies/slice_crossings.toml slice_nvt
+	signoff sim studies/subdac_crossings.toml dc
+	signoff sim studies/subdac_crossings.toml rout
+	signoff sim studies/subdac_crossings.toml step
 
 signoff: views
 	@for config in $(CONFIGS); do \

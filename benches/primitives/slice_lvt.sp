@@ -1,7 +1,11 @@
-* unit slice with the lvt switch: reference unit, cascode bias, one unit and its switch pair
+* unit slice with the lvt switch: reference unit, cascode bias branch, one unit and its switch pair
 vdd avdd 0 {vdd}
 iref avdd vbn 10u
-ibias avdd vcas 10u
+
+* cascode bias from the reference through an NMOS copy and a PMOS mirror, as in the sub-DAC
+xcopy pgate vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=25.2 l=12.6 nf=4
+xmirror_in pgate pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=2.0 nf=4
+xmirror_out vcas pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16.0 l=2.0 nf=4
 xbias vcas vcas 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.0 l=1.9 nf=1
 xref vbn vcas vbn 0 0 current_cell_n_w25p2_l12p6_f4_clvt_wc8p0_lc1p0_fc2_wrap
 xunit com vcas vbn 0 0 current_cell_n_w25p2_l12p6_f4_clvt_wc8p0_lc1p0_fc2_wrap
