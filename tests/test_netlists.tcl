@@ -639,5 +639,342 @@ set sized_array [pantile::sized_unit_array]
 set path [file join $netlist_dir [pantile::wrapper_name [pantile::unit_array_name $sized_array]].spice]
 report "sizes sub-DAC array" [check_unit_array $path $sized_array $::sizes]
 
+# Sub-DAC
+
+set pdk_root /opt/pdk
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk_root $env(PDK_ROOT)
+}
+set kit_cells [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+
+# Decoder outputs by kit pin
+set decoder_functions {
+    sky130_fd_sc_hd__or3_1  {$A || $B || $C}
+    sky130_fd_sc_hd__or2_1  {$A || $B}
+    sky130_fd_sc_hd__a21o_1 {($A1 && $A2) || $B1}
+    sky130_fd_sc_hd__buf_1  {$A}
+    sky130_fd_sc_hd__o21a_1 {($A1 || $A2) && $B1}
+    sky130_fd_sc_hd__and2_1 {$A && $B}
+    sky130_fd_sc_hd__and3_1 {$A && $B && $C}
+}
+set decoder_supplies {VGND dvss VNB dvss VPB dvdd VPWR dvdd}
+
+# Decoder pin orders from the kit
+proc decoder_ports {} {
+    global kit_cells decoder_functions
+    set ports [dict create]
+    foreach entry [read_lines $kit_cells] {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [dict exists $decoder_functions [lindex $words 1]]} {
+            dict set ports [lindex $words 1] [lrange $words 2 end]
+        }
+    }
+    foreach cell [dict keys $decoder_functions] {
+        if {![dict exists $ports $cell]} {
+            error "$kit_cells: no .subckt $cell"
+        }
+    }
+    return $ports
+}
+
+proc cell_output {function values} {
+    dict with values {}
+    return [expr $function]
+}
+
+# Line k is high for the codes b[2:0] above k
+proc decoder_problems {cell line} {
+    global decoder_functions decoder_supplies
+    set name [dict get $cell name]
+    set target [dict get $cell target]
+    set inputs [dict remove [dict get $cell pins] X {*}[dict keys $decoder_supplies]]
+    set high {}
+    for {set code 0} {$code < 8} {incr code} {
+        set levels [dict create dvss 0 dvdd 1]
+        foreach bit {2 1 0} {
+            dict set levels "b\[$bit\]" [expr {($code >> $bit) & 1}]
+        }
+        set values {}
+        dict for {pin node} $inputs {
+            if {![dict exists $levels $node]} {
+                return [list "subdac: decoder $name has $pin on $node, neither a code bit nor a supply"]
+            }
+            dict set values $pin [dict get $levels $node]
+        }
+        if {[cell_output [dict get $decoder_functions $target] $values]} {
+            lappend high $code
+        }
+    }
+    set want {}
+    for {set code [expr {$line + 1}]} {$code < 8} {incr code} {
+        lappend want $code
+    }
+    if {$high ne $want} {
+        return [list "subdac: t$line from $name ($target) is high for codes {$high}, not {$want}"]
+    }
+    return {}
+}
+
+proc driver_devices {sizes} {
+    set devices {}
+    foreach {role pattern entry} {
+        "inverter N" {=tn t dvss dvss} inverter_n
+        "inverter P" {=tn t dvdd dvdd} inverter_p
+        "pass N"     {=tp dvdd t dvss} pass_n
+        "pass P"     {=tp dvss t dvdd} pass_p
+        "q N"        {q =tn dvss dvss} output_n
+        "q P"        {q =tn dvdd dvdd} output_p
+        "qb N"       {qb =tp dvss dvss} output_n
+        "qb P"       {qb =tp dvdd dvdd} output_p
+    } {
+        lappend devices [list $role $pattern {*}[size_of [dict get $sizes driver_$entry]]]
+    }
+    return $devices
+}
+
+# The sized pair and array of a sizing; pantile's sized cells read the global one
+proc sized_subdac_cells {sizes} {
+    set live $::sizes
+    set ::sizes $sizes
+    try {
+        set array [pantile::sized_unit_array]
+        return [list [pantile::switch_pair_name [pantile::sized_switch_pair]] \
+            [pantile::unit_array_name $array] [dict get $array groups]]
+    } finally {
+        set ::sizes $live
+    }
+}
+
+# The one instance calling target (a glob) with the given pins on the given nodes; it goes on
+# the caller's used list, and any other count on its problems
+proc one_instance {instances target pins} {
+    upvar 1 problems problems used used
+    set found {}
+    foreach instance $instances {
+        set fits [string match $target [dict get $instance target]]
+        dict for {pin node} $pins {
+            if {![dict exists $instance pins $pin] || [dict get $instance pins $pin] ne $node} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            lappend found $instance
+        }
+    }
+    if {[llength $found] != 1} {
+        set where [join [lmap {pin node} $pins {list $pin on $node}] ", "]
+        lappend problems "subdac: [llength $found] instances of $target[expr {$where eq "" ? "" : " with $where"}], not one"
+        return {}
+    }
+    lappend used [dict get [lindex $found 0] name]
+    return [lindex $found 0]
+}
+
+proc wrong_pins {instance want} {
+    set problems {}
+    dict for {pin node} $want {
+        set found [dict get $instance pins $pin]
+        if {$found ne $node} {
+            lappend problems "subdac: [dict get $instance name] has $pin on $found, not $node"
+        }
+    }
+    return $problems
+}
+
+proc device_problems {instance role entry} {
+    set name [dict get $instance name]
+    set params [dict get $instance params]
+    set model "sky130_fd_pr__[dict get $entry device]"
+    set problems {}
+    if {[dict get $instance target] ne $model} {
+        lappend problems "subdac: $role $name is [dict get $instance target], not $model"
+    }
+    foreach {key value} [list w [dict get $entry w] l [dict get $entry l] nf [dict get $entry fingers]] {
+        if {![dict exists $params $key]} {
+            lappend problems "subdac: $role $name has no $key"
+        } elseif {![same_number [dict get $params $key] $value]} {
+            lappend problems "subdac: $role $name has $key=[dict get $params $key], not $value"
+        }
+    }
+    return $problems
+}
+
+# Sub-DAC against a sizing, the live one by default
+proc check_subdac {path {sizes {}}} {
+    if {$sizes eq ""} {
+        set sizes $::sizes
+    }
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    if {[catch {decoder_ports} cell_ports]} {
+        return [list $cell_ports]
+    }
+    if {[catch {sized_subdac_cells $sizes} cells]} {
+        return [list $cells]
+    }
+    lassign $cells pair array groups
+
+    # Cells of the file; the parser's port list has b[2] in braces, and check_ports compares strings
+    set problems [check_ports $subckts subdac [lrange [dict get $pantile::ports subdac] 0 end]]
+    foreach {cell ports} [list switch_driver [dict get $pantile::ports switch_driver] \
+            $pair [dict get $pantile::ports switch_pair] $array [pantile::unit_array_ports $groups]] {
+        lappend problems {*}[check_ports $subckts $cell $ports]
+        dict set cell_ports $cell $ports
+    }
+    if {[llength $problems]} {
+        return $problems
+    }
+    lappend problems {*}[check_devices $subckts switch_driver [dict get $pantile::ports switch_driver] \
+        [driver_devices $sizes]]
+    lappend problems {*}[check_devices $subckts $pair [dict get $pantile::ports switch_pair] \
+        [switch_pair_devices [size_of [dict get $sizes switch]] [size_of [dict get $sizes dummy]]]]
+
+    # Multipliers outside check_devices
+    foreach cell [list subdac $array] {
+        foreach instance [dict get $subckts $cell instances] {
+            set name [dict get $instance name]
+            set params [dict get $instance params]
+            if {[dict exists $subckts [dict get $instance target]] && [dict size $params]} {
+                lappend problems "$cell: $name passes parameters to [dict get $instance target]: $params"
+            } elseif {[dict exists $params m] && ![same_number [dict get $params m] 1]} {
+                lappend problems "$cell: $name has m=[dict get $params m]"
+            }
+        }
+    }
+
+    # Pins of the top's instances
+    set top {}
+    foreach instance [dict get $subckts subdac instances] {
+        set name [dict get $instance name]
+        set target [dict get $instance target]
+        set nodes [dict get $instance nodes]
+        if {[string match sky130_fd_pr__* $target]} {
+            set ports {d g s b}
+        } elseif {[dict exists $cell_ports $target]} {
+            set ports [dict get $cell_ports $target]
+        } else {
+            lappend problems "subdac: $name calls $target, not a cell of the sub-DAC"
+            continue
+        }
+        if {[llength $nodes] != [llength $ports]} {
+            lappend problems "subdac: $name has [llength $nodes] nodes for the [llength $ports] pins of $target"
+            continue
+        }
+        set pins {}
+        foreach port $ports node $nodes {
+            dict set pins $port $node
+        }
+        lappend top [dict replace $instance pins $pins]
+    }
+
+    # Array and reference cascode
+    set used {}
+    set unit_array [one_instance $top $array {}]
+    if {$unit_array eq ""} {
+        return $problems
+    }
+    lappend problems {*}[wrong_pins $unit_array {g iref s avss vsub avss}]
+    set reference [one_instance $top sky130_fd_pr__* [list s [dict get $unit_array pins d0]]]
+    if {$reference eq ""} {
+        return $problems
+    }
+    lappend problems {*}[wrong_pins $reference {d iref b avss}]
+    lappend problems {*}[device_problems $reference "reference cascode" [dict get $sizes cascode]]
+    set vcas [dict get $reference pins g]
+
+    # Slice k: decoder line, driver, and the cascode and switch pair of array group k + 1
+    for {set line 0} {$line < $groups - 1} {incr line} {
+        set decoder [one_instance $top sky130_fd_sc_hd__* [list X t$line]]
+        if {$decoder ne ""} {
+            lappend problems {*}[wrong_pins $decoder $::decoder_supplies]
+            lappend problems {*}[decoder_problems $decoder $line]
+        }
+        set driver [one_instance $top switch_driver [list t t$line]]
+        if {$driver ne ""} {
+            lappend problems {*}[wrong_pins $driver {dvdd dvdd dvss dvss}]
+        }
+        set cascode [one_instance $top sky130_fd_pr__* [list s [dict get $unit_array pins d[expr {$line + 1}]]]]
+        if {$cascode eq ""} {
+            continue
+        }
+        lappend problems {*}[wrong_pins $cascode [list g $vcas b avss]]
+        lappend problems {*}[device_problems $cascode "cascode $line" [dict get $sizes cascode]]
+        set switch_pair [one_instance $top $pair [list com [dict get $cascode pins d]]]
+        if {$switch_pair eq ""} {
+            continue
+        }
+        lappend problems {*}[wrong_pins $switch_pair {outp outp outn outn vsub avss}]
+        if {$driver ne ""} {
+            lappend problems {*}[wrong_pins $switch_pair \
+                [list q [dict get $driver pins q] qb [dict get $driver pins qb]]]
+        }
+    }
+
+    # Bias branch
+    set bias [one_instance $top sky130_fd_pr__* [list d $vcas g $vcas]]
+    if {$bias ne ""} {
+        lappend problems {*}[wrong_pins $bias {s avss b avss}]
+        lappend problems {*}[device_problems $bias bias [dict get $sizes bias]]
+    }
+    set copy [one_instance $top sky130_fd_pr__* {g iref}]
+    if {$copy ne ""} {
+        lappend problems {*}[wrong_pins $copy {s avss b avss}]
+        lappend problems {*}[device_problems $copy copy [dict get $sizes copy]]
+        set mirror_gate [dict get $copy pins d]
+        foreach role {"mirror in" "mirror out"} drain [list $mirror_gate $vcas] {
+            set mirror [one_instance $top sky130_fd_pr__* [list d $drain g $mirror_gate]]
+            if {$mirror ne ""} {
+                lappend problems {*}[wrong_pins $mirror {s avdd b avdd}]
+                lappend problems {*}[device_problems $mirror $role [dict get $sizes mirror]]
+            }
+        }
+    }
+
+    foreach instance $top {
+        if {[dict get $instance name] ni $used} {
+            lappend problems "subdac: unexpected instance [dict get $instance name]"
+        }
+    }
+    return $problems
+}
+
+# Sizing of the sub-DAC cases, apart from the live one
+set case_sizes [dict create \
+    source  {device nfet_01v8_lvt w 25.2 l 12.6 fingers 4} \
+    cascode {device nfet_01v8_lvt w 8.0 l 1.0 fingers 2} \
+    switch  {device nfet_01v8_lvt w 4.0 l 0.35 fingers 2} \
+    dummy   {device nfet_01v8_lvt w 2.0 l 0.35 fingers 1} \
+    bias    {device nfet_01v8_lvt w 1.0 l 1.9 fingers 1} \
+    copy    {device nfet_01v8_lvt w 25.2 l 12.6 fingers 4} \
+    mirror  {device pfet_01v8_lvt w 16.0 l 2.0 fingers 4} \
+    driver_inverter_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
+    driver_inverter_p {device pfet_01v8 w 0.84 l 0.15 fingers 1} \
+    driver_pass_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
+    driver_pass_p {device pfet_01v8 w 0.84 l 0.15 fingers 1} \
+    driver_output_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
+    driver_output_p {device pfet_01v8 w 2.0 l 0.15 fingers 1} \
+]
+proc subdac_case {name} {
+    return [check_subdac [file join $::case_dir netlist_subdac_$name.spice] $::case_sizes]
+}
+report "case good sub-DAC" [subdac_case good]
+foreach {name message pattern} {
+    decoder_pins "sub-DAC decoder cell with A1 and B1 exchanged" "t2 from xdecode2 (sky130_fd_sc_hd__a21o_1) is high for codes {2 3 5 6 7}"
+    decoder_cell "sub-DAC line t4 from an and2" "t4 from xdecode4 (sky130_fd_sc_hd__and2_1) is high for codes {6 7}"
+    q_swapped "sub-DAC pair with q and qb swapped" "xpair2 has q on qb2, not q2"
+    cascode_l "sub-DAC cascode L off by 0.01 um" "cascode 5 XMcascode5 has l=1.01, not 1.0"
+    driver_width "sub-DAC driver output with a stale width" "switch_driver: q P XMq_p has w=1.26, not 2.0"
+    pair_multiplier "sub-DAC switch pair called with m=2" "xpair3 passes parameters to switch_pair_lvt_w4p0_l0p35_f2: m 2"
+    resistor "sub-DAC with a resistor" "unexpected element 'Rload'"
+    mirror_body "sub-DAC mirror output with its body on avss" "XMmirror_out has b on avss, not avdd"
+    truncated "sub-DAC truncated" ".subckt subdac has no .ends (truncated?)"
+    absent "sub-DAC netlist missing" "netlist_subdac_absent.spice: no such file"
+} {
+    report "case $message" [expect_problem [subdac_case $name] $pattern]
+}
+
+report "netlist subdac" [check_subdac [file join $netlist_dir subdac.spice]]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

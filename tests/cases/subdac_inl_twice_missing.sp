@@ -1,0 +1,11 @@
+* a good sample, then no weights
+vsupply supply 0 1
+rload supply 0 1k
+.control
+op
+compose weights values 1.02 1.01 1.02 0.97 0.99 1.00 0.99
+.include ../../benches/subdac/inl_dnl.ctl
+unlet weights
+.include ../../benches/subdac/inl_dnl.ctl
+.endc
+.end
