@@ -436,7 +436,7 @@ proc check_bench {path devices cell {sizes {}} {pair {}}} {
         }
     }
     set calls [regexp -all -line -inline {^x\w+ .* (current_cell_\w+)$} $text]
-    if {![llength $calls]} {
+    if {$cell ne "" && ![llength $calls]} {
         lappend problems "$path: calls no current cell"
     }
     foreach {line called} $calls {
@@ -579,8 +579,17 @@ foreach {name candidate} {lvt lvt nvt nvt} {
     set deck_sizes [dict replace $::sizes switch $switch]
     set pair [pantile::wrapper_name [pantile::switch_pair_name $switch]]
     set deck [file join $root benches primitives slice_$name.sp]
-    report "bench slice_$name sizes" [check_bench $deck $bench_devices $sized_wrapper $deck_sizes $pair]
+    set slice_devices [concat $bench_devices {xcopy copy xmirror_in mirror xmirror_out mirror}]
+    report "bench slice_$name sizes" [check_bench $deck $slice_devices $sized_wrapper $deck_sizes $pair]
 }
+# The sub-DAC's dc bench reads its margins from replicas of the unit's devices
+set deck [file join $root benches subdac dc.sp]
+report "bench subdac dc replica sizes" [check_bench $deck {xsource source xcascode cascode} ""]
+report "case subdac dc replicas against another cascode" [expect_problem \
+    [check_bench $deck {xsource source xcascode cascode} "" \
+        [dict replace $::sizes cascode {device nfet_01v8_lvt w 8.0 l 0.5 fingers 2}]] \
+    "xcascode has l=1.0, not 0.5 as the cascode"]
+
 set deck [file join $root benches primitives slice_lvt.sp]
 report "case slice deck with the other switch pair" [expect_problem \
     [check_bench $deck $bench_devices $sized_wrapper $::sizes switch_pair_nvt_w2p0_l0p5_f2_wrap] \
