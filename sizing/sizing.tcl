@@ -37,6 +37,10 @@ namespace eval sizing {
     variable bias_branch_current 10e-6
     variable mirror {device pfet_01v8_lvt w 16.0 l 2.0 fingers 4}
 
+    # About 1 pF of gate on the cascode gate, whose bias diode alone lets a code step move it for
+    # several ns, and the source devices' drains follow it
+    variable decouple {device nfet_01v8_lvt w 12.0 l 10.0 fingers 1}
+
     # Switch drivers pull up harder than they pull down, so that q and qb cross high and a pair
     # never has both switches off
     variable driver {
@@ -451,6 +455,7 @@ proc sizing::write_sizes {path sizes} {
     variable cascode_fingers
     variable switch
     variable mirror
+    variable decouple
     variable driver
     dict with sizes {}
     set switch_fingers [dict get $switch fingers]
@@ -465,6 +470,7 @@ proc sizing::write_sizes {path sizes} {
     puts $handle "    bias    {device nfet_01v8_lvt w $bias_w l $bias_l fingers 1} \\"
     puts $handle "    copy    {device nfet_01v8_lvt w $source_w l $source_l fingers $source_fingers} \\"
     puts $handle "    mirror  {$mirror} \\"
+    puts $handle "    decouple {$decouple} \\"
     dict for {name device} $driver {
         puts $handle "    driver_$name {$device} \\"
     }

@@ -656,17 +656,22 @@ if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
 }
 set kit_cells [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
-# Decoder outputs by kit pin
+# Decoder cells: output pin and its function of the inputs
 set decoder_functions {
-    sky130_fd_sc_hd__or3_1  {$A || $B || $C}
-    sky130_fd_sc_hd__or2_1  {$A || $B}
-    sky130_fd_sc_hd__a21o_1 {($A1 && $A2) || $B1}
-    sky130_fd_sc_hd__buf_1  {$A}
-    sky130_fd_sc_hd__o21a_1 {($A1 || $A2) && $B1}
-    sky130_fd_sc_hd__and2_1 {$A && $B}
-    sky130_fd_sc_hd__and3_1 {$A && $B && $C}
+    sky130_fd_sc_hd__inv_4   {Y {!$A}}
+    sky130_fd_sc_hd__nand3_1 {Y {!($A && $B && $C)}}
+    sky130_fd_sc_hd__nand2_1 {Y {!($A && $B)}}
+    sky130_fd_sc_hd__o21ai_1 {Y {!(($A1 || $A2) && $B1)}}
+    sky130_fd_sc_hd__or3_1   {X {$A || $B || $C}}
+    sky130_fd_sc_hd__or2_1   {X {$A || $B}}
+    sky130_fd_sc_hd__a21o_1  {X {($A1 && $A2) || $B1}}
+    sky130_fd_sc_hd__buf_1   {X {$A}}
+    sky130_fd_sc_hd__o21a_1  {X {($A1 || $A2) && $B1}}
+    sky130_fd_sc_hd__and2_1  {X {$A && $B}}
+    sky130_fd_sc_hd__and3_1  {X {$A && $B && $C}}
 }
 set decoder_supplies {VGND dvss VNB dvss VPB dvdd VPWR dvdd}
+set decoder_depth 8
 
 # Decoder pin orders from the kit
 proc decoder_ports {} {
@@ -678,9 +683,12 @@ proc decoder_ports {} {
             dict set ports [lindex $words 1] [lrange $words 2 end]
         }
     }
-    foreach cell [dict keys $decoder_functions] {
+    dict for {cell entry} $decoder_functions {
         if {![dict exists $ports $cell]} {
             error "$kit_cells: no .subckt $cell"
+        }
+        if {[lindex $entry 0] ni [dict get $ports $cell]} {
+            error "$kit_cells: $cell has no pin [lindex $entry 0]"
         }
     }
     return $ports
@@ -691,37 +699,83 @@ proc cell_output {function values} {
     return [expr $function]
 }
 
-# Line k is high for the codes b[2:0] above k
-proc decoder_problems {cell line} {
-    global decoder_functions decoder_supplies
-    set name [dict get $cell name]
-    set target [dict get $cell target]
-    set inputs [dict remove [dict get $cell pins] X {*}[dict keys $decoder_supplies]]
-    set high {}
-    for {set code 0} {$code < 8} {incr code} {
-        set levels [dict create dvss 0 dvdd 1]
-        foreach bit {2 1 0} {
-            dict set levels "b\[$bit\]" [expr {($code >> $bit) & 1}]
-        }
-        set values {}
-        dict for {pin node} $inputs {
-            if {![dict exists $levels $node]} {
-                return [list "subdac: decoder $name has $pin on $node, neither a code bit nor a supply"]
-            }
-            dict set values $pin [dict get $levels $node]
-        }
-        if {[cell_output [dict get $decoder_functions $target] $values]} {
-            lappend high $code
+# Levels of a net at codes 0 to 7, through the one kit cell driving it; every cell
+# reached goes on the list named by visited_name, also when the walk fails
+proc net_levels {net cells visited_name reader {depth 0}} {
+    global decoder_functions decoder_supplies decoder_depth
+    upvar 1 $visited_name visited
+    if {$net in {dvss dvdd}} {
+        return [lrepeat 8 [expr {$net eq "dvdd"}]]
+    }
+    if {[regexp {^b\[([0-2])\]$} $net -> bit]} {
+        return [lmap code {0 1 2 3 4 5 6 7} {expr {($code >> $bit) & 1}}]
+    }
+    if {$depth >= $decoder_depth} {
+        error "subdac: decoder more than $decoder_depth cells deep at $net$reader, a loop?"
+    }
+
+    set drivers {}
+    dict for {name cell} $cells {
+        set output [lindex [dict get $decoder_functions [dict get $cell target]] 0]
+        if {[dict get $cell pins $output] eq $net} {
+            lappend drivers $name
         }
     }
+    if {[llength $drivers] != 1} {
+        error "subdac: [llength $drivers] decoder cells drive $net$reader, not one"
+    }
+    set name [lindex $drivers 0]
+    if {$name ni $visited} {
+        lappend visited $name
+    }
+
+    set cell [dict get $cells $name]
+    lassign [dict get $decoder_functions [dict get $cell target]] output function
+    set columns [dict create]
+    set failure ""
+    dict for {pin node} [dict remove [dict get $cell pins] $output {*}[dict keys $decoder_supplies]] {
+        if {[catch {net_levels $node $cells visited " ($pin of $name)" [expr {$depth + 1}]} column]} {
+            if {$failure eq ""} {
+                set failure $column
+            }
+            continue
+        }
+        dict set columns $pin $column
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    set levels {}
+    for {set code 0} {$code < 8} {incr code} {
+        set values [dict map {pin column} $columns {lindex $column $code}]
+        lappend levels [cell_output $function $values]
+    }
+    return $levels
+}
+
+# Line k is high for the codes b[2:0] above k
+proc decoder_problems {cells line} {
+    upvar 1 used used
+    set visited {}
+    set failed [catch {net_levels t$line $cells visited ""} levels]
+    lappend used {*}$visited
+    if {$failed} {
+        return [list $levels]
+    }
+    set high [lsearch -all -exact $levels 1]
     set want {}
     for {set code [expr {$line + 1}]} {$code < 8} {incr code} {
         lappend want $code
     }
-    if {$high ne $want} {
-        return [list "subdac: t$line from $name ($target) is high for codes {$high}, not {$want}"]
+    if {$high eq $want} {
+        return {}
     }
-    return {}
+    set name [lindex $visited 0]
+    set through ""
+    if {[llength $visited] > 1} {
+        set through " fed by [join [lrange $visited 1 end] {, }]"
+    }
+    return [list "subdac: t$line from $name ([dict get $cells $name target])$through is high for codes {$high}, not {$want}"]
 }
 
 proc driver_devices {sizes} {
@@ -892,13 +946,18 @@ proc check_subdac {path {sizes {}}} {
     lappend problems {*}[device_problems $reference "reference cascode" [dict get $sizes cascode]]
     set vcas [dict get $reference pins g]
 
+    # Decoder cells
+    set decoder [dict create]
+    foreach instance $top {
+        if {[string match sky130_fd_sc_hd__* [dict get $instance target]]} {
+            lappend problems {*}[wrong_pins $instance $::decoder_supplies]
+            dict set decoder [dict get $instance name] $instance
+        }
+    }
+
     # Slice k: decoder line, driver, and the cascode and switch pair of array group k + 1
     for {set line 0} {$line < $groups - 1} {incr line} {
-        set decoder [one_instance $top sky130_fd_sc_hd__* [list X t$line]]
-        if {$decoder ne ""} {
-            lappend problems {*}[wrong_pins $decoder $::decoder_supplies]
-            lappend problems {*}[decoder_problems $decoder $line]
-        }
+        lappend problems {*}[decoder_problems $decoder $line]
         set driver [one_instance $top switch_driver [list t t$line]]
         if {$driver ne ""} {
             lappend problems {*}[wrong_pins $driver {dvdd dvdd dvss dvss}]
@@ -925,6 +984,11 @@ proc check_subdac {path {sizes {}}} {
     if {$bias ne ""} {
         lappend problems {*}[wrong_pins $bias {s avss b avss}]
         lappend problems {*}[device_problems $bias bias [dict get $sizes bias]]
+    }
+    set decouple [one_instance $top sky130_fd_pr__* [list d avss g $vcas]]
+    if {$decouple ne ""} {
+        lappend problems {*}[wrong_pins $decouple {s avss b avss}]
+        lappend problems {*}[device_problems $decouple decouple [dict get $sizes decouple]]
     }
     set copy [one_instance $top sky130_fd_pr__* {g iref}]
     if {$copy ne ""} {
@@ -957,6 +1021,7 @@ set case_sizes [dict create \
     bias    {device nfet_01v8_lvt w 1.0 l 1.9 fingers 1} \
     copy    {device nfet_01v8_lvt w 25.2 l 12.6 fingers 4} \
     mirror  {device pfet_01v8_lvt w 16.0 l 2.0 fingers 4} \
+    decouple {device nfet_01v8_lvt w 12.0 l 10.0 fingers 1} \
     driver_inverter_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
     driver_inverter_p {device pfet_01v8 w 0.84 l 0.15 fingers 1} \
     driver_pass_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
@@ -969,8 +1034,10 @@ proc subdac_case {name} {
 }
 report "case good sub-DAC" [subdac_case good]
 foreach {name message pattern} {
-    decoder_pins "sub-DAC decoder cell with A1 and B1 exchanged" "t2 from xdecode2 (sky130_fd_sc_hd__a21o_1) is high for codes {2 3 5 6 7}"
+    decoder_pins "sub-DAC decoder cell with A1 and B1 exchanged" "t2 from xdecode2 (sky130_fd_sc_hd__o21ai_1) fed by xinvert2, xinvert0, xinvert1 is high for codes {2 3 5 6 7}"
     decoder_cell "sub-DAC line t4 from an and2" "t4 from xdecode4 (sky130_fd_sc_hd__and2_1) is high for codes {6 7}"
+    decoder_inverter "sub-DAC bit 1 inverter on b[0]" "t1 from xdecode1 (sky130_fd_sc_hd__nand2_1) fed by xinvert2, xinvert1 is high for codes {1 3 4 5 6 7}"
+    decouple_missing "sub-DAC without its decoupling device" "0 instances of sky130_fd_pr__* with d on avss, g on vcas, not one"
     q_swapped "sub-DAC pair with q and qb swapped" "xpair2 has q on qb2, not q2"
     cascode_l "sub-DAC cascode L off by 0.01 um" "cascode 5 XMcascode5 has l=1.01, not 1.0"
     driver_width "sub-DAC driver output with a stale width" "switch_driver: q P XMq_p has w=1.26, not 2.0"

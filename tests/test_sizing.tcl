@@ -172,6 +172,7 @@ case sizes_bias_branch_and_drivers {
     source [file join $root sizing sizes.tcl]
     expect_equal [dict get $sizes copy] [dict get $sizes source]
     expect_equal [dict get $sizes mirror] $sizing::mirror
+    expect_equal [dict get $sizes decouple] $sizing::decouple
     dict for {name device} $sizing::driver {
         expect_equal [dict get $sizes driver_$name] $device
     }

@@ -383,7 +383,7 @@ export_variant {
     set values [dict create driver [file join $sch_dir switch_driver] \
         switch_pair [file join $sch_dir [pantile::switch_pair_name [pantile::sized_switch_pair]]] \
         unit_array [file join $sch_dir [pantile::unit_array_name [pantile::sized_unit_array]]]]
-    foreach role {cascode copy mirror bias} {
+    foreach role {cascode copy mirror bias decouple} {
         set values [dict merge $values [device_values $role [dict get $::sizes $role]]]
     }
     set sch [file join $sch_dir subdac.sch]

@@ -1,15 +1,18 @@
 ** q and qb swapped on pair 2
 .subckt subdac b[2] b[1] b[0] outp outn iref avdd avss dvdd dvss
 *.PININFO b[2:0]:I outp:B outn:B iref:I avdd:B avss:B dvdd:B dvss:B
-xdecode0 b[2] b[1] b[0] dvss dvss dvdd dvdd t0 sky130_fd_sc_hd__or3_1
+xinvert2 b[2] dvss dvss dvdd dvdd b2n sky130_fd_sc_hd__inv_4
+xinvert1 b[1] dvss dvss dvdd dvdd b1n sky130_fd_sc_hd__inv_4
+xinvert0 b[0] dvss dvss dvdd dvdd b0n sky130_fd_sc_hd__inv_4
+xdecode0 b2n b1n b0n dvss dvss dvdd dvdd t0 sky130_fd_sc_hd__nand3_1
 xdrive0 t0 q0 qb0 dvdd dvss switch_driver
 xpair0 outp outn q0 qb0 com0 avss switch_pair_lvt_w4p0_l0p35_f2
 XMcascode0 com0 vcas m0 avss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 m=1
-xdecode1 b[2] b[1] dvss dvss dvdd dvdd t1 sky130_fd_sc_hd__or2_1
+xdecode1 b2n b1n dvss dvss dvdd dvdd t1 sky130_fd_sc_hd__nand2_1
 xdrive1 t1 q1 qb1 dvdd dvss switch_driver
 xpair1 outp outn q1 qb1 com1 avss switch_pair_lvt_w4p0_l0p35_f2
 XMcascode1 com1 vcas m1 avss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 m=1
-xdecode2 b[1] b[0] b[2] dvss dvss dvdd dvdd t2 sky130_fd_sc_hd__a21o_1
+xdecode2 b1n b0n b2n dvss dvss dvdd dvdd t2 sky130_fd_sc_hd__o21ai_1
 xdrive2 t2 q2 qb2 dvdd dvss switch_driver
 xpair2 outp outn qb2 q2 com2 avss switch_pair_lvt_w4p0_l0p35_f2
 XMcascode2 com2 vcas m2 avss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 m=1
@@ -35,6 +38,7 @@ XMcopy pgate iref avss avss sky130_fd_pr__nfet_01v8_lvt L=12.6 W=25.2 nf=4 m=1
 XMmirror_in pgate pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 m=1
 XMmirror_out vcas pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 m=1
 XMbias vcas vcas avss avss sky130_fd_pr__nfet_01v8_lvt L=1.9 W=1 nf=1 m=1
+XMdecouple avss vcas avss avss sky130_fd_pr__nfet_01v8_lvt L=10 W=12 nf=1 m=1
 .ends
 
 .subckt switch_driver t q qb dvdd dvss
