@@ -13,5 +13,5 @@ set sizes [dict create \
     driver_pass_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
     driver_pass_p {device pfet_01v8 w 0.84 l 0.15 fingers 1} \
     driver_output_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
-    driver_output_p {device pfet_01v8 w 2.0 l 0.15 fingers 1} \
+    driver_output_p {device pfet_01v8 w 2.4 l 0.15 fingers 1} \
 ]
