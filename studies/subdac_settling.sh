@@ -25,21 +25,24 @@ read -r rise fall <<<"$edges"
 high=$(awk '/^level_high /{print $3 * 1e3}' "$folder/run.txt")
 low=$(awk '/^level_low /{print $3 * 1e3}' "$folder/run.txt")
 
-# both edges from their own code edge, in mV, with the 0.2 % band around each final value
+# both edges from their own code edge, and each one's distance from its final value against the band
 gnuplot <<PLOT
-set terminal pngcairo size 720,360 font ",10"
+set terminal pngcairo size 720,560 font ",10" noenhanced
 set output "doc/reports/subdac-settling.png"
-set title "Sub-DAC step at $corner, schematic: settle_ns $settle"
-set xlabel "time from the code edge (ns)"
-set ylabel "V(outp) - V(outn) (mV)"
+set multiplot layout 2,1 title "Sub-DAC step at $corner, schematic: settling $settle ns"
 set xrange [-0.5:5]
 set key bottom right
-band = 0.002 * abs($high - $low)
-do for [level in "$high $low"] {
-    set arrow from -0.5,level+band to 5,level+band nohead dt 2 lc rgb "gray"
-    set arrow from -0.5,level-band to 5,level-band nohead dt 2 lc rgb "gray"
-}
+set ylabel "V(outp) - V(outn) (mV)"
 plot "$folder/wave.txt" using ((\$1 - $rise) * 1e9):(\$2 * 1e3) with lines title "code 0 to 7", \
      "$folder/wave.txt" using ((\$1 - $fall) * 1e9):(\$2 * 1e3) with lines title "code 7 to 0"
+band = 0.002 * abs($high - $low)
+set xlabel "time from the code edge (ns)"
+set ylabel "distance from final value (mV)"
+set yrange [-2:2]
+set arrow from -0.5,band to 5,band nohead dt 2 lc rgb "gray"
+set arrow from -0.5,-band to 5,-band nohead dt 2 lc rgb "gray"
+plot "$folder/wave.txt" using ((\$1 - $rise) * 1e9):(\$2 * 1e3 - ($high)) with lines title "code 0 to 7", \
+     "$folder/wave.txt" using ((\$1 - $fall) * 1e9):(\$2 * 1e3 - ($low)) with lines title "code 7 to 0"
+unset multiplot
 PLOT
 echo "wrote doc/reports/subdac-settling.png"

@@ -24,8 +24,10 @@ vcascode_d rcd 0 0.5
 vcascode_s rcs 0 0.25
 
 .control
-* the ground pins return the reference too
+* the ground pins return the reference too; avdd feeds the reference and the bias branch
 dc vcode 0 7 1
+let avdd = -i(vavdd)[0] * 1e6
+echo "avdd_current_ua = $&avdd"
 let supply = (i(vavss) + i(vdvss)) * 1e6
 let code = 0
 while code < 8
