@@ -31,7 +31,7 @@ First review
      - The sizing script solves the switch source voltage at all seven corners (0.473 V to
        0.591 V for the 4 um / 0.35 um switch, ``tclsh sizing/sizing.tcl``). The ``slice_lvt``
        and ``slice_nvt`` benches of the primitive sign-off compare the two switches at every
-       corner. The lvt switch is kept, with a least r_out of 48.9 MΩ against 7.4 MΩ, and it is
+       corner. The lvt switch is kept, with a least r_out of 48.9 MΩ against 7.4 MΩ (48.2 MΩ against 7.3 MΩ with the sub-DAC's bias branch), and it is
        not saturated at the hot corners with the output at 0.6 V. The native switch leaks at
        most 7.0 nA at ff, 125 °C. The unit-slice report gives the runs and the reasons.
    * - 2
@@ -50,8 +50,10 @@ First review
        W/L = 2, so 70 um² gives σ = 0.69 % against the 0.5 % row.
      - The area is sized at the corner of highest g_m/I_D for a 0.35 % target. Our script finds
        11.38 per volt at ff, −40 °C and 315 um² a unit (25.2 um / 12.6 um in four fingers).
-     - The sizing script and its ngspice comparison at tt. The ``mc`` bench and the
-       ``unit_mismatch`` row come with the sub-DAC, the ``area`` row with its layout.
+     - The sizing script and its ngspice comparison at tt. The sub-DAC's ``mc`` bench holds
+       every unit to 0.5 % over 40 samples at the seven corners (``unit_mismatch`` and six
+       project rows). On the schematic σ is 0.339 % at most, at the cold corners, in the RUNREF.
+       The ``area`` row comes with the layout.
    * - 4
      - high
      - The saturated switch cascodes the unit, so a cascode at the kit minimum length may leave
@@ -62,15 +64,17 @@ First review
      - The ``cascode_l_min`` study ran on the unit slice on schematic netlists with the
        cascode at 0.15 um. The least output resistance stayed at 17.6 MΩ with the lvt switch
        and 5.1 MΩ with the native one, both at ff, 125 °C, so the 2 MΩ row is not expected to
-       catch the fault. The ``[[fault]]`` entry comes with the sub-DAC's ``rout`` bench and is
-       open in ``signoff/pending``.
+       catch the fault. The ``[[fault]]`` entry of ``signoff/subdac.toml`` rebuilds the sub-DAC
+       netlist with a 0.15 um cascode. Its ``rout`` stays at 17.7 MΩ or more (ff, 125 °C) on
+       the schematic, so it is listed as a miss under ``subdac:faults:cascode_l_min`` (finding
+       22).
    * - 5
      - medium
      - The output sense was written with the wrong sign. The units sink current, so
        V(outp) − V(outn) = (7 − 2k) × 10 mV, +70 mV at code 0.
      - One sense, stated once in the plan.
-     - The sub-DAC's ``dc`` bench at codes 0 and 7 and the Verilog-A comparison, both with the
-       sub-DAC.
+     - The sub-DAC's ``step`` bench reads +69.98 mV at code 0 and −69.98 mV at code 7 at tt on
+       the schematic (RUNREF). The Verilog-A comparison comes with the sub-DAC's views.
    * - 6
      - medium
      - A bare transistor cell with the kit ring off extracts its body onto an unnamed substrate
@@ -160,7 +164,11 @@ Second review
        both crossings at 1.14 V, with the passives along with the process and against it. The
        lvt slice kept at least 60.4 MΩ and 76.8 mV of cascode margin there, with the switch
        source at 0.406 V at ss, −40 °C. At ss, 125 °C and 1.14 V its cascode margin is 5.2 mV,
-       now a stretch row. The sub-DAC at the crossings is open in ``signoff/pending``.
+       now a stretch row. The sub-DAC's ``dc``, ``rout`` and ``step`` ran at the same points
+       on its schematic (``studies/subdac_crossings.toml``, outside CI). Every row held, the
+       closest being the settling at ss, −40 °C and 1.14 V, 3.56 ns against 4 ns, after the
+       driver pull-up went from 2.0 um to 2.4 um (4.07 ns before). The sub-DAC schematic report
+       gives the figures.
 
 Review of the stage-network change
 ----------------------------------
@@ -216,6 +224,21 @@ Review of the rings, sub-DAC schematic and stage-network work
      - Failing case
      - Fix, or reason for none
      - Covered by
+   * - 18
+     - high
+     - The sub-DAC has one reference pin, so the cascode bias current comes through a mirror.
+       At 2.5 uA through the 1 um / 1.9 um diode the cascode gate falls 0.17 V to 0.24 V, the
+       source device is left with 0.09 V to 0.12 V, and the least r_out drops to 3.8 MΩ. A
+       mirror 12 % low uses up the source margin at ff, −40 °C even at 10 uA.
+     - The bias branch runs at the full 10 uA: an NMOS copy of the reference, a
+       ``pfet_01v8_lvt`` mirror from ``avdd`` and the diode, which the sizing script scales
+       with the branch current. The block draws about 100 uA.
+     - ``tests/test_sizing.tcl`` (half the branch current halves the diode's width). The
+       sub-DAC's ``dc`` bench holds the source and cascode margins of a unit as project rows
+       at every corner: least 21.9 mV (ff, −40 °C) and 58.9 mV (ss, 125 °C) on the schematic,
+       supply current 101.1 uA at most (RUNREF). The diode gets 9.77 uA to 10.11 uA. The unit
+       slice now runs with the copy and mirror: least source margin 22.3 mV, least r_out
+       48.2 MΩ.
    * - 19
      - medium
      - The plan's matching area of 270 um² a unit was an arithmetic slip: (11.3 /V × 5.46 mV·um /
@@ -230,8 +253,11 @@ Review of the rings, sub-DAC schematic and stage-network work
        overhead as drawn: 2.19 um a side over a 0.5 um p-tap wrapper, 2.69 um a side with 1 um
        rings, and the decoder's n-well 2.97 um beyond the outer ring. The sub-DAC array drawn in
        the enclosure with 0.5 um rings is signed off at 10,191 um², 68 % of the row. ``tests/test_generators.tcl`` holds the
-       steps (``deep_nwell_steps``). The INL and DNL trade is left to the sub-DAC schematic, and
-       its rows are open in ``signoff/pending``.
+       steps (``deep_nwell_steps``). The sub-DAC schematic report works out the INL and DNL
+       trade with ``studies/subdac_matching.tcl``: σ of 0.223 % a unit at the median of the
+       worst of 40 samples, 778 um² a unit at the sized W/L = 2 or 421 um² near W/L = 1 under
+       a native switch. On the schematic the worst INL is 0.0110 LSB and DNL 0.0095 LSB
+       (RUNREF). Both stretch rows stay open in ``signoff/pending`` with those figures.
    * - 20
      - medium
      - Magic couples two wires on one metal only across empty space, so a shielded route's
@@ -245,4 +271,13 @@ Review of the rings, sub-DAC schematic and stage-network work
        ``make test`` run of 2026-12-22 at 23:16 UTC. The
        ``shield_missing`` fault fails the row at 1,763.3 aF. ``tests/test_coupling.py`` holds the
        bare figure within 5 % of the hand value from the tech file's sidewall rule (1,760.6 aF).
-
+   * - 22
+     - medium
+     - signoff reads a fault's miss only under its own key, ``subdac:faults:cascode_l_min``.
+       Listed as ``pantile:fault:cascode_l_min``, the expected miss would end the sub-DAC run
+       SIGNOFF FAIL.
+     - The pending list carries ``subdac:faults:cascode_l_min`` with its figure, and the
+       project row has left.
+     - ``signoff run signoff/subdac.toml`` ends SIGNOFF OPEN with the fault listed, in the
+       RUNREF. Until the layout exists signoff reports that the ``rout`` row fails without the
+       fault too, so the fault cannot be judged yet.

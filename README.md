@@ -35,8 +35,10 @@ make test    # what CI runs: unit tests, the build, signoff, the pending list, "
 `make layout-check` runs the layout check on the built wrappers.
 `make sizing` reruns the sizing script, which rewrites `sizing/sizes.tcl`. `make slice-figures`
 copies the unit-slice figures of the last primitive sign-off into `sizing/slice.csv`, from which
-the sizing script chooses the switch. `make crossings` runs the unit slice once at the crossings
-(`studies/slice_crossings.toml`), outside CI.
+the sizing script chooses the switch. `make crossings` runs the unit slice and the sub-DAC's
+`dc`, `rout` and `step` once at the crossings (`studies/slice_crossings.toml` and
+`studies/subdac_crossings.toml`), outside CI. `make subdac-netlist` exports only the sub-DAC and
+the cells that it places.
 
 ## Primitives
 
@@ -74,6 +76,29 @@ units `d1` to `d7`) of four segments, each segment a quarter of the sized source
 segment of every group in each of the four rows. The variants are listed in `lib/pantile/sweep.tcl`:
 the sized unit, the ends and a middle of each parameter, both cascode devices, and rings of
 0.5 um to 2 um width around cells from 4 um to 60 um across.
+
+## Sub-DAC
+
+The sub-DAC's schematic is `xschem/subdac.sch`: a decoder of `sky130_fd_sc_hd` cells on
+`dvdd` and `dvss`, a driver for each of the seven lines, the seven switch pairs, the unit array
+with its eight cascodes, and the cascode bias branch fed from `iref` through an NMOS copy and a
+PMOS mirror. Its sizes come from `sizing/sizes.tcl` when `make netlists` writes
+`build/netlist/subdac.spice`. It has no layout yet, so `signoff run signoff/subdac.toml` holds the
+schematic to every row and ends SIGNOFF OPEN, each row open in `signoff/pending` until the
+layout exists.
+
+| Bench | Prints |
+|---|---|
+| `benches/subdac/dc.sp` | seven unit currents, the ground-pin current at each code, the source and cascode margins of unit 0 at 0.6 V |
+| `benches/subdac/mc.sp` | each unit's deviation from the mean of its sample, INL and DNL (one mismatch sample a run) |
+| `benches/subdac/rout.sp` | the least output resistance at code 1, `outp` from 0.6 V to 0.9 V |
+| `benches/subdac/step.sp` | the settling time of the 0 to 7 and 7 to 0 steps, and where `q` and `qb` cross |
+| `benches/subdac/psrr.sp` | the supply rejection at 1 MHz with code 7 held |
+
+INL, DNL and the settling time are computed by `benches/subdac/inl_dnl.ctl` and
+`benches/subdac/settle.ctl`, which the benches include and `tests/test_subdac_scripts.py` holds to
+hand calculations. The figures at the seven corners, the bias branch, the INL and DNL against area
+trade and the crossings are in `doc/reports/subdac-schematic.md`.
 
 ## Layout check
 
@@ -120,8 +145,8 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 | `checks/` | the layout check |
 | `sizing/` | the sizing script, the device fits and the generated sizes |
 | `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
-| `benches/` | ngspice decks that `signoff` runs, and `run_slice.py` for slice studies on the schematic netlists |
-| `studies/` | configurations for runs made once outside CI |
+| `benches/` | ngspice decks that `signoff` runs (`primitives/`, `subdac/`), and `run_slice.py` for slice studies on the schematic netlists |
+| `studies/` | configurations and scripts for runs made once outside CI |
 | `signoff/` | configurations, copies of the locked limits, and `pending` |
 | `tests/` | unit tests, `cases/` written here, and `run`, the test driver |
 | `doc/` | the design review record, and reports of studies in `doc/reports/` |
@@ -130,11 +155,12 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 
 The primitive sign-off (drc, lvs and pex on 26 cells, the `cell` bench and both unit-slice
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` bench, and the
-`dummy_shorted`, `guard_ring_broken`, `deep_nwell_missing` and `shield_missing` faults) took 23 s
-of wall time in the `make test` run of 2026-12-22 at 23:16 UTC (commit 0a7ec33), and the whole
-`make test` took 35 s. The figures quoted in `doc/design_review.rst` and in the
-unit-slice report come from `build/signoff/primitives/spec/values.csv` of the same commit, whose
-slice figures are kept in `sizing/slice.csv`.
+`dummy_shorted`, `guard_ring_broken`, `deep_nwell_missing` and `shield_missing` faults) took
+PRIMTIME of wall time in the RUNREF. The sub-DAC sign-off (five benches at seven corners on the
+schematic, 280 mismatch runs, and the `cascode_l_min` fault) took SUBTIME, and the whole
+`make test` took TOTALTIME. The figures quoted in `doc/design_review.rst` and in the reports come
+from `build/signoff/*/spec/values.csv` of that run where they name it. The slice figures are kept
+in `sizing/slice.csv`.
 
 The specification tables in `signoff/*.limits.toml` and the locked pending list are copies of
 the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` and compared

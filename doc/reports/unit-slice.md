@@ -3,8 +3,9 @@
 The unit slice is the smallest piece of the sub-DAC that shows how its current path behaves. It
 holds the reference unit with its cascode bias branch, one unit, and that unit's switch pair with
 the dummies. The reference and the unit are the sized `current_cell` (25.2 um / 12.6 um source in
-four fingers under an 8 um / 1 um lvt cascode). The bench feeds 10 uA into the reference and into
-the 1 um / 1.9 um bias device that sets the cascode gate. With `q` at the supply it steers the unit
+four fingers under an 8 um / 1 um lvt cascode). The bench feeds 10 uA into the reference. The
+1 um / 1.9 um bias device that sets the cascode gate takes its current through an NMOS copy of the
+reference and a PMOS mirror, as in the sub-DAC. With `q` at the supply it steers the unit
 to `outp`, and `outn` is held at 0.75 V.
 
 We ran the slice with two switch pairs:
@@ -33,8 +34,10 @@ drain at its highest, which is where it leaks most.
 ## Seven corners
 
 These figures come from the primitive sign-off in the `make test` run of 22 December 2026 at
-20:25 UTC (`signoff run signoff/primitives.toml`, extracted netlists, 1.2 V). The same figures are
-kept in `sizing/slice.csv`. The slice rows are stretch
+20:25 UTC (`signoff run signoff/primitives.toml`, extracted netlists, 1.2 V), when the bias device
+was fed by an ideal 10 uA source. With the copy and mirror the lvt slice's least source margin is
+22.3 mV and its least r_out 48.2 MΩ. The sub-DAC schematic report gives those figures, and
+`sizing/slice.csv` holds them. The slice rows are stretch
 rows, so they are printed and gate nothing.
 
 Lvt switch:
@@ -109,7 +112,8 @@ candidate if its slice holds the unit current within 9.5 uA to 10.5 uA, r_out of
 4 MΩ, source and cascode margins of at least zero, and an off leakage of at most 500 nA at every
 corner. Among the candidates the script takes the one with the greatest least r_out, and it
 writes that switch into `sizing/sizes.tcl`. Both switches are candidates at 1.2 V, and the lvt
-switch wins with 48.9 MΩ against 7.4 MΩ.
+switch wins with 48.9 MΩ against 7.4 MΩ in the figures above, and with 48.2 MΩ against 7.3 MΩ
+now that the slice takes the sub-DAC's bias branch.
 
 The switch margin is not a condition, because neither switch holds it with `outp` at 0.6 V
 at the hot corners. A wider or shorter lvt switch would lift its source and take headroom from
