@@ -52,7 +52,7 @@ First review
        11.38 per volt at ff, −40 °C and 315 um² a unit (25.2 um / 12.6 um in four fingers).
      - The sizing script and its ngspice comparison at tt. The sub-DAC's ``mc`` bench holds
        every unit to 0.5 % over 40 samples at the seven corners (``unit_mismatch`` and six
-       project rows). On the schematic σ is 0.339 % at most, at the cold corners, in the RUNREF.
+       project rows). On the schematic σ is 0.339 % at most, at the cold corners, in the ``make test`` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf).
        The ``area`` row comes with the layout.
    * - 4
      - high
@@ -74,7 +74,7 @@ First review
        V(outp) − V(outn) = (7 − 2k) × 10 mV, +70 mV at code 0.
      - One sense, stated once in the plan.
      - The sub-DAC's ``step`` bench reads +69.98 mV at code 0 and −69.98 mV at code 7 at tt on
-       the schematic (RUNREF). The Verilog-A comparison comes with the sub-DAC's views.
+       the schematic (``make test`` run of 2026-12-22 at 23:54 UTC, commit 2c72ebf). The Verilog-A comparison comes with the sub-DAC's views.
    * - 6
      - medium
      - A bare transistor cell with the kit ring off extracts its body onto an unnamed substrate
@@ -236,7 +236,7 @@ Review of the rings, sub-DAC schematic and stage-network work
      - ``tests/test_sizing.tcl`` (half the branch current halves the diode's width). The
        sub-DAC's ``dc`` bench holds the source and cascode margins of a unit as project rows
        at every corner: least 21.9 mV (ff, −40 °C) and 58.9 mV (ss, 125 °C) on the schematic,
-       supply current 101.1 uA at most (RUNREF). The diode gets 9.77 uA to 10.11 uA. The unit
+       supply current 101.1 uA at most (``make test`` run of 2026-12-22 at 23:54 UTC, commit 2c72ebf). The diode gets 9.77 uA to 10.11 uA. The unit
        slice now runs with the copy and mirror: least source margin 22.3 mV, least r_out
        48.2 MΩ.
    * - 19
@@ -257,7 +257,7 @@ Review of the rings, sub-DAC schematic and stage-network work
        trade with ``studies/subdac_matching.tcl``: σ of 0.223 % a unit at the median of the
        worst of 40 samples, 778 um² a unit at the sized W/L = 2 or 421 um² near W/L = 1 under
        a native switch. On the schematic the worst INL is 0.0110 LSB and DNL 0.0095 LSB
-       (RUNREF). Both stretch rows stay open in ``signoff/pending`` with those figures.
+       (``make test`` run of 2026-12-22 at 23:54 UTC, commit 2c72ebf). Both stretch rows stay open in ``signoff/pending`` with those figures.
    * - 20
      - medium
      - Magic couples two wires on one metal only across empty space, so a shielded route's
@@ -279,5 +279,5 @@ Review of the rings, sub-DAC schematic and stage-network work
      - The pending list carries ``subdac:faults:cascode_l_min`` with its figure, and the
        project row has left.
      - ``signoff run signoff/subdac.toml`` ends SIGNOFF OPEN with the fault listed, in the
-       RUNREF. Until the layout exists signoff reports that the ``rout`` row fails without the
+       ``make test`` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf). Until the layout exists signoff reports that the ``rout`` row fails without the
        fault too, so the fault cannot be judged yet.

@@ -10,7 +10,7 @@ exactly that sense (+69.98 mV and −69.98 mV at tt).
 The schematic is `xschem/subdac.sch`. Its device sizes are placeholders that `make netlists`
 fills from `sizing/sizes.tcl`, and it places the sized switch pair and unit array of the
 primitive library by name. Every figure below comes from `signoff run signoff/subdac.toml` in the
-RUNREF, on the schematic netlist at the seven corners and 40 mismatch samples, unless the text
+`make test` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf), on the schematic netlist at the seven corners and 40 mismatch samples, unless the text
 names another run.
 
 | Pin | Function |
@@ -105,7 +105,7 @@ NMOS on `vcas`, about 1 pF of gate in inversion, took the 0 to 7 step at ss, −
 ### Unit slice with the bias branch
 
 The unit-slice benches now take their cascode bias through the same copy and mirror in place of
-the ideal 10 uA source. In the primitive sign-off of the RUNREF the lvt slice gives:
+the ideal 10 uA source. In the primitive sign-off of the `make test` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf) the lvt slice gives:
 
 | Corner | Unit current (uA) | r_out (MΩ) | Source margin (mV) | Cascode margin (mV) |
 |---|---|---|---|---|
@@ -246,6 +246,6 @@ miss once the layout lets signoff run it.
 
 ## CI time
 
-The sub-DAC sign-off (five benches at seven corners, 280 mismatch runs and the fault) took CITIME of
-wall time in the RUNREF, and the new tests (`tests/test_subdac_scripts.py` and the sub-DAC
+The sub-DAC sign-off (five benches at seven corners, 280 mismatch runs and the fault) took 51 s of
+wall time in the `make test` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf), and the new tests (`tests/test_subdac_scripts.py` and the sub-DAC
 netlist cases) take about a second each.
