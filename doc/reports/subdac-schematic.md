@@ -55,7 +55,7 @@ The decoder was first drawn as one positive cell a line (`or3`, `or2`, `a21o`, `
 edges of the OR lines slow: `t0` fell 3.7 ns and `t1` 2.1 ns after the code edge, and the 7 to 0
 step settled in 5.4 ns against the 4 ns row. The lines with a three- or two-high PMOS stack now
 come from inverted bits, so that they fall through an NMOS stack. With the `inv_4` bit inverters
-the slowest line is now `t6` rising, about 0.75 ns after the code edge at ss, −40 °C.
+the slowest line is now `t6` rising, 0.76 ns after the code edge at ss, −40 °C.
 
 Each driver gives `q` through two inverters and `qb` through a pass gate and one inverter, so both
 see two stages. The output stage pulls up with a 2.4 um PMOS against a 0.42 um NMOS, so `q` and
@@ -64,8 +64,8 @@ see two stages. The output stage pulls up with a 2.4 um PMOS against a 0.42 um N
 1.1 V lifts the shared source of the pair while both switches conduct, and the rising code edge
 then settles slowly, while a crossing near 0.8 V pulls it down and slows the falling edge. At
 ss, −40 °C and 1.14 V, 2.0 um gave 3.41 ns and 4.07 ns for the two edges and 2.4 um gives 3.23 ns
-and 3.56 ns (the crossing runs below). The other trials ran on copies of the `step` deck outside
-CI.
+and 3.56 ns (the crossing runs below). The other trials ran outside CI on copies of signoff's
+`step` run at ss, −40 °C, each with one change to its netlist, under signoff's ngspice settings.
 
 ### Bias branch
 
@@ -99,8 +99,8 @@ reference, both bias legs and the decoder's leakage, about 100 uA, which leaves 
 volt by the sizing fits), and every code step kicks it through the cascodes' gate capacitance. Without a capacitor on it, the drains of the large source
 devices followed `vcas` for several nanoseconds after an edge, and their drain capacitance (a few
 hundred fF for 318 um² of gate) carried the difference as output current. A 12 um / 10 um lvt
-NMOS on `vcas`, about 1 pF of gate in inversion, took the 0 to 7 step at ss, −40 °C from 4.1 ns to
-2.1 ns in the same trials.
+NMOS on `vcas`, about 1 pF of gate in inversion, took the 0 to 7 step at ss, −40 °C from 4.17 ns
+to 2.10 ns with the first decoder.
 
 ### Unit slice with the bias branch
 
@@ -140,9 +140,13 @@ unit 0 with every unit at `outp` and `outp` at 0.6 V. All six binding rows and b
 are met on the schematic, so none needs a pending row for ROW/schematic. Each stays open in
 `signoff/pending` until the layout exists.
 
-The figures that signoff does not compare with a hand value were checked once. The `dc` bench
-matches the unit slice (32.0 mV source margin at tt in both), and the settling of the step is the
-control script that `tests/test_subdac_scripts.py` holds against 6.2146 τ of an RC.
+The figures of our own benches were each compared once with a hand value or a second
+simulation. The supply current is 7 × 10 uA for the units and 3 × 10 uA for the reference and
+the two bias legs, 100 uA, against 99.9 uA at tt. The `dc` bench's margins and the `rout` bench
+match the unit slice at tt (32.0 mV source margin in both, 177.2 MΩ against 177.7 MΩ). The PSRR
+figure is checked by a transient below. The settling time and the INL and DNL come from the
+control scripts that `tests/test_subdac_scripts.py` holds to hand calculations (6.2146 τ of an RC
+on either edge, and fixed unit weights).
 
 ## Mismatch, INL and DNL
 
@@ -197,6 +201,17 @@ nothing. With a native switch it leaves 78 mV by the fits. So the trade for the 
 a native switch, about 3,400 um² of unit gate, or the stretch rows left open at the cold corners.
 The area row and the INL and DNL rows cannot both be met with the present array's overhead.
 
+## Supply rejection
+
+The `psrr` bench holds code 7 and puts the ripple on the one supply that feeds `avdd`, `dvdd` and
+the code inputs. The least is 44.4 dB at ss, 125 °C against the 40 dB row. At tt (47.7 dB) we
+split the paths once outside CI, on copies of signoff's run: with the ripple on `avdd` alone the
+rejection is 49.7 dB, on `dvdd` and the code alone 61.4 dB, so the analog supply dominates. Its
+way in is the bias branch: the copy's drain and the mirror's output both sit a fixed voltage
+from `avdd`, so their currents follow it through their output resistance and move `vcas`. A
+transient with 10 mV of 1 MHz ripple on the same copy reads 47.7 dB too (47.71 dB against
+47.72 dB), a second simulation of the bench's figure.
+
 ## Settling
 
 ![Step at ss, −40 °C](subdac-settling.png)
@@ -208,16 +223,16 @@ output moves in a staircase, and it overshoots by about 12 mV before it settles.
 ## Crossings
 
 `make crossings` runs `dc`, `rout` and `step` on `studies/subdac_crossings.toml`, at 1.14 V, once
-outside CI. These were run by hand with `signoff sim` at 23:49 UTC on commit 530fbc3 for `step`,
-and at 23:46 UTC for `dc` and `rout`, whose circuit was the same apart from the driver pull-up.
+outside CI. The figures below come from the same three `signoff sim` commands run by hand at
+23:58 UTC on commit ac7cb17.
 
 | Point | Passives | Unit current (uA) | Supply current (uA) | Source margin (mV) | Cascode margin (mV) | r_out (MΩ) | Settling (ns) |
 |---|---|---|---|---|---|---|---|
 | tt, 27 °C | typical | 9.996 | 99.7 | 26.5 | 104.0 | 387.2 | 1.36 |
 | ss, −40 °C | high R and C | 9.993 | 99.4 | 29.9 | 101.8 | 841.5 | 3.56 |
 | ss, −40 °C | low R and C | 9.993 | 99.4 | 29.9 | 101.8 | 841.5 | 3.56 |
-| ff, 125 °C | low R and C | 9.998 | 100.6 | 18.7 | 84.4 | 58.5 | 1.12 |
-| ff, 125 °C | high R and C | 9.998 | 100.6 | 18.7 | 84.4 | 58.5 | 1.12 |
+| ff, 125 °C | low R and C | 9.998 | 100.7 | 18.7 | 84.4 | 58.5 | 1.12 |
+| ff, 125 °C | high R and C | 9.998 | 100.7 | 18.7 | 84.4 | 58.5 | 1.12 |
 
 Every row holds at the crossings. The settling at ss, −40 °C and 1.14 V is the closest, 3.56 ns
 against 4 ns. With a 2.0 um driver pull-up it was 4.07 ns there, which is why the pull-up is
