@@ -207,8 +207,10 @@ The `psrr` bench holds code 7 and puts the ripple on the one supply that feeds `
 the code inputs. The least is 44.4 dB at ss, 125 °C against the 40 dB row. At tt (47.7 dB) we
 split the paths once outside CI, on copies of signoff's run: with the ripple on `avdd` alone the
 rejection is 49.7 dB, on `dvdd` and the code alone 61.4 dB, so the analog supply dominates. Its
-way in is the bias branch: the copy's drain and the mirror's output both sit a fixed voltage
-from `avdd`, so their currents follow it through their output resistance and move `vcas`. A
+way in is the bias branch. The copy's drain follows `avdd` (0.99 V/V at 1 MHz) and the mirror's
+output sees the whole ripple across it, so both currents follow it through their output
+resistance and `vcas` moves by 77 mV/V. The source devices' drains follow `vcas` (64 mV/V on unit
+0), and the reference's gate moves by 3.7 mV/V to hold its current. A
 transient with 10 mV of 1 MHz ripple on the same copy reads 47.7 dB too (47.71 dB against
 47.72 dB), a second simulation of the bench's figure.
 
