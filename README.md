@@ -38,7 +38,9 @@ copies the unit-slice figures of the last primitive sign-off into `sizing/slice.
 the sizing script chooses the switch. `make crossings` runs the unit slice and the sub-DAC's
 `dc`, `rout` and `step` once at the crossings (`studies/slice_crossings.toml` and
 `studies/subdac_crossings.toml`), outside CI. `make subdac-netlist` exports only the sub-DAC and
-the cells that it places.
+the cells that it places. `tclsh studies/subdac_matching.tcl` works out the matching that the INL
+and DNL rows need, and `studies/subdac_settling.sh` draws the settling plot of the sub-DAC report
+from a `step` run (it needs gnuplot).
 
 ## Primitives
 
