@@ -1,14 +1,14 @@
-* sub-DAC supply rejection at 1 MHz, code 7 held, one supply for avdd and dvdd
+* sub-DAC supply rejection at 1 MHz, code 7 held, ripple on the one supply behind avdd and dvdd
+.include supply_network.sp
 vsupply supply 0 dc {vdd} ac 1
-vavss avss 0 0
-vdvss dvss 0 0
-iref supply iref {iref}
+xnetwork supply 0 avdd avss dvdd dvss supply_network
+iref avdd iref {iref}
 vcm cm 0 {vcm}
 rp outp cm {rload}
 rn outn cm {rload}
 cp outp 0 {cload}
 cn outn 0 {cload}
-xdut supply supply supply outp outn iref supply avss supply dvss subdac
+xdut dvdd dvdd dvdd outp outn iref avdd avss dvdd dvss subdac
 
 .control
 ac lin 1 1meg 1meg

@@ -1,0 +1,13 @@
+* triangle just over the 5 pV s row
+* +20 mV at 2.505 ns on a 1.01 ns base above +10 mV: 0.5 x 10 mV x 1.01 ns = 5.05 pV s
+vout out 0 pwl(0 -10m 1n -10m 1.01n 10m 2n 10m 2.505n 20m 3.01n 10m 8n 10m)
+rload out 0 1k
+
+.control
+tran 10p 8n 0 10p
+let vdiff = v(out)
+let edge_time = 1n
+let window_end = 5n
+.include ../../benches/subdac/glitch.ctl
+.endc
+.end

@@ -1,0 +1,17 @@
+* the sub-DAC's supply network with the substrate taken out, pins and the block's own p-well junction only
+* supply and ground are the board's, avdd, avss, dvdd and dvss the block's pins
+.subckt supply_network supply ground avdd avss dvdd dvss substrate_scale=1
+
+* bond wire, package and rail of each pin
+rpin_avdd supply avdd_wire 2.5
+lpin_avdd avdd_wire avdd 2n
+rpin_dvdd supply dvdd_wire 2.5
+lpin_dvdd dvdd_wire dvdd 2n
+rpin_avss ground avss_wire 2.5
+lpin_avss avss_wire avss 2n
+rpin_dvss ground dvss_wire 2.5
+lpin_dvss dvss_wire dvss 2n
+
+
+cpwell_dnwell avss avdd 3.46p
+.ends supply_network
