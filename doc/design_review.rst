@@ -148,8 +148,16 @@ Second review
      - Each supply and ground pin of the ``glitch`` and ``psrr`` benches is fed through a
        derived series resistance and inductance, with the substrate network joined on the
        chip side.
-     - A test that scales the substrate resistances by ten and fails if the glitch does not
-       change, with the sub-DAC benches. Open in ``signoff/pending``.
+     - ``benches/subdac/supply_network.sp``, derived in the substrate network report: 2.5 Ω and
+       2 nH a pin, six substrate resistances from Magic's 4.4 kΩ per square, and the deep
+       n-well and n-well junctions from the kit's models. The ``glitch`` and ``psrr`` benches
+       include it. ``tests/test_glitch_sensitivity.py`` runs ``glitch`` at ss, −40 °C with
+       the substrate resistances at one and ten times (its run of 2026-12-23 at 00:37 UTC):
+       1.2096 pV·s and 1.1897 pV·s, a change
+       of 0.0199 pV·s against the half share of 0.0104 pV·s that it needs. The same test runs
+       the bench on the network without its substrate and requires the check to fail there
+       (change 0). ``tests/test_supply_network.py`` holds the junction capacitors within 3 %
+       of the kit's diodes in an ``.ac`` run.
    * - 13
      - medium
      - The low supply was paired only with ff, 125 °C. At ss, −40 °C and 1.14 V a 2 um switch
@@ -271,6 +279,22 @@ Review of the rings, sub-DAC schematic and stage-network work
        ``make test`` run of 2026-12-22 at 23:16 UTC. The
        ``shield_missing`` fault fails the row at 1,763.3 aF. ``tests/test_coupling.py`` holds the
        bare figure within 5 % of the hand value from the tech file's sidewall rule (1,760.6 aF).
+   * - 21
+     - medium
+     - A glitch taken as the integral of v − v_final from the code edge reads about 19 pV·s for
+       a perfect 20 mV step behind 0.85 ns of decoder, four times the 5 pV·s row, and follows
+       the decoder's delay rather than the substrate. A test on a bare pulse cannot see this,
+       and a tenfold test that asks only for some change can hardly fail.
+     - The glitch is the area of the differential output outside the band between its initial
+       and final levels (``benches/subdac/glitch.ctl``). The tenfold run must move the figure
+       by at least half the substrate-borne share that the substrate network report works out.
+     - ``tests/test_glitch_script.py`` (31 cases): a delayed RC step reads under 1e-15 pV·s
+       where the drift integral reads 9.0 pV·s, pulses of known area above, below and on a
+       falling step read their area within 1 %, a dip inside the band reads zero, cases at
+       5.05 and 4.95 pV·s read on their sides of the row, and garbled inputs print an error.
+       ``tests/test_glitch_sensitivity.py`` holds the tenfold run to half the share (finding
+       12). On the schematic the glitch is 1.21 pV·s at most (ss, −40 °C), of which the
+       substrate carries 0.021 pV·s (``signoff sim`` runs of 2026-12-23 at 00:26 UTC).
    * - 22
      - medium
      - signoff reads a fault's miss only under its own key, ``subdac:faults:cascode_l_min``.
