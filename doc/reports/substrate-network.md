@@ -96,9 +96,12 @@ probes, 00:40 UTC), on the 3-to-4 step:
 | `avss` | −9.1 mV | +12.9 mV |
 | `avdd` | 1.191 V | 1.213 V |
 
-The layout should add decoupling (decap cells in the decoder row and a MOS capacitor from `avdd` to
-`avss` in the enclosure); the schematic of the previous issue is taken as it is here, and neither has
-been simulated yet.
+The bounce hardly reaches the glitch, though. Two copies of the bench, run with `signoff sim` at the
+seven corners at 00:46 UTC and 00:48 UTC, show it. With 2 pF more from `dvdd` to `dvss` and from `avdd`
+to `avss` (as decoupling in the layout would add) the figure at ss, −40 °C is 1.2147 pV·s, and with
+ideal pins (1 uΩ and 1 fH) it is 1.2399 pV·s, against 1.2096 pV·s on the network. The glitch is the
+block's own, the hazards of the code's three bits switching at once and the charge of the switch gates,
+not its supply. Decoupling is still worth placing in the layout for the amplifier beside it.
 
 ## Substrate-borne share
 
