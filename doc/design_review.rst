@@ -130,8 +130,13 @@ Second review
      - A stage-network study chooses the network before the sub-DAC's whole layout, against
        compliance, input common mode, a gain error within 0.2 % independent of g_m1, 60° of
        margin and a stated settling time.
-     - The stage-network study and the sub-DAC's ``step_stage`` bench, open in
-       ``signoff/pending``.
+     - The stage network report compares six networks with the sub-DAC's schematic and a
+       two-pole amplifier model at the seven corners (``studies/stage-network/run.sh``) and
+       chooses E: 1 kΩ terminations to 0.785 V whose voltage the 2 pF sampling capacitors take
+       in the amplify phase, with the summing nodes reset to 0.9 V. The sub-DAC's
+       ``step_stage`` bench runs E with five project stretch rows, all met on the schematic:
+       settling 20.03 ns against 22 ns, DAC pins 0.683 V to 0.817 V, DAC gain 0.062 %, phase
+       margin 102.2° (``signoff sim`` of 2026-12-23 at 01:30 UTC).
    * - 11
      - high
      - On a perfectly matched amplifier supply ripple cancels at the differential output, so
@@ -197,21 +202,34 @@ Review of the stage-network change
        room for a tail.
      - That network was withdrawn. The study must keep the DAC in compliance and the input
        pair's tail in saturation at every corner.
-     - The stage-network study. ``step_stage`` prints ``dac_min_v``.
+     - Network D of the stage network report reproduces the case: summing nodes at a common
+       mode of 0.565 V with one side at 0.553 V, the input device's source at −42 mV to
+       80 mV, and the DAC pins dipping to 0.497 V. The chosen network E keeps the DAC pins at
+       0.683 V or more and leaves the input pair's tail 44.6 mV over V_Dsat + 50 mV at
+       ss, −40 °C. ``step_stage`` holds ``dac_min_v`` and ``dac_max_v`` as stretch rows.
    * - 15
      - high
      - A folded cascode has a current output, so a resistive-feedback stage has a
        transresistance of R_f − 1/g_m1, 655 Ω instead of 1 kΩ, spreading with g_m1. A bench
        that settles to its own final value does not see the error.
      - The study must hold the DAC-path gain within 0.2 % of ideal, independent of g_m1.
-     - ``step_stage`` prints ``dac_gain_error_pct``.
+     - Network D of the stage network report gives a 91.6 mV step for 140 mV, 654 Ω of
+       transresistance, and 507 Ω to 735 Ω with g_m1 at 0.7 and 1.3 times. In E the DAC step
+       is held to an input step of the same size through the same loop, within 0.062 % at
+       every corner and between −0.031 % and −0.026 % over the g_m1 range.
+       ``step_stage`` holds ``dac_gain_error_pct`` as a stretch row.
    * - 16
      - medium
      - The margin rule was tied to the gain-of-4 bench loop. In a resistive network the
        feedback factor rises to 0.5 to 1, and the same amplifier crossed at 267 MHz with 34°.
      - The second-pole rule follows the crossover of the chosen network, and the amplifier's
        loop is run in that network.
-     - An amplifier loop bench in the stage network, with Release 2.
+     - In the stage network report the same two-pole model crosses at 82.5 MHz with 73° in
+       the gain-of-4 bench loop and at 157 MHz with 102° in E, whose termination behind the
+       sampling capacitors adds phase lead above 80 MHz (331 MHz with 21° in the resistive
+       network D, against 267 MHz with 34° in the finding). The model's second pole of
+       270 MHz is enough in E at 1.3 times g_m1 (91°). ``step_stage`` holds the margin as a
+       stretch row. The amplifier's own loop in E comes with Release 2.
    * - 17
      - high
      - The mismatch PSRR row run as the decoder-toggling transient is 140 runs of 30 s to 53 s,
