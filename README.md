@@ -96,6 +96,7 @@ layout exists.
 | `benches/subdac/rout.sp` | the least output resistance at code 1, `outp` from 0.6 V to 0.9 V |
 | `benches/subdac/step.sp` | the settling time of the 0 to 7 and 7 to 0 steps, and where `q` and `qb` cross |
 | `benches/subdac/psrr.sp` | the supply rejection at 1 MHz with code 7 held, the ripple on the board supply behind both supply pins |
+| `benches/subdac/step_stage.sp` | the stage network of `doc/reports/stage-network.md` with a two-pole model of the residue amplifier: the residue's settling, the DAC pins' least and greatest voltage, the DAC path's gain against the input path, and the loop's phase margin |
 | `benches/subdac/glitch.sp` | the glitch of the 3 to 4 and 4 to 3 steps, the area of the differential output outside the band between its initial and final levels |
 
 INL, DNL and the settling time are computed by `benches/subdac/inl_dnl.ctl` and
@@ -105,7 +106,10 @@ hand calculations. The glitch area comes from `benches/subdac/glitch.ctl`, held 
 `benches/subdac/supply_network.sp`, a lumped model of the four supply pins and of the substrate
 between the decoder row and the deep n-well, derived in `doc/reports/substrate-network.md`.
 `tests/test_glitch_sensitivity.py` runs `glitch` with the substrate resistances scaled by ten and
-fails unless the figure moves by half the substrate-borne share that the report gives. The figures at the seven corners, the bias branch, the INL and DNL against area
+fails unless the figure moves by half the substrate-borne share that the report gives. The stage
+network study (`studies/stage-network/run.sh`, outside CI, about 8 minutes) compares six networks
+between the sub-DAC and the residue amplifier and writes `studies/stage-network/results.csv`; the
+chosen one is the `step_stage` bench. The figures at the seven corners, the bias branch, the INL and DNL against area
 trade and the crossings are in `doc/reports/subdac-schematic.md`.
 
 ## Layout check
