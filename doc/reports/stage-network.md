@@ -10,8 +10,9 @@ is settling. The DAC's charge reaches the sampling capacitors through a 2 ns RC 
 of the amplifier, so the residue of a 0-to-7 step needs 20.0 ns to reach 0.2 % at ss, −40 °C.
 
 Every figure comes from the study run `studies/stage-network/run.sh` started on 2026-12-23 at
-01:05 UTC (457 s), collected in `studies/stage-network/results.csv`, unless the text names another
-run. It ran `signoff sim studies/stage-network/candidates.toml BENCH` on the sub-DAC's schematic
+01:28 UTC (411 s), collected in `studies/stage-network/results.csv`, unless the text names another
+run. It repeats, to every printed digit, a run of 01:05 UTC made before the shared parts of the decks
+moved to `benches/subdac/`. It ran `signoff sim studies/stage-network/candidates.toml BENCH` on the sub-DAC's schematic
 netlist at the seven corners at 1.2 V, and each bench again at tt with g_m1 scaled by 0.7 and 1.3.
 
 ## Networks
