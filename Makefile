@@ -44,6 +44,8 @@ crossings: views
 	signoff sim studies/subdac_crossings.toml dc
 	signoff sim studies/subdac_crossings.toml rout
 	signoff sim studies/subdac_crossings.toml step
+	signoff sim studies/subdac_crossings.toml glitch
+	signoff sim studies/subdac_crossings.toml step_stage
 
 signoff: views
 	@for config in $(CONFIGS); do \

@@ -288,6 +288,10 @@ exists:
 | `stage_dac_gain` | `dac_gain_error_pct` | at most 0.2 % |
 | `stage_phase_margin` | `phase_margin_deg` | at least 60° |
 
+At the crossings (`make crossings`, `signoff sim studies/subdac_crossings.toml step_stage` at
+2026-12-23 01:53 UTC, 1.14 V) every row holds. The closest is the settling at ss, −40 °C with the
+passives either way, 20.89 ns against 22 ns, with a gain error of 0.110 % there.
+
 The amplifier's own table stays as it is. For Release 2 the network asks what the section above
 lists, and above all an input pair that works with its inputs near 0.9 V as well as at the 0.75 V of
 its own benches.
@@ -296,8 +300,7 @@ its own benches.
 
 The sub-DAC is its schematic netlist, so the DAC nodes carry no wiring capacitance. The
 switches are ideal conductances without charge injection, the amplifier is linear (no slewing, no
-output limit) with ideal common-mode feedback, and there is no noise and no mismatch. The crossings
-at 1.14 V were not run. The levels of E (0.785 V and 0.9 V) were chosen from these runs and not
+output limit) with ideal common-mode feedback, and there is no noise and no mismatch. The levels of E (0.785 V and 0.9 V) were chosen from these runs and not
 optimised, and the 0.9 V input common mode is not yet checked against a folded-cascode design.
 Resistors and capacitors are ideal, so the res and cap corners change nothing here. The residues of
 the test (±280 mV) lie outside the stage's normal range, where the comparators keep the step between

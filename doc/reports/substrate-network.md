@@ -139,6 +139,9 @@ The sensitivity test (`tests/test_glitch_sensitivity.py`) runs the bench at ss_c
 above (0.0104 pV·s there). The same test runs the bench on the network without a substrate and requires
 that run to fail the check, since with no substrate the scale changes nothing.
 
+At the crossings (`signoff sim studies/subdac_crossings.toml glitch` at 2026-12-23 01:53 UTC, 1.14 V)
+the glitch is 1.60 pV·s at most, at ss, −40 °C, against the 5 pV·s row.
+
 ## PSRR through the network
 
 Row 5 moves by at most 0.024 dB (44.432 dB to 44.408 dB at ss_hot, the least corner, against the ideal
