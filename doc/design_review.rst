@@ -136,7 +136,8 @@ Second review
        in the amplify phase, with the summing nodes reset to 0.9 V. The sub-DAC's
        ``step_stage`` bench runs E with five project stretch rows, all met on the schematic:
        settling 20.03 ns against 22 ns, DAC pins 0.683 V to 0.817 V, DAC gain 0.062 %, phase
-       margin 102.2° (``signoff sim`` of 2026-12-23 at 01:30 UTC).
+       margin 102.2° (``.ci/run`` of 2026-12-23 at 01:38 UTC, commit 2197dba). At the
+       1.14 V crossings every stretch row holds, the settling at 20.89 ns the closest.
    * - 11
      - high
      - On a perfectly matched amplifier supply ripple cancels at the differential output, so

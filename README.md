@@ -168,10 +168,11 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 The primitive sign-off (drc, lvs and pex on 26 cells, the `cell` bench and both unit-slice
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` bench, and the
 `dummy_shorted`, `guard_ring_broken`, `deep_nwell_missing` and `shield_missing` faults) took
-23 s of wall time in the `make test` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf). The sub-DAC sign-off (five benches at seven corners on the
-schematic, 280 mismatch runs, and the `cascode_l_min` fault) took 51 s, and the whole
-`make test` took 86 s. The figures quoted in `doc/design_review.rst` and in the reports come
-from `build/signoff/*/spec/values.csv` of that run where they name it. The slice figures are kept
+26 s of wall time in the `.ci/run` of 2026-12-23 at 01:38 UTC on a clean clone (commit 2197dba).
+The sub-DAC sign-off (seven benches at seven corners on the schematic, 280 mismatch runs, and the
+`cascode_l_min` fault) took 79 s, and the whole `.ci/run` took 171 s, of which the glitch
+sensitivity test takes about 26 s. The figures quoted in `doc/design_review.rst` and in the reports come
+from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
 
 The specification tables in `signoff/*.limits.toml` and the locked pending list are copies of
