@@ -338,6 +338,44 @@ case array_at_floor {
     lassign [pantile::unit_array [array_params]] cell
     expect_equal $cell unit_array_lvt_w0p84_l0p35_f2_g2_0110
 }
+case array_defaults_name_unchanged {
+    expect_equal [pantile::unit_array_name [array_params dummy_width 0.42 dummy_length 0.35 tracks between]] \
+        unit_array_lvt_w0p84_l0p35_f2_g2_0110
+}
+case array_compacted_name {
+    expect_equal [pantile::unit_array_name [array_params w 8.0 l 1.0 dummy_width 0.5 dummy_length 0.35 tracks over]] \
+        unit_array_lvt_w8p0_l1p0_f2_g2_0110_dw0p5_dl0p35_over
+}
+case array_dummy_width_under_floor {
+    refused {pantile::unit_array [array_params w 4.0 dummy_width 0.415]} \
+        "dummy_width '0.415' must lie on the grid from 0.42 um"
+}
+case array_dummy_width_over_segment {
+    refused {pantile::unit_array [array_params w 4.0 dummy_width 2.005]} \
+        "to the segment's finger width 2.0 um"
+}
+case array_dummy_length_under_floor {
+    refused {pantile::unit_array [array_params l 1.0 dummy_length 0.345]} \
+        "dummy_length '0.345' must lie on the grid from 0.35 um"
+}
+case array_dummy_length_over_segment {
+    refused {pantile::unit_array [array_params l 1.0 dummy_length 1.005]} "to the segment's length 1.0 um"
+}
+case array_dummy_length_off_grid {
+    refused {pantile::unit_array [array_params l 1.0 dummy_length 0.502]} "dummy_length '0.502'"
+}
+case array_tracks_unknown {
+    refused {pantile::unit_array [array_params tracks above]} "tracks 'above' must be between or over"
+}
+case array_tracks_over_narrow {
+    # two tracks either side of a 1 um source strap need 2.1 um of finger
+    refused {pantile::unit_array [array_params w 4.18 fingers 2 tracks over]} \
+        "segments 2.09 um wide leave no room for 2 drain tracks"
+}
+case array_tracks_over_fits {
+    lassign [pantile::unit_array [array_params w 4.2 fingers 2 tracks over]] cell
+    expect_equal $cell unit_array_lvt_w4p2_l0p35_f2_g2_0110_over
+}
 
 # ring teeth
 case teeth_too_narrow {

@@ -337,11 +337,57 @@ proc pantile::check_pattern {groups segments pattern} {
 }
 
 proc pantile::unit_array_name {params} {
-    require $params {groups segments device w l fingers pattern} unit_array
+    require $params {groups segments device w l fingers pattern} unit_array {dummy_width dummy_length tracks}
     dict with params {}
     check_pattern $groups $segments $pattern
-    check_device "unit_array segment" $device $w $l $fingers
-    return "unit_array_[device_token $device]_w[token $w]_l[token $l]_f${fingers}_g${groups}_[pattern_token $pattern]"
+    set finger_w [check_device "unit_array segment" $device $w $l $fingers]
+    set name "unit_array_[device_token $device]_w[token $w]_l[token $l]_f${fingers}_g${groups}_[pattern_token $pattern]"
+    lassign [array_compaction $params] dummy_width dummy_length tracks
+    if {$dummy_width != $finger_w} {
+        append name _dw[token $dummy_width]
+    }
+    if {$dummy_length != $l} {
+        append name _dl[token $dummy_length]
+    }
+    if {$tracks eq "over"} {
+        append name _over
+    }
+    return $name
+}
+
+# Dummy row finger width, dummy column length and drain track place; the defaults draw full-size
+# dummies and the tracks between the rows
+proc pantile::array_compaction {params} {
+    variable min_l
+    variable min_finger_w
+    set device [dict get $params device]
+    set l [dict get $params l]
+    set finger_w [expr {double([dict get $params w]) / [dict get $params fingers]}]
+    set dummy_width $finger_w
+    set dummy_length $l
+    set tracks between
+    if {[dict exists $params dummy_width]} {
+        set dummy_width [dict get $params dummy_width]
+    }
+    if {[dict exists $params dummy_length]} {
+        set dummy_length [dict get $params dummy_length]
+    }
+    if {[dict exists $params tracks]} {
+        set tracks [dict get $params tracks]
+    }
+    if {![string is double -strict $dummy_width] || $dummy_width < $min_finger_w - 1e-9
+            || $dummy_width > $finger_w + 1e-9 || ![on_grid $dummy_width]} {
+        error "pantile: unit_array dummy_width '$dummy_width' must lie on the grid from $min_finger_w um to the segment's finger width $finger_w um"
+    }
+    set lmin [dict get $min_l $device]
+    if {![string is double -strict $dummy_length] || $dummy_length < $lmin - 1e-9
+            || $dummy_length > $l + 1e-9 || ![on_grid $dummy_length]} {
+        error "pantile: unit_array dummy_length '$dummy_length' must lie on the grid from $lmin um to the segment's length $l um"
+    }
+    if {$tracks ni {between over}} {
+        error "pantile: unit_array tracks '$tracks' must be between or over"
+    }
+    return [list [grid_round $dummy_width] [grid_round $dummy_length] $tracks]
 }
 
 # Ports of a generator's cell, which for an array follow its group count

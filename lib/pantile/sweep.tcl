@@ -38,6 +38,12 @@ proc pantile::sized_unit_array {} {
         }]
 }
 
+# The sub-DAC's array as the core draws it: dummy rows and columns cut down to a
+# micron, the drain tracks over the devices
+proc pantile::compacted_unit_array {} {
+    return [dict merge [sized_unit_array] {dummy_width 1.0 dummy_length 1.0 tracks over}]
+}
+
 # generator -> list of parameter dicts
 proc pantile::sweep {} {
     set sized_cell [pantile::sized_current_cell]
@@ -68,6 +74,9 @@ proc pantile::sweep {} {
             {0 1 2 3 3 2 1 0}
         }] \
         [pantile::sized_unit_array] \
+        [pantile::compacted_unit_array] \
+        [dict create groups 2 segments 2 device nfet_01v8_lvt w 4.0 l 1.0 fingers 1 pattern {{0 1 1 0}} \
+            dummy_width 0.42 dummy_length 0.35 tracks over] \
     ]
 
     # Routes: layer, length, bends and plane
@@ -89,7 +98,7 @@ proc pantile::sweep {} {
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
     set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0 0.5 0.5 0.75}
     set pair_rings {0.5 0.5 1.0 0.75 1.0}
-    set array_rings {0.5 0.75 1.0}
+    set array_rings {0.5 0.75 1.0 1.0 0.5}
     if {[llength $cell_rings] != [llength $cells] || [llength $pair_rings] != [llength $pairs]
             || [llength $array_rings] != [llength $arrays]} {
         error "pantile: the sweep needs one ring width for each wrapped variant"
