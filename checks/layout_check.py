@@ -15,6 +15,7 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NWELL = (64, 20)
 DNWELL = (64, 18)
+ARRAY_PREFIX = "unit_array_"
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -49,14 +50,44 @@ def flat_region(layout, top, layer):
     return region
 
 
-def flat_texts(layout, top):
+def find_arrays(layout, top):
+    """Placements in top coordinates of the innermost cells named unit_array_*, top included."""
+    named = {cell.cell_index() for cell in layout.each_cell() if cell.name.startswith(ARRAY_PREFIX)}
+    innermost = {index for index in named if not named & set(layout.cell(index).called_cells())}
+    leading = {cell.cell_index() for cell in layout.each_cell()
+               if innermost & set(cell.called_cells())}
+    found = []
+
+    def visit(cell, trans):
+        if cell.cell_index() in innermost:
+            found.append((cell, trans))
+            return
+        for instance in cell.each_inst():
+            if instance.cell_index in innermost or instance.cell_index in leading:
+                for placement in instance.cell_inst.each_cplx_trans():
+                    visit(instance.cell, trans * placement)
+
+    visit(top, db.ICplxTrans())
+    return found
+
+
+def array_region(layout, cell, trans, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    region = db.Region(cell.begin_shapes_rec(index)).transformed(trans)
+    region.merge()
+    return region
+
+
+def array_texts(layout, cell, trans):
     texts = []
     for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
+        shapes = cell.begin_shapes_rec(index)
         shapes.shape_flags = db.Shapes.STexts
         while not shapes.at_end():
             text = shapes.shape().text
-            texts.append((text.string, shapes.trans() * db.Point(text.x, text.y)))
+            texts.append((text.string, trans * (shapes.trans() * db.Point(text.x, text.y))))
             shapes.next()
     return texts
 
@@ -117,6 +148,7 @@ class Ring:
         self.box = polygon.bbox()
         self.region = db.Region(polygon)
         self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        self.hole_area = self.hole.area()
 
 
 def with_implants(region, psdm, nsdm):
@@ -134,7 +166,7 @@ def implant_problem(name, place, on_psdm, on_nsdm):
     return None
 
 
-def check_rings(taps, devices, psdm, nsdm, dbu):
+def check_rings(taps, devices, psdm, nsdm, nwells, dbu):
     problems = []
     rings = []
     counts = {"p-tap": 0, "n-tap": 0}
@@ -166,8 +198,22 @@ def check_rings(taps, devices, psdm, nsdm, dbu):
             continue
         kind, needed, article = ("PMOS", "n-tap", "an") if on_psdm else ("NMOS", "p-tap", "a")
         alone = db.Region(device)
-        if not any(ring.kind == needed and (alone - ring.hole).is_empty() for ring in rings):
+        around = [ring for ring in rings if (alone - ring.hole).is_empty()]
+        if not any(ring.kind == needed for ring in around):
             problems.append(f"{kind} device at {place} is not inside {article} {needed} ring's hole")
+            continue
+
+        # A PMOS in the isolated p-well also lies in the hole of the n-tap ring over the deep
+        # n-well's edge, so we judge each device by the innermost ring around it.
+        nearest = min(around, key=lambda ring: ring.hole_area)
+        ring_place = where(nearest.box, dbu)
+        if nearest.kind != needed:
+            problems.append(f"{kind} device at {place} sits in the {nearest.kind} ring at {ring_place}, "
+                            f"not in {article} {needed} ring of its own")
+        elif kind == "PMOS" and not any(((alone + nearest.region) - db.Region(well)).is_empty()
+                                        for well in nwells.interacting(alone).each()):
+            problems.append(f"PMOS device at {place} and its n-tap ring at {ring_place} "
+                            f"are not in one n-well")
     return problems, rings, counts
 
 
@@ -252,6 +298,31 @@ def point_text(point, dbu):
     return f"({float(point[0]) * dbu:.4f}, {float(point[1]) * dbu:.4f})"
 
 
+def check_array(layout, top, dummy_net, dbu):
+    """Centroid problems and figures of the one unit array placed in top."""
+    arrays = find_arrays(layout, top)
+    if not arrays:
+        return [f"no unit array: no cell named {ARRAY_PREFIX}* in the file"], {}
+    if len(arrays) > 1:
+        places = ", ".join(sorted(f"{cell.name} at {where(cell.bbox().transformed(trans), dbu)}"
+                                  for cell, trans in arrays))
+        return [f"expected one unit array, found {len(arrays)}: {places}"], {}
+
+    cell, trans = arrays[0]
+    segments = array_region(layout, cell, trans, DIFF)
+    place = where(cell.bbox().transformed(trans), dbu)
+    figures = {"array_cell": f"{cell.name} at {place}", "segments": segments.count(),
+               "groups": {}}
+    if segments.is_empty():
+        return [f"unit array {cell.name} at {place} holds no diff (65/20) shapes"], figures
+
+    # Poly comes from the whole file, since any poly over a segment makes gate area.
+    gates = segments & flat_region(layout, top, POLY)
+    problems, figures["groups"], figures["array"] = check_centroid(
+        segments, gates, array_texts(layout, cell, trans), dummy_net, dbu)
+    return problems, figures
+
+
 def check_file(path, centroid=False, dummy_net="s"):
     """Return the problems and figures of one GDS file."""
     try:
@@ -263,25 +334,26 @@ def check_file(path, centroid=False, dummy_net="s"):
     devices = flat_region(layout, top, DIFF)
     psdm = flat_region(layout, top, PSDM)
     nsdm = flat_region(layout, top, NSDM)
-    problems, rings, counts = check_rings(taps, devices, psdm, nsdm, dbu)
+    nwells = flat_region(layout, top, NWELL)
+    problems, rings, counts = check_rings(taps, devices, psdm, nsdm, nwells, dbu)
     deep_nwells = flat_region(layout, top, DNWELL)
-    problems += check_deep_nwells(deep_nwells, flat_region(layout, top, NWELL), devices, rings, dbu)
+    problems += check_deep_nwells(deep_nwells, nwells, devices, rings, dbu)
     figures = {"dbu": dbu, "rings": taps.count(), "p_rings": counts["p-tap"], "n_rings": counts["n-tap"],
                "deep_nwells": deep_nwells.count(), "devices": devices.count()}
 
     if centroid:
-        gates = devices & flat_region(layout, top, POLY)
-        texts = flat_texts(layout, top)
-        found, groups, whole = check_centroid(devices, gates, texts, dummy_net, dbu)
+        found, array_figures = check_array(layout, top, dummy_net, dbu)
         problems += found
-        figures["groups"] = groups
-        figures["array"] = whole
+        figures["groups"] = {}
+        figures.update(array_figures)
     return problems, figures
 
 
 def figure_lines(figures):
     dbu = figures.get("dbu", 0.001)
     lines = []
+    if "array_cell" in figures:
+        lines.append(f"unit array {figures['array_cell']}: {figures['segments']} segments")
     groups = figures.get("groups", {})
     for name in sorted(groups):
         group = groups[name]

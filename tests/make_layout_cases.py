@@ -56,6 +56,11 @@ def array(sites, moves={}):
     return lines
 
 
+def array_cell(name, body, x=0, y=0):
+    """Places the array cell name in the current cell and starts its own lines."""
+    return [f"place {name} {x} {y}", "", f"cell {name}"] + body
+
+
 def write(name, note, body):
     with open(os.path.join(OUT, f"layout_{name}.txt"), "w") as f:
         f.write(HEAD + note + "\n\n" + "\n".join(body) + "\n")
@@ -94,10 +99,11 @@ dummies = ([("s", x, y) for y in (-2000, 2000) for x in range(0, 10001, 2000)]
            + [("s", 0, 0), ("s", 10000, 0)])
 ring_row = ring(-1500, -3500, 11500, 3500)
 
-def balanced(note, moves={}, sites=row):
+def balanced(note, moves={}, sites=row, cell="unit_array_row"):
     names = sorted({name for name, x, y in sites})
-    body = ["# ring"] + ring_row + ["", "# d0 d1 d1 d0 row"] + array(sites, moves)
-    body += ["", "# dummies"] + array(dummies) + segments(names + ["s"])
+    placed = ["# d0 d1 d1 d0 row"] + array(sites, moves) + ["", "# dummies"] + array(dummies)
+    body = ["# ring"] + ring_row + [""]
+    body += (array_cell(cell, placed) if cell else placed) + segments(names + ["s"])
     write(note[0], note[1], body)
 
 balanced(("balanced", "# row d0 d1 d1 d0 on a 2000 pitch inside a ring of dummies labelled s"))
@@ -110,27 +116,32 @@ balanced(("opposite_b", "# balanced row with d0 moved -5 and d1 moved +5 dbu in 
 balanced(("no_label", "# balanced row with the label of the second d1 segment left out"),
          sites=[("d0", 2000, 0), ("d1", 4000, 0), ("unlabelled", 6000, 0), ("d0", 8000, 0)])
 write("two_labels", "# balanced row with the first d0 segment labelled d0 and d1",
-      ["# ring"] + ring_row + ["", "# d0 d1 d1 d0 row"] + array(row) + ["text 68/5 d1 1800 100"]
-      + ["", "# dummies"] + array(dummies) + segments(["d0", "d1", "s"]))
+      ["# ring"] + ring_row + [""]
+      + array_cell("unit_array_row", ["# d0 d1 d1 d0 row"] + array(row) + ["text 68/5 d1 1800 100"]
+                   + ["", "# dummies"] + array(dummies)) + segments(["d0", "d1", "s"]))
 write("no_poly", "# balanced row without poly, so no gates",
-      ["# ring"] + ring_row + ["", "# d0 d1 d1 d0 row"]
-      + [line for name, x, y in row for line in (f"box 65/20 {x - 600} {y - 420} {x + 600} {y + 420}",
-                                                 grown(NSDM, x - 600, y - 420, x + 600, y + 420),
-                                                 f"text 68/5 {name} {x - 400} {y}")])
+      ["# ring"] + ring_row + [""]
+      + array_cell("unit_array_row", ["# d0 d1 d1 d0 row"]
+                   + [line for name, x, y in row
+                      for line in (f"box 65/20 {x - 600} {y - 420} {x + 600} {y + 420}",
+                                   grown(NSDM, x - 600, y - 420, x + 600, y + 420),
+                                   f"text 68/5 {name} {x - 400} {y}")]))
 
 # 4 x 8 array, eight groups of four
 pattern = [list(range(8)), list(range(7, -1, -1)), list(range(7, -1, -1)), list(range(8))]
 grid = [(f"d{group}", column * 2000, line * 2000) for line, groups in enumerate(pattern)
         for column, group in enumerate(groups)]
 ring_grid = ring(-1500, -1500, 15500, 7500)
-write("array_4x8", "# eight groups of four, rows d0..d7, d7..d0, d7..d0, d0..d7",
-      ["# ring"] + ring_grid + ["", "# segments"] + array(grid) + segments(f"d{group}" for group in range(8)))
-write("array_4x8_group_shift", "# 4 x 8 array with all four d3 segments moved +5 dbu in x",
-      ["# ring"] + ring_grid + ["", "# segments"]
-      + array(grid, {index: (5, 0) for index, site in enumerate(grid) if site[0] == "d3"})
-      + segments(f"d{group}" for group in range(8)))
-write("array_4x8_shift", "# 4 x 8 array with the d3 segment of the first row moved +5 dbu in x",
-      ["# ring"] + ring_grid + ["", "# segments"] + array(grid, {3: (5, 0)}) + segments(f"d{group}" for group in range(8)))
+units = segments(f"d{group}" for group in range(8))
+
+def grid_case(name, note, moves={}):
+    write(name, note, ["# ring"] + ring_grid + [""]
+          + array_cell("unit_array_4x8", ["# segments"] + array(grid, moves)) + units)
+
+grid_case("array_4x8", "# eight groups of four, rows d0..d7, d7..d0, d7..d0, d0..d7")
+grid_case("array_4x8_group_shift", "# 4 x 8 array with all four d3 segments moved +5 dbu in x",
+          {index: (5, 0) for index, site in enumerate(grid) if site[0] == "d3"})
+grid_case("array_4x8_shift", "# 4 x 8 array with the d3 segment of the first row moved +5 dbu in x", {3: (5, 0)})
 
 # picking, same geometry listed in both orders
 pick = [("d2", 0, 0), ("d1", 2000, 0), ("d0", 4000, 0), ("d1", 6000, 0),
@@ -139,10 +150,11 @@ pick_moves = {2: (10, 0), 1: (-10, 0)}
 pick_lines = array(pick, pick_moves)
 ring_pick = ring(-1500, -1500, 15500, 1500)
 write("pick_a", "# row d2 d1 d0 d1 d1 d0 d1 d2, first d0 moved +10 and first d1 moved -10 dbu in x",
-      ["# ring"] + ring_pick + ["", "# segments"] + pick_lines + segments(["d0", "d1", "d2"]))
+      ["# ring"] + ring_pick + [""] + array_cell("unit_array_pick", ["# segments"] + pick_lines)
+      + segments(["d0", "d1", "d2"]))
 write("pick_b", "# the pick_a layout with its segments and cells listed in reverse order",
-      segments(["d2", "d1", "d0"])[1:] + ["", "cell top", "# segments"] + list(reversed(pick_lines))
-      + ["", "# ring"] + list(reversed(ring_pick)))
+      segments(["d2", "d1", "d0"])[1:] + ["", "cell unit_array_pick", "# segments"] + list(reversed(pick_lines))
+      + ["", "cell top", "# ring"] + list(reversed(ring_pick)) + ["place unit_array_pick 0 0"])
 
 # implants and n-well rings
 single = ["", "# device"] + device(0, 0)
@@ -198,3 +210,66 @@ isolated("dnwell_bare_edge", "# the dnwell layout with the n-well's top right co
          cut=5)
 isolated("dnwell_no_inner_ring", "# the dnwell layout without the inner p-tap ring", inner=False)
 isolated("dnwell_no_ntap", "# the dnwell layout without the n-tap ring in the n-well", ntap=False)
+
+# arrays among foreign devices
+def labelled(name, x, y, implant=NSDM):
+    return device(x, y, implant) + [f"text 68/5 {name} {x - 400} {y}"]
+
+foreign_cells = (["", "cell switch_pair"] + labelled("outp", 0, 0) + labelled("outn", 2000, 0)
+                 + ["", "cell current_cell"] + labelled("d", 0, 0))
+
+def foreign(name, note, moves={}):
+    body = ["# ring"] + ring(-1500, 2000, 20500, 12000)
+    body += ["", "# switch pair with top labels, current cell, two bare devices with top labels"]
+    body += ["place switch_pair 0 4000", "text 68/5 q0 -400 4000", "text 68/5 qb0 1600 4000",
+             "place current_cell 0 8000"] + labelled("d8", 2000, 8000) + labelled("d0", 0, 10000)
+    body += ["", "# array in its wrap"] + array_cell("unit_array_4x8_wrap", [
+        "place unit_array_4x8 1000 1000", "# label over the first d3 segment, outside the array cell",
+        "text 68/5 d5 6600 1000"], 4000, 3000)
+    body += ["", "cell unit_array_4x8", "# segments"] + array(grid, moves) + units + foreign_cells
+    write(name, note, body)
+
+foreign("array_foreign", "# the 4 x 8 array in a wrap cell beside foreign devices labelled outp, outn, d, d8, d0, q0 "
+        "and qb0, all in one p-tap ring")
+foreign("array_foreign_shift", "# the array_foreign layout with the d3 segment of the first row moved +5 dbu in x",
+        {3: (5, 0)})
+balanced(("no_array", "# the balanced row placed straight in the top cell, with no unit_array cell"), cell=None)
+write("array_top", "# the balanced row with its ring, all in a top cell named unit_array_solo",
+      ["cell unit_array_solo", "# ring"] + ring_row + ["", "# d0 d1 d1 d0 row"] + array(row)
+      + ["", "# dummies"] + array(dummies) + segments(["d0", "d1", "s"]))
+write("two_arrays", "# two placements of the balanced row cell in one ring",
+      ["# ring"] + ring(-1500, -3500, 25500, 3500) + ["", "place unit_array_row 14000 0"]
+      + array_cell("unit_array_row", ["# d0 d1 d1 d0 row"] + array(row) + ["", "# dummies"] + array(dummies))
+      + segments(["d0", "d1", "s"]))
+write("empty_array", "# a unit_array cell holding only a labelled metal1 box, beside one NMOS device in a ring",
+      ["# ring"] + ring(-1500, -1500, 5500, 1500) + ["", "# device"] + labelled("d0", 0, 0) + [""]
+      + array_cell("unit_array_empty", ["box 68/20 3000 -300 4000 300", "text 68/5 d0 3500 0"]))
+
+# core nesting: an n-tap ring with a PMOS inside the avss p-tap ring, inside the deep n-well
+core_deep = (-10000, -6000, 10000, 6000)
+
+def core(name, note, pmos_ring=True, gap=None, nwell=(1000, -2500, 6000, 2500), implant=PSDM):
+    body = ["# outer p-tap ring"] + ring(-12000, -8000, 12000, 8000)
+    body += ["", "# deep n-well"] + [box(DNWELL, *core_deep)]
+    body += ["", "# n-well band and n-tap ring over the deep n-well edge"] + well_band(*core_deep)
+    body += ring(-9250, -5250, 9250, 5250, implant=NSDM)
+    body += ["", "# avss p-tap ring round the isolated p-well"] + ring(-7000, -3500, 7000, 3500)
+    body += ["", "# NMOS devices"] + device(-5000, 0) + device(-3000, 0)
+    if nwell:
+        body += ["", "# n-well of the PMOS"] + [box(NWELL, *nwell)]
+    if pmos_ring:
+        body += ["", "# n-tap ring of the PMOS"] + ring(2000, -1500, 5000, 1500, gap=gap, implant=NSDM)
+    body += ["", "# device in that ring"] + device(3500, 0, implant)
+    write(name, note, body)
+
+core("core_nesting", "# deep n-well with outer p-tap ring, n-tap ring over its edge, avss p-tap ring holding two "
+     "NMOS devices and an n-well with a closed n-tap ring round a PMOS")
+core("core_nesting_gap", "# the core_nesting layout with the PMOS's n-tap ring cut by one grid step (5 dbu)",
+     gap=3000)
+core("core_pmos_bare", "# the core_nesting layout with the PMOS in the p-well, without n-well or n-tap ring",
+     pmos_ring=False, nwell=None)
+core("core_nmos_in_ntap", "# the core_nesting layout with an NMOS in place of the PMOS", implant=NSDM)
+core("core_nwell_flush", "# the core_nesting layout with the PMOS's n-well ending on its n-tap ring's outer edge",
+     nwell=(1000, -2500, 5500, 2500))
+core("core_nwell_short", "# the core_nesting layout with the PMOS's n-well ending 5 dbu inside its n-tap ring's "
+     "outer edge", nwell=(1000, -2500, 5495, 2500))

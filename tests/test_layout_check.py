@@ -20,6 +20,10 @@ from testlib import case, expect_raises, finish  # noqa: E402
 RING = "(-2.000, -2.000)-(2.000, 2.000) um"
 DEVICE = "(-0.600, -0.420)-(0.600, 0.420) um"
 DEEP = "(-6.000, -5.000)-(6.000, 5.000) um"
+AVSS_RING = "(-7.500, -4.000)-(7.500, 4.000) um"
+PMOS_RING = "(1.500, -2.000)-(5.500, 2.000) um"
+CORE_DEVICE = "(2.900, -0.420)-(4.100, 0.420) um"
+GROUPS = [f"d{group}" for group in range(8)]
 
 
 def case_path(name):
@@ -186,12 +190,50 @@ def deep_nwell_bare_edge():
 
 
 def deep_nwell_no_inner_ring():
-    assert check("dnwell_no_inner_ring")[0] == [f"deep n-well at {DEEP} holds no p-tap ring"]
+    # the outer p-tap ring holds the devices too, but the n-tap ring is nearer
+    assert check("dnwell_no_inner_ring")[0] == [
+        f"NMOS device at ({left:.3f}, -0.420)-({left + 1.2:.3f}, 0.420) um sits in the n-tap ring "
+        "at (-5.750, -4.750)-(5.750, 4.750) um, not in a p-tap ring of its own" for left in (-1.6, 0.4)] + [
+        f"deep n-well at {DEEP} holds no p-tap ring"]
 
 
 def deep_nwell_no_ntap():
     assert check("dnwell_no_ntap")[0] == [
         "n-well at (-6.500, -5.500)-(6.500, 5.500) um over the deep n-well edge holds no closed n-tap ring"]
+
+
+def core_nesting():
+    problems, figures = check("core_nesting")
+    assert problems == [], problems
+    assert (figures["rings"], figures["p_rings"], figures["n_rings"], figures["deep_nwells"],
+            figures["devices"]) == (4, 2, 2, 1, 3), figures
+    status, output = run(render("core_nesting"))
+    assert status == 0 and "core_nesting.gds: pass (4 rings (2 p-tap, 2 n-tap)" in output, output
+
+
+def core_nesting_gap():
+    problems, _ = check("core_nesting_gap")
+    assert problems == [
+        f"guard ring open: n-tap region at {PMOS_RING} has no hole",
+        f"PMOS device at {CORE_DEVICE} sits in the p-tap ring at {AVSS_RING}, not in an n-tap ring of its own"], problems
+    status, output = run(render("core_nesting_gap"))
+    assert status == 1 and "core_nesting_gap.gds: FAIL: guard ring open" in output, output
+
+
+def core_pmos_bare():
+    assert check("core_pmos_bare")[0] == [
+        f"PMOS device at {CORE_DEVICE} sits in the p-tap ring at {AVSS_RING}, not in an n-tap ring of its own"]
+
+
+def core_nmos_in_ntap():
+    assert check("core_nmos_in_ntap")[0] == [
+        f"NMOS device at {CORE_DEVICE} sits in the n-tap ring at {PMOS_RING}, not in a p-tap ring of its own"]
+
+
+def core_nwell_edge():
+    assert check("core_nwell_flush")[0] == []
+    assert check("core_nwell_short")[0] == [
+        f"PMOS device at {CORE_DEVICE} and its n-tap ring at {PMOS_RING} are not in one n-well"]
 
 
 def no_top_cell():
@@ -329,6 +371,50 @@ def pick_both_orders():
     assert offset_of(first, "d1") == "(-2.500, 0.000) nm", first
 
 
+def array_foreign():
+    problems, figures = check("array_foreign", centroid=True)
+    assert problems == [], problems
+    assert sorted(figures["groups"]) == GROUPS, figures
+    assert [group.gates for group in figures["groups"].values()] == [4] * 8, figures
+    assert figures["array"].centroid() == (12000, 7000) and figures["devices"] == 37, figures
+    status, output = run("--centroid", render("array_foreign"))
+    assert status == 0, output
+    assert ("array_foreign.gds: unit array unit_array_4x8 at (4.275, 3.300)-(19.725, 10.700) um: "
+            "32 segments\n") in output, output
+    assert "array_foreign.gds: pass (1 rings (1 p-tap, 0 n-tap), 0 deep n-wells, 37 devices, 8 groups)" in output, output
+
+
+def array_foreign_shift():
+    problems, figures = check("array_foreign_shift", centroid=True)
+    assert len(problems) == 8 and sorted(figures["groups"]) == GROUPS, problems
+    assert offset_of(problems, "d3") == "(1.094, 0.000) nm", problems
+    assert offset_of(problems, "d0") == "(-0.156, 0.000) nm", problems
+
+
+def array_top():
+    problems, figures = check("array_top", centroid=True)
+    assert problems == [] and sorted(figures["groups"]) == ["d0", "d1"], (problems, figures)
+    assert figures["array_cell"] == "unit_array_solo at (-2.125, -4.125)-(12.125, 4.125) um", figures
+
+
+def no_array():
+    assert check("no_array")[0] == []
+    assert check("no_array", centroid=True)[0] == ["no unit array: no cell named unit_array_* in the file"]
+    status, output = run("--centroid", render("no_array"))
+    assert status == 1 and "no_array.gds: FAIL: no unit array" in output, output
+
+
+def two_arrays():
+    assert check("two_arrays", centroid=True)[0] == [
+        "expected one unit array, found 2: unit_array_row at (-0.725, -2.700)-(10.725, 2.700) um, "
+        "unit_array_row at (13.275, -2.700)-(24.725, 2.700) um"]
+
+
+def empty_array():
+    assert check("empty_array", centroid=True)[0] == [
+        "unit array unit_array_empty at (3.000, -0.300)-(4.000, 0.300) um holds no diff (65/20) shapes"]
+
+
 def several_files():
     status, output = run(render("closed_ring"), render("ring_gap"))
     assert status == 1, output
@@ -357,6 +443,11 @@ case("deep_nwell_short", deep_nwell_short)
 case("deep_nwell_bare_edge", deep_nwell_bare_edge)
 case("deep_nwell_no_inner_ring", deep_nwell_no_inner_ring)
 case("deep_nwell_no_ntap", deep_nwell_no_ntap)
+case("core_nesting", core_nesting)
+case("core_nesting_gap", core_nesting_gap)
+case("core_pmos_bare", core_pmos_bare)
+case("core_nmos_in_ntap", core_nmos_in_ntap)
+case("core_nwell_edge", core_nwell_edge)
 case("no_top_cell", no_top_cell)
 case("two_top_cells", two_top_cells)
 case("missing_file", missing_file)
@@ -376,6 +467,12 @@ case("two_labels", two_labels)
 case("no_poly", no_poly)
 case("hand_centroid", hand_centroid)
 case("pick_both_orders", pick_both_orders)
+case("array_foreign", array_foreign)
+case("array_foreign_shift", array_foreign_shift)
+case("array_top", array_top)
+case("no_array", no_array)
+case("two_arrays", two_arrays)
+case("empty_array", empty_array)
 case("several_files", several_files)
 case("bad_command_line", bad_command_line)
 finish()
