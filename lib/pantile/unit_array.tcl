@@ -87,6 +87,35 @@ proc pantile::drain_track_offsets {tracks groups finger_w source_half} {
     return $offsets
 }
 
+# Row pitch, and the drain track offsets from each row's centre
+proc pantile::array_pitch {params} {
+    variable track_pitch
+    variable track_half
+    variable first_track
+    variable gate_clearance
+    variable over_clearance
+    variable tooth_gap
+    variable tooth_height
+    variable via1_size
+    variable grid
+    lassign [array_compaction $params] dummy_width dummy_length tracks
+    set groups [dict get $params groups]
+    set finger_w [grid_round [expr {double([dict get $params w]) / [dict get $params fingers]}]]
+    set source_half [expr {max([via_height $finger_w], $via1_size) / 2.0 + 0.05}]
+    set offsets [drain_track_offsets $tracks $groups $finger_w $source_half]
+    if {$tracks eq "between"} {
+        set pitch_y [expr {$finger_w + $first_track + ($groups - 1) * $track_pitch + $gate_clearance}]
+    } else {
+        set reach_down [expr {[tcl::mathfunc::max {*}[lmap offset $offsets {expr {-$offset}}]] + $track_half}]
+        set reach_up [expr {[tcl::mathfunc::max {*}$offsets] + $track_half}]
+        if {$reach_down > $finger_w / 2.0 || $reach_up > $finger_w / 2.0} {
+            error "pantile: unit_array segments [format %g $finger_w] um wide leave no room for $groups drain tracks over the devices"
+        }
+        set pitch_y [expr {$finger_w + $tooth_gap + $tooth_height + $over_clearance}]
+    }
+    return [grid_round [expr {ceil($pitch_y / $grid - 1e-6) * $grid}]]
+}
+
 # The pattern's bottom row is drawn first. Device row and column 0 and the last ones are dummies.
 proc pantile::unit_array {params} {
     variable track_pitch
@@ -117,17 +146,7 @@ proc pantile::unit_array {params} {
     set source_height [via_height $finger_w]
     set source_half [expr {max($source_height, $via1_size) / 2.0 + 0.05}]
     set offsets [drain_track_offsets $tracks $groups $finger_w $source_half]
-    if {$tracks eq "between"} {
-        set pitch_y [expr {$finger_w + $first_track + ($groups - 1) * $track_pitch + $gate_clearance}]
-    } else {
-        set reach_down [expr {[tcl::mathfunc::max {*}[lmap offset $offsets {expr {-$offset}}]] + $track_half}]
-        set reach_up [expr {[tcl::mathfunc::max {*}$offsets] + $track_half}]
-        if {$reach_down > $finger_w / 2.0 || $reach_up > $finger_w / 2.0} {
-            error "pantile: unit_array segments [format %g $finger_w] um wide leave no room for $groups drain tracks over the devices"
-        }
-        set pitch_y [expr {$finger_w + $tooth_gap + $tooth_height + $over_clearance}]
-    }
-    set pitch_y [grid_round [expr {ceil($pitch_y / $grid - 1e-6) * $grid}]]
+    set pitch_y [array_pitch $params]
     set row_list [array_rows $rows $pitch_y $finger_w $dummy_width]
     set column_list [array_columns $columns $l $dummy_length $fingers]
     set right_edge [grid_round [expr {[lindex $column_list end 0] + [device_reach $dummy_length $fingers]}]]
