@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = primitives subdac ota
 
-.PHONY: all views layouts layout-check netlists subdac-netlist sizing slice-figures crossings signoff test clean
+.PHONY: all views layouts layout-check core-layout-check netlists subdac-netlist sizing slice-figures crossings signoff test clean
 
 all: views signoff
 
@@ -24,6 +24,11 @@ layout-check:
 
 netlists:
 	tclsh xschem/export.tcl
+
+# The sub-DAC core's rings, deep n-well and array centroid, read from its own GDS alone
+core-layout-check:
+	$(PYTHON_EXE) checks/layout_check.py build/gds/subdac_core.gds
+	$(PYTHON_EXE) checks/layout_check.py --centroid build/gds/subdac_core.gds
 
 subdac-netlist:
 	tclsh xschem/export.tcl subdac

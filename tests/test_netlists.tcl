@@ -365,6 +365,7 @@ proc check_unit_array {path params {sizes {}}} {
     }
     set found [dict create]
     set widths [dict create]
+    set dummy_sizes {}
     foreach instance [dict get $subckts $cell instances] {
         set name [dict get $instance name]
         set nodes [dict get $instance nodes]
@@ -377,9 +378,19 @@ proc check_unit_array {path params {sizes {}}} {
         if {[dict get $instance target] ne "sky130_fd_pr__$device"} {
             lappend problems "$cell: $name is [dict get $instance target], not sky130_fd_pr__$device"
         }
-        foreach {key value} [list w $w l $l nf $fingers] {
-            if {![dict exists $values $key] || ![same_number [dict get $values $key] $value]} {
-                lappend problems "$cell: $name has $key=[expr {[dict exists $values $key] ? [dict get $values $key] : {none}}], not $value"
+        if {$nodes eq "s s s vsub"} {
+            # Dummies are checked by size as a whole below, since a compacted array cuts them down
+            if {![dict exists $values w] || ![dict exists $values l] || ![dict exists $values nf]
+                    || ![same_number [dict get $values nf] $fingers]} {
+                lappend problems "$cell: $name has no size or nf [expr {[dict exists $values nf] ? [dict get $values nf] : {none}}]"
+            } else {
+                lappend dummy_sizes [list [format %.4f [dict get $values w]] [format %.4f [dict get $values l]]]
+            }
+        } else {
+            foreach {key value} [list w $w l $l nf $fingers] {
+                if {![dict exists $values $key] || ![same_number [dict get $values $key] $value]} {
+                    lappend problems "$cell: $name has $key=[expr {[dict exists $values $key] ? [dict get $values $key] : {none}}], not $value"
+                }
             }
         }
         if {[dict exists $values m] && ![same_number [dict get $values m] 1]} {
@@ -391,6 +402,18 @@ proc check_unit_array {path params {sizes {}}} {
         if {$seen != $count} {
             lappend problems "$cell: $seen devices connected as $nodes, not $count"
         }
+    }
+
+    # Row dummies, column dummies and corners
+    lassign [pantile::array_compaction $params] dummy_width dummy_length
+    set row_w [format %.4f [expr {$dummy_width * $fingers}]]
+    set full_w [format %.4f $w]
+    set want_sizes [concat \
+        [lrepeat [expr {2 * $columns}] [list $row_w [format %.4f $l]]] \
+        [lrepeat [expr {2 * $rows}] [list $full_w [format %.4f $dummy_length]]] \
+        [lrepeat 4 [list $row_w [format %.4f $dummy_length]]]]
+    if {[llength $dummy_sizes] == [llength $want_sizes] && [lsort $dummy_sizes] ne [lsort $want_sizes]} {
+        lappend problems "$cell: dummy sizes [lsort -unique $dummy_sizes] are not the drawn [lsort -unique $want_sizes]"
     }
 
     # The segments of a group add up to the sized source device
@@ -571,6 +594,13 @@ report "case array against a sizing of another width" \
     [expect_problem [check_unit_array [file join $case_dir netlist_good_array.spice] $case_array \
         {source {device nfet_01v8_lvt w 1.7 l 0.35 fingers 4}}] \
         "a group's segments give w 1.68, the sized source has 1.7"]
+set case_compacted {groups 2 segments 2 device nfet_01v8_lvt w 4.0 l 1.0 fingers 1 pattern {{0 1 1 0}}
+    dummy_width 0.42 dummy_length 0.35 tracks over}
+report "case good compacted unit_array" \
+    [check_unit_array [file join $case_dir netlist_good_compacted_array.spice] $case_compacted]
+report "case compacted array with a full-width row dummy" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_array_compacted_dummy.spice] $case_compacted] \
+        "are not the drawn"]
 
 # Slice decks: the lvt deck holds the sized switch, the native deck the native candidate
 source [file join $root sizing sizing.tcl]
@@ -800,7 +830,7 @@ proc sized_subdac_cells {sizes} {
     set live $::sizes
     set ::sizes $sizes
     try {
-        set array [pantile::sized_unit_array]
+        set array [pantile::compacted_unit_array]
         return [list [pantile::switch_pair_name [pantile::sized_switch_pair]] \
             [pantile::unit_array_name $array] [dict get $array groups]]
     } finally {
@@ -862,39 +892,10 @@ proc device_problems {instance role entry} {
     return $problems
 }
 
-# Sub-DAC against a sizing, the live one by default
-proc check_subdac {path {sizes {}}} {
-    if {$sizes eq ""} {
-        set sizes $::sizes
-    }
-    if {[catch {parse_netlist $path} subckts]} {
-        return [list $subckts]
-    }
-    if {[catch {decoder_ports} cell_ports]} {
-        return [list $cell_ports]
-    }
-    if {[catch {sized_subdac_cells $sizes} cells]} {
-        return [list $cells]
-    }
-    lassign $cells pair array groups
-
-    # Cells of the file; the parser's port list has b[2] in braces, and check_ports compares strings
-    set problems [check_ports $subckts subdac [lrange [dict get $pantile::ports subdac] 0 end]]
-    foreach {cell ports} [list switch_driver [dict get $pantile::ports switch_driver] \
-            $pair [dict get $pantile::ports switch_pair] $array [pantile::unit_array_ports $groups]] {
-        lappend problems {*}[check_ports $subckts $cell $ports]
-        dict set cell_ports $cell $ports
-    }
-    if {[llength $problems]} {
-        return $problems
-    }
-    lappend problems {*}[check_devices $subckts switch_driver [dict get $pantile::ports switch_driver] \
-        [driver_devices $sizes]]
-    lappend problems {*}[check_devices $subckts $pair [dict get $pantile::ports switch_pair] \
-        [switch_pair_devices [size_of [dict get $sizes switch]] [size_of [dict get $sizes dummy]]]]
-
-    # Multipliers outside check_devices
-    foreach cell [list subdac $array] {
+# Multipliers outside check_devices
+proc multiplier_problems {subckts cells} {
+    set problems {}
+    foreach cell $cells {
         foreach instance [dict get $subckts $cell instances] {
             set name [dict get $instance name]
             set params [dict get $instance params]
@@ -905,10 +906,40 @@ proc check_subdac {path {sizes {}}} {
             }
         }
     }
+    return $problems
+}
 
-    # Pins of the top's instances
-    set top {}
-    foreach instance [dict get $subckts subdac instances] {
+# A call of the core stands for the core's instances, its inner nets named through the call as
+# ngspice names them (xcore.vcas)
+proc expand_core {instances subckts} {
+    set expanded {}
+    foreach instance $instances {
+        set target [dict get $instance target]
+        if {$target ne "subdac_core" || ![dict exists $subckts $target]
+                || [llength [dict get $instance nodes]] != [llength [dict get $subckts $target ports]]} {
+            lappend expanded $instance
+            continue
+        }
+        set outer [dict create]
+        foreach port [dict get $subckts $target ports] node [dict get $instance nodes] {
+            dict set outer $port $node
+        }
+        set call [dict get $instance name]
+        foreach inner [dict get $subckts $target instances] {
+            set nodes [lmap node [dict get $inner nodes] {
+                expr {[dict exists $outer $node] ? [dict get $outer $node] : "$call.$node"}
+            }]
+            lappend expanded [dict replace $inner name $call.[dict get $inner name] nodes $nodes]
+        }
+    }
+    return $expanded
+}
+
+# Instances with their pins by name; a call of an unknown cell or with a wrong node count is a problem
+proc pinned_instances {instances cell_ports} {
+    set pinned {}
+    set problems {}
+    foreach instance $instances {
         set name [dict get $instance name]
         set target [dict get $instance target]
         set nodes [dict get $instance nodes]
@@ -928,40 +959,34 @@ proc check_subdac {path {sizes {}}} {
         foreach port $ports node $nodes {
             dict set pins $port $node
         }
-        lappend top [dict replace $instance pins $pins]
+        lappend pinned [dict replace $instance pins $pins]
     }
+    return [list $pinned $problems]
+}
+
+# Array, cascodes, switch pairs and bias branch among the pinned instances; gates maps a line to
+# the nodes that its pair's q and qb must sit on. Returns the problems, the instances accounted
+# for, and whether the walk got past the array and the reference cascode.
+proc core_problems {top sizes pair array groups gates} {
+    set problems {}
+    set used {}
 
     # Array and reference cascode
-    set used {}
     set unit_array [one_instance $top $array {}]
     if {$unit_array eq ""} {
-        return $problems
+        return [list $problems $used 0]
     }
     lappend problems {*}[wrong_pins $unit_array {g iref s avss vsub avss}]
     set reference [one_instance $top sky130_fd_pr__* [list s [dict get $unit_array pins d0]]]
     if {$reference eq ""} {
-        return $problems
+        return [list $problems $used 0]
     }
     lappend problems {*}[wrong_pins $reference {d iref b avss}]
     lappend problems {*}[device_problems $reference "reference cascode" [dict get $sizes cascode]]
     set vcas [dict get $reference pins g]
 
-    # Decoder cells
-    set decoder [dict create]
-    foreach instance $top {
-        if {[string match sky130_fd_sc_hd__* [dict get $instance target]]} {
-            lappend problems {*}[wrong_pins $instance $::decoder_supplies]
-            dict set decoder [dict get $instance name] $instance
-        }
-    }
-
-    # Slice k: decoder line, driver, and the cascode and switch pair of array group k + 1
+    # Cascode and switch pair of array group k + 1
     for {set line 0} {$line < $groups - 1} {incr line} {
-        lappend problems {*}[decoder_problems $decoder $line]
-        set driver [one_instance $top switch_driver [list t t$line]]
-        if {$driver ne ""} {
-            lappend problems {*}[wrong_pins $driver {dvdd dvdd dvss dvss}]
-        }
         set cascode [one_instance $top sky130_fd_pr__* [list s [dict get $unit_array pins d[expr {$line + 1}]]]]
         if {$cascode eq ""} {
             continue
@@ -973,9 +998,8 @@ proc check_subdac {path {sizes {}}} {
             continue
         }
         lappend problems {*}[wrong_pins $switch_pair {outp outp outn outn vsub avss}]
-        if {$driver ne ""} {
-            lappend problems {*}[wrong_pins $switch_pair \
-                [list q [dict get $driver pins q] qb [dict get $driver pins qb]]]
+        if {[dict exists $gates $line]} {
+            lappend problems {*}[wrong_pins $switch_pair [dict get $gates $line]]
         }
     }
 
@@ -1003,11 +1027,168 @@ proc check_subdac {path {sizes {}}} {
             }
         }
     }
+    return [list $problems $used 1]
+}
 
+proc unexpected_instances {top used} {
+    set problems {}
     foreach instance $top {
         if {[dict get $instance name] ni $used} {
             lappend problems "subdac: unexpected instance [dict get $instance name]"
         }
+    }
+    return $problems
+}
+
+# Sub-DAC against a sizing, the live one by default; a call of subdac_core is checked through
+proc check_subdac {path {sizes {}}} {
+    if {$sizes eq ""} {
+        set sizes $::sizes
+    }
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    if {[catch {decoder_ports} cell_ports]} {
+        return [list $cell_ports]
+    }
+    if {[catch {sized_subdac_cells $sizes} cells]} {
+        return [list $cells]
+    }
+    lassign $cells pair array groups
+
+    # Cells of the file; the parser's port list has b[2] in braces, and check_ports compares strings
+    set problems [check_ports $subckts subdac [lrange [dict get $pantile::ports subdac] 0 end]]
+    set cells [list switch_driver [dict get $pantile::ports switch_driver] \
+        $pair [dict get $pantile::ports switch_pair] $array [pantile::unit_array_ports $groups]]
+    if {[dict exists $subckts subdac_core]} {
+        lappend cells subdac_core [dict get $pantile::ports subdac_core]
+    }
+    foreach {cell ports} $cells {
+        lappend problems {*}[check_ports $subckts $cell $ports]
+        dict set cell_ports $cell $ports
+    }
+    if {[llength $problems]} {
+        return $problems
+    }
+    lappend problems {*}[check_devices $subckts switch_driver [dict get $pantile::ports switch_driver] \
+        [driver_devices $sizes]]
+    lappend problems {*}[check_devices $subckts $pair [dict get $pantile::ports switch_pair] \
+        [switch_pair_devices [size_of [dict get $sizes switch]] [size_of [dict get $sizes dummy]]]]
+    lappend problems {*}[multiplier_problems $subckts [dict keys [dict filter $subckts key subdac subdac_core $array]]]
+
+    # Pins of the top's instances
+    lassign [pinned_instances [expand_core [dict get $subckts subdac instances] $subckts] $cell_ports] top found
+    lappend problems {*}$found
+
+    # Decoder cells
+    set decoder [dict create]
+    foreach instance $top {
+        if {[string match sky130_fd_sc_hd__* [dict get $instance target]]} {
+            lappend problems {*}[wrong_pins $instance $::decoder_supplies]
+            dict set decoder [dict get $instance name] $instance
+        }
+    }
+
+    # Decoder line and driver of each slice
+    set used {}
+    set gates [dict create]
+    for {set line 0} {$line < $groups - 1} {incr line} {
+        lappend problems {*}[decoder_problems $decoder $line]
+        set driver [one_instance $top switch_driver [list t t$line]]
+        if {$driver ne ""} {
+            lappend problems {*}[wrong_pins $driver {dvdd dvdd dvss dvss}]
+            dict set gates $line [list q [dict get $driver pins q] qb [dict get $driver pins qb]]
+        }
+    }
+
+    lassign [core_problems $top $sizes $pair $array $groups $gates] found core_used complete
+    lappend problems {*}$found
+    if {$complete} {
+        lappend problems {*}[unexpected_instances $top [concat $used $core_used]]
+    }
+    return $problems
+}
+
+# The analog core on its own: the switch gates are its q and qb pins, and vsub is a pin that no
+# device touches
+proc check_subdac_core {path {sizes {}}} {
+    if {$sizes eq ""} {
+        set sizes $::sizes
+    }
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    if {[catch {sized_subdac_cells $sizes} cells]} {
+        return [list $cells]
+    }
+    lassign $cells pair array groups
+
+    set problems {}
+    set cell_ports [dict create]
+    foreach {cell ports} [list subdac_core [dict get $pantile::ports subdac_core] \
+            $pair [dict get $pantile::ports switch_pair] $array [pantile::unit_array_ports $groups]] {
+        lappend problems {*}[check_ports $subckts $cell $ports]
+        dict set cell_ports $cell $ports
+    }
+    if {[llength $problems]} {
+        return $problems
+    }
+    lappend problems {*}[check_devices $subckts $pair [dict get $pantile::ports switch_pair] \
+        [switch_pair_devices [size_of [dict get $sizes switch]] [size_of [dict get $sizes dummy]]]]
+    lappend problems {*}[multiplier_problems $subckts [list subdac_core $array]]
+
+    set instances [dict get $subckts subdac_core instances]
+    foreach instance $instances {
+        if {"vsub" in [dict get $instance nodes]} {
+            lappend problems "subdac_core: [dict get $instance name] touches vsub"
+        }
+    }
+    lassign [pinned_instances $instances $cell_ports] top found
+    lappend problems {*}$found
+
+    set gates [dict create]
+    for {set line 0} {$line < $groups - 1} {incr line} {
+        dict set gates $line [list q q$line qb qb$line]
+    }
+    lassign [core_problems $top $sizes $pair $array $groups $gates] found used complete
+    lappend problems {*}$found
+    if {$complete} {
+        lappend problems {*}[unexpected_instances $top $used]
+    }
+    return $problems
+}
+
+# The block holds one call of the core, xcore, with every pin on its own net and vsub on dvss,
+# and no kit device of its own
+proc check_subdac_hierarchy {path} {
+    if {[catch {parse_netlist $path} subckts]} {
+        return [list $subckts]
+    }
+    set ports [dict get $pantile::ports subdac_core]
+    set problems [check_ports $subckts subdac [lrange [dict get $pantile::ports subdac] 0 end]]
+    lappend problems {*}[check_ports $subckts subdac_core $ports]
+    if {[llength $problems]} {
+        return $problems
+    }
+    set calls {}
+    foreach instance [dict get $subckts subdac instances] {
+        set target [dict get $instance target]
+        if {$target eq "subdac_core"} {
+            lappend calls $instance
+        } elseif {[string match sky130_fd_pr__* $target]} {
+            lappend problems "subdac: [dict get $instance name] is a kit device outside the core"
+        }
+    }
+    if {[llength $calls] != 1} {
+        return [concat $problems [list "subdac: [llength $calls] instances of subdac_core, not one"]]
+    }
+    set call [lindex $calls 0]
+    if {[dict get $call name] ne "xcore"} {
+        lappend problems "subdac: the core's instance is [dict get $call name], not xcore"
+    }
+    set want [lreplace $ports end end dvss]
+    if {[dict get $call nodes] ne $want} {
+        lappend problems "subdac: [dict get $call name] passes '[dict get $call nodes]', not '$want'"
     }
     return $problems
 }
@@ -1035,7 +1216,59 @@ foreach {name message pattern} {
     report "case $message" [expect_problem [subdac_case $name] $pattern]
 }
 
+report "case flat sub-DAC without its core" \
+    [expect_problem [check_subdac_hierarchy [file join $case_dir netlist_subdac_good.spice]] \
+        "no .subckt subdac_core"]
+report "case sub-DAC core netlist missing" \
+    [expect_problem [check_subdac_core [file join $case_dir netlist_subdac_core_absent.spice]] \
+        "netlist_subdac_core_absent.spice: no such file"]
+
+# Copies of the exported netlists, each with one line changed, must fail on that line
+proc netlist_mutant {name source pattern replacement} {
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "netlist_mutant $name: '$pattern' is not in [file tail $source]"
+    }
+    set folder [file join $::root build tests]
+    file mkdir $folder
+    set path [file join $folder $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+foreach {name source pattern replacement check message expected} {
+    core_ports subdac_core.spice {^(\.subckt subdac_core .*) avss vsub$} {\1 vsub avss} check_subdac_core
+        "core with avss and vsub exchanged" ".subckt subdac_core has ports"
+    core_body_vsub subdac_core.spice {^(XMbias vcas vcas avss) avss } {\1 vsub } check_subdac_core
+        "core bias device with its body on vsub" "subdac_core: XMbias touches vsub"
+    core_end subdac_core.spice {^\.ends$} ".ends\n.end" check_subdac_core
+        "core netlist with a top-level .end" "unexpected card .end"
+    core_cascode_l subdac_core.spice {^(XMcascode3 .* L=)1 } {\11.01 } check_subdac_core
+        "core cascode L off by 0.01 um" "cascode 3 XMcascode3 has l=1.01, not 1.0"
+    core_q_swapped subdac_core.spice {^(xpair4 outp outn) q4 qb4 } {\1 qb4 q4 } check_subdac_core
+        "core pair with q and qb swapped" "xpair4 has q on qb4, not q4"
+    two_cores subdac.spice {^xcore (.*)$} "xcore \\1\nxcore2 \\1" check_subdac_hierarchy
+        "sub-DAC with two cores" "2 instances of subdac_core, not one"
+    core_vsub_avss subdac.spice {^(xcore .*) dvss (subdac_core)$} {\1 avss \2} check_subdac_hierarchy
+        "sub-DAC core with vsub on avss" "xcore passes"
+    core_renamed subdac.spice {^xcore } {xanalog } check_subdac_hierarchy
+        "sub-DAC core instance renamed" "the core's instance is xanalog, not xcore"
+    core_mirror_body subdac.spice {^(XMmirror_out vcas pgate avdd) avdd } {\1 avss } check_subdac
+        "sub-DAC core mirror output with its body on avss" "xcore.XMmirror_out has b on avss, not avdd"
+} {
+    if {[catch {netlist_mutant $name [file join $netlist_dir $source] $pattern $replacement} path]} {
+        report "case $message" [list $path]
+        continue
+    }
+    report "case $message" [expect_problem [$check $path] $expected]
+}
+
 report "netlist subdac" [check_subdac [file join $netlist_dir subdac.spice]]
+report "netlist subdac hierarchy" [check_subdac_hierarchy [file join $netlist_dir subdac.spice]]
+report "netlist subdac_core" [check_subdac_core [file join $netlist_dir subdac_core.spice]]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

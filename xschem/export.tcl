@@ -144,11 +144,11 @@ proc array_device {name x y model w l fingers drain gate source} {
 
 proc unit_array_schematic {params ports} {
     global sch_header
+    lassign [pantile::array_compaction $params] dummy_width dummy_length
     dict with params {}
     set text $sch_header
     set rows [llength $pattern]
     set columns [llength [lindex $pattern 0]]
-    set dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]
     set w [number $w]
     set l [number $l]
     set count [dict create]
@@ -164,9 +164,27 @@ proc unit_array_schematic {params ports} {
         }
         incr row_index
     }
-    for {set dummy 1} {$dummy <= $dummies} {incr dummy} {
+
+    # Dummy rows at top and bottom, dummy columns at the sides, the corners cut down both ways
+    set dummy_sizes {}
+    for {set row 0} {$row < $rows + 2} {incr row} {
+        for {set column 0} {$column < $columns + 2} {incr column} {
+            set edge_row [expr {$row == 0 || $row == $rows + 1}]
+            set edge_column [expr {$column == 0 || $column == $columns + 1}]
+            if {!$edge_row && !$edge_column} {
+                continue
+            }
+            set dummy_w [expr {$edge_row ? $dummy_width * $fingers : $w}]
+            set dummy_l [expr {$edge_column ? $dummy_length : $l}]
+            lappend dummy_sizes [list [number $dummy_w] [number $dummy_l]]
+        }
+    }
+    set dummy 0
+    foreach size $dummy_sizes {
+        lassign $size dummy_w dummy_l
+        incr dummy
         append text [array_device "Mdummy_$dummy" [expr {200 * ($dummy - 1)}] [expr {150 * ($rows + 1)}] \
-            $device $w $l $fingers s s s]
+            $device $dummy_w $dummy_l $fingers s s s]
     }
     append text [port_pins $ports]
     return $text
@@ -211,7 +229,8 @@ proc write_route_wrapper {cell ports} {
     return [file join $sch_dir $cell.sch]
 }
 
-proc netlist_problem {path top ports cells} {
+# Every cell named in cells has the top's ports, and every cell in placed the ports listed with it
+proc netlist_problem {path top ports cells {placed {}}} {
     if {![file isfile $path] || [file size $path] == 0} {
         return "no netlist written"
     }
@@ -220,11 +239,14 @@ proc netlist_problem {path top ports cells} {
         return "a symbol was not found"
     }
     foreach cell $cells {
+        dict set placed $cell $ports
+    }
+    dict for {cell cell_ports} $placed {
         if {![regexp -line "^\\.subckt [string map {. \\.} $cell] (.*)\$" $text -> found]} {
             return "no .subckt $cell"
         }
-        if {[string trim $found] ne $ports} {
-            return ".subckt $cell has ports '[string trim $found]', not '$ports'"
+        if {[string trim $found] ne $cell_ports} {
+            return ".subckt $cell has ports '[string trim $found]', not '$cell_ports'"
         }
     }
     if {[regexp -line {^\.end\s*$} $text]} {
@@ -234,7 +256,7 @@ proc netlist_problem {path top ports cells} {
 }
 
 # Runs that start together can exit 1 without a netlist, so each run is alone and gets two retries
-proc export_netlist {sch top ports cells} {
+proc export_netlist {sch top ports cells {placed {}}} {
     global rcfile netlist_dir
     set path [file join $netlist_dir $top.spice]
     for {set attempt 1} {$attempt <= 3} {incr attempt} {
@@ -244,7 +266,7 @@ proc export_netlist {sch top ports cells} {
                 --tcl {set undo_type memory; set lvs_netlist 1} \
                 -o $netlist_dir -N $top.spice $sch 2>@1
         } output]
-        set problem [netlist_problem $path $top $ports $cells]
+        set problem [netlist_problem $path $top $ports $cells $placed]
         if {!$status && $problem eq ""} {
             puts "wrote $path"
             return
@@ -277,7 +299,7 @@ set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_*
 # With the argument subdac, only the sub-DAC and the cells that it places
 if {$argv eq "subdac"} {
     set sweep [dict create current_cell {} switch_pair [list [pantile::sized_switch_pair]] \
-        shielded_route {} route_coupling {} unit_array [list [pantile::sized_unit_array]] deep_nwell {}]
+        shielded_route {} route_coupling {} unit_array [list [pantile::compacted_unit_array]] deep_nwell {}]
     set patterns {switch_driver* subdac*}
 } elseif {$argv ne ""} {
     puts stderr "usage: tclsh xschem/export.tcl ?subdac?"
@@ -367,10 +389,21 @@ foreach {kind params} [dict get $sweep deep_nwell] {
     }
 }
 
-# The sub-DAC last, since it places the sized pair and array
+# The sub-DAC last, since its core places the sized pair and array
 proc device_values {role entry} {
     return [dict create ${role}_device [dict get $entry device] ${role}_w [number [dict get $entry w]] \
         ${role}_l [number [dict get $entry l]] ${role}_fingers [dict get $entry fingers]]
+}
+
+export_variant {
+    set values [dict create \
+        switch_pair [file join $sch_dir [pantile::switch_pair_name [pantile::sized_switch_pair]]] \
+        unit_array [file join $sch_dir [pantile::unit_array_name [pantile::compacted_unit_array]]]]
+    foreach role {cascode copy mirror bias decouple} {
+        set values [dict merge $values [device_values $role [dict get $::sizes $role]]]
+    }
+    set sch [write_cell subdac_core subdac_core $values 0]
+    export_netlist $sch subdac_core [dict get $pantile::ports subdac_core] {subdac_core}
 }
 
 export_variant {
@@ -380,15 +413,11 @@ export_variant {
     }
     write_cell switch_driver switch_driver $values 0
 
-    set values [dict create driver [file join $sch_dir switch_driver] \
-        switch_pair [file join $sch_dir [pantile::switch_pair_name [pantile::sized_switch_pair]]] \
-        unit_array [file join $sch_dir [pantile::unit_array_name [pantile::sized_unit_array]]]]
-    foreach role {cascode copy mirror bias decouple} {
-        set values [dict merge $values [device_values $role [dict get $::sizes $role]]]
-    }
+    set values [dict create driver [file join $sch_dir switch_driver] core [file join $sch_dir subdac_core]]
     set sch [file join $sch_dir subdac.sch]
     write_text $sch [fill [file join $template_dir subdac.sch] $values]
-    export_netlist $sch subdac [dict get $pantile::ports subdac] {subdac}
+    export_netlist $sch subdac [dict get $pantile::ports subdac] {subdac} \
+        [dict create subdac_core [dict get $pantile::ports subdac_core]]
 }
 
 if {$failures} {

@@ -37,11 +37,11 @@ end
 alter vcode dc = 7
 alter vp dc = 0.6
 op
-set middle = $&v(xdut.m0)
-set tail = $&v(xdut.com0)
-echo "cascode_gate_v = $&v(xdut.vcas)"
+set middle = $&v(xdut.xcore.m0)
+set tail = $&v(xdut.xcore.com0)
+echo "cascode_gate_v = $&v(xdut.xcore.vcas)"
 echo "switch_source_v = $tail"
-alter vcascode_g dc = $&v(xdut.vcas)
+alter vcascode_g dc = $&v(xdut.xcore.vcas)
 alter vsource dc = $middle
 alter vcascode_d dc = $tail
 alter vcascode_s dc = $middle

@@ -1,5 +1,6 @@
 # Sub-DAC analog core in its deep n-well: switch row at the top facing the drivers, output buses,
-# cascode row, unit array with its drain lines leaving on the east side, bias row at the bottom
+# cascode row, unit array with its drain lines leaving on the east side, reference copy and PMOS
+# mirror at the bottom, vcas diode and capacitor beside the cascodes
 
 namespace eval pantile::core {
     variable ring_width 1.0
@@ -101,23 +102,19 @@ proc pantile::subdac_core {} {
     set contact_reach [expr {[dict get $sky130::ruleset gate_to_polycont] + [dict get $sky130::ruleset contact_size] / 2.0 + 0.03}]
     set mirror_box [list $mirror_ring_in -0.6 [core::grid [expr {$mirror_out_x + $mirror_reach + 0.6}]] \
         [core::grid [expr {$mirror_w + $contact_reach + 0.6}]]]
-    set bias_x [core::grid [expr {[lindex $mirror_box 2] + 0.5 + 2.5 + [device_reach $bias_l $bias_fingers]}]]
-    set decouple_x [core::grid [expr {$bias_x + [device_reach $bias_l $bias_fingers] + 1.0 + [device_reach $decouple_l $decouple_fingers]}]]
     lassign [nwell_ring [dict create box $mirror_box width 0.5 net avdd well full]] mirror_ring mirror_ring_ports
 
     open_cell $cell
     set copy [draw_device $copy_device $copy_x [expr {$copy_w / 2.0}] $copy_w $copy_l $copy_fingers top]
     set mirror_in [draw_device $mirror_device $mirror_in_x [expr {$mirror_w / 2.0}] $mirror_w $mirror_l $mirror_fingers top]
     set mirror_out [draw_device $mirror_device $mirror_out_x [expr {$mirror_w / 2.0}] $mirror_w $mirror_l $mirror_fingers top]
-    set bias [draw_device $bias_device $bias_x [expr {$bias_w / 2.0}] $bias_w $bias_l $bias_fingers top]
-    set decouple [draw_device $decouple_device $decouple_x [expr {$decouple_w / 2.0}] $decouple_w $decouple_l $decouple_fingers top]
-    foreach device [list $copy $mirror_in $mirror_out $bias $decouple] {
+    foreach device [list $copy $mirror_in $mirror_out] {
         paint_rect metal1 [dict get $device gate_bar]
     }
     if {[lindex [dict get $mirror_in gate_bar] 3] > [lindex $mirror_box 3] - 0.6 + 1e-6} {
         error "pantile: the mirror's gate bar reaches past its ring box"
     }
-    set bias_top [expr {max([lindex [dict get $decouple gate_bar] 3], [lindex [dict get $copy gate_bar] 3])}]
+    set bias_top [lindex [dict get $copy gate_bar] 3]
 
     # PMOS mirror in a full n-well ring on avdd
     place $mirror_ring [lindex $mirror_box 0] [lindex $mirror_box 1]
@@ -141,28 +138,15 @@ proc pantile::subdac_core {} {
     core::via1_at $pgate_x $gate_y
     core::wire metal2 0.26 $pgate_x $mirror_y $pgate_x $gate_y
 
-    # vcas: mirror output drains, bias diode, decoupling gate, then east
+    # vcas: mirror output drains east to the vcas column
     set vcas_y $mirror_y
     set out_drains [core::every [dict get $mirror_out columns] 1]
     via_bar $out_drains $vcas_y [via_height $mirror_w]
-    set bias_drain [lindex [core::every [dict get $bias columns] 1] 0]
-    core::strip $bias_drain [lindex [dict get $bias diffusion] 1] [expr {$vcas_y + 0.2}]
-    set bias_bar [dict get $bias gate_bar]
-    core::rect metal1 [lindex $bias_bar 0] [lindex $bias_bar 1] $bias_drain [lindex $bias_bar 3]
-    core::via1_at $bias_drain $vcas_y
-    set decouple_gate_x [lindex [dict get $decouple gates] 0]
-    set decouple_gate_y [expr {([lindex [dict get $decouple gate_bar] 1] + [lindex [dict get $decouple gate_bar] 3]) / 2.0}]
-    core::via1_at $decouple_gate_x $decouple_gate_y
-    core::wire metal2 0.26 $decouple_gate_x $vcas_y $decouple_gate_x $decouple_gate_y
 
     # avss columns run down to the enclosure's ring, which is placed last
     set avss_strips {}
     foreach x [core::every [dict get $copy columns] 0] {
         lappend avss_strips $x [lindex [dict get $copy diffusion] 1]
-    }
-    lappend avss_strips [lindex [core::every [dict get $bias columns] 0] 0] [lindex [dict get $bias diffusion] 1]
-    foreach x [dict get $decouple columns] {
-        lappend avss_strips $x [lindex [dict get $decouple diffusion] 1]
     }
 
     # Unit array in its own p-tap ring on avss
@@ -263,7 +247,6 @@ proc pantile::subdac_core {} {
     core::via1_at [expr {[lindex $vcas_bar 2] - 0.2}] $vcas_bar_y
     core::wire metal2 0.36 [expr {[lindex $vcas_bar 2] - 0.2}] $vcas_bar_y $vcas_x $vcas_bar_y
     core::via2_at $vcas_x $vcas_bar_y
-    core::wire metal3 $column_width $vcas_x $vcas_y $vcas_x $vcas_bar_y
     core::wire metal2 0.36 [lindex $out_drains 0] $vcas_y $vcas_x $vcas_y
     core::via2_at $vcas_x $vcas_y
 
@@ -281,6 +264,35 @@ proc pantile::subdac_core {} {
     via_stack metal3 $copy_gate_x $copy_gate_y
     core::wire metal3 $column_width $copy_gate_x $copy_gate_y $g_x $copy_gate_y
     core::wire metal3 $column_width $g_x $copy_gate_y $g_x $iref_y
+
+    # vcas diode and capacitor east of the reference cascode, over the drain lines: sources down to
+    # the array's ring, gates up on one metal2 line to the vcas column
+    set device_floor [core::grid [expr {$ring_y2 + 0.6}]]
+    set cap_x [core::grid [expr {[lindex [dict get $reference diffusion] 2] + 3.0 + [device_reach $decouple_l $decouple_fingers]}]]
+    set decouple [draw_device $decouple_device $cap_x [expr {$device_floor + $decouple_w / 2.0}] \
+        $decouple_w $decouple_l $decouple_fingers top]
+    set cap_gate_y [expr {([lindex [dict get $decouple gate_bar] 1] + [lindex [dict get $decouple gate_bar] 3]) / 2.0}]
+    set diode_x [core::grid [expr {$cap_x + [device_reach $decouple_l $decouple_fingers] + 1.0 + [device_reach $bias_l $bias_fingers]}]]
+    set bias [draw_device $bias_device $diode_x [expr {$device_floor + $bias_w / 2.0}] $bias_w $bias_l $bias_fingers top]
+    if {[lindex [dict get $bias diffusion] 2] > $columns_x0 - 1.5} {
+        error "pantile: the vcas diode reaches the drain columns"
+    }
+    foreach device [list $decouple $bias] {
+        paint_rect metal1 [dict get $device gate_bar]
+    }
+    set diode_drain [lindex [core::every [dict get $bias columns] 1] 0]
+    set diode_bar [dict get $bias gate_bar]
+    core::strip $diode_drain [lindex [dict get $bias diffusion] 1] $cap_gate_y
+    core::rect metal1 [lindex $diode_bar 0] [lindex $diode_bar 1] $diode_drain [lindex $diode_bar 3]
+    set cap_gate_x [lindex [dict get $decouple gates] 0]
+    core::via1_at $cap_gate_x $cap_gate_y
+    core::via1_at $diode_drain $cap_gate_y
+    core::wire metal2 0.36 $cap_gate_x $cap_gate_y $vcas_x $cap_gate_y
+    core::via2_at $vcas_x $cap_gate_y
+    core::wire metal3 $column_width $vcas_x $vcas_y $vcas_x $cap_gate_y
+    foreach x [concat [dict get $decouple columns] [lindex [core::every [dict get $bias columns] 0] 0]] {
+        core::strip $x $device_floor [expr {$ring_y2 - $ring_width / 2.0}]
+    }
 
     # Output buses on metal3 between avss shields, from the east cap out to the west edge
     set bus_pitch [expr {($shield_width + $bus_width) / 2.0 + $bus_space}]

@@ -18,6 +18,7 @@ namespace eval pantile {
         nwell_ring   {vwell}
         switch_driver {t q qb dvdd dvss}
         subdac       {b[2] b[1] b[0] outp outn iref avdd avss dvdd dvss}
+        subdac_core  {q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 outp outn iref avdd avss vsub}
     }
 }
 

@@ -33,7 +33,7 @@ xdrive6 t6 q6 qb6 dvdd dvss switch_driver
 xpair6 outp outn q6 qb6 com6 avss switch_pair_lvt_w4p0_l0p35_f2
 XMcascode6 com6 vcas m6 avss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 m=1
 XMcascode_ref iref vcas mref avss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 m=1
-xarray mref m0 m1 m2 m3 m4 m5 m6 iref avss avss unit_array_lvt_w6p3_l12p6_f1_g8_01234567_45670123_32107654_76543210
+xarray mref m0 m1 m2 m3 m4 m5 m6 iref avss avss unit_array_lvt_w6p3_l12p6_f1_g8_01234567_45670123_32107654_76543210_dw1p0_dl1p0_over
 XMcopy pgate iref avss avss sky130_fd_pr__nfet_01v8_lvt L=12.6 W=25.2 nf=4 m=1
 XMmirror_in pgate pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 m=1
 XMmirror_out vcas pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 m=1
@@ -60,7 +60,7 @@ XMdummy_p outp qb outp vsub sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 m=1
 XMdummy_n outn q outn vsub sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 m=1
 .ends
 
-.subckt unit_array_lvt_w6p3_l12p6_f1_g8_01234567_45670123_32107654_76543210 d0 d1 d2 d3 d4 d5 d6 d7 g s vsub
+.subckt unit_array_lvt_w6p3_l12p6_f1_g8_01234567_45670123_32107654_76543210_dw1p0_dl1p0_over d0 d1 d2 d3 d4 d5 d6 d7 g s vsub
 *.PININFO d0:B d1:B d2:B d3:B d4:B d5:B d6:B d7:B g:I s:B vsub:B
 * segments and dummies left out: the sub-DAC check reads the ports only
 .ends

@@ -1,0 +1,10 @@
+* spread script on a unit current of zero
+vsupply supply 0 1
+rload supply 0 1k
+
+.control
+op
+compose units values 10 10 10 10 10 0 10
+.include ../../benches/primitives/spread.ctl
+.endc
+.end
