@@ -225,6 +225,7 @@ case("six weights", lambda: failed("subdac_inl_six.sp"))
 case("eight weights", lambda: failed("subdac_inl_eight.sp"))
 case("a zero weight", lambda: failed("subdac_inl_zero.sp"))
 case("a negative weight", lambda: failed("subdac_inl_negative.sp"))
+case("a weight that is not a number", lambda: failed("subdac_inl_nan.sp"))
 
 
 # the settling comparison

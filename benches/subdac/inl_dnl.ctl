@@ -1,6 +1,10 @@
 * unit deviations, INL and DNL of the seven unit weights in weights
 let inl_dnl_ready = 0
 let inl_dnl_ready = (length(weights) eq 7) & (vecmin(weights) gt 0)
+if inl_dnl_ready = 1
+  * x - x is 0 only for a finite x
+  let inl_dnl_ready = vecmin((weights - weights) eq 0) eq 1
+end
 
 if inl_dnl_ready = 1
   let inl_dnl_lsb = mean(weights)
@@ -30,5 +34,5 @@ if inl_dnl_ready = 1
   echo "inl_lsb = $&inl_dnl_inl"
   echo "dnl_lsb = $&inl_dnl_dnl"
 else
-  echo "Error: inl_dnl.ctl needs weights to hold seven positive unit weights"
+  echo "Error: inl_dnl.ctl needs weights to hold seven positive finite unit weights"
 end
