@@ -1,10 +1,10 @@
 * sub-DAC analog core with its switch gates driven from ideal sources, both outputs held by sources
 .include core_drive.inc
 
-* KLU, because the extracted core has about 7,000 wire resistors, and a tight reltol, because the
-* output resistance comes from current steps of 30 pA on 10 uA. With the default 100 iterations the
-* first operating point falls back to source stepping, which takes ten times as long.
-.options klu reltol=1e-5 itl1=400
+* KLU, because the extracted core has about 7,000 wire resistors. With the default iteration limits
+* a first operating point falls back to gmin and source stepping, which takes ten times as long and
+* at some cold samples fails; a 1e15 ohm shunt on every node settles it and moves no figure.
+.options klu itl1=400 itl2=400 rshunt=1e15
 
 .control
 * unit currents at the code steps
@@ -21,12 +21,19 @@ end
 let units = weights
 .include spread.ctl
 
-* unit 0 alone over the outp compliance range
+* unit 0 alone over the outp compliance range, from the small-signal conductance at each bias,
+* because 5 mV steps change the current by only 30 pA, under the solver's current tolerance
 alter vcode dc = 1
-dc vp 0.6 0.9 0.005
-let current = -i(vp)
-let resistance = 1 / deriv(current)
-let rout = vecmin(resistance) / 1e6
+set rout_least = 1e30
+foreach bias 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9
+  alter vp dc = $bias
+  ac lin 1 1 1
+  let resistance = -1 / real(i(vp))
+  if resistance lt $rout_least
+    set rout_least = "$&resistance"
+  end
+end
+let rout = $rout_least / 1e6
 echo "rout_mohm = $&rout"
 .endc
 .end

@@ -4,7 +4,7 @@
 
 vavdd avdd 0 {vdd}
 iref avdd iref {iref}
-vp outp 0 {vcm}
+vp outp 0 dc {vcm} ac 1
 vn outn 0 {vcm}
 
 * the code as a voltage, swept over 0 to 7, turns on lines t0 to t(code-1)

@@ -1,9 +1,10 @@
 * sub-DAC analog core unit deviations for the mismatch samples, the gates from ideal sources
 .include core_drive.inc
 
-* KLU for the 7,000 wire resistors; with the default 100 iterations the first operating point of
-* a mismatch sample falls back to source stepping, which takes ten times as long
-.options klu itl1=400
+* KLU for the 7,000 wire resistors. With the default iteration limits the first operating point of
+* a mismatch sample falls back to gmin and source stepping, which takes ten times as long and at some
+* cold samples fails; a 1e15 ohm shunt on every node settles it and moves no figure.
+.options klu itl1=400 itl2=400 rshunt=1e15
 
 .control
 dc vcode 0 7 1

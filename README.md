@@ -52,7 +52,7 @@ message before anything is drawn.
 |---|---|---|
 | `current_cell` | polarity `n`: `nfet_01v8_lvt` source device under an `nfet_01v8_lvt` or `nfet_03v3_nvt` cascode; polarity `p`: `pfet_01v8_lvt` under `pfet_01v8_lvt`, in one n-well; with drain, gate and source straps | `d cg g s` |
 | `switch_pair` | two switches, each with a half-width dummy on the opposite phase | `outp outn q qb com` |
-| `unit_array` | common-centroid array of `nfet_01v8_lvt` segments in groups, inside one ring of shorted dummy segments | `d0` … `dN-1 g s` |
+| `unit_array` | common-centroid array of `nfet_01v8_lvt` segments in groups, inside one ring of shorted dummy segments, optionally compacted | `d0` … `dN-1 g s` |
 | `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box, optionally with tap teeth from its left side | its net |
 | `nwell_ring` | closed n-tap ring in n-well, the well as a band over the ring or over the whole box | its net |
 | `deep_nwell` | deep n-well with a p-tap ring for its isolated p-well, an n-well ring over its edge and a p-tap ring in the substrate outside | its three nets |
@@ -75,19 +75,41 @@ a pattern in which any group's centroid is off the array's. Each segment's drain
 with its group's net, and each dummy's a label `s`, so that the layout check can tell the groups
 apart from the layout alone. The sub-DAC's array is eight groups (the reference `d0` and the
 units `d1` to `d7`) of four segments, each segment a quarter of the sized source device, with one
-segment of every group in each of the four rows. The variants are listed in `lib/pantile/sweep.tcl`:
+segment of every group in each of the four rows. Three optional parameters compact an array:
+`dummy_width` narrows the dummy rows at top and bottom, `dummy_length` shortens the dummy columns at
+the sides, and `tracks over` runs the drain tracks on metal 2 over the devices, either side of the
+source strap, instead of in a band above each row. A cut-down dummy keeps its edge that faces the
+array where a full one would have it, so every outer segment still sees an inner segment's poly
+pitch and diffusion spacing. The defaults draw the array as before. The sub-DAC's array compacted
+(1 um dummies, tracks over) is 4,695 um² in its ring against 9,467 um². The variants are listed in `lib/pantile/sweep.tcl`:
 the sized unit, the ends and a middle of each parameter, both cascode devices, and rings of
 0.5 um to 2 um width around cells from 4 um to 60 um across.
 
 ## Sub-DAC
 
 The sub-DAC's schematic is `xschem/subdac.sch`: a decoder of `sky130_fd_sc_hd` cells on
-`dvdd` and `dvss`, a driver for each of the seven lines, the seven switch pairs, the unit array
-with its eight cascodes, and the cascode bias branch fed from `iref` through an NMOS copy and a
-PMOS mirror. Its sizes come from `sizing/sizes.tcl` when `make netlists` writes
-`build/netlist/subdac.spice`. It has no layout yet, so `signoff run signoff/subdac.toml` holds the
-schematic to every row and ends SIGNOFF OPEN, each row open in `signoff/pending` until the
-layout exists.
+`dvdd` and `dvss`, a driver for each of the seven lines, and the analog core `xcore`. The core,
+`xschem/subdac_core.sch`, holds the seven switch pairs, the unit array with its eight cascodes, and
+the cascode bias branch fed from `iref` through an NMOS copy and a PMOS mirror. Its ports are
+`q0 qb0` … `q6 qb6 outp outn iref avdd avss vsub`, where `vsub` is the substrate ring outside the
+deep n-well, which the block ties to `dvss`. Sizes come from `sizing/sizes.tcl` when
+`make netlists` writes `build/netlist/subdac_core.spice` and `build/netlist/subdac.spice`. The block
+has no layout yet, so `signoff run signoff/subdac.toml` holds the schematic to every row and ends
+SIGNOFF OPEN, each row open in `signoff/pending` until the layout exists.
+
+The core's layout is drawn by `blocks/subdac/core.tcl` (`pantile::subdac_core`, built by
+`make layouts`) in one deep n-well enclosure: the switch row along the top, facing the drivers, the
+`outp` and `outn` buses on metal 3 between `avss` shields leaving on the west side, the cascode row,
+the compacted array in its own `avss` ring with a metal 3 source mesh and its drain lines leaving on
+the east side, the reference copy and the PMOS mirror in its n-tap ring along the bottom, and the
+`vcas` diode and capacitor beside the cascodes. The gate pins `q_k` and `qb_k` sit on metal 2 along
+the top edge, `iref` on the east edge. Every size comes from `sizing/sizes.tcl`. The core is signed
+off in `signoff/primitives.toml` with wire resistance, and its bench `benches/primitives/core.sp`
+drives the gates from ideal sources and prints the seven unit currents, the output resistance at
+code 1 and the unit spread with no mismatch (`benches/primitives/spread.ctl`, held to hand values by
+`tests/test_unit_spread.py`). `benches/primitives/core_mc.sp` prints each unit's deviation for the
+40 mismatch samples. `make pictures` draws the core to `doc/reports/subdac-core.png`, and
+`doc/reports/subdac-layout.md` gives the floorplan, the area and the extracted figures.
 
 | Bench | Prints |
 |---|---|
@@ -122,15 +144,20 @@ $PYTHON_EXE checks/layout_check.py build/gds/*_wrap.gds build/gds/*_coupling.gds
 $PYTHON_EXE checks/layout_check.py --centroid build/gds/unit_array_*_wrap.gds
 ```
 
+`make core-layout-check` runs both on the core's own GDS, `build/gds/subdac_core.gds`.
+
 A tap or a diffusion is p-type where it overlaps psdm and n-type where it overlaps nsdm, and one
 with neither or both implants fails. Every merged p-tap polygon and every merged n-tap polygon must
 be a ring with exactly one hole. Every NMOS diffusion must lie inside a p-tap ring's hole, and
-every PMOS diffusion inside an n-tap ring's hole. A deep n-well must hold a p-tap ring wholly
+every PMOS diffusion inside an n-tap ring's hole. A device is judged by the innermost ring around it,
+so a PMOS in the isolated p-well needs an n-tap ring of its own, in one n-well polygon with it. A deep n-well must hold a p-tap ring wholly
 inside it, with every device of that ring inside it too, and n-well must cover its whole edge and
 hold a closed n-tap ring there.
 
-With `--centroid`, each diffusion is a segment of the group that its label names, or a dummy if the
-label is `s`, and the gate areas (poly over diffusion) of every group must have the array's
+With `--centroid`, the check finds the one cell whose name starts with `unit_array_` and judges
+only the diffusions and labels inside it, so that the devices beside an array in a core or a block
+are left alone. A file with no such cell or with two fails. Each of the array's diffusions is a
+segment of the group that its label names, or a dummy if the label is `s`, and the gate areas (poly over diffusion) of every group must have the array's
 centroid exactly. The comparison uses the integer sums Σ(a·x) · A_all = Σ_all(a·x) · A_group in
 database units, because a 5 nm tolerance would let a whole group of the 32-segment array through
 one grid step off (it stays 4.375 nm off, since the array follows it by 0.625 nm). The check prints
@@ -153,7 +180,8 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 | Folder | Holds |
 |---|---|
 | `lib/pantile/` | the generators and shared helpers |
-| `lib/build_layouts.tcl` | the Magic script that draws every swept variant |
+| `lib/build_layouts.tcl` | the Magic script that draws every swept variant and the blocks |
+| `blocks/` | block assemblers (`subdac/core.tcl`) |
 | `checks/` | the layout check |
 | `sizing/` | the sizing script, the device fits and the generated sizes |
 | `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
@@ -161,7 +189,7 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 | `studies/` | configurations and scripts for runs made once outside CI |
 | `signoff/` | configurations, copies of the locked limits, and `pending` |
 | `tests/` | unit tests, `cases/` written here, and `run`, the test driver |
-| `doc/` | the design review record, and reports of studies in `doc/reports/` |
+| `doc/` | the design review record, reports of studies in `doc/reports/`, and `draw_layout.py`, which draws a GDS to a PNG |
 
 ## Development
 
