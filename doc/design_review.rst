@@ -324,3 +324,43 @@ Review of the rings, sub-DAC schematic and stage-network work
      - ``signoff run signoff/subdac.toml`` ends SIGNOFF OPEN with the fault listed, in the
        ``make test`` run of 2026-12-22 at 23:54 UTC (commit 2c72ebf). Until the layout exists signoff reports that the ``rout`` row fails without the
        fault too, so the fault cannot be judged yet.
+
+Review of the sub-DAC layout plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - high
+     - The kit's ``sky130_fd_sc_hd__tapvpwrvgnd_1`` holds a solid p-tap and a solid n-tap with
+       no hole, so a decoder row tied by kit tap cells fails the layout check's ring rule on a
+       clean block, and the block's ``guard_ring_broken`` entry can catch nothing. The
+       ``make layout-check`` target reads only the wrappers, so a core or block entry that
+       reuses it proves nothing about the core or block.
+     - The core's entry ``guard_ring_broken_core`` runs ``make core-layout-check``, which reads
+       ``build/gds/subdac_core.gds`` alone. The decoder row, tied by closed rings instead of kit
+       tap cells, and the block's own entry come with the block's layout.
+     - For the core: the primitive sign-off at 04:56 UTC on the layout of commit a7d4b6b
+       catches ``guard_ring_broken_core`` with "guard ring open", and ``make test`` runs the
+       core's check as its own step. The decoder row and the block are not drawn yet.
+   * - 24
+     - high
+     - The centroid check took every diffusion in the file as an array segment. Beside a switch
+       pair and a current cell, the pair's diffusions failed with "no drain label" and the
+       cell's ``d`` became a ninth group that moved the centroid, so all eight real groups
+       failed.
+     - The check finds the one cell named ``unit_array_*`` and judges only the diffusions and
+       labels inside it; a file with none or with two fails. Each device is now also judged by
+       the innermost ring around it, which the core's PMOS mirror in the isolated p-well needs.
+     - ``tests/test_layout_check.py`` (48 cases): the array beside devices labelled ``d``,
+       ``d8``, ``d0``, ``outp`` and ``q0`` passes, the same with one segment moved one step
+       fails all eight groups, and files with no array, two arrays or an empty array fail. The
+       core's centroid is exact, (58.185, 27.93) um for every group, in the ``make test`` step
+       "core layout check".
