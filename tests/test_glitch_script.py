@@ -3,12 +3,11 @@
 
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from testlib import case, expect_raises, finish  # noqa: E402
+from testlib import case, expect_raises, finish, run_deck  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 BUILD = os.path.join(ROOT, "build", "tests", "glitch_script")
@@ -39,19 +38,7 @@ RC_WINDOWS = ((1.0005e-9, 6e-9, +1), (6.0015e-9, 12e-9, -1))
 
 
 def run(deck):
-    os.makedirs(BUILD, exist_ok=True)
-    with open(os.path.join(BUILD, ".spiceinit"), "w") as stream:
-        stream.write(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=BUILD)
-    result = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=BUILD, capture_output=True,
-                            text=True, timeout=60, env=environment)
-    output = result.stdout + result.stderr
-    with open(os.path.join(BUILD, deck.replace(".sp", ".out")), "w") as stream:
-        stream.write(output)
-    figures = [float(value) for value in FIGURE_LINE.findall(result.stdout)]
-    errors = [line for line in output.splitlines() if line.startswith("Error")]
-    warnings = [line for line in output.splitlines() if line.startswith("Warning")]
-    return result.returncode, figures, errors, warnings
+    return run_deck(os.path.join(CASES, deck), BUILD, SPICEINIT, FIGURE_LINE)
 
 
 def good(deck, count):
