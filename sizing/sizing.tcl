@@ -179,8 +179,9 @@ proc sizing::number {value} {
     return $text
 }
 
-# row -> corner -> value, from a values table that signoff writes; comment lines are skipped
-proc sizing::read_values {path} {
+# row -> corner -> value, from a values table that signoff writes; comment lines are skipped, and
+# so are rows that match none of the given patterns, which may hold several values a corner
+proc sizing::read_values {path {patterns *}} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
@@ -201,6 +202,13 @@ proc sizing::read_values {path} {
             continue
         }
         set fields [split $line ,]
+        set wanted 0
+        foreach pattern $patterns {
+            if {[string match $pattern [lindex $fields 0]]} {
+                set wanted 1
+            }
+        }
+        if {!$wanted} continue
         if {[llength $fields] != 5} {
             error "$path:$number: expected 5 fields in '$line'"
         }

@@ -64,6 +64,14 @@ case values_garbled {
 case values_truncated {
     expect_error [list sizing::read_values [file join $root tests cases values_truncated.csv]] "expected 5 fields"
 }
+case values_repeated_row_left_out {
+    set values [sizing::read_values [file join $root tests cases values_repeated.csv] {cell_*}]
+    expect_equal [value_of $values cell_rout tt] 36.6271
+}
+case values_repeated_row_kept {
+    expect_error [list sizing::read_values [file join $root tests cases values_repeated.csv]] \
+        "core_unit_current at tt appears twice"
+}
 case values_missing_row {
     set values [sizing::read_values [file join $root tests cases values_good.csv]]
     expect_error {value_of $values cell_margin_cascode tt} "no figure cell_margin_cascode at tt"
@@ -108,7 +116,7 @@ set sized [dict create source_w [dict get $sizes source w] source_l [dict get $s
 set point [sizing::stack $devices tt $sized]
 set margins [sizing::margins_of $point]
 
-if {[catch {sizing::read_values $values_csv} values]} {
+if {[catch {sizing::read_values $values_csv {cell_* slice_*}} values]} {
     puts "FAIL bench_values: $values"
     incr testlib_failed
     finish
