@@ -1,7 +1,7 @@
 * sub-DAC analog core with its switch gates driven from ideal sources, both outputs held by sources
 .include core_drive.inc
 
-* KLU, because the extracted core has about 7,000 wire resistors. With the default iteration limits
+* KLU, because the extracted core has about 6,400 wire resistors. With the default iteration limits
 * a first operating point falls back to gmin and source stepping, which takes ten times as long and
 * at some cold samples fails; a 1e15 ohm shunt on every node settles it and moves no figure.
 .options klu itl1=400 itl2=400 rshunt=1e15

@@ -1,7 +1,7 @@
 * sub-DAC analog core unit deviations for the mismatch samples, the gates from ideal sources
 .include core_drive.inc
 
-* KLU for the 7,000 wire resistors. With the default iteration limits the first operating point of
+* KLU for the 6,400 wire resistors. With the default iteration limits the first operating point of
 * a mismatch sample falls back to gmin and source stepping, which takes ten times as long and at some
 * cold samples fails; a 1e15 ohm shunt on every node settles it and moves no figure.
 .options klu itl1=400 itl2=400 rshunt=1e15

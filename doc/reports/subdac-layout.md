@@ -127,7 +127,13 @@ leaves a margin of twenty to the row. The σ figures of the schematic and the ex
 from different draws, because ngspice hands out the mismatch draws in netlist order, so they agree
 in size, not sample by sample.
 
-The extracted core has about 7,000 wire resistors. With ngspice's default iteration limits the
+Each output carries about 31 fF of wiring in the extracted netlist of the same run (20.7 fF and
+21.8 fF to `avss`, about 8 fF to other nets, 2.7 fF between `outp` and `outn`), summed from its
+capacitors. The settling row had room for about 71 fF a side at ss, −40 °C and 1.14 V on the
+schematic, so the core's wiring takes close to half of it before the block adds its pins. The
+settling row itself is simulated on the whole extracted block in the next step.
+
+The extracted core has about 6,400 wire resistors. With ngspice's default iteration limits the
 first operating point of many mismatch samples fell back to gmin and source stepping, and at
 ss, −40 °C one sample failed outright, so the core benches run KLU with 400 iterations and a
 1e15 Ω shunt on every node. On a sample that converged without them, they moved the unit deviation in the sixth digit.
