@@ -15,7 +15,6 @@ namespace eval pantile::core {
     variable shield_width 0.52
     variable bus_space 0.4
     variable row_gap 1.5
-    variable mesh_pitch 13.68
 }
 
 proc pantile::core::size {role} {
@@ -52,10 +51,6 @@ proc pantile::core::via1_at {x y} {
     pantile::via1_at $x $y $pantile::via1_size
 }
 
-proc pantile::core::every {items start} {
-    return [pantile::every_other $items $start]
-}
-
 # Metal1 column strip over a contact column from y1 to y2
 proc pantile::core::strip {x y1 y2} {
     pantile::paint_rect metal1 [pantile::column_strip $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
@@ -69,7 +64,7 @@ proc pantile::core::label {text layer rect} {
 proc pantile::subdac_core {} {
     namespace upvar core ring_width ring_width pair_pitch pair_pitch line_pitch line_pitch \
         line_width line_width column_pitch column_pitch column_width column_width bus_width bus_width \
-        shield_width shield_width bus_space bus_space row_gap row_gap mesh_pitch mesh_pitch
+        shield_width shield_width bus_space bus_space row_gap row_gap
     set cell subdac_core
     if {[cell_exists $cell]} {
         return $cell
@@ -121,7 +116,7 @@ proc pantile::subdac_core {} {
     core::rect metal1 [lindex [dict get $mirror_in gate_bar] 0] [lindex [dict get $mirror_in gate_bar] 1] \
         [lindex [dict get $mirror_out gate_bar] 2] [lindex [dict get $mirror_out gate_bar] 3]
     foreach device [list $mirror_in $mirror_out] {
-        foreach x [core::every [dict get $device columns] 0] {
+        foreach x [every_other [dict get $device columns] 0] {
             core::strip $x [lindex [dict get $device diffusion] 1] [expr {[lindex $mirror_box 1] - 0.25}]
         }
     }
@@ -129,8 +124,8 @@ proc pantile::subdac_core {} {
     # pgate: copy drains, mirror input drains and both mirror gates
     set copy_y [expr {$copy_w / 2.0}]
     set mirror_y [expr {$mirror_w / 2.0}]
-    set pgate_bar [via_bar [core::every [dict get $copy columns] 1] $copy_y [via_height $copy_w]]
-    set in_drains [core::every [dict get $mirror_in columns] 1]
+    set pgate_bar [via_bar [every_other [dict get $copy columns] 1] $copy_y [via_height $copy_w]]
+    set in_drains [every_other [dict get $mirror_in columns] 1]
     via_bar $in_drains $mirror_y [via_height $mirror_w]
     set pgate_x [lindex $in_drains 0]
     core::rect metal2 [lindex $pgate_bar 0] [lindex $pgate_bar 1] [expr {$pgate_x + 0.13}] [lindex $pgate_bar 3]
@@ -140,12 +135,12 @@ proc pantile::subdac_core {} {
 
     # vcas: mirror output drains east to the vcas column
     set vcas_y $mirror_y
-    set out_drains [core::every [dict get $mirror_out columns] 1]
+    set out_drains [every_other [dict get $mirror_out columns] 1]
     via_bar $out_drains $vcas_y [via_height $mirror_w]
 
     # avss columns run down to the enclosure's ring, which is placed last
     set avss_strips {}
-    foreach x [core::every [dict get $copy columns] 0] {
+    foreach x [every_other [dict get $copy columns] 0] {
         lappend avss_strips $x [lindex [dict get $copy diffusion] 1]
     }
 
@@ -165,10 +160,10 @@ proc pantile::subdac_core {} {
     set source_ys [lmap row [array_rows [expr {[llength [dict get $array_params pattern]] + 2}] \
         [array_pitch $array_params] [expr {double([dict get $array_params w]) / [dict get $array_params fingers]}] \
         [dict get $array_params dummy_width]] {expr {[lindex $row 0] + $array_y}}]
-    set mesh_xs {}
-    for {set x [expr {$ring_x1 + 6.0}]} {$x < [lindex [dict get $ports d0] 0] - 2.0} {set x [expr {$x + $mesh_pitch}]} {
-        lappend mesh_xs [core::grid $x]
-    }
+    # One vertical over each inner column of segments
+    set array_columns [array_columns [expr {[llength [lindex [dict get $array_params pattern] 0]] + 2}] \
+        [dict get $array_params l] [dict get $array_params dummy_length] [dict get $array_params fingers]]
+    set mesh_xs [lmap column [lrange $array_columns 1 end-1] {core::grid [expr {[lindex $column 0] + $array_x}]}]
     foreach x $mesh_xs {
         core::wire metal3 0.4 $x [expr {$ring_y1 + $ring_width / 2.0}] $x [expr {$ring_y2 - $ring_width / 2.0}]
         foreach y $source_ys {
@@ -232,12 +227,12 @@ proc pantile::subdac_core {} {
 
         # Sources down to the group's line, which runs east to its column
         set line_y [lindex $line_ys $group]
-        foreach source_x [core::every [dict get $cascode columns] 0] {
+        foreach source_x [every_other [dict get $cascode columns] 0] {
             core::strip $source_x $line_y [lindex [dict get $cascode diffusion] 1]
             core::via1_at $source_x $line_y
         }
         set column_x [lindex $column_xs $group]
-        core::wire metal2 $line_width [lindex [core::every [dict get $cascode columns] 0] 0] $line_y $column_x $line_y
+        core::wire metal2 $line_width [lindex [every_other [dict get $cascode columns] 0] 0] $line_y $column_x $line_y
         core::via2_at $column_x $line_y
         core::wire metal3 $column_width $column_x [lindex $exit_ys $group] $column_x $line_y
     }
@@ -252,7 +247,7 @@ proc pantile::subdac_core {} {
 
     # iref: the reference cascode's drain, the array gate and the copy gate, on the column after the drains
     set reference [lindex $cascodes 0]
-    set reference_drain [lindex [core::every [dict get $reference columns] 1] 0]
+    set reference_drain [lindex [every_other [dict get $reference columns] 1] 0]
     set cascode_top [lindex [dict get $reference gate_bar] 3]
     set iref_y [core::grid [expr {$cascode_top + 0.6}]]
     core::via1_at $reference_drain $cascode_y
@@ -280,7 +275,7 @@ proc pantile::subdac_core {} {
     foreach device [list $decouple $bias] {
         paint_rect metal1 [dict get $device gate_bar]
     }
-    set diode_drain [lindex [core::every [dict get $bias columns] 1] 0]
+    set diode_drain [lindex [every_other [dict get $bias columns] 1] 0]
     set diode_bar [dict get $bias gate_bar]
     core::strip $diode_drain [lindex [dict get $bias diffusion] 1] $cap_gate_y
     core::rect metal1 [lindex $diode_bar 0] [lindex $diode_bar 1] $diode_drain [lindex $diode_bar 3]
@@ -290,7 +285,7 @@ proc pantile::subdac_core {} {
     core::wire metal2 0.36 $cap_gate_x $cap_gate_y $vcas_x $cap_gate_y
     core::via2_at $vcas_x $cap_gate_y
     core::wire metal3 $column_width $vcas_x $vcas_y $vcas_x $cap_gate_y
-    foreach x [concat [dict get $decouple columns] [lindex [core::every [dict get $bias columns] 0] 0]] {
+    foreach x [concat [dict get $decouple columns] [lindex [every_other [dict get $bias columns] 0] 0]] {
         core::strip $x $device_floor [expr {$ring_y2 - $ring_width / 2.0}]
     }
 
@@ -312,7 +307,7 @@ proc pantile::subdac_core {} {
         lappend pair_xs $x
         place $pair $x $pair_y
         set cascode [lindex $cascodes [expr {$unit + 1}]]
-        set drain_x [lindex [core::every [dict get $cascode columns] 1] 0]
+        set drain_x [lindex [every_other [dict get $cascode columns] 1] 0]
         set com [shift_rect [dict get $pair_ports com] $x $pair_y]
         core::via1_at $drain_x $cascode_y
         core::wire metal2 0.26 $drain_x $cascode_y $drain_x [expr {([lindex $com 1] + [lindex $com 3]) / 2.0}]
