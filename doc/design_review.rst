@@ -347,7 +347,7 @@ Review of the sub-DAC layout plan
      - The core's entry ``guard_ring_broken_core`` runs ``make core-layout-check``, which reads
        ``build/gds/subdac_core.gds`` alone. The decoder row, tied by closed rings instead of kit
        tap cells, and the block's own entry come with the block's layout.
-     - For the core: the primitive sign-off at 04:56 UTC on the layout of commit a7d4b6b
+     - For the core: the primitive sign-off at 05:14 UTC on the layout of commit 2beef12
        catches ``guard_ring_broken_core`` with "guard ring open", and ``make test`` runs the
        core's check as its own step. The decoder row and the block are not drawn yet.
    * - 24

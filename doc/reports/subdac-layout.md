@@ -94,7 +94,7 @@ look.
 | `m_k`, `mref` | each group's drain track in the array's top row runs east past the ring to a metal 3 column, up to a metal 2 line above the array, and west to its cascode's sources |
 | `iref` | the reference cascode's drain, the array's gate line and the copy's gate, on a metal 3 column east of the drain columns, out to the east edge on metal 2 |
 | `vcas` | the cascodes' joined gate bars, the mirror's output drains, the bias diode and the capacitor, on the easternmost metal 3 column |
-| `avss` | the enclosure's and the array's p-tap rings, joined by metal 1 on the west side; the array's source straps by a metal 3 mesh every 13.68 um, strapped to the array's ring at both ends, and by metal 1 from the source spine to the ring at every row |
+| `avss` | the enclosure's and the array's p-tap rings, joined by metal 1 on the west side; the array's source straps by a metal 3 vertical over every column of segments, each strapped to the array's ring at both ends, and by metal 1 from the source spine to the ring at every row |
 | `avdd` | the enclosure's n-tap ring and the mirror's n-tap ring, joined by two metal 2 straps across the `avss` ring |
 
 The `outp` and `outn` buses run 76 um from their east cap to the west edge. The gate
@@ -105,35 +105,37 @@ the east side, away from both.
 
 The core is signed off in `signoff/primitives.toml` with wire resistance (`parasitics = "rc"`),
 and its bench drives the fourteen gates from ideal sources. The extracted figures come from
-`signoff run signoff/primitives.toml` at 04:56 UTC on the layout and benches of commit a7d4b6b
+`signoff run signoff/primitives.toml` at 05:14 UTC on the layout and benches of commit 2beef12
 (SIGNOFF PASS), and the schematic's from `signoff sim signoff/primitives.toml core --schematic` and
-`core_mc --schematic --samples 40` at 05:01 UTC on the same tree.
+`core_mc --schematic --samples 40` at 05:01 UTC on the same benches and schematic.
 
 | Corner | Unit current, schematic (uA) | Unit current, extracted (uA) | r_out at code 1, schematic (MΩ) | extracted (MΩ) | Worst unit σ, schematic (%) | extracted (%) | Unit spread, extracted (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.9975 | 9.9971 to 9.9979 | 176.5 | 173.4 | 0.301 | 0.313 | 0.0039 |
-| tt, −40 °C | 9.9959 | 9.9955 to 9.9964 | 491.7 | 488.5 | 0.362 | 0.376 | 0.0046 |
-| tt, 125 °C | 9.9989 | 9.9985 to 9.9992 | 52.9 | 50.8 | 0.251 | 0.261 | 0.0033 |
-| ss, −40 °C | 9.9952 | 9.9947 to 9.9956 | 739.2 | 732.6 | 0.362 | 0.377 | 0.0045 |
-| ss, 125 °C | 9.9976 | 9.9972 to 9.9978 | 54.9 | 52.0 | 0.250 | 0.260 | 0.0032 |
-| ff, −40 °C | 9.9967 | 9.9963 to 9.9973 | 272.6 | 266.2 | 0.363 | 0.376 | 0.0048 |
-| ff, 125 °C | 10.0002 | 9.9998 to 10.0005 | 48.2 | 47.1 | 0.252 | 0.262 | 0.0034 |
+| tt | 9.9975 | 9.9971 to 9.9980 | 176.5 | 173.4 | 0.301 | 0.313 | 0.0042 |
+| tt, −40 °C | 9.9959 | 9.9955 to 9.9965 | 491.7 | 488.7 | 0.362 | 0.376 | 0.0050 |
+| tt, 125 °C | 9.9989 | 9.9985 to 9.9993 | 52.9 | 50.8 | 0.251 | 0.261 | 0.0036 |
+| ss, −40 °C | 9.9952 | 9.9947 to 9.9957 | 739.2 | 732.8 | 0.362 | 0.377 | 0.0049 |
+| ss, 125 °C | 9.9976 | 9.9972 to 9.9979 | 54.9 | 51.9 | 0.250 | 0.260 | 0.0035 |
+| ff, −40 °C | 9.9967 | 9.9963 to 9.9974 | 272.6 | 266.3 | 0.363 | 0.376 | 0.0051 |
+| ff, 125 °C | 10.0002 | 9.9998 to 10.0006 | 48.2 | 47.1 | 0.252 | 0.262 | 0.0037 |
 
 Every core row is met: the unit currents against 9.5 uA to 10.5 uA, r_out against 2 MΩ, each
 unit's σ against 0.5 % and the spread against 0.1 %. The schematic's seven units are identical, so
-its spread is below 1e-6 %. After extraction the spread is 0.0048 % at most (ff, −40 °C), which is
-0.48 nA of a unit, or about 4 uV between segment sources at 1.1 % a millivolt, so the source mesh
-leaves a margin of twenty to the row. The σ figures of the schematic and the extracted core are
+its spread is below 1e-6 %. After extraction the spread is 0.0051 % at most (ff, −40 °C), which is
+0.51 nA of a unit, or about 5 uV between segment sources at 1.1 % a millivolt, so the source mesh
+leaves a margin of about twenty to the row. The units come in pairs that read alike at every
+corner (lines t0 and t1, t2 and t3, t4 and t5), which points to the wiring rather than the solver
+as the source of the spread. The σ figures of the schematic and the extracted core are
 from different draws, because ngspice hands out the mismatch draws in netlist order, so they agree
 in size, not sample by sample.
 
 Each output carries about 31 fF of wiring in the extracted netlist of the same run (20.7 fF and
 21.8 fF to `avss`, about 8 fF to other nets, 2.7 fF between `outp` and `outn`), summed from its
-capacitors. The settling row had room for about 71 fF a side at ss, −40 °C and 1.14 V on the
+capacitors. The whole core has 3,371 fF and 6,343 resistors of wiring. The settling row had room for about 71 fF a side at ss, −40 °C and 1.14 V on the
 schematic, so the core's wiring takes close to half of it before the block adds its pins. The
 settling row itself is simulated on the whole extracted block in the next step.
 
-The extracted core has about 6,400 wire resistors. With ngspice's default iteration limits the
+The extracted core's 6,343 wire resistors are many for ngspice's default solver. With ngspice's default iteration limits the
 first operating point of many mismatch samples fell back to gmin and source stepping, and at
 ss, −40 °C one sample failed outright, so the core benches run KLU with 400 iterations and a
 1e15 Ω shunt on every node. On a sample that converged without them, they moved the unit deviation in the sixth digit.
@@ -156,7 +158,7 @@ version of the bench read −13 MΩ at ff, −40 °C that way.
 dummies have the drawn sizes. Against `signoff run signoff/subdac.toml` at 03:58 UTC on commit
 2fdbad2 (the flat schematic), the run at 05:03 UTC on commit a7d4b6b moves no figure without
 mismatch by more than 0.0011 % (glitch and r_out at ff, −40 °C). The mismatch rows moved by up to
-5.8 % of a σ (unit 6 at ff, 125 °C: 0.236 % to 0.222 %) and single INL samples by up to 43 %,
+5.8 % of a σ (`unit6_mismatch` at ff, 125 °C: 0.236 % to 0.222 %) and single INL samples by up to 43 %,
 because the hierarchy changes the order in which ngspice deals the mismatch draws. On three samples, rerun
 from saved decks, a flat netlist in the new device order gave exactly the new values and one in the
 old order exactly the old. The worst σ is 0.344 % (ss, −40 °C), and INL and DNL are 0.0106 LSB and
