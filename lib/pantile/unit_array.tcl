@@ -87,7 +87,7 @@ proc pantile::drain_track_offsets {tracks groups finger_w source_half} {
     return $offsets
 }
 
-# Row pitch, and the drain track offsets from each row's centre
+# Row pitch of an array, from its segment width and where its drain tracks run
 proc pantile::array_pitch {params} {
     variable track_pitch
     variable track_half
@@ -118,18 +118,13 @@ proc pantile::array_pitch {params} {
 
 # The pattern's bottom row is drawn first. Device row and column 0 and the last ones are dummies.
 proc pantile::unit_array {params} {
-    variable track_pitch
     variable track_half
-    variable first_track
-    variable gate_clearance
-    variable over_clearance
     variable gate_via_drop
     variable spine_gap
     variable spine_pitch
     variable tooth_gap
     variable tooth_height
     variable via1_size
-    variable grid
     set cell [unit_array_name $params]
     if {[cell_exists $cell]} {
         return [list $cell [port_boxes [recorded $cell]]]
