@@ -193,13 +193,13 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 
 ## Development
 
-The primitive sign-off (drc, lvs and pex on 26 cells, the `cell` bench and both unit-slice
-benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` bench, and the
-`dummy_shorted`, `guard_ring_broken`, `deep_nwell_missing` and `shield_missing` faults) took
-26 s of wall time in the `.ci/run` of 2026-12-23 at 01:38 UTC on a clean clone (commit 2197dba).
-The sub-DAC sign-off (seven benches at seven corners on the schematic, 280 mismatch runs, and the
-`cascode_l_min` fault) took 79 s, and the whole `.ci/run` took 171 s, of which the glitch
-sensitivity test takes about 26 s. The figures quoted in `doc/design_review.rst` and in the reports come
+The primitive sign-off (drc, lvs and pex on 29 cells, the `cell` bench and both unit-slice
+benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` bench, the `core` bench
+on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and seven faults)
+took 145 s of wall time in the `.ci/run` of 2026-12-23 at 05:31 UTC on a clean clone (commit
+6127944), the sub-DAC sign-off 95 s, and the whole run 5 min 13 s. Held to two cores with
+`taskset -c 0,1` (commit 10b2ff0, 05:13 UTC) the run took 15 min 59 s, of which the primitive
+sign-off took 590 s and the sub-DAC sign-off 296 s. The figures quoted in `doc/design_review.rst` and in the reports come
 from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
 
