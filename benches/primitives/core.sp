@@ -33,6 +33,10 @@ foreach bias 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9
     set rout_least = "$&resistance"
   end
 end
+if $rout_least gt 1e29
+  echo "Error: core.sp found no output resistance between 0.6 V and 0.9 V"
+  quit 1
+end
 let rout = $rout_least / 1e6
 echo "rout_mohm = $&rout"
 .endc
