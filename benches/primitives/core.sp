@@ -3,7 +3,8 @@
 
 * KLU, because the extracted core has about 6,400 wire resistors. With the default iteration limits
 * a first operating point falls back to gmin and source stepping, which takes ten times as long and
-* at some cold samples fails; a 1e15 ohm shunt on every node settles it and moves no figure.
+* at some cold samples fails; a 1e15 ohm shunt on every node settles it.
+* On a sample that converged without them, they moved the unit deviation in the sixth digit.
 .options klu itl1=400 itl2=400 rshunt=1e15
 
 .control
