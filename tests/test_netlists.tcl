@@ -524,21 +524,26 @@ set sized_wrapper [pantile::wrapper_name [pantile::current_cell_name [pantile::s
 set bench_deck [file join $root benches primitives cell.sp]
 report "bench cell sizes" [check_bench $bench_deck $bench_devices $sized_wrapper]
 
-# Stale copies of the deck, each one line changed, must fail on that line
-proc stale_bench {name pattern replacement} {
-    set channel [open $::bench_deck r]
+# A copy of source in build/tests with one line changed, as name plus suffix
+proc changed_copy {name source pattern replacement suffix} {
+    set channel [open $source r]
     set text [read $channel]
     close $channel
     if {![regsub -line $pattern $text $replacement text]} {
-        error "stale_bench $name: '$pattern' is not in the deck"
+        error "$name: '$pattern' is not in [file tail $source]"
     }
     set folder [file join $::root build tests]
     file mkdir $folder
-    set path [file join $folder $name.sp]
+    set path [file join $folder $name$suffix]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     return $path
+}
+
+# Stale copies of the deck, each one line changed, must fail on that line
+proc stale_bench {name pattern replacement} {
+    return [changed_copy $name $::bench_deck $pattern $replacement .sp]
 }
 proc expect_problem {problems pattern} {
     if {[string first $pattern [join $problems \n]] < 0} {
@@ -1225,19 +1230,7 @@ report "case sub-DAC core netlist missing" \
 
 # Copies of the exported netlists, each with one line changed, must fail on that line
 proc netlist_mutant {name source pattern replacement} {
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
-    if {![regsub -line $pattern $text $replacement text]} {
-        error "netlist_mutant $name: '$pattern' is not in [file tail $source]"
-    }
-    set folder [file join $::root build tests]
-    file mkdir $folder
-    set path [file join $folder $name.spice]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [changed_copy $name $source $pattern $replacement .spice]
 }
 foreach {name source pattern replacement check message expected} {
     core_ports subdac_core.spice {^(\.subckt subdac_core .*) avss vsub$} {\1 vsub avss} check_subdac_core
