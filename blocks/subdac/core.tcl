@@ -182,8 +182,7 @@ proc pantile::subdac_core {} {
     set columns_x0 [core::grid [expr {$ring_x2 + 1.0}]]
     set groups [dict get $array_params groups]
     set top_row [lindex $source_ys end-1]
-    set offsets [drain_track_offsets over $groups [expr {double([dict get $array_params w]) / [dict get $array_params fingers]}] \
-        [expr {[via_height [expr {double([dict get $array_params w]) / [dict get $array_params fingers]}]] / 2.0 + 0.05}]]
+    set offsets [array_track_offsets $array_params]
     set column_xs {}
     for {set group 0} {$group <= $groups} {incr group} {
         lappend column_xs [core::grid [expr {$columns_x0 + $group * $column_pitch}]]

@@ -87,6 +87,15 @@ proc pantile::drain_track_offsets {tracks groups finger_w source_half} {
     return $offsets
 }
 
+# Drain track offsets of an array's rows, from each row's centre
+proc pantile::array_track_offsets {params} {
+    variable via1_size
+    lassign [array_compaction $params] dummy_width dummy_length tracks
+    set finger_w [grid_round [expr {double([dict get $params w]) / [dict get $params fingers]}]]
+    set source_half [expr {max([via_height $finger_w], $via1_size) / 2.0 + 0.05}]
+    return [drain_track_offsets $tracks [dict get $params groups] $finger_w $source_half]
+}
+
 # Row pitch of an array, from its segment width and where its drain tracks run
 proc pantile::array_pitch {params} {
     variable track_pitch
@@ -96,13 +105,11 @@ proc pantile::array_pitch {params} {
     variable over_clearance
     variable tooth_gap
     variable tooth_height
-    variable via1_size
     variable grid
     lassign [array_compaction $params] dummy_width dummy_length tracks
     set groups [dict get $params groups]
     set finger_w [grid_round [expr {double([dict get $params w]) / [dict get $params fingers]}]]
-    set source_half [expr {max([via_height $finger_w], $via1_size) / 2.0 + 0.05}]
-    set offsets [drain_track_offsets $tracks $groups $finger_w $source_half]
+    set offsets [array_track_offsets $params]
     if {$tracks eq "between"} {
         set pitch_y [expr {$finger_w + $first_track + ($groups - 1) * $track_pitch + $gate_clearance}]
     } else {
@@ -140,7 +147,7 @@ proc pantile::unit_array {params} {
     set strip_half [expr {[dict get $rules contact_size] / 2.0 + $pantile::mcon_m1_side}]
     set source_height [via_height $finger_w]
     set source_half [expr {max($source_height, $via1_size) / 2.0 + 0.05}]
-    set offsets [drain_track_offsets $tracks $groups $finger_w $source_half]
+    set offsets [array_track_offsets $params]
     set pitch_y [array_pitch $params]
     set row_list [array_rows $rows $pitch_y $finger_w $dummy_width]
     set column_list [array_columns $columns $l $dummy_length $fingers]
