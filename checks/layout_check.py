@@ -2,6 +2,7 @@
 """Guard ring, deep n-well and common-centroid check of Magic GDS for sky130."""
 
 import argparse
+import math
 import os
 import sys
 from fractions import Fraction
@@ -16,6 +17,8 @@ PSDM = (94, 20)
 NWELL = (64, 20)
 DNWELL = (64, 18)
 ARRAY_PREFIX = "unit_array_"
+LATCHUP_REACH = 15.0
+DISC_POINTS = 360
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -166,9 +169,10 @@ def implant_problem(name, place, on_psdm, on_nsdm):
     return None
 
 
-def check_rings(taps, devices, psdm, nsdm, nwells, dbu):
+def check_rings(taps, devices, psdm, nsdm, nwells, deep_nwells, dbu):
     problems = []
     rings = []
+    tied = []
     counts = {"p-tap": 0, "n-tap": 0}
     if taps.is_empty():
         problems.append("no guard ring: no tap (65/44) shapes")
@@ -204,17 +208,78 @@ def check_rings(taps, devices, psdm, nsdm, nwells, dbu):
             continue
 
         # A PMOS in the isolated p-well also lies in the hole of the n-tap ring over the deep
-        # n-well's edge, so we judge each device by the innermost ring around it.
+        # n-well's edge, so we judge each device by the innermost ring around it. An NMOS of a
+        # standard cell row is the exception. Its body is the substrate, which passes under the
+        # n-tap ring's well band to the p-tap ring outside, so the band may lie between them as
+        # long as the NMOS overlaps no n-well or deep n-well.
         nearest = min(around, key=lambda ring: ring.hole_area)
         ring_place = where(nearest.box, dbu)
-        if nearest.kind != needed:
+        in_substrate = (alone.overlapping(nwells).is_empty()
+                        and alone.overlapping(deep_nwells).is_empty())
+        if nearest.kind != needed and not (kind == "NMOS" and in_substrate):
             problems.append(f"{kind} device at {place} sits in the {nearest.kind} ring at {ring_place}, "
                             f"not in {article} {needed} ring of its own")
         elif kind == "PMOS" and not any(((alone + nearest.region) - db.Region(well)).is_empty()
                                         for well in nwells.interacting(alone).each()):
             problems.append(f"PMOS device at {place} and its n-tap ring at {ring_place} "
                             f"are not in one n-well")
-    return problems, rings, counts
+        else:
+            tied.append((kind, device))
+    return problems, rings, counts, tied
+
+
+def reach_of(region, distance):
+    """Every point within distance (dbu) of region: the region, a band either side of each edge
+    and a disc at each corner."""
+    disc = db.Polygon([db.Point(round(distance * math.cos(2 * math.pi * step / DISC_POINTS)),
+                                round(distance * math.sin(2 * math.pi * step / DISC_POINTS)))
+                       for step in range(DISC_POINTS)])
+    reach = region.dup()
+    reach += region.edges().extended(0, 0, distance, distance, False)
+    for polygon in region.each():
+        corners = list(polygon.each_point_hull())
+        for hole in range(polygon.holes()):
+            corners += list(polygon.each_point_hole(hole))
+        for corner in corners:
+            reach.insert(disc.moved(corner.x, corner.y))
+    reach.merge()
+    return reach
+
+
+def check_latchup(taps, tied, psdm, nsdm, nwells, dbu):
+    """LU.2 and LU.3 of the kit on the devices that have their rings."""
+    problems = []
+    kinds = {"p-tap": db.Region(), "n-tap": db.Region()}
+    for tap, on_psdm, on_nsdm in with_implants(taps, psdm, nsdm):
+        if on_psdm != on_nsdm:
+            kinds["p-tap" if on_psdm else "n-tap"].insert(tap)
+
+    # The kit's Magic rules measure 15 um from the centre of a tap's contact, where we measure
+    # from the tap's edge, which is looser by about half a tap width. Their p-tap reach also
+    # grows in square 0.84 um steps, each cut back by n-well, so it cannot cross a wider band,
+    # while ours is round and crosses any. A row's NMOS inside a wide band can pass here and
+    # fail there.
+    distance = round(LATCHUP_REACH / dbu)
+    p_reach = None
+    n_reaches = {}
+    for kind, device in tied:
+        alone = db.Region(device)
+        if kind == "NMOS":
+            if p_reach is None:
+                p_reach = reach_of(kinds["p-tap"], distance)
+            out = alone - p_reach
+            tap = "a p-tap"
+        else:
+            wells = nwells.overlapping(alone)
+            key = tuple(sorted(str(well) for well in wells.each()))
+            if key not in n_reaches:
+                n_reaches[key] = reach_of(kinds["n-tap"] & wells, distance)
+            out = alone - n_reaches[key]
+            tap = "an n-tap in its n-well"
+        if not out.is_empty():
+            problems.append(f"{kind} device at {where(device.bbox(), dbu)} is more than "
+                            f"{LATCHUP_REACH:.1f} um from {tap} (out of reach: {where(out.bbox(), dbu)})")
+    return problems
 
 
 def check_deep_nwells(deep_nwells, nwells, devices, rings, dbu):
@@ -335,9 +400,10 @@ def check_file(path, centroid=False, dummy_net="s"):
     psdm = flat_region(layout, top, PSDM)
     nsdm = flat_region(layout, top, NSDM)
     nwells = flat_region(layout, top, NWELL)
-    problems, rings, counts = check_rings(taps, devices, psdm, nsdm, nwells, dbu)
     deep_nwells = flat_region(layout, top, DNWELL)
+    problems, rings, counts, tied = check_rings(taps, devices, psdm, nsdm, nwells, deep_nwells, dbu)
     problems += check_deep_nwells(deep_nwells, nwells, devices, rings, dbu)
+    problems += check_latchup(taps, tied, psdm, nsdm, nwells, dbu)
     figures = {"dbu": dbu, "rings": taps.count(), "p_rings": counts["p-tap"], "n_rings": counts["n-tap"],
                "deep_nwells": deep_nwells.count(), "devices": devices.count()}
 

@@ -273,3 +273,74 @@ core("core_nwell_flush", "# the core_nesting layout with the PMOS's n-well endin
      nwell=(1000, -2500, 5500, 2500))
 core("core_nwell_short", "# the core_nesting layout with the PMOS's n-well ending 5 dbu inside its n-tap ring's "
      "outer edge", nwell=(1000, -2500, 5495, 2500))
+
+# standard cell row: outer p-tap ring, n-tap ring with n-well only in its band, row n-well along
+# the top meeting the band, NMOS in the substrate below it
+row_band = [box(NWELL, -4000, -3000, 8000, -1500), box(NWELL, -4000, 3500, 8000, 5000),
+            box(NWELL, -4000, -3000, -2500, 5000), box(NWELL, 6500, -3000, 8000, 5000)]
+
+def row(name, note, outer=True, gap=None, nwell=(-2500, 1500, 6500, 3500), extra=(), deep=None):
+    body = []
+    if outer:
+        body += ["# outer p-tap ring"] + ring(-6000, -5000, 10000, 7000, gap=gap) + [""]
+    body += ["# n-tap ring and its well band"] + ring(-3000, -2000, 7000, 4000, implant=NSDM) + row_band
+    body += ["", "# row n-well"] + [box(NWELL, *nwell)] + [box(NWELL, *well) for well in extra]
+    if deep:
+        body += ["", "# deep n-well"] + [box(DNWELL, *deep)]
+    body += ["", "# NMOS devices"] + device(0, 0) + device(4000, 0)
+    body += ["", "# PMOS devices"] + device(0, 2500, PSDM) + device(4000, 2500, PSDM)
+    write(name, note, body)
+
+row("row_rings", "# two NMOS in the substrate and two PMOS in a row n-well that meets the band of the n-tap "
+    "ring round the row, inside an outer p-tap ring")
+row("row_nmos_in_nwell", "# the row_rings layout with the row n-well reaching down over the right NMOS",
+    extra=[(3000, -1000, 5000, 1500)])
+row("row_nmos_nwell_edge", "# the row_rings layout with the row n-well reaching 5 dbu down into the right NMOS",
+    extra=[(3000, 415, 5000, 1500)])
+row("row_well_overlap", "# the row_rings layout with the row n-well overlapping the band by 0.5 um on all three sides",
+    nwell=(-3000, 1500, 7000, 4000))
+row("row_over_dnwell", "# the row_rings layout with a deep n-well under the NMOS", deep=(-1500, -1000, 5500, 1000))
+row("row_no_outer_ring", "# the row_rings layout without the outer p-tap ring", outer=False)
+row("row_outer_ring_gap", "# the row_rings layout with the outer ring's bottom side cut by one grid step (5 dbu)",
+    gap=2000)
+row("row_well_apart", "# the row_rings layout with the row n-well 5 dbu short of the band on all three sides",
+    nwell=(-2495, 1500, 6495, 3495))
+
+# latch-up distance: a device alone in a wide ring, with a tap post (a small closed ring, since
+# an open tap fails) at a set distance from it
+def post(left, bottom=-5000, wide=False, implant=PSDM):
+    """Tap 2 um by 10 um with its left bottom corner at left, bottom, or 10 um by 2 um if wide."""
+    right, top = (left + 10000, bottom + 2000) if wide else (left + 2000, bottom + 10000)
+    return ring(left + 500, bottom + 500, right - 500, top - 500, implant=implant)
+
+def latchup(name, note, posts, devices, kind="p-tap", wells=None):
+    implant = PSDM if kind == "p-tap" else NSDM
+    body = [f"# wide {kind} ring"] + ring(-40000, -30000, 40000, 30000, implant=implant)
+    if wells is None and kind == "n-tap":
+        wells = [(-41000, -31000, 41000, 31000)]
+    if wells:
+        body += ["", "# n-well"] + [box(NWELL, *well) for well in wells]
+    body += ["", f"# {kind} posts"] + [line for place in posts for line in post(*place, implant=implant)]
+    write(name, note, body + ["", "# device"] + devices)
+
+latchup("latchup_nmos_near", "# NMOS with its far edge 14.9 um from a p-tap post", [(14300,)], device(0, 0))
+latchup("latchup_nmos_far", "# NMOS with its far edge 15.1 um from a p-tap post", [(14500,)], device(0, 0))
+latchup("latchup_pmos_near", "# PMOS with its far edge 14.9 um from an n-tap post in its n-well", [(14300,)],
+        device(0, 0, PSDM), kind="n-tap")
+latchup("latchup_pmos_far", "# PMOS with its far edge 15.1 um from an n-tap post in its n-well", [(14500,)],
+        device(0, 0, PSDM), kind="n-tap")
+latchup("latchup_other_well", "# the latchup_pmos_near layout with the post in an n-well of its own, the PMOS "
+        "in an arm of the ring's well band", [(14300,)], device(0, 0, PSDM), kind="n-tap",
+        wells=[(-41000, -31000, 41000, -29500), (-41000, 29500, 41000, 31000), (-41000, -31000, -39500, 31000),
+               (39500, -31000, 41000, 31000), (-39500, -2000, 2000, 2000), (13300, -6000, 17300, 6000)])
+latchup("latchup_pick_a", "# NMOS with a p-tap post 14.9 um above its bottom edge and one 15.1 um below its top "
+        "edge", [(-5000, 14480, True), (-5000, -16680, True)], device(0, 0))
+latchup("latchup_pick_b", "# the latchup_pick_a layout mirrored top to bottom, with the near post listed second",
+        [(-5000, 14680, True), (-5000, -16480, True)], device(0, 0))
+latchup("latchup_diagonal_near", "# NMOS with its bottom left corner 14.9 um from the bottom left corner of a p-tap "
+        "post, 10.536 um across and up", [(9936, 10116)], device(0, 0))
+latchup("latchup_diagonal_far", "# NMOS with its bottom left corner 15.1 um from the bottom left corner of a p-tap "
+        "post, 10.677 um across and up", [(10077, 10257)], device(0, 0))
+latchup("latchup_wide", "# NMOS 14.1 um wide, its near end 1.0 um and its far end 15.1 um from a p-tap post",
+        [(14500,)], ["box 65/20 -600 -420 13500 420", "box 66/20 6275 -700 6625 700",
+                     grown(NSDM, -600, -420, 13500, 420)])

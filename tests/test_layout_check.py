@@ -24,6 +24,9 @@ AVSS_RING = "(-7.500, -4.000)-(7.500, 4.000) um"
 PMOS_RING = "(1.500, -2.000)-(5.500, 2.000) um"
 CORE_DEVICE = "(2.900, -0.420)-(4.100, 0.420) um"
 GROUPS = [f"d{group}" for group in range(8)]
+ROW_RING = "(-3.500, -2.500)-(7.500, 4.500) um"
+ROW_NMOS = ["(-0.600, -0.420)-(0.600, 0.420) um", "(3.400, -0.420)-(4.600, 0.420) um"]
+ROW_PMOS = ["(-0.600, 2.080)-(0.600, 2.920) um", "(3.400, 2.080)-(4.600, 2.920) um"]
 
 
 def case_path(name):
@@ -234,6 +237,87 @@ def core_nwell_edge():
     assert check("core_nwell_flush")[0] == []
     assert check("core_nwell_short")[0] == [
         f"PMOS device at {CORE_DEVICE} and its n-tap ring at {PMOS_RING} are not in one n-well"]
+
+
+def row_rings():
+    for name in ("row_rings", "row_well_overlap"):
+        problems, figures = check(name)
+        assert problems == [], (name, problems)
+        assert (figures["p_rings"], figures["n_rings"], figures["devices"]) == (1, 1, 4), figures
+    status, output = run(render("row_rings"))
+    assert status == 0 and "row_rings.gds: pass (2 rings (1 p-tap, 1 n-tap), 0 deep n-wells, 4 devices)" in output, output
+
+
+def row_nmos_in_nwell():
+    # just past the limit too: the n-well 5 dbu into the NMOS
+    for name in ("row_nmos_in_nwell", "row_nmos_nwell_edge"):
+        assert check(name)[0] == [
+            f"NMOS device at {ROW_NMOS[1]} sits in the n-tap ring at {ROW_RING}, not in a p-tap ring of its own"], name
+
+
+def row_over_dnwell():
+    deep = "(-1.500, -1.000)-(5.500, 1.000) um"
+    problems, _ = check("row_over_dnwell")
+    assert problems[:3] == [
+        f"NMOS device at {device} sits in the n-tap ring at {ROW_RING}, not in a p-tap ring of its own"
+        for device in ROW_NMOS] + [f"deep n-well at {deep} holds no p-tap ring"], problems
+    assert sorted(problems[3:]) == [f"deep n-well edge bare: {edge} um is not inside n-well" for edge in (
+        "(-1.500, -1.000)-(-1.500, 1.000)", "(-1.500, -1.000)-(5.500, -1.000)",
+        "(-1.500, 1.000)-(5.500, 1.000)", "(5.500, -1.000)-(5.500, 1.000)")], problems
+
+
+def row_no_outer_ring():
+    assert check("row_no_outer_ring")[0] == [
+        f"NMOS device at {device} is not inside a p-tap ring's hole" for device in ROW_NMOS]
+
+
+def row_outer_ring_gap():
+    assert check("row_outer_ring_gap")[0] == [
+        "guard ring open: p-tap region at (-6.500, -5.500)-(10.500, 7.500) um has no hole"] + [
+        f"NMOS device at {device} is not inside a p-tap ring's hole" for device in ROW_NMOS]
+
+
+def row_well_apart():
+    assert check("row_well_apart")[0] == [
+        f"PMOS device at {device} and its n-tap ring at {ROW_RING} are not in one n-well" for device in ROW_PMOS]
+
+
+def latchup_limits():
+    # the far edge 14.9 um and 15.1 um from the post
+    out = "(out of reach: (-0.600, -0.420)-(-0.500, 0.420) um)"
+    assert check("latchup_nmos_near")[0] == []
+    assert check("latchup_nmos_far")[0] == [f"NMOS device at {DEVICE} is more than 15.0 um from a p-tap {out}"]
+    assert check("latchup_pmos_near")[0] == []
+    assert check("latchup_pmos_far")[0] == [
+        f"PMOS device at {DEVICE} is more than 15.0 um from an n-tap in its n-well {out}"]
+    status, output = run(render("latchup_nmos_near"), render("latchup_nmos_far"))
+    assert status == 1 and "latchup_nmos_far.gds: FAIL: NMOS device" in output, output
+    assert output.rstrip().endswith("layout check: 1 passed, 1 failed"), output
+
+
+def latchup_other_well():
+    assert check("latchup_other_well")[0] == [
+        f"PMOS device at {DEVICE} is more than 15.0 um from an n-tap in its n-well (out of reach: {DEVICE})"]
+
+
+def latchup_both_orders():
+    # a 14.9 um post on one side and a 15.1 um post on the other, mirrored
+    for name in ("latchup_pick_a", "latchup_pick_b"):
+        problems, figures = check(name)
+        assert problems == [] and figures["p_rings"] == 3, (name, problems)
+
+
+def latchup_diagonal():
+    # a square reach of 15 um would hold both
+    assert check("latchup_diagonal_near")[0] == []
+    only(check("latchup_diagonal_far")[0], f"NMOS device at {DEVICE} is more than 15.0 um from a p-tap "
+         "(out of reach: (-0.600, -0.420)-(")
+
+
+def latchup_wide():
+    assert check("latchup_wide")[0] == [
+        "NMOS device at (-0.600, -0.420)-(13.500, 0.420) um is more than 15.0 um from a p-tap "
+        "(out of reach: (-0.600, -0.420)-(-0.500, 0.420) um)"]
 
 
 def no_top_cell():
@@ -448,6 +532,17 @@ case("core_nesting_gap", core_nesting_gap)
 case("core_pmos_bare", core_pmos_bare)
 case("core_nmos_in_ntap", core_nmos_in_ntap)
 case("core_nwell_edge", core_nwell_edge)
+case("row_rings", row_rings)
+case("row_nmos_in_nwell", row_nmos_in_nwell)
+case("row_over_dnwell", row_over_dnwell)
+case("row_no_outer_ring", row_no_outer_ring)
+case("row_outer_ring_gap", row_outer_ring_gap)
+case("row_well_apart", row_well_apart)
+case("latchup_limits", latchup_limits)
+case("latchup_other_well", latchup_other_well)
+case("latchup_both_orders", latchup_both_orders)
+case("latchup_diagonal", latchup_diagonal)
+case("latchup_wide", latchup_wide)
 case("no_top_cell", no_top_cell)
 case("two_top_cells", two_top_cells)
 case("missing_file", missing_file)

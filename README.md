@@ -150,7 +150,12 @@ A tap or a diffusion is p-type where it overlaps psdm and n-type where it overla
 with neither or both implants fails. Every merged p-tap polygon and every merged n-tap polygon must
 be a ring with exactly one hole. Every NMOS diffusion must lie inside a p-tap ring's hole, and
 every PMOS diffusion inside an n-tap ring's hole. A device is judged by the innermost ring around it,
-so a PMOS in the isolated p-well needs an n-tap ring of its own, in one n-well polygon with it. A deep n-well must hold a p-tap ring wholly
+so a PMOS in the isolated p-well needs an n-tap ring of its own, in one n-well polygon with it.
+An NMOS that overlaps neither n-well nor deep n-well, such as one in a row of standard cells, may
+have an n-tap ring between it and its p-tap ring, because its body is the substrate under that
+ring's well band. Every point of an NMOS diffusion that has its ring must lie within 15 um of a
+p-tap, and of such a PMOS diffusion within 15 um of an n-tap in its n-well, after the kit's
+latch-up rules LU.2 and LU.3 (measured here from the tap's edge, not its contact's centre). A deep n-well must hold a p-tap ring wholly
 inside it, with every device of that ring inside it too, and n-well must cover its whole edge and
 hold a closed n-tap ring there.
 
