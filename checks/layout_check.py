@@ -17,6 +17,20 @@ PSDM = (94, 20)
 NWELL = (64, 20)
 DNWELL = (64, 18)
 ARRAY_PREFIX = "unit_array_"
+# Macros of CLASS CORE WELLTAP in the sky130_fd_sc_hd LEF, whose taps are ties
+KIT_TAP_CELLS = {
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4",
+    "sky130_fd_sc_hd__tap_1",
+    "sky130_fd_sc_hd__tap_2",
+    "sky130_fd_sc_hd__tapvgnd2_1",
+    "sky130_fd_sc_hd__tapvgnd_1",
+    "sky130_fd_sc_hd__tapvpwrvgnd_1",
+}
 LATCHUP_REACH = 15.0
 DISC_POINTS = 360
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -51,6 +65,29 @@ def flat_region(layout, top, layer):
     region = db.Region(top.begin_shapes_rec(index))
     region.merge()
     return region
+
+
+def split_taps(layout, top):
+    """Merged tap shapes outside any kit tap cell instance, and merged ties inside one."""
+    taps = db.Region()
+    ties = db.Region()
+    index = layout.find_layer(*TAP)
+    if index is None:
+        return taps, ties
+    kit = {cell.cell_index() for cell in layout.each_cell() if cell.name in KIT_TAP_CELLS}
+
+    # Each shape is sorted before merging, because a tie that touches a ring must leave the
+    # ring's shape alone.
+    shapes = top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        polygon = shapes.shape().polygon
+        if polygon is not None:
+            in_kit = any(element.inst().cell_index in kit for element in shapes.path())
+            (ties if in_kit else taps).insert(polygon.transformed(shapes.trans()))
+        shapes.next()
+    taps.merge()
+    ties.merge()
+    return taps, ties
 
 
 def find_arrays(layout, top):
@@ -228,6 +265,15 @@ def check_rings(taps, devices, psdm, nsdm, nwells, deep_nwells, dbu):
     return problems, rings, counts, tied
 
 
+def check_ties(ties, psdm, nsdm, dbu):
+    problems = []
+    for tie, on_psdm, on_nsdm in with_implants(ties, psdm, nsdm):
+        problem = implant_problem("tie region", where(tie.bbox(), dbu), on_psdm, on_nsdm)
+        if problem:
+            problems.append(problem)
+    return problems
+
+
 def reach_of(region, distance):
     """Every point within distance (dbu) of region: the region, a band either side of each edge
     and a disc at each corner."""
@@ -246,13 +292,14 @@ def reach_of(region, distance):
     return reach
 
 
-def check_latchup(taps, tied, psdm, nsdm, nwells, dbu):
+def check_latchup(taps, ties, tied, psdm, nsdm, nwells, dbu):
     """LU.2 and LU.3 of the kit on the devices that have their rings."""
     problems = []
     kinds = {"p-tap": db.Region(), "n-tap": db.Region()}
-    for tap, on_psdm, on_nsdm in with_implants(taps, psdm, nsdm):
-        if on_psdm != on_nsdm:
-            kinds["p-tap" if on_psdm else "n-tap"].insert(tap)
+    for region in (taps, ties):
+        for tap, on_psdm, on_nsdm in with_implants(region, psdm, nsdm):
+            if on_psdm != on_nsdm:
+                kinds["p-tap" if on_psdm else "n-tap"].insert(tap)
 
     # The kit's Magic rules measure 15 um from the centre of a tap's contact, where we measure
     # from the tap's edge, which is looser by about half a tap width. Their p-tap reach also
@@ -395,17 +442,18 @@ def check_file(path, centroid=False, dummy_net="s"):
     except CheckError as problem:
         return [str(problem)], {}
     dbu = layout.dbu
-    taps = flat_region(layout, top, TAP)
+    taps, ties = split_taps(layout, top)
     devices = flat_region(layout, top, DIFF)
     psdm = flat_region(layout, top, PSDM)
     nsdm = flat_region(layout, top, NSDM)
     nwells = flat_region(layout, top, NWELL)
     deep_nwells = flat_region(layout, top, DNWELL)
     problems, rings, counts, tied = check_rings(taps, devices, psdm, nsdm, nwells, deep_nwells, dbu)
+    problems += check_ties(ties, psdm, nsdm, dbu)
     problems += check_deep_nwells(deep_nwells, nwells, devices, rings, dbu)
-    problems += check_latchup(taps, tied, psdm, nsdm, nwells, dbu)
+    problems += check_latchup(taps, ties, tied, psdm, nsdm, nwells, dbu)
     figures = {"dbu": dbu, "rings": taps.count(), "p_rings": counts["p-tap"], "n_rings": counts["n-tap"],
-               "deep_nwells": deep_nwells.count(), "devices": devices.count()}
+               "ties": ties.count(), "deep_nwells": deep_nwells.count(), "devices": devices.count()}
 
     if centroid:
         found, array_figures = check_array(layout, top, dummy_net, dbu)
@@ -449,8 +497,10 @@ def main(arguments=None):
                 print(f"{path}: FAIL: {problem}")
             failed += 1
             continue
-        summary = (f"{figures['rings']} rings ({figures['p_rings']} p-tap, {figures['n_rings']} n-tap), "
-                   f"{figures['deep_nwells']} deep n-wells, {figures['devices']} devices")
+        summary = f"{figures['rings']} rings ({figures['p_rings']} p-tap, {figures['n_rings']} n-tap), "
+        if figures["ties"]:
+            summary += f"{figures['ties']} ties, "
+        summary += f"{figures['deep_nwells']} deep n-wells, {figures['devices']} devices"
         if options.centroid:
             summary += f", {len(figures['groups'])} groups"
         print(f"{path}: pass ({summary})")

@@ -279,7 +279,7 @@ core("core_nwell_short", "# the core_nesting layout with the PMOS's n-well endin
 row_band = [box(NWELL, -4000, -3000, 8000, -1500), box(NWELL, -4000, 3500, 8000, 5000),
             box(NWELL, -4000, -3000, -2500, 5000), box(NWELL, 6500, -3000, 8000, 5000)]
 
-def row(name, note, outer=True, gap=None, nwell=(-2500, 1500, 6500, 3500), extra=(), deep=None):
+def row(name, note, outer=True, gap=None, nwell=(-2500, 1500, 6500, 3500), extra=(), deep=None, more=()):
     body = []
     if outer:
         body += ["# outer p-tap ring"] + ring(-6000, -5000, 10000, 7000, gap=gap) + [""]
@@ -289,7 +289,7 @@ def row(name, note, outer=True, gap=None, nwell=(-2500, 1500, 6500, 3500), extra
         body += ["", "# deep n-well"] + [box(DNWELL, *deep)]
     body += ["", "# NMOS devices"] + device(0, 0) + device(4000, 0)
     body += ["", "# PMOS devices"] + device(0, 2500, PSDM) + device(4000, 2500, PSDM)
-    write(name, note, body)
+    write(name, note, body + list(more))
 
 row("row_rings", "# two NMOS in the substrate and two PMOS in a row n-well that meets the band of the n-tap "
     "ring round the row, inside an outer p-tap ring")
@@ -344,3 +344,50 @@ latchup("latchup_diagonal_far", "# NMOS with its bottom left corner 15.1 um from
 latchup("latchup_wide", "# NMOS 14.1 um wide, its near end 1.0 um and its far end 15.1 um from a p-tap post",
         [(14500,)], ["box 65/20 -600 -420 13500 420", "box 66/20 6275 -700 6625 700",
                      grown(NSDM, -600, -420, 13500, 420)])
+
+
+# kit tap cells: a solid p-tap at the cell's bottom and a solid n-tap in n-well above it, as the
+# kit's tapvpwrvgnd_1 holds them, spaced to fit the row above
+KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+def tap_shapes(x=0, y=0, p_implant=PSDM):
+    lines = [box(TAP, x + 145, y - 400, x + 315, y + 400), box(TAP, x + 145, y + 2100, x + 315, y + 2900),
+             grown(NSDM, x + 145, y + 2100, x + 315, y + 2900), box(NWELL, x - 190, y + 1600, x + 650, y + 3400)]
+    if p_implant:
+        lines.append(grown(p_implant, x + 145, y - 400, x + 315, y + 400))
+    return lines
+
+def tap_cell(name=KIT_TAP, p_implant=PSDM):
+    return ["", f"cell {name}"] + tap_shapes(p_implant=p_implant)
+
+def placed(name, *places):
+    return [f"place {name} {x} {y}" for x, y in places]
+
+row_taps = [(-2000, 0), (2000, 0)]
+row("row_tap_cells", f"# the row_rings layout with two {KIT_TAP} cells in the row",
+    more=["", "# tap cells"] + placed(KIT_TAP, *row_taps) + tap_cell())
+row("row_tap_flat", "# the row_tap_cells layout with the tap cells' shapes drawn flat in the top cell",
+    more=["", "# tap shapes"] + [line for x, y in row_taps for line in tap_shapes(x, y)])
+row("row_tap_other_name", "# the row_tap_cells layout with the tap cell named my_tapvpwrvgnd_1",
+    more=["", "# tap cells"] + placed("my_tapvpwrvgnd_1", *row_taps) + tap_cell("my_tapvpwrvgnd_1"))
+row("row_tap_prefix", f"# the row_tap_cells layout with the tap cell named {KIT_TAP}_copy",
+    more=["", "# tap cells"] + placed(f"{KIT_TAP}_copy", *row_taps) + tap_cell(f"{KIT_TAP}_copy"))
+row("row_tap_nested", "# the row_tap_cells layout with the tap cells placed in a cell row_taps, placed in the top",
+    more=["", "# tap cells", "place row_taps 0 0", "", "cell row_taps"] + placed(KIT_TAP, *row_taps) + tap_cell())
+row("row_tap_no_implant", "# the row_tap_cells layout with no psdm over the tap cell's p-tap",
+    more=["", "# tap cells"] + placed(KIT_TAP, *row_taps) + tap_cell(p_implant=None))
+row("row_tap_on_ring", "# the row_rings layout with a tap cell whose p-tap stands on the outer ring's bottom side "
+    "and whose n-tap overlaps the n-tap ring's bottom side", more=["", "# tap cell"] + placed(KIT_TAP, (1000, -4600))
+    + tap_cell())
+row("row_tap_over_gap", "# the row_outer_ring_gap layout with a tap cell whose p-tap lies across the 5 dbu gap",
+    gap=2000, more=["", "# tap cell"] + placed(KIT_TAP, (1780, -5150)) + tap_cell())
+
+# latch-up with ties: the tap cell's p-tap or n-tap left of the device
+latchup("latchup_tie_nmos", "# the latchup_nmos_far layout with a tap cell's p-tap 5.0 um left of the NMOS",
+        [(14500,)], device(0, 0) + placed(KIT_TAP, (-5915, 0)) + tap_cell())
+latchup("latchup_tie_pmos", "# the latchup_pmos_far layout with a tap cell's n-tap 5.0 um left of the PMOS",
+        [(14500,)], device(0, 0, PSDM) + placed(KIT_TAP, (-5915, -2500)) + tap_cell(), kind="n-tap")
+latchup("latchup_tie_near", "# NMOS with no post, its far edge 14.9 um from a tap cell's p-tap", [],
+        device(0, 0) + placed(KIT_TAP, (14155, 0)) + tap_cell())
+latchup("latchup_tie_far", "# NMOS with no post, its far edge 15.1 um from a tap cell's p-tap", [],
+        device(0, 0) + placed(KIT_TAP, (14355, 0)) + tap_cell())

@@ -27,6 +27,9 @@ GROUPS = [f"d{group}" for group in range(8)]
 ROW_RING = "(-3.500, -2.500)-(7.500, 4.500) um"
 ROW_NMOS = ["(-0.600, -0.420)-(0.600, 0.420) um", "(3.400, -0.420)-(4.600, 0.420) um"]
 ROW_PMOS = ["(-0.600, 2.080)-(0.600, 2.920) um", "(3.400, 2.080)-(4.600, 2.920) um"]
+ROW_TAPS = [f"guard ring open: {kind} region at ({left}, {bottom})-({right}, {top}) um has no hole"
+            for kind, bottom, top in (("p-tap", "-0.400", "0.400"), ("n-tap", "2.100", "2.900"))
+            for left, right in (("-1.855", "-1.685"), ("2.145", "2.315"))]
 
 
 def case_path(name):
@@ -282,6 +285,54 @@ def row_well_apart():
         f"PMOS device at {device} and its n-tap ring at {ROW_RING} are not in one n-well" for device in ROW_PMOS]
 
 
+def taps_of(name):
+    layout = db.Layout()
+    layout.read(render(name))
+    return layout_check.split_taps(layout, layout.top_cell())
+
+
+def row_tap_cells():
+    for name in ("row_tap_cells", "row_tap_nested"):
+        problems, figures = check(name)
+        assert problems == [], (name, problems)
+        assert (figures["p_rings"], figures["n_rings"], figures["ties"], figures["devices"]) == (1, 1, 4, 4), figures
+    status, output = run(render("row_tap_cells"))
+    assert status == 0, output
+    assert "row_tap_cells.gds: pass (2 rings (1 p-tap, 1 n-tap), 4 ties, 0 deep n-wells, 4 devices)" in output, output
+
+
+def row_tap_not_kit():
+    # drawn flat, or in a cell of ours named like the kit's at either end
+    for name in ("row_tap_flat", "row_tap_other_name", "row_tap_prefix"):
+        problems, figures = check(name)
+        assert problems == ROW_TAPS, (name, problems)
+        assert (figures["rings"], figures["ties"]) == (6, 0), (name, figures)
+
+
+def row_tap_no_implant():
+    assert check("row_tap_no_implant")[0] == [
+        f"tie region at ({left}, -0.400)-({right}, 0.400) um has no implant (psdm 94/20 or nsdm 93/44)"
+        for left, right in (("-1.855", "-1.685"), ("2.145", "2.315"))]
+
+
+def row_tap_on_ring():
+    # The p-tie stands on the outer ring and the n-tie overlaps the n-tap ring, and both rings
+    # keep the shapes they have without the tap cell.
+    problems, figures = check("row_tap_on_ring")
+    assert problems == [] and (figures["p_rings"], figures["n_rings"], figures["ties"]) == (1, 1, 2), (problems, figures)
+    taps, ties = taps_of("row_tap_on_ring")
+    assert (taps ^ taps_of("row_rings")[0]).is_empty() and ties.count() == 2, taps
+
+
+def row_tap_over_gap():
+    # The p-tie lies across the outer ring's 5 dbu gap, and the ring stays open.
+    assert check("row_tap_over_gap")[0] == check("row_outer_ring_gap")[0] == [
+        "guard ring open: p-tap region at (-6.500, -5.500)-(10.500, 7.500) um has no hole"] + [
+        f"NMOS device at {device} is not inside a p-tap ring's hole" for device in ROW_NMOS]
+    taps, _ = taps_of("row_tap_over_gap")
+    assert (taps ^ taps_of("row_outer_ring_gap")[0]).is_empty(), taps
+
+
 def latchup_limits():
     # the far edge 14.9 um and 15.1 um from the post
     out = "(out of reach: (-0.600, -0.420)-(-0.500, 0.420) um)"
@@ -293,6 +344,17 @@ def latchup_limits():
     status, output = run(render("latchup_nmos_near"), render("latchup_nmos_far"))
     assert status == 1 and "latchup_nmos_far.gds: FAIL: NMOS device" in output, output
     assert output.rstrip().endswith("layout check: 1 passed, 1 failed"), output
+
+
+def latchup_ties():
+    # 15.1 um from the posts and 5.0 um from a tap cell's tie, then ties alone at 14.9 and 15.1 um
+    assert check("latchup_tie_nmos")[0] == []
+    assert check("latchup_tie_pmos")[0] == []
+    assert check("latchup_nmos_far")[0] != []
+    assert check("latchup_pmos_far")[0] != []
+    assert check("latchup_tie_near")[0] == []
+    assert check("latchup_tie_far")[0] == [
+        f"NMOS device at {DEVICE} is more than 15.0 um from a p-tap (out of reach: (-0.600, -0.420)-(-0.500, 0.420) um)"]
 
 
 def latchup_other_well():
@@ -538,7 +600,13 @@ case("row_over_dnwell", row_over_dnwell)
 case("row_no_outer_ring", row_no_outer_ring)
 case("row_outer_ring_gap", row_outer_ring_gap)
 case("row_well_apart", row_well_apart)
+case("row_tap_cells", row_tap_cells)
+case("row_tap_not_kit", row_tap_not_kit)
+case("row_tap_no_implant", row_tap_no_implant)
+case("row_tap_on_ring", row_tap_on_ring)
+case("row_tap_over_gap", row_tap_over_gap)
 case("latchup_limits", latchup_limits)
+case("latchup_ties", latchup_ties)
 case("latchup_other_well", latchup_other_well)
 case("latchup_both_orders", latchup_both_orders)
 case("latchup_diagonal", latchup_diagonal)

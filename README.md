@@ -155,7 +155,12 @@ An NMOS that overlaps neither n-well nor deep n-well, such as one in a row of st
 have an n-tap ring between it and its p-tap ring, because its body is the substrate under that
 ring's well band. Every point of an NMOS diffusion that has its ring must lie within 15 um of a
 p-tap, and of such a PMOS diffusion within 15 um of an n-tap in its n-well, after the kit's
-latch-up rules LU.2 and LU.3 (measured here from the tap's edge, not its contact's centre). A deep n-well must hold a p-tap ring wholly
+latch-up rules LU.2 and LU.3 (measured here from the tap's edge, not its contact's centre).
+A tap inside a placement, at any depth, of one of the kit's well-tap cells (the sky130_fd_sc_hd
+macros of class CORE WELLTAP, such as `sky130_fd_sc_hd__tapvpwrvgnd_1`) is a tie, not a ring. Ties
+are left out before the rings are merged and never hold a device, but they count towards the 15 um
+reach, while a tap drawn flat or in a cell of our own must still be a ring. A deep n-well must
+hold a p-tap ring wholly
 inside it, with every device of that ring inside it too, and n-well must cover its whole edge and
 hold a closed n-tap ring there.
 
