@@ -13,7 +13,7 @@ if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
 file mkdir $gds_dir
 
 # Layouts of variants that left the sweep would otherwise stay behind
-foreach pattern {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_* deep_nwell_* shielded_route_* bare_route_* subdac*} {
+foreach pattern {current_cell_* switch_pair_* switch_driver_* unit_array_* ptap_ring_* nwell_ring_* deep_nwell_* shielded_route_* bare_route_* subdac*} {
     foreach path [glob -nocomplain -directory $gds_dir $pattern.gds] {
         file delete $path
     }
@@ -73,6 +73,14 @@ foreach {kind params} [dict get $sweep deep_nwell] {
     build {
         lassign [pantile::$kind $params] cell
         lassign [pantile::wrap_deep_nwell $cell] wrapper
+        puts "wrote [pantile::write_gds $wrapper $gds_dir]"
+    }
+}
+
+foreach params [dict get $sweep switch_driver] {
+    build {
+        lassign [pantile::switch_driver $params] cell
+        lassign [pantile::wrap_driver $cell] wrapper
         puts "wrote [pantile::write_gds $wrapper $gds_dir]"
     }
 }

@@ -411,6 +411,184 @@ case teeth_at_limits {
     expect_equal $cell ptap_ring_vsub_w10p0_h10p0_t0p5_k2_y0p27_p0p67_s0p29_x9p73
 }
 
+# switch drivers, from the sized roles
+source [file join $root lib pantile sweep.tcl]
+proc driver_params {args} {
+    set params [pantile::sized_switch_driver]
+    foreach {role changes} $args {
+        dict set params $role [dict merge [dict get $params $role] $changes]
+    }
+    return $params
+}
+set sized_driver switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p4_l0p15
+case driver_sized_name {
+    expect_equal [pantile::switch_driver_name [driver_params]] $sized_driver
+}
+case driver_pullup_changes_name {
+    expect_equal [pantile::switch_driver_name [driver_params output_p {w 2.0}]] \
+        switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p0_l0p15
+}
+case driver_every_role_in_name {
+    set names [list $sized_driver]
+    foreach role {inverter_n inverter_p pass_n pass_p output_n output_p} {
+        lappend names [pantile::switch_driver_name [driver_params $role {w 0.845}]]
+    }
+    foreach stage {inverter pass output} {
+        lappend names [pantile::switch_driver_name [driver_params ${stage}_n {l 0.18} ${stage}_p {l 0.18}]]
+    }
+    lappend names [pantile::switch_driver_name [driver_params inverter_n {l 0.18} inverter_p {l 0.18} \
+        pass_n {l 0.18} pass_p {l 0.18} output_n {l 0.18} output_p {l 0.18}]]
+    expect_equal [llength [lsort -unique $names]] [llength $names]
+}
+case driver_stage_length_in_name {
+    expect_equal [pantile::switch_driver_name [driver_params pass_n {l 0.18} pass_p {l 0.18}]] \
+        switch_driver_in0p42l0p15_ip0p84l0p15_pn0p42l0p18_pp0p84l0p18_on0p42l0p15_op2p4l0p15
+}
+case driver_wrapper_name {
+    expect_equal [pantile::wrapper_name $sized_driver] ${sized_driver}_wrap
+}
+case driver_pmos_in_nmos_role {
+    refused {pantile::switch_driver [driver_params inverter_n {device pfet_01v8}]} \
+        "switch_driver inverter_n takes nfet_01v8, not 'pfet_01v8'"
+}
+case driver_unknown_device {
+    refused {pantile::switch_driver [driver_params output_p {device pfet_nokit}]} \
+        "switch_driver output_p takes pfet_01v8, not 'pfet_nokit'"
+}
+case driver_missing_role {
+    refused {pantile::switch_driver [dict remove [driver_params] pass_p]} "switch_driver needs parameter 'pass_p'"
+}
+case driver_unknown_role {
+    refused {pantile::switch_driver [dict merge [driver_params] {buffer_n {device nfet_01v8 w 0.42 l 0.15 fingers 1}}]} \
+        "switch_driver has no parameter 'buffer_n'"
+}
+case driver_missing_length {
+    refused {pantile::switch_driver [dict replace [driver_params] output_n {device nfet_01v8 w 0.42 fingers 1}]} \
+        "switch_driver output_n needs parameter 'l'"
+}
+case driver_garbled_role {
+    refused {pantile::switch_driver [dict replace [driver_params] output_p {device pfet_01v8 w}]} \
+        "switch_driver output_p 'device pfet_01v8 w' must be {device w l fingers}"
+}
+case driver_garbled_width {
+    refused {pantile::switch_driver [driver_params pass_p {w 0,84}]} "must be numbers"
+}
+case driver_l_under_floor {
+    refused {pantile::switch_driver [driver_params output_n {l 0.145} output_p {l 0.145}]} \
+        "l = 0.145 um is under the 0.15 um floor of nfet_01v8"
+}
+case driver_width_under_floor {
+    refused {pantile::switch_driver [driver_params pass_n {w 0.415}]} "finger width 0.415 um"
+}
+case driver_two_fingers {
+    refused {pantile::switch_driver [driver_params output_p {fingers 2}]} "output_p has 2 fingers"
+}
+case driver_stage_lengths_differ {
+    refused {pantile::switch_driver [driver_params inverter_n {l 0.18}]} \
+        "inverter_n and inverter_p lengths 0.18 and 0.15 um differ"
+}
+case driver_stage_lengths_differ_other_way {
+    refused {pantile::switch_driver [driver_params inverter_p {l 0.18}]} \
+        "inverter_n and inverter_p lengths 0.15 and 0.18 um differ"
+}
+
+# The driver's outline, rails and outputs as the block assembler uses them
+proc driver_size {ports} {
+    lassign [dict get $ports dvss] - - width
+    lassign [dict get $ports dvdd] - bottom
+    return [list $width [expr {$bottom + 0.24}]]
+}
+case driver_outline {
+    lassign [pantile::switch_driver [driver_params]] cell ports
+    lassign [driver_size $ports] width height
+    if {$width > 7.0 || $height > 7.0} {
+        error "driver is $width um by $height um, over 7 um"
+    }
+    expect_equal [dict get $ports dvss] [list 0.000 -0.240 $width 0.240]
+    expect_equal [dict get $ports dvdd] [list 0.000 [format %.3f [expr {$height - 0.24}]] $width \
+        [format %.3f [expr {$height + 0.24}]]]
+}
+case driver_outputs_reach_down {
+    lassign [pantile::switch_driver [driver_params]] cell ports
+    lassign [dict get $ports q] q_left q_bottom q_right
+    lassign [dict get $ports qb] qb_left qb_bottom qb_right
+    if {$q_bottom > 0 || $qb_bottom > 0} {
+        error "q starts at $q_bottom um and qb at $qb_bottom um, above y = 0"
+    }
+    if {$q_right - $q_left < 0.3 - 1e-9 || $qb_right - $qb_left < 0.3 - 1e-9} {
+        error "q or qb is under 0.3 um wide"
+    }
+    if {$qb_left - $q_right < 1.0} {
+        error "q and qb are [expr {$qb_left - $q_right}] um apart"
+    }
+}
+case driver_input_reached_from_above {
+    lassign [pantile::switch_driver [driver_params]] cell ports
+    lassign [dict get $ports t] t_left - t_right t_top
+    lassign [dict get $ports dvdd] - - - rail_top
+    lassign [dict get $ports q] - - q_right
+    lassign [dict get $ports qb] qb_left
+    expect_equal $t_top $rail_top
+    if {$t_left < $q_right || $t_right > $qb_left} {
+        error "t at $t_left to $t_right um is not between q and qb"
+    }
+}
+case driver_edges_clear {
+    lassign [pantile::switch_driver [driver_params]] cell ports
+    lassign [driver_size $ports] width height
+    pantile::open_cell $cell
+    select top cell
+    expand
+    set found {}
+    foreach band [list {0 0.245 0.3} [list [expr {$width - 0.3}] 0.245 $width]] {
+        lassign $band left bottom right
+        pantile::set_box [list $left $bottom $right [expr {$height - 0.245}]]
+        select area *,-nwell
+        lappend found {*}[lindex [what -list] 0]
+        select clear
+    }
+    expect_equal $found {}
+}
+case driver_drc_alone_and_abutting {
+    lassign [pantile::switch_driver [driver_params]] cell ports
+    lassign [driver_size $ports] width
+    pantile::open_cell $cell
+    select top cell
+    drc catchup
+    expect_equal [drc listall why] {}
+    pantile::open_cell driver_abutting
+    pantile::place $cell 0 0
+    pantile::place $cell $width 0
+    select top cell
+    drc catchup
+    expect_equal [drc listall why] {}
+}
+case driver_redrawn_as_is {
+    lassign [pantile::switch_driver [driver_params]] cell ports
+    set before [cells]
+    expect_equal [pantile::switch_driver [driver_params]] [list $cell $ports]
+    expect_equal [cells] $before
+}
+case driver_leaves_no_scratch {
+    pantile::switch_driver [driver_params output_p {w 2.0}]
+    expect_equal [pantile::cell_exists pantile_scratch] 0
+}
+# The rows follow the widest NMOS and the widest PMOS, whichever role it is
+case driver_widest_nmos_either_role {
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params inverter_n {w 1.0}]] 1]] - first
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params output_n {w 1.0}]] 1]] - second
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params]] 1]] - sized
+    expect_equal $first $second
+    expect_near [expr {$first - $sized}] 0.58 1e-6
+}
+case driver_widest_pmos_either_role {
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params pass_p {w 3.0}]] 1]] - first
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params output_p {w 3.0}]] 1]] - second
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params]] 1]] - sized
+    expect_equal $first $second
+    expect_near [expr {$first - $sized}] 0.6 1e-6
+}
+
 # a drawn cell labels every port of its kind on metal
 # After a load of a cell already in memory, port finds nothing until the cell is made the edit cell
 proc missing_ports {cell names} {
@@ -463,6 +641,10 @@ case coupling_ports {
     lassign [pantile::route_coupling {layer metal2 length 20 width 0.3 space 0.3 shield_width 0.52 shielded 1
         gap 1.12 aggressor_width 0.3}] cell
     expect_equal [missing_ports $cell {sig shield side cross vsub}] {}
+}
+case switch_driver_ports {
+    lassign [pantile::switch_driver [driver_params]] cell
+    expect_equal [missing_ports $cell [dict get $pantile::ports switch_driver]] {}
 }
 case missing_port_is_seen {
     expect_equal [missing_ports current_cell_n_w0p84_l0p35_f2_clvt_wc0p42_lc0p35_fc1_wrap {d nowhere}] nowhere

@@ -58,6 +58,30 @@ proc write_cell {kind cell values wrapped} {
     return [file join $sch_dir $wrapper.sch]
 }
 
+# Template values of one kit device, {device w l fingers}, for the role's placeholders
+proc device_values {role entry} {
+    return [dict create ${role}_device [dict get $entry device] ${role}_w [number [dict get $entry w]] \
+        ${role}_l [number [dict get $entry l]] ${role}_fingers [dict get $entry fingers]]
+}
+
+# The driver's rings add no port, so its wrapper only places the cell
+proc write_driver_wrapper {cell} {
+    global sch_dir sch_header
+    set text $sch_header
+    append text "C {[file join $sch_dir $cell].sym} 200 0 0 0 {name=x1}\n"
+    foreach {port x y flip} {t 110 0 0 q 290 -20 1 qb 290 20 1 dvdd 200 -70 1 dvss 200 70 1} {
+        append text "C {lab_pin.sym} $x $y 0 $flip {name=l_$port sig_type=std_logic lab=$port}\n"
+    }
+    set y -80
+    foreach {port direction} {t ipin q opin qb opin dvdd iopin dvss iopin} {
+        append text "C {$direction.sym} -40 $y 0 0 {name=p_$port lab=$port}\n"
+        incr y 30
+    }
+    set path [file join $sch_dir [pantile::wrapper_name $cell].sch]
+    write_text $path $text
+    return $path
+}
+
 # The deep n-well wrapper is the plain one with the body on avss, and the n-well ring and substrate
 # as pins of their own that no device touches
 proc write_dnwell_wrapper {kind cell ports} {
@@ -299,7 +323,8 @@ set patterns {current_cell_* switch_pair_* unit_array_* ptap_ring_* nwell_ring_*
 # With the argument subdac, only the sub-DAC and the cells that it places
 if {$argv eq "subdac"} {
     set sweep [dict create current_cell {} switch_pair [list [pantile::sized_switch_pair]] \
-        shielded_route {} route_coupling {} unit_array [list [pantile::compacted_unit_array]] deep_nwell {}]
+        shielded_route {} route_coupling {} unit_array [list [pantile::compacted_unit_array]] deep_nwell {} \
+        switch_driver [list [pantile::sized_switch_driver]]]
     set patterns {switch_driver* subdac*}
 } elseif {$argv ne ""} {
     puts stderr "usage: tclsh xschem/export.tcl ?subdac?"
@@ -389,12 +414,21 @@ foreach {kind params} [dict get $sweep deep_nwell] {
     }
 }
 
-# The sub-DAC last, since its core places the sized pair and array
-proc device_values {role entry} {
-    return [dict create ${role}_device [dict get $entry device] ${role}_w [number [dict get $entry w]] \
-        ${role}_l [number [dict get $entry l]] ${role}_fingers [dict get $entry fingers]]
+# Swept drivers, each named like its cell; the sub-DAC's own switch_driver comes with the sub-DAC
+foreach params [dict get $sweep switch_driver] {
+    export_variant {
+        set cell [pantile::switch_driver_name $params]
+        set ports [dict get $pantile::ports switch_driver]
+        set values {}
+        dict for {role entry} $params {
+            set values [dict merge $values [device_values $role $entry]]
+        }
+        export_netlist [write_cell switch_driver $cell $values 0] $cell $ports [list $cell]
+        export_wrapped [write_driver_wrapper $cell] $cell $ports
+    }
 }
 
+# The sub-DAC last, since its core places the sized pair and array
 export_variant {
     set values [dict create \
         switch_pair [file join $sch_dir [pantile::switch_pair_name [pantile::sized_switch_pair]]] \

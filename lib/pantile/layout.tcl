@@ -227,6 +227,18 @@ proc pantile::device_reach {l fingers} {
     return [expr {$fingers * $pitch / 2.0 + [dict get $rules contact_size] / 2.0 + [dict get $rules diff_surround]}]
 }
 
+# Lowest edge of a layer's paint in a cell, in um
+proc pantile::layer_bottom {cell layer} {
+    open_cell $cell
+    select top cell
+    set_box [sky130::getbox]
+    select area $layer
+    box values {*}[lmap value [select bbox] {string cat $value i}]
+    set bottom [lindex [sky130::getbox] 1]
+    select clear
+    return [grid_round $bottom]
+}
+
 proc pantile::write_gds {cell folder} {
     open_cell $cell
     file mkdir $folder

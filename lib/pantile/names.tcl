@@ -2,7 +2,7 @@
 
 namespace eval pantile {
     variable devices {nfet_01v8_lvt nfet_03v3_nvt pfet_01v8_lvt}
-    variable min_l {nfet_01v8_lvt 0.35 nfet_03v3_nvt 0.5 pfet_01v8_lvt 0.35}
+    variable min_l {nfet_01v8_lvt 0.35 nfet_03v3_nvt 0.5 pfet_01v8_lvt 0.35 nfet_01v8 0.15 pfet_01v8 0.15}
     variable polarity_devices {n {nfet_01v8_lvt nfet_03v3_nvt} p {pfet_01v8_lvt}}
     variable min_finger_w 0.42
     variable grid 0.005
@@ -34,7 +34,7 @@ proc pantile::token {value} {
 }
 
 proc pantile::device_token {device} {
-    return [dict get {nfet_01v8_lvt lvt nfet_03v3_nvt nvt pfet_01v8_lvt plvt} $device]
+    return [dict get {nfet_01v8_lvt lvt nfet_03v3_nvt nvt pfet_01v8_lvt plvt nfet_01v8 nfet pfet_01v8 pfet} $device]
 }
 
 proc pantile::on_grid {value} {
@@ -43,13 +43,17 @@ proc pantile::on_grid {value} {
     return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
-# Stops with a message on a device the kit has no model for or that we do not use
-proc pantile::check_device {what device w l fingers} {
+# Stops with a message on a device the kit has no model for or that we do not use. A generator
+# with devices of its own passes them as known.
+proc pantile::check_device {what device w l fingers {known {}}} {
     variable devices
     variable min_l
     variable min_finger_w
-    if {$device ni $devices} {
-        error "pantile: $what device '$device' is unknown (use one of: $devices)"
+    if {![llength $known]} {
+        set known $devices
+    }
+    if {$device ni $known} {
+        error "pantile: $what device '$device' is unknown (use one of: $known)"
     }
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "pantile: $what fingers '$fingers' must be a whole number of at least 1"
@@ -126,6 +130,62 @@ proc pantile::switch_pair_name {params} {
     lassign [dummy_size $params] dummy_w dummy_fingers
     check_device "switch_pair dummy" $device $dummy_w $l $dummy_fingers
     return "switch_pair_[device_token $device]_w[token $w]_l[token $l]_f${fingers}"
+}
+
+namespace eval pantile {
+    # Switch driver roles in name order: the device each takes and its code in the name
+    variable driver_roles {
+        inverter_n {nfet_01v8 in}
+        inverter_p {pfet_01v8 ip}
+        pass_n     {nfet_01v8 pn}
+        pass_p     {pfet_01v8 pp}
+        output_n   {nfet_01v8 on}
+        output_p   {pfet_01v8 op}
+    }
+}
+
+# Every role appears in the name with its width. One length closes the name when all six roles
+# share it; otherwise each role carries its own. The layout draws every device as one finger and
+# gives the two devices of a stage one set of columns, so they must share a length.
+proc pantile::switch_driver_name {params} {
+    variable driver_roles
+    if {[catch {dict size $params}]} {
+        error "pantile: switch_driver parameters '$params' must be a dict of roles"
+    }
+    require $params [dict keys $driver_roles] switch_driver
+    set widths {}
+    set lengths {}
+    dict for {role spec} $driver_roles {
+        lassign $spec model code
+        set entry [dict get $params $role]
+        if {[catch {dict size $entry}]} {
+            error "pantile: switch_driver $role '$entry' must be {device w l fingers}"
+        }
+        require $entry {device w l fingers} "switch_driver $role"
+        dict with entry {}
+        if {$device ne $model} {
+            error "pantile: switch_driver $role takes $model, not '$device'"
+        }
+        check_device "switch_driver $role" $device $w $l $fingers [list $model]
+        if {$fingers != 1} {
+            error "pantile: switch_driver $role has $fingers fingers, and the driver draws one finger a device"
+        }
+        lappend widths $code[token $w]
+        dict set lengths $role $l
+    }
+    foreach {n_role p_role} {inverter_n inverter_p pass_n pass_p output_n output_p} {
+        set n_l [dict get $lengths $n_role]
+        set p_l [dict get $lengths $p_role]
+        if {abs($n_l - $p_l) > 1e-9} {
+            error "pantile: switch_driver $n_role and $p_role lengths $n_l and $p_l um differ, and a stage's two devices share one length"
+        }
+    }
+    set tokens [lsort -unique [lmap l [dict values $lengths] {token $l}]]
+    if {[llength $tokens] == 1} {
+        return "switch_driver_[join $widths _]_l[lindex $tokens 0]"
+    }
+    set parts [lmap width $widths l [dict values $lengths] {string cat $width l [token $l]}]
+    return "switch_driver_[join $parts _]"
 }
 
 # Teeth {count first pitch height length} are tap strips out from the ring's left side into its box,

@@ -19,6 +19,14 @@ proc pantile::sized_switch_pair {} {
         w [dict get $switch w] l [dict get $switch l] fingers [dict get $switch fingers]]
 }
 
+proc pantile::sized_switch_driver {} {
+    set params [dict create]
+    foreach role {inverter_n inverter_p pass_n pass_p output_n output_p} {
+        dict set params $role [dict get $::sizes driver_$role]
+    }
+    return $params
+}
+
 # The sub-DAC's array: the reference and seven units, each the sized source device split in four
 # segments, one segment of every group in each row
 proc pantile::sized_unit_array {} {
@@ -92,6 +100,11 @@ proc pantile::sweep {} {
     set coupling {layer metal2 length 50 width 0.3 space 0.3 shield_width 0.52 gap 1.12 aggressor_width 0.3}
     set couplings [list [dict merge $coupling {shielded 1}] [dict merge $coupling {shielded 0}]]
 
+    # The sized driver and the 2.0 um pull-up it had before, which also crosses high
+    set sized_driver [pantile::sized_switch_driver]
+    set drivers [list $sized_driver \
+        [dict merge $sized_driver {output_p {device pfet_01v8 w 2.0 l 0.15 fingers 1}}]]
+
     # NMOS cells wrapped in a deep n-well, {generator params} each
     set deep [list switch_pair $sized_pair current_cell $sized_cell unit_array [pantile::sized_unit_array]]
 
@@ -105,5 +118,5 @@ proc pantile::sweep {} {
     }
     return [dict create current_cell $cells current_cell_ring $cell_rings \
         switch_pair $pairs switch_pair_ring $pair_rings unit_array $arrays unit_array_ring $array_rings \
-        deep_nwell $deep shielded_route $routes route_coupling $couplings]
+        deep_nwell $deep shielded_route $routes route_coupling $couplings switch_driver $drivers]
 }
