@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = primitives subdac ota
 
-.PHONY: all views layouts layout-check core-layout-check pictures netlists subdac-netlist sizing slice-figures crossings signoff test clean
+.PHONY: all views layouts layout-check core-layout-check block-layout-check pictures netlists subdac-netlist sizing slice-figures crossings signoff test clean
 
 all: views signoff
 
@@ -30,9 +30,15 @@ core-layout-check:
 	$(PYTHON_EXE) checks/layout_check.py build/gds/subdac_core.gds
 	$(PYTHON_EXE) checks/layout_check.py --centroid build/gds/subdac_core.gds
 
+# The whole sub-DAC's rings, deep n-well, latch-up distances and array centroid, from its own GDS alone
+block-layout-check:
+	$(PYTHON_EXE) checks/layout_check.py build/gds/subdac.gds
+	$(PYTHON_EXE) checks/layout_check.py --centroid build/gds/subdac.gds
+
 # Layout pictures in the reports, drawn from the built GDS with the kit's layer properties
 pictures:
 	$(PYTHON_EXE) doc/draw_layout.py build/gds/subdac_core.gds doc/reports/subdac-core.png --width 1400
+	$(PYTHON_EXE) doc/draw_layout.py build/gds/subdac.gds doc/reports/subdac.png --width 1400
 
 subdac-netlist:
 	tclsh xschem/export.tcl subdac

@@ -87,8 +87,12 @@ foreach params [dict get $sweep switch_driver] {
 
 # Blocks, from the swept cells above
 source [file join $root blocks subdac core.tcl]
+source [file join $root blocks subdac subdac.tcl]
 build {
     puts "wrote [pantile::write_gds [pantile::subdac_core] $gds_dir]"
+}
+build {
+    puts "wrote [pantile::write_gds [pantile::subdac] $gds_dir]"
 }
 
 if {$failures} {

@@ -26,12 +26,14 @@ while code < 8
 end
 
 let outp_current = -i(vp) * 1e6
-let step = 1
-while step < 8
-  let this = outp_current[step] - outp_current[step - 1]
+let units = outp_current[1,7] - outp_current[0,6]
+let step = 0
+while step < 7
+  let this = units[step]
   echo "unit_current_ua = $&this"
   let step = step + 1
 end
+.include ../primitives/spread.ctl
 
 * every unit at outp, which sits at the low end of its range
 alter vcode dc = 7

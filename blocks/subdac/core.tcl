@@ -57,8 +57,10 @@ proc pantile::core::strip {x y1 y2} {
 }
 
 proc pantile::core::label {text layer rect} {
+    variable shapes
     pantile::paint_rect $layer $rect
     pantile::label_rect $text $layer $rect [expr {[lsearch -exact [dict get $pantile::ports subdac_core] $text] + 1}]
+    dict set shapes $text [list $layer $rect]
 }
 
 proc pantile::subdac_core {} {
@@ -69,6 +71,7 @@ proc pantile::subdac_core {} {
     if {[cell_exists $cell]} {
         return $cell
     }
+    set core::shapes [dict create]
 
     # Pieces drawn in cells of their own
     set array_params [compacted_unit_array]
@@ -382,5 +385,6 @@ proc pantile::subdac_core {} {
     foreach net {avdd avss vsub} {
         core::label $net metal1 [dict get $enclosure_ports $net]
     }
+    record $cell subdac_core $core::shapes
     return $cell
 }

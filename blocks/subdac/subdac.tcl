@@ -1,0 +1,393 @@
+# Sub-DAC block: the analog core in its deep n-well, and above it one row of decoder cells and
+# switch drivers on dvdd and dvss, tied by an n-tap ring inside the block's outer p-tap ring
+
+namespace eval pantile::block {
+    variable kit sky130_fd_sc_hd
+    # Line, kit cell, inputs {pin net ...} and output pin of each decoder gate
+    variable decoder {
+        t0 nand3_1 {A b2n B b1n C b0n} Y
+        t1 nand2_1 {A b2n B b1n} Y
+        t2 o21ai_1 {A1 b1n A2 b0n B1 b2n} Y
+        t3 buf_1 {A b2} X
+        t4 o21a_1 {A1 b1 A2 b0 B1 b2} X
+        t5 and2_1 {A b2 B b1} X
+        t6 and3_1 {A b2 B b1 C b0} X
+    }
+    variable inverter inv_4
+    variable tap tapvpwrvgnd_1
+    # Contact point on each pin in the cell's own um, clear of the cell's other pins and rails
+    variable access {
+        inv_4 {A {0.30 1.20} Y {1.57 2.05}}
+        nand3_1 {A {1.60 1.16} B {1.05 1.05} C {0.22 1.03} Y {1.58 2.05}}
+        nand2_1 {A {1.10 1.20} B {0.26 1.19} Y {0.70 2.05}}
+        o21ai_1 {A1 {0.28 1.16} A2 {0.80 1.16} B1 {1.63 1.475} Y {1.13 2.10}}
+        buf_1 {A {0.275 1.17} X {1.205 2.00}}
+        o21a_1 {A1 {2.51 1.175} A2 {1.87 1.185} B1 {1.30 1.19} X {0.225 2.05}}
+        and2_1 {A {0.27 1.20} B {1.165 1.20} X {2.00 2.10}}
+        and3_1 {A {0.36 0.83} B {0.95 2.21} C {1.39 1.00} X {2.08 2.00}}
+    }
+    # Metal3 tracks of the decoder's inputs over the row, bottom up
+    variable tracks {b2 b1 b0 b2n b1n b0n}
+    variable track_pitch 0.7
+    variable track_width 0.3
+    variable cell_gap 0.6
+    variable outer_width 1.0
+    # The decoder's n-well against the core's deep n-well, at a different potential
+    variable dnwell_space 4.5
+}
+
+proc pantile::block::grid {value} {
+    return [pantile::grid_round $value]
+}
+
+proc pantile::block::rect {layer x1 y1 x2 y2} {
+    pantile::paint_rect $layer [lmap value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {grid $value}]
+}
+
+proc pantile::block::wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Size and li pin rectangles of the kit's cells, from the kit's LEF
+proc pantile::block::kit_cells {} {
+    variable kit
+    variable kit_lef
+    if {[info exists kit_lef]} {
+        return $kit_lef
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref $kit lef $kit.lef]
+    set handle [open $path]
+    set kit_lef [dict create]
+    set macro ""
+    set pin ""
+    set layer ""
+    while {[gets $handle line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            MACRO {
+                set macro [string range [lindex $words 1] [string length ${kit}__] end]
+                set pin ""
+            }
+            SIZE {
+                dict set kit_lef $macro size [list [lindex $words 1] [lindex $words 3]]
+            }
+            PIN {
+                set pin [lindex $words 1]
+            }
+            OBS {
+                set pin ""
+            }
+            LAYER {
+                set layer [lindex $words 1]
+            }
+            RECT {
+                if {$pin ne "" && $layer eq "li1"} {
+                    set pins {}
+                    if {[dict exists $kit_lef $macro pins]} {
+                        set pins [dict get $kit_lef $macro pins]
+                    }
+                    dict set kit_lef $macro pins [concat $pins [list $pin [lrange $words 1 4]]]
+                }
+            }
+        }
+    }
+    close $handle
+    return $kit_lef
+}
+
+proc pantile::block::kit_width {cell} {
+    set cells [kit_cells]
+    if {![dict exists $cells $cell size]} {
+        error "pantile: no cell ${pantile::block::kit}__$cell in the kit's LEF"
+    }
+    return [lindex [dict get $cells $cell size] 0]
+}
+
+# Contact point of a pin; an mcon there must lie wholly on one of the pin's li rectangles
+proc pantile::block::pin_point {cell pin} {
+    variable access
+    if {![dict exists $access $cell $pin]} {
+        error "pantile: no contact point for pin $pin of $cell"
+    }
+    lassign [dict get $access $cell $pin] x y
+    set half [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
+    foreach {name rect} [dict get [kit_cells] $cell pins] {
+        lassign $rect x1 y1 x2 y2
+        if {$name eq $pin && $x - $half >= $x1 - 1e-9 && $x + $half <= $x2 + 1e-9
+                && $y - $half >= $y1 - 1e-9 && $y + $half <= $y2 + 1e-9} {
+            return [list $x $y]
+        }
+    }
+    error "pantile: the contact point ($x, $y) is off every li rectangle of pin $pin of $cell"
+}
+
+# mcon with its metal1, at a point
+proc pantile::block::mcon_at {x y} {
+    set half [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
+    rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal1 [expr {$x - $half - 0.06}] [expr {$y - $half - 0.03}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.03}]
+}
+
+proc pantile::block::via1_at {x y} {
+    pantile::via1_at $x $y $pantile::via1_size
+}
+
+proc pantile::block::via2_at {x y} {
+    pantile::set_box [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+# A rect of a cell mirrored about the middle of its width
+proc pantile::block::mirror {rect width} {
+    lassign $rect x1 y1 x2 y2
+    return [list [grid [expr {$width - $x2}]] $y1 [grid [expr {$width - $x1}]] $y2]
+}
+
+# A cell flipped left to right, its outline from x to x plus width; the child's origin lands on
+# the parent's point after the flip
+proc pantile::block::place_mirrored {cell x y width} {
+    pantile::set_box {0 0 0 0}
+    getcell $cell h child 0 0 parent [grid [expr {$x + $width}]]um [grid $y]um
+    select clear
+}
+
+proc pantile::block::label {text layer rect} {
+    variable shapes
+    rect $layer {*}$rect
+    pantile::label_rect $text $layer $rect [expr {[lsearch -exact [dict get $pantile::ports subdac] $text] + 1}]
+    dict set shapes $text [list $layer $rect]
+}
+
+# Cells of the row west to east, each {name cell x inputs output_pin output_net}: each gate sits
+# left of its driver with a kit tap cell against its west side, which ties the substrate beside
+# the row's NMOS within the kit's latch-up distance, and the inverters sit left of the first gate
+proc pantile::block::row_cells {driver_xs driver_width} {
+    variable decoder
+    variable inverter
+    variable tap
+    variable cell_gap
+    set tap_width [kit_width $tap]
+    set cells {}
+    set previous_right ""
+    foreach {line gate inputs output} $decoder driver_x $driver_xs {
+        set x [grid [expr {$driver_x - $cell_gap - [kit_width $gate]}]]
+        set tap_x [grid [expr {$x - $tap_width}]]
+        if {$previous_right ne "" && $tap_x < $previous_right + $cell_gap - 1e-9} {
+            error "pantile: the $gate of line $line overlaps the driver on its left"
+        }
+        lappend cells [list tap_$line $tap $tap_x {} {} {}] [list decode_$line $gate $x $inputs $output $line]
+        set previous_right [expr {$driver_x + $driver_width}]
+    }
+    set x [lindex $cells 0 2]
+    set width [kit_width $inverter]
+    foreach bit {0 1 2} {
+        set x [grid [expr {$x - $cell_gap - $width}]]
+        set cells [linsert $cells 0 [list invert$bit $inverter $x [list A b$bit] Y b${bit}n]]
+    }
+    set cells [linsert $cells 0 [list tap_inverters $tap [grid [expr {$x - $tap_width}]] {} {} {}]]
+    return $cells
+}
+
+proc pantile::subdac {} {
+    namespace upvar block kit kit tracks tracks track_pitch track_pitch track_width track_width \
+        cell_gap cell_gap outer_width outer_width dnwell_space dnwell_space
+    set cell subdac
+    if {[cell_exists $cell]} {
+        return $cell
+    }
+    set block::shapes [dict create]
+
+    # Pieces
+    set core [subdac_core]
+    set core_shapes [recorded $core]
+    open_cell $core
+    lassign [cell_bbox] core_x1 core_y1 core_x2 core_y2
+    lassign [switch_driver [sized_switch_driver]] driver driver_ports
+    open_cell $driver
+    lassign [cell_bbox] driver_x1 driver_y1 driver_x2 driver_y2
+    set driver_width [expr {$driver_x2 - $driver_x1}]
+    set row_height [lindex [dict get $driver_ports dvdd] 3]
+    set row_height [grid_round [expr {$row_height - 0.24}]]
+    set driver_well [layer_bottom $driver nwell]
+    addpath [file join $::env(PDK_ROOT) sky130A libs.ref $kit mag]
+
+    # Row height from the driver, row base clear of the deep n-well by the well spacing below
+    # the n-tap ring's band
+    set steps [deep_nwell_steps $core::ring_width]
+    set dnwell_top [expr {$core_y2 - [dict get $steps substrate_out] + [dict get $steps dnwell_out]}]
+    set row_y [block::grid [expr {ceil(($dnwell_top + $dnwell_space + [row_ring_reach]) / 0.005) * 0.005}]]
+
+    open_cell $cell
+    place $core 0 0
+
+    # Drivers over their pairs, mirrored so that qb is on the west as on the pair: each q strip
+    # straight above the pair's q pin
+    set driver_ports [dict map {port rect} $driver_ports {block::mirror $rect $driver_width}]
+    set q_offset [expr {([lindex [dict get $driver_ports q] 0] + [lindex [dict get $driver_ports q] 2]) / 2.0}]
+    set driver_xs {}
+    for {set unit 0} {$unit < 7} {incr unit} {
+        lassign [lindex [dict get $core_shapes q$unit] 1] x1 y1 x2 y2
+        set x [block::grid [expr {($x1 + $x2) / 2.0 - $q_offset}]]
+        lappend driver_xs $x
+        block::place_mirrored $driver $x $row_y $driver_width
+    }
+    set cells [block::row_cells $driver_xs $driver_width]
+    set row_x1 [lindex $cells 0 2]
+    set row_x2 [expr {[lindex $driver_xs end] + $driver_width}]
+
+    # Kit cells, and metal1 from each one's VPWR rail up to the row's dvdd rail
+    set kit_spans {}
+    foreach entry $cells {
+        lassign $entry name gate x
+        place ${kit}__$gate $x $row_y
+        set width [block::kit_width $gate]
+        lappend kit_spans $x [expr {$x + $width}]
+        block::rect metal1 $x [expr {$row_y + 2.48}] [expr {$x + $width}] [expr {$row_y + $row_height + 0.24}]
+    }
+
+    # Rails across the whole row, gaps included, dvss on past both ends to its vias
+    block::rect metal1 [expr {$row_x1 - 0.6}] [expr {$row_y - 0.24}] [expr {$row_x2 + 0.6}] [expr {$row_y + 0.24}]
+    block::rect metal1 $row_x1 [expr {$row_y + $row_height - 0.24}] $row_x2 [expr {$row_y + $row_height + 0.24}]
+
+    # N-well over the kit cells up to the row's top, across the gaps between neighbouring kit
+    # cells, and over the drivers from their own well, which keeps clear of their NMOS
+    set well_top [expr {$row_y + $row_height + 0.19}]
+    set kit_well [expr {$row_y + 1.305}]
+    set previous ""
+    foreach {x1 x2} $kit_spans {
+        set from [expr {$previous ne "" && $x1 - $previous < 2 * $cell_gap + 1e-9 ? $previous : $x1}]
+        block::rect nwell [expr {$from - 0.19}] $kit_well [expr {$x2 + 0.19}] $well_top
+        set previous $x2
+    }
+    set well_low [expr {$row_y + max(1.305, $driver_well)}]
+    block::rect nwell $row_x1 $well_low $row_x2 $well_top
+
+    # Decoder inputs: up on metal2 to their metal3 tracks over the row
+    set track_y0 [expr {$row_y + 3.0}]
+    set track_ys [dict create]
+    set track_spans [dict create]
+    foreach net $tracks index [lsort -integer [lmap net $tracks {lsearch $tracks $net}]] {
+        dict set track_ys $net [block::grid [expr {$track_y0 + $index * $track_pitch}]]
+    }
+    foreach entry $cells {
+        lassign $entry name gate x inputs output output_net
+        if {$output eq ""} {
+            continue
+        }
+        foreach {pin net} $inputs {
+            lassign [block::pin_point $gate $pin] px py
+            set px [expr {$x + $px}]
+            set py [expr {$row_y + $py}]
+            set ty [dict get $track_ys $net]
+            block::mcon_at $px $py
+            block::via1_at $px $py
+            block::wire metal2 0.2 $px $py $px $ty
+            block::via2_at $px $ty
+            dict lappend track_spans $net $px
+        }
+        lassign [block::pin_point $gate $output] px py
+        set px [expr {$x + $px}]
+        set py [expr {$row_y + $py}]
+        block::mcon_at $px $py
+        if {[string match b*n $output_net]} {
+            set ty [dict get $track_ys $output_net]
+            block::via1_at $px $py
+            block::wire metal2 0.2 $px $py $px $ty
+            block::via2_at $px $ty
+            dict lappend track_spans $output_net $px
+        } else {
+            # Gate output east on metal1 into the gap, up on metal2 over the driver's q and
+            # across onto its t
+            set unit [string range $output_net 1 end]
+            set width [block::kit_width $gate]
+            set gap_x [expr {$x + $width + $cell_gap / 2.0}]
+            block::wire metal1 0.23 $px $py $gap_x $py
+            block::via1_at $gap_x $py
+            lassign [dict get $driver_ports t] tx1 ty1 tx2 ty2
+            set tx [expr {[lindex $driver_xs $unit] + ($tx1 + $tx2) / 2.0}]
+            set q_top [lindex [dict get $driver_ports q] 3]
+            set ty [expr {$row_y + $q_top + 0.6}]
+            block::wire metal2 0.26 $gap_x $py $gap_x $ty
+            block::wire metal2 0.26 $gap_x $ty $tx $ty
+        }
+    }
+
+    # Tracks, the three bits out to the west edge later
+    set track_x1 [expr {$row_x1 - 2.0}]
+    dict for {net y} $track_ys {
+        set xs [lsort -real [dict get $track_spans $net]]
+        set west [expr {[string match b?n $net] ? [lindex $xs 0] : $track_x1}]
+        block::wire metal3 $track_width $west $y [lindex $xs end] $y
+    }
+
+    # Gate lines down to the core, qb jogging over to its pin
+    set jog_y [expr {$core_y2 + 1.0}]
+    for {set unit 0} {$unit < 7} {incr unit} {
+        set driver_x [lindex $driver_xs $unit]
+        foreach pin {q qb} {
+            lassign [dict get $driver_ports $pin] sx1 sy1 sx2 sy2
+            set from_x [expr {$driver_x + ($sx1 + $sx2) / 2.0}]
+            set from_y [expr {$row_y + $sy1 + 0.14}]
+            lassign [lindex [dict get $core_shapes $pin$unit] 1] px1 py1 px2 py2
+            set to_x [expr {($px1 + $px2) / 2.0}]
+            set to_y [expr {$py2 - 0.14}]
+            block::wire metal2 0.28 $from_x $from_y $from_x $jog_y
+            block::wire metal2 0.28 $from_x $jog_y $to_x $jog_y
+            block::wire metal2 0.28 $to_x $jog_y $to_x $to_y
+        }
+    }
+
+    # N-tap ring on dvdd round the row
+    lassign [row_ring $row_x1 $row_x2 $row_y $row_height $kit_well [expr {$row_y + $driver_well}]] \
+        ntap_outer ntap_port
+
+    # Outer p-tap ring on dvss round the core and the row
+    set outer_box [grow_rect [union_rect [list [list $core_x1 $core_y1 $core_x2 $core_y2] $ntap_outer]] 0.6]
+    lassign [ptap_ring [dict create box $outer_box width $outer_width net dvss]] outer_ring outer_ports
+    open_cell $cell
+    place $outer_ring [lindex $outer_box 0] [lindex $outer_box 1]
+    lassign $outer_box box_x1 box_y1 box_x2 box_y2
+    set edge_x1 [expr {$box_x1 - $outer_width}]
+    set edge_x2 [expr {$box_x2 + $outer_width}]
+    set side_x1 [expr {$box_x1 - $outer_width / 2.0}]
+    set side_x2 [expr {$box_x2 + $outer_width / 2.0}]
+
+    # The core's substrate ring joins the outer ring on both sides
+    foreach y [list [expr {$core_y1 + 5.0}] [expr {$core_y2 - 5.0}]] {
+        block::rect metal1 $side_x1 [expr {$y - 0.25}] [expr {$core_x1 + 0.5}] [expr {$y + 0.25}]
+        block::rect metal1 [expr {$core_x2 - 0.5}] [expr {$y - 0.25}] $side_x2 [expr {$y + 0.25}]
+    }
+
+    # The row's dvss rail out over the n-tap ring on metal2, at both ends
+    foreach {from to} [list [expr {$row_x1 - 0.4}] $side_x1 [expr {$row_x2 + 0.4}] $side_x2] {
+        block::via1_at $from $row_y
+        block::via1_at $to $row_y
+        block::wire metal2 0.26 $from $row_y $to $row_y
+    }
+
+    # Pins
+    foreach bit {2 1 0} {
+        set y [dict get $track_ys b$bit]
+        block::wire metal3 $track_width $edge_x1 $y $track_x1 $y
+        block::label "b\[$bit\]" metal3 [list $edge_x1 [expr {$y - $track_width / 2.0}] \
+            [expr {$edge_x1 + 0.5}] [expr {$y + $track_width / 2.0}]]
+    }
+    foreach net {outp outn} {
+        lassign [lindex [dict get $core_shapes $net] 1] x1 y1 x2 y2
+        block::rect metal3 $edge_x1 $y1 $x2 $y2
+        block::label $net metal3 [list $edge_x1 $y1 [expr {$edge_x1 + 0.5}] $y2]
+    }
+    lassign [lindex [dict get $core_shapes iref] 1] x1 y1 x2 y2
+    block::rect metal2 $x1 $y1 $edge_x2 $y2
+    block::label iref metal2 [list [expr {$edge_x2 - 0.5}] $y1 $edge_x2 $y2]
+    foreach net {avdd avss} {
+        block::label $net metal1 [lindex [dict get $core_shapes $net] 1]
+    }
+    block::label dvdd metal1 $ntap_port
+    block::label dvss metal1 [dict get $outer_ports dvss]
+    record $cell subdac $block::shapes
+    return $cell
+}
