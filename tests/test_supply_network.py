@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The junction capacitors of the supply network against the kit's junction diodes in ngspice."""
+"""The supply network's junction capacitors against the kit's diodes, and what its parameters change."""
 
+import math
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ from testlib import case, expect_raises, finish  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 BUILD = os.path.join(ROOT, "build", "tests", "supply_network")
 NETWORK = os.path.join(ROOT, "benches", "subdac", "supply_network.sp")
+BENCHES = [os.path.join(ROOT, "benches", "subdac", name) for name in ("glitch.sp", "psrr.sp")]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 # Areas and perimeters of the substrate network report's floorplan, in um2 and um
@@ -22,7 +24,20 @@ JUNCTIONS = {
 }
 TOLERANCE = 0.03
 REVERSE_BIAS = 1.2
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+SUFFIX = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# The junctions that Magic's extraction of the block supplies, and the decoder-to-enclosure path
+LUMPED = ("cdnwell_substrate", "cpwell_dnwell", "cnwell_decoder")
+PATH = ("rtap_decoder", "rgap_decoder", "rgap_enclosure", "rspread_enclosure")
+PATH_SCALE = 10
+INSTANCES = {
+    "lumped": "lumped_junctions=1",
+    "extracted": "lumped_junctions=0",
+    "default": "",
+    "path": f"lumped_junctions=1 decoder_path_scale={PATH_SCALE}",
+}
+ELEMENT_LINE = re.compile(r"^\s*\d+ : [rlc]\.x(\w+)\.(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+VALUE = re.compile(r"^(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg]?)$")
 
 
 def capacitors(text):
@@ -31,10 +46,12 @@ def capacitors(text):
     for line in text.splitlines():
         words = line.split()
         if words and words[0] in JUNCTIONS:
-            match = re.fullmatch(r"(\d+(?:\.\d+)?)([fpn])", words[-1]) if len(words) == 4 else None
+            match = re.fullmatch(r"(\d+(?:\.\d+)?)([fpn])|\{(\d+(?:\.\d+)?)([fpn]) \* lumped_junctions\}",
+                                 " ".join(words[3:])) if len(words) >= 4 else None
             if not match:
                 raise ValueError(f"garbled line '{line}'")
-            values[words[0]] = float(match.group(1)) * SUFFIX[match.group(2)]
+            number, suffix = match.group(1, 2) if match.group(1) else match.group(3, 4)
+            values[words[0]] = float(number) * SUFFIX[suffix]
     missing = sorted(set(JUNCTIONS) - set(values))
     if missing:
         raise ValueError(f"no {', '.join(missing)} in the network")
@@ -75,6 +92,94 @@ def agree(network, kit):
         raise AssertionError(", ".join(wrong))
 
 
+def number(text):
+    match = VALUE.match(text.lower())
+    if not match:
+        raise ValueError(f"garbled value '{text}'")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def expanded(network):
+    """Nodes and value of every element of each instance in INSTANCES, from ngspice's expanded listing."""
+    os.makedirs(BUILD, exist_ok=True)
+    lines = ["* the supply network at each setting of its parameters", f".include {network}",
+             "vsupply supply 0 1.2"]
+    lines += [f"x{name} supply 0 avdd avss dvdd dvss supply_network {settings}".rstrip()
+              for name, settings in INSTANCES.items()]
+    lines += [".control", "op", "listing expand", ".endc", ".end"]
+    deck = os.path.join(BUILD, "instances.sp")
+    with open(deck, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    with open(os.path.join(BUILD, ".spiceinit"), "w") as stream:
+        stream.write("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=BUILD, capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=BUILD, OMP_NUM_THREADS="1"))
+    with open(os.path.join(BUILD, "instances.out"), "w") as stream:
+        stream.write(result.stdout + result.stderr)
+    if result.returncode != 0 or any(line.startswith("Error") for line in result.stdout.splitlines()):
+        raise AssertionError(f"ngspice exited {result.returncode}; see {BUILD}/instances.out")
+    return elements_from(result.stdout)
+
+
+def elements_from(listing):
+    elements = {name: {} for name in INSTANCES}
+    for line in listing.splitlines():
+        match = ELEMENT_LINE.match(line)
+        if match and match.group(1) in elements:
+            instance, element, first, second, value = match.groups()
+            nodes = tuple(node.removeprefix(f"x{instance}.") for node in (first, second))
+            elements[instance][element] = (nodes, number(value))
+    empty = [name for name, found in elements.items() if not found]
+    if empty:
+        raise ValueError(f"no elements of x{', x'.join(empty)} in the listing")
+    return elements
+
+
+def differing(first, second, factors=None):
+    """Elements not in both, not on the same nodes, or whose value is not the first's times its factor."""
+    factors = factors or {}
+    names = sorted(set(first) | set(second))
+    return [name for name in names if name not in first or name not in second or first[name][0] != second[name][0]
+            or not math.isclose(second[name][1], first[name][1] * factors.get(name, 1), rel_tol=1e-9)]
+
+
+def junctions_gated(elements):
+    """lumped_junctions at 0 (also the default) takes out exactly the lumped junctions, and at 1 keeps them."""
+    lumped, extracted = elements["lumped"], elements["extracted"]
+    problems = [f"{name} is not in the network" for name in LUMPED if name not in lumped or name not in extracted]
+    problems += [f"{name} is {lumped[name][1]:g} F with the lumped junctions" for name in LUMPED
+                 if name in lumped and lumped[name][1] <= 0]
+    problems += [f"{name} is {extracted[name][1]:g} F without the lumped junctions" for name in LUMPED
+                 if name in extracted and extracted[name][1] != 0]
+    problems += [f"{name} changes with lumped_junctions" for name in differing(lumped, extracted)
+                 if name not in LUMPED]
+    problems += [f"{name} differs between the default and lumped_junctions=0"
+                 for name in differing(extracted, elements["default"])]
+    if problems:
+        raise AssertionError(", ".join(problems))
+
+
+def path_scaled(elements):
+    """decoder_path_scale multiplies exactly the decoder-to-enclosure resistances."""
+    missing = [name for name in PATH if name not in elements["lumped"]]
+    wrong = differing(elements["lumped"], elements["path"], {name: PATH_SCALE for name in PATH})
+    if missing or wrong:
+        raise AssertionError(", ".join([f"{name} is not in the network" for name in missing]
+                                       + [f"{name} does not follow decoder_path_scale" for name in wrong]))
+
+
+def bench_default(text):
+    """A bench's network instance takes lumped_junctions from a .param of 0, the extracted block's value."""
+    cards = re.sub(r"\n\+", " ", text).splitlines()
+    defaults = [value for card in cards if card.lower().startswith(".param")
+                for value in re.findall(r"\blumped_junctions\s*=\s*(\S+)", card)]
+    if defaults != ["0"]:
+        raise ValueError(f"lumped_junctions set to {defaults or 'nothing'} by the bench's .param lines, not to 0")
+    instances = [card for card in cards if card.lower().startswith("xnetwork ")]
+    if len(instances) != 1 or "lumped_junctions={lumped_junctions}" not in instances[0].split():
+        raise ValueError("the network instance does not take lumped_junctions from the bench")
+
+
 def read(path):
     with open(path) as stream:
         return stream.read()
@@ -94,4 +199,62 @@ case("2.9 % off passes", lambda: agree({"cdnwell_substrate": 1.029e-12, "cpwell_
 case("3.1 % off fails", lambda: expect_raises(
     AssertionError, "cpwell_dnwell", lambda: agree({"cdnwell_substrate": 1e-12, "cpwell_dnwell": 2.907e-12},
                                                    {"cdnwell_substrate": 1e-12, "cpwell_dnwell": 3e-12})))
+
+
+# lumped_junctions and decoder_path_scale
+def case_network(name):
+    return os.path.relpath(os.path.join(CASES, name), BUILD)
+
+
+network_elements = {}
+
+
+def network_listed():
+    network_elements.update(expanded(os.path.relpath(NETWORK, BUILD)))
+    written = {line.split()[0].lower() for line in read(NETWORK).splitlines()
+               if re.match(r"[rlc]\w*\s", line, re.I)}
+    short = {name: sorted(written - set(found)) for name, found in network_elements.items()
+             if set(found) != written}
+    if short:
+        raise AssertionError(f"elements missing from the listing: {short}")
+    print(f"  {len(written)} elements in each of {len(network_elements)} instances")
+
+
+case("network listed at each setting", network_listed)
+case("lumped_junctions takes out exactly the three junctions", lambda: junctions_gated(network_elements))
+case("decoder_path_scale scales exactly the decoder-to-enclosure path", lambda: path_scaled(network_elements))
+case("a junction that ignores lumped_junctions fails", lambda: expect_raises(
+    AssertionError, "cnwell_decoder is 1e-13 F without the lumped junctions",
+    lambda: junctions_gated(expanded(case_network("supply_network_ungated_junction.sp")))))
+case("a resistor taken out with the junctions fails", lambda: expect_raises(
+    AssertionError, "rtap_die changes with lumped_junctions",
+    lambda: junctions_gated(expanded(case_network("supply_network_gated_die_tap.sp")))))
+case("a missing junction fails the parameter test", lambda: expect_raises(
+    AssertionError, "cnwell_decoder is not in the network",
+    lambda: junctions_gated(expanded(case_network("supply_network_no_decoder_junction.sp")))))
+case("a scaled die tap fails", lambda: expect_raises(
+    AssertionError, "rtap_die does not follow decoder_path_scale",
+    lambda: path_scaled(expanded(case_network("supply_network_scaled_die_tap.sp")))))
+case("an unscaled spreading resistance fails", lambda: expect_raises(
+    AssertionError, "rspread_enclosure does not follow decoder_path_scale",
+    lambda: path_scaled(expanded(case_network("supply_network_unscaled_spread.sp")))))
+case("a listing without the instances fails", lambda: expect_raises(
+    ValueError, "no elements of xlumped", lambda: elements_from("    12 : r.xother.rpin_avdd supply a 2.5\n")))
+case("a garbled value in the listing fails", lambda: expect_raises(
+    ValueError, "garbled value", lambda: elements_from("    12 : r.xlumped.rpin_avdd supply a 2.5ohm\n")))
+
+
+# the benches' own setting
+for bench in BENCHES:
+    case(f"{os.path.basename(bench)} defaults to the extracted block",
+         lambda bench=bench: bench_default(read(bench)))
+case("a bench that defaults to the lumped junctions fails", lambda: expect_raises(
+    ValueError, "set to ['1']", lambda: bench_default(
+        read(BENCHES[1]).replace(".param lumped_junctions = 0", ".param lumped_junctions = 1"))))
+case("a bench that does not pass the setting on fails", lambda: expect_raises(
+    ValueError, "does not take lumped_junctions", lambda: bench_default(
+        read(BENCHES[0]).replace(" lumped_junctions={lumped_junctions}", ""))))
+case("a bench with no setting fails", lambda: expect_raises(
+    ValueError, "set to nothing", lambda: bench_default(
+        read(BENCHES[1]).replace(".param lumped_junctions = 0\n", ""))))
 finish()

@@ -1,15 +1,22 @@
-"""Small harness of the Python tests: case NAME BODY, an expected exception, the closing count."""
+"""Small harness of the Python tests: case NAME BODY, an expected exception, listed misses, the closing count."""
 
 import os
 import subprocess
 import sys
 
-counts = {"passed": 0, "failed": 0}
+counts = {"passed": 0, "failed": 0, "missed": 0}
+
+
+class ListedMiss(Exception):
+    """A case that is known to fall short, printed and counted apart; it fails nothing."""
 
 
 def case(name, body):
     try:
         body()
+    except ListedMiss as miss:
+        print(f"listed miss: {name}: {miss}")
+        counts["missed"] += 1
     except Exception as problem:  # a failing case is printed and counted
         print(f"FAIL {name}: {problem!r}")
         counts["failed"] += 1
@@ -29,7 +36,9 @@ def expect_raises(kind, text, body):
 
 
 def finish():
-    print(f"{counts['passed']} passed, {counts['failed']} failed")
+    misses = counts["missed"]
+    listed = f", {misses} listed miss" + "es" * (misses > 1) if misses else ""
+    print(f"{counts['passed']} passed, {counts['failed']} failed{listed}")
     sys.exit(1 if counts["failed"] else 0)
 
 

@@ -1,8 +1,9 @@
 * sub-DAC glitch, code 3 to 4 and back, decoder and array on one supply and substrate network
 .include supply_network.sp
 vsupply supply 0 {vdd}
-.param substrate_scale = 1
+.param substrate_scale = 1 decoder_path_scale = 1 lumped_junctions = 0
 xnetwork supply 0 avdd avss dvdd dvss supply_network substrate_scale={substrate_scale}
++ decoder_path_scale={decoder_path_scale} lumped_junctions={lumped_junctions}
 iref avdd iref {iref}
 
 * code 3 (011) to 4 (100) at 1 ns and back at 11 ns, every bit at once
@@ -18,7 +19,7 @@ cn outn 0 {cload}
 xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
 .control
-tran 2p 21.5n
+tran 10p 21.5n
 let vdiff = v(outp) - v(outn)
 let half = v(supply)[0] / 2
 

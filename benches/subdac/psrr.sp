@@ -1,7 +1,8 @@
 * sub-DAC supply rejection at 1 MHz, code 7 held, ripple on the one supply behind avdd and dvdd
 .include supply_network.sp
 vsupply supply 0 dc {vdd} ac 1
-xnetwork supply 0 avdd avss dvdd dvss supply_network
+.param lumped_junctions = 0
+xnetwork supply 0 avdd avss dvdd dvss supply_network lumped_junctions={lumped_junctions}
 iref avdd iref {iref}
 vcm cm 0 {vcm}
 rp outp cm {rload}

@@ -1,0 +1,5 @@
+include = "signoff/subdac.limits.toml"
+
+[[cell]]
+name = "subdac"
+layout = "build/gds/subdac.gds

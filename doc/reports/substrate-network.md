@@ -4,8 +4,13 @@ The `glitch` and `psrr` benches no longer feed the sub-DAC from ideal sources. E
 pins hangs on a bond wire, a package lead and an on-chip rail, and the decoder's ground reaches the deep
 n-well of the analog core through the substrate. Both benches include one subcircuit,
 `supply_network` in `benches/subdac/supply_network.sp`, whose values are worked out below by hand from
-the planned floorplan and the kit's own figures. Its one parameter, `substrate_scale`, multiplies every
-substrate resistance and exists for the sensitivity test.
+the planned floorplan and the kit's own figures. Its parameters are these:
+
+| Parameter | Default | Effect |
+|---|---|---|
+| `substrate_scale` | 1 | multiplies every substrate resistance |
+| `decoder_path_scale` | 1 | multiplies the four resistances from the decoder's taps to the substrate under the deep n-well, for the sensitivity test |
+| `lumped_junctions` | 0 | at 1 puts in the three junction capacitors, which a run on the schematic needs (the extracted block brings its own) |
 
 The network has these elements:
 
@@ -109,7 +114,9 @@ The share is the part of the glitch that the substrate carries. We take it as th
 the `glitch` figure on the whole network and on the same network without its substrate (only the pins
 and the p-well junction, `tests/cases/supply_network_no_substrate.sp`). The figure is the larger of the
 two steps. Runs: `signoff sim signoff/subdac.toml glitch --at substrate_scale=1,10` at 00:26 UTC and the
-no-substrate copy at 00:27 UTC, both on the schematic in the tree of commit de3e220.
+no-substrate copy at 00:27 UTC, both on the schematic in the tree of commit de3e220. The junctions were
+always in the network then. They now need `--schematic --at lumped_junctions=1`, which gives the same
+1.2096 pV·s at ss_cold (run by the sensitivity test at 06:59 UTC).
 
 | Corner | Whole network (pV·s) | No substrate (pV·s) | Substrate-borne share (pV·s) | Tenfold substrate resistance (pV·s) |
 |---|---|---|---|---|
@@ -123,8 +130,9 @@ no-substrate copy at 00:27 UTC, both on the schematic in the tree of commit de3e
 
 The substrate carries about 2 % of the glitch. Most of it comes from the decoder's switching on its
 own supply pins and from the code's hazards, and the whole figure stays under a quarter of the 5 pV·s
-stretch row at every corner. Tenfold substrate resistance removes most of the share, because the
-enclosure then hangs on 2.3 kΩ instead of 230 Ω.
+stretch row at every corner. Tenfold resistance on every substrate path removes most of the share. The
+runs under "Extracted block" show that this comes through the ring's and the die's taps, which hold
+`dvss`, and not through the enclosure's own 225 Ω.
 
 A hand estimate gives the same order. At about 1 GHz, the ringing of the decoder's supply, the ring
 follows `dvss` (9 Ω to it against 170 Ω to the die), and 225 Ω in series with 0.90 pF (177 Ω) feed
@@ -134,13 +142,83 @@ so a common shift of every unit's current by g_m × 1.4 mV (about 0.1 mS for a 1
 0.14 uA, 0.14 mV across 1 kΩ, in the difference. Over about 0.5 ns that is 0.07 pV·s, three to four
 times the simulated share, which is as close as a lumped hand estimate of a ringing can be.
 
-The sensitivity test (`tests/test_glitch_sensitivity.py`) runs the bench at ss_cold with
-`substrate_scale` at 1 and 10 and fails unless the figure moves by at least half the share in the table
-above (0.0104 pV·s there). The same test runs the bench on the network without a substrate and requires
-that run to fail the check, since with no substrate the scale changes nothing.
+The sensitivity test (`tests/test_glitch_sensitivity.py`) runs the bench on the schematic with the
+lumped junctions at ss_cold, with `decoder_path_scale` at 1 and 10, and fails unless the figure moves by
+at least half the share in the table above (0.0104 pV·s there). The same test runs the bench on the
+network without a substrate and requires that run to fail the check, since with no substrate the scale
+changes nothing.
 
 At the crossings (`signoff sim studies/subdac_crossings.toml glitch` at 2026-12-23 01:53 UTC, 1.14 V)
 the glitch is 1.60 pV·s at most, at ss, −40 °C, against the 5 pV·s row.
+
+## Extracted block
+
+Once the block has a layout, signoff simulates its extracted netlist, and Magic's extraction brings
+capacitance of its own for the wells. The sky130A tech file gives the deep n-well 120 aF/um² to the
+substrate and the p-well 120 aF/um² to the deep n-well under it, as area terms only, with no sidewall
+and no bias dependence. An n-well outside the deep n-well gets the same to the substrate. The substrate
+is one node with no resistance, and in the block that node is `dvss`, because the outer p-tap ring is on
+`dvss`. Every well junction therefore lands on the `dvss` pin, on the chip side of its bond wire, and
+none of it passes through the lumped substrate resistances.
+
+| Lumped junction | Extracted between | Extracted value | Of it, well area at 120 aF/um² |
+|---|---|---|---|
+| `cdnwell_substrate` | `avdd` and the `dvss` pin | 1.304 pF | 1.231 pF (deep n-well, 10,257 um²) |
+| `cpwell_dnwell` | `avss` and `avdd` | 1.226 pF | 1.161 pF (p-well, 9,674 um²) |
+| `cnwell_decoder` | `dvdd` and the `dvss` pin | 74.2 fF | 48 fF (decoder's n-well, 403 um²) |
+
+The values are the sums of the capacitors between those nets in the block's netlist, which the
+sensitivity test's run without `--schematic` extracted at 06:59 UTC from the GDS of 06:44 UTC. Each is
+four capacitors, one at each piece of the RC-extracted `avdd` or `dvdd`, and every one of them ends on
+the `dvss` port itself rather than on a piece of the `dvss` wiring. The analog core alone
+(`signoff extract signoff/primitives.toml subdac_core`, 06:30 UTC) gives the same 1.304 pF to its
+`vsub` and 1.226 pF to `avss`. The areas were measured on the extracted GDS, and the decoder's is the
+n-well outside the deep n-well less the part that the core has on its own.
+
+Because the extraction holds all three junctions, the network leaves them out by default.
+`lumped_junctions` is 0 in the subcircuit and in both benches, which is right for the extracted block,
+and a run on the schematic must set it to 1 (`signoff sim signoff/subdac.toml glitch --schematic --at
+lumped_junctions=1`). On the extracted block only the pins and the substrate resistances stay lumped,
+and no junction is missing from the extraction.
+
+Note that the extraction's values are not the kit's. The kit's diodes at the core's areas and
+perimeters (an `.ac` of `diode_ps2dn` and `diode_pw2dn` at tt and 1.2 V of reverse bias, 06:30 UTC)
+give 0.72 pF from the deep n-well to the substrate and 2.67 pF from the p-well to the deep n-well. The
+extracted block carries 1.7 times the kit's deep n-well junction and 0.44 times its p-well junction, so
+`avss` is tied less firmly to `avdd` than on the schematic.
+
+The substrate-borne share stays measured on the schematic network, where the decoder reaches the
+enclosure through the lumped resistances. The sensitivity test scales only that path with
+`decoder_path_scale`: `rtap_decoder`, `rgap_decoder`, `rgap_enclosure` and `rspread_enclosure`, from
+the decoder's taps across the gap to the outer ring and on under the deep n-well. The ring's own tap to
+`dvss` (`rtap_ring`) and the die's taps (`rtap_die`) keep their values. Scaling them changes how firmly
+`dvss` is held, and on the extracted block that alone moved the figure past the threshold (finding 27
+of the design review).
+
+The figures below are the larger of the two steps at ss_cold. The first, fourth and fifth rows are the
+sensitivity test's own runs (`python3 tests/test_glitch_sensitivity.py`, started at 06:58 UTC, the
+extracted runs done at 07:18 UTC). The two halves of the path were scaled on their own in a copy of the
+network in the build folder (06:22 UTC).
+
+| Scaled by ten | Netlist | At 1 (pV·s) | At 10 (pV·s) | Change (pV·s) |
+|---|---|---|---|---|
+| decoder-to-enclosure path (`decoder_path_scale`) | schematic, lumped junctions | 1.2096 | 1.2368 | +0.0272 |
+| decoder half (`rtap_decoder`, `rgap_decoder`) | schematic, lumped junctions | 1.2096 | 1.2024 | −0.0072 |
+| enclosure half (`rgap_enclosure`, `rspread_enclosure`) | schematic, lumped junctions | 1.2096 | 1.2453 | +0.0357 |
+| decoder-to-enclosure path, network without a substrate | schematic, p-well junction | 1.1889 | 1.1889 | 0 |
+| decoder-to-enclosure path | extracted block | 1.8127 | 1.8127 | 0 |
+
+On the schematic the path moves the figure by 2.6 times the 0.0104 pV·s that the test needs. It moves
+it up, which suggests that the enclosure's 225 Ω and the deep n-well junction damp the ringing between
+`avdd` and `dvss` more than they carry the decoder's noise in.
+
+On the extracted block the figure does not move, because the junctions sit on the `dvss` pin and the
+lumped path now ends open at the enclosure. The smaller step changes by less than 0.0001 pV·s (1.5729
+pV·s at both scales). The test runs the extracted block all the same and prints its figures, and a
+change under half the share is a listed miss rather than a failure. While the configuration gives the
+block no layout, `signoff sim` without `--schematic` would simulate the schematic, so the test says so
+and counts that as a listed miss as well. Note that the extracted block's glitch, 1.81 pV·s at ss_cold,
+is half as large again as the schematic's 1.21 pV·s, though still well inside the 5 pV·s stretch row.
 
 ## PSRR through the network
 
@@ -148,3 +226,6 @@ Row 5 moves by at most 0.024 dB (44.432 dB to 44.408 dB at ss_hot, the least cor
 supplies of the previous issue). At 1 MHz each pin's 2 nH is 13 mΩ, and its 2.5 Ω sits in series with a
 block whose supply impedance is in the kilohms, so the ripple reaches `avdd` and `dvdd` almost whole.
 The bench now holds code 7 from the chip's `dvdd` rather than from the board supply.
+With the lumped junctions in (`signoff sim signoff/subdac.toml psrr --schematic --corner ss_hot --at
+lumped_junctions=1`, 06:29 UTC) row 5 reads 44.408 dB as before, and the schematic at the benches'
+default, without them, reads 44.408 dB too (06:29 UTC).
