@@ -5,8 +5,22 @@ vn outn 0 {vcm}
 xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
 .control
-dc vcode 0 7 1
-let outp_current = -i(vp) * 1e6
+* One operating point a code: on the extracted block each code step falls back to gmin stepping,
+* which a dc sweep reaches only after its own failed iterations, so this takes half the time
+set currents = ( )
+let code = 0
+while code < 8
+  alter vcode dc = $&code
+  op
+  set currents = ( $currents "$&i(vp)" )
+  let code = code + 1
+end
+let outp_current = vector(8)
+let code = 0
+foreach current $currents
+  let outp_current[code] = -1e6 * $current
+  let code = code + 1
+end
 let weights = outp_current[1,7] - outp_current[0,6]
 .include inl_dnl.ctl
 .endc

@@ -1,6 +1,6 @@
 * stage figures from the four-cycle transient, then the loop gain in the amplify phase
 * The deck sets ideal_step to 0 when cycles 3 and 4 give the input step, or to the ideal DAC step in V.
-tran 10p 122n
+tran 20p 122n
 
 let half = v(dvdd)[0] / 2
 let vdiff = v(res_p) - v(res_n)

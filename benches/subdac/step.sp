@@ -13,7 +13,7 @@ cn outn 0 {cload}
 xdut code code code outp outn iref avdd avss dvdd dvss subdac
 
 .control
-tran 2p 21.5n
+tran 10p 21.5n
 let vdiff = v(outp) - v(outn)
 let half = v(dvdd)[0] / 2
 meas tran level_high find vdiff at=11n
