@@ -12,6 +12,9 @@ vcascode_g rcg 0 0.8
 vcascode_d rcd 0 0.5
 vcascode_s rcs 0 0.25
 
+* A tighter relative tolerance, as in the mismatch bench, for the unit currents' spread
+.options reltol=1e-4
+
 .control
 * the ground pins return the reference too; avdd feeds the reference and the bias branch
 dc vcode 0 7 1

@@ -4,6 +4,11 @@ vp outp 0 {vcm}
 vn outn 0 {vcm}
 xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
+* A tighter relative tolerance: on the extracted block, where each code falls back to gmin
+* stepping, the default 1e-3 of the 70 uA output current let a unit weight of one sample come
+* out 1.7 % off.
+.options reltol=1e-4
+
 .control
 * One operating point a code: on the extracted block each code step falls back to gmin stepping,
 * which a dc sweep reaches only after its own failed iterations, so this takes half the time

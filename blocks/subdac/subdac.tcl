@@ -361,11 +361,12 @@ proc pantile::subdac {} {
         block::rect metal1 [expr {$core_x2 - 0.5}] [expr {$y - 0.25}] $side_x2 [expr {$y + 0.25}]
     }
 
-    # The row's dvss rail out over the n-tap ring on metal2, at both ends
-    foreach {from to} [list [expr {$row_x1 - 0.4}] $side_x1 [expr {$row_x2 + 0.4}] $side_x2] {
-        block::via1_at $from $row_y
-        block::via1_at $to $row_y
-        block::wire metal2 0.26 $from $row_y $to $row_y
+    # The row's dvss rail up over the n-tap ring on metal2 to the outer ring's top, at both ends
+    set top_y [expr {$box_y2 + $outer_width / 2.0}]
+    foreach x [list [expr {$row_x1 - 0.4}] [expr {$row_x2 + 0.4}]] {
+        block::via1_at $x $row_y
+        block::via1_at $x $top_y
+        block::wire metal2 0.26 $x $row_y $x $top_y
     }
 
     # Pins
