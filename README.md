@@ -52,6 +52,7 @@ message before anything is drawn.
 |---|---|---|
 | `current_cell` | polarity `n`: `nfet_01v8_lvt` source device under an `nfet_01v8_lvt` or `nfet_03v3_nvt` cascode; polarity `p`: `pfet_01v8_lvt` under `pfet_01v8_lvt`, in one n-well; with drain, gate and source straps | `d cg g s` |
 | `switch_pair` | two switches, each with a half-width dummy on the opposite phase | `outp outn q qb com` |
+| `switch_driver` | the switch driver of `xschem/switch_driver.sch`: an inverter and a pass gate into two output inverters, `nfet_01v8` and `pfet_01v8` at 0.15 um, NMOS along the `dvss` rail and PMOS under the `dvdd` rail in one n-well | `t q qb dvdd dvss` |
 | `unit_array` | common-centroid array of `nfet_01v8_lvt` segments in groups, inside one ring of shorted dummy segments, optionally compacted | `d0` … `dN-1 g s` |
 | `ptap_ring` | closed p-tap ring (tap, li and metal 1) around a box, optionally with tap teeth from its left side | its net |
 | `nwell_ring` | closed n-tap ring in n-well, the well as a band over the ring or over the whole box | its net |
@@ -60,6 +61,7 @@ message before anything is drawn.
 | `wrap` | a bare cell inside a `ptap_ring` with the `vsub` body pin, or a PMOS cell inside an `nwell_ring` with the `vwell` body pin | the cell's, and the body |
 | `wrap_deep_nwell` | a bare NMOS cell in a `deep_nwell`, its body on `avss` | the cell's, then `avss avdd vsub` |
 | `wrap_route` | a route with a diode-connected nfet at each end, in a `ptap_ring` | the route's, and `vsub` |
+| `wrap_driver` | a bare driver beside a kit tap cell, in the row's n-tap ring on `dvdd` (`row_ring`) inside a `ptap_ring` on `dvss` | the driver's |
 | `route_coupling` | a straight route, shielded or bare, with an aggressor beside it and one crossing above, wrapped like a route | `sig` (`shield`) `side cross vsub` |
 
 A bare transistor cell has no tap, so every variant is signed off in its wrapper, and the
@@ -93,9 +95,16 @@ The sub-DAC's schematic is `xschem/subdac.sch`: a decoder of `sky130_fd_sc_hd` c
 the cascode bias branch fed from `iref` through an NMOS copy and a PMOS mirror. Its ports are
 `q0 qb0` … `q6 qb6 outp outn iref avdd avss vsub`, where `vsub` is the substrate ring outside the
 deep n-well, which the block ties to `dvss`. Sizes come from `sizing/sizes.tcl` when
-`make netlists` writes `build/netlist/subdac_core.spice` and `build/netlist/subdac.spice`. The block
-has no layout yet, so `signoff run signoff/subdac.toml` holds the schematic to every row and ends
-SIGNOFF OPEN, each row open in `signoff/pending` until the layout exists.
+`make netlists` writes `build/netlist/subdac_core.spice` and `build/netlist/subdac.spice`. The block's
+layout (`blocks/subdac/subdac.tcl`, `pantile::subdac`, built by `make layouts`) places the core and,
+at least 4.5 um above its deep n-well, one row on `dvdd` and `dvss`: the decoder's kit cells, read by
+reference from the kit's Magic library under `PDK_ROOT`, and the seven drivers, each mirrored so that
+its `q` and `qb` run straight down to its pair. The row sits in a closed n-tap ring on `dvdd` whose
+well band meets the row's n-well, and the block in an outer p-tap ring on `dvss`. A kit tap cell
+against each decoder gate ties the substrate under the row's NMOS, because the kit's latch-up rule
+(LU.2) does not reach across the n-tap ring's band. `signoff run signoff/subdac.toml` extracts the
+block with wire resistance and runs every bench on it at the seven corners, the mismatch bench on 40
+samples at each.
 
 The core's layout is drawn by `blocks/subdac/core.tcl` (`pantile::subdac_core`, built by
 `make layouts`) in one deep n-well enclosure: the switch row along the top, facing the drivers, the
@@ -127,8 +136,12 @@ hand calculations. The glitch area comes from `benches/subdac/glitch.ctl`, held 
 `tests/test_glitch_script.py`. The `glitch` and `psrr` benches feed the block through
 `benches/subdac/supply_network.sp`, a lumped model of the four supply pins and of the substrate
 between the decoder row and the deep n-well, derived in `doc/reports/substrate-network.md`.
-`tests/test_glitch_sensitivity.py` runs `glitch` with the substrate resistances scaled by ten and
-fails unless the figure moves by half the substrate-borne share that the report gives. The stage
+`tests/test_glitch_sensitivity.py` runs `glitch` on the schematic network with the
+decoder-to-enclosure resistances scaled by ten and fails unless the figure moves by half the
+substrate-borne share that the report gives. On the extracted block the deep n-well's junctions come
+from the extraction and land on the `dvss` pin, so the benches leave the lumped ones out
+(`lumped_junctions`, 1 on the schematic only), and the same run there cannot move the figure, which the
+test prints as a listed miss. The stage
 network study (`studies/stage-network/run.sh`, outside CI, about 8 minutes) compares six networks
 between the sub-DAC and the residue amplifier and writes `studies/stage-network/results.csv`; the
 chosen one is the `step_stage` bench. The figures at the seven corners, the bias branch, the INL and DNL against area
@@ -191,7 +204,7 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 |---|---|
 | `lib/pantile/` | the generators and shared helpers |
 | `lib/build_layouts.tcl` | the Magic script that draws every swept variant and the blocks |
-| `blocks/` | block assemblers (`subdac/core.tcl`) |
+| `blocks/` | block assemblers (`subdac/core.tcl`, `subdac/subdac.tcl`) |
 | `checks/` | the layout check |
 | `sizing/` | the sizing script, the device fits and the generated sizes |
 | `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
