@@ -9,6 +9,11 @@
 
 xdut code code code dac_p dac_n iref avdd avss dvdd dvss subdac
 
+* On the extracted block this transient stopped at its first time point ("timestep too small" at
+* a decoder output), so ngspice adds 10 aF from every node to ground: 1,422 nodes and about 14 fF
+* over the whole block, 0.03 % of an output's wiring on its own node
+.options cshunt=1e-17
+
 * termination
 .param vterm=0.785
 vterm cm_term 0 {vterm}

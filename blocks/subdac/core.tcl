@@ -238,18 +238,22 @@ proc pantile::subdac_core {} {
         core::via2_at $column_x $line_y
         core::wire metal3 $column_width $column_x [lindex $exit_ys $group] $column_x $line_y
     }
+    # vcas leaves the bar on metal 2 east of the reference cascode's drain, where iref climbs past
+    # the bar; a short cascode's bar ends too close to that drain, so the bar is lengthened
+    set reference [lindex $cascodes 0]
+    set reference_drain [lindex [every_other [dict get $reference columns] 1] 0]
     set vcas_bar [union_rect [lmap cascode $cascodes {dict get $cascode gate_bar}]]
     set vcas_bar_y [expr {([lindex $vcas_bar 1] + [lindex $vcas_bar 3]) / 2.0}]
+    set vcas_via_x [core::grid [expr {max([lindex $vcas_bar 2] - 0.2, $reference_drain + 0.6)}]]
+    lset vcas_bar 2 [expr {max([lindex $vcas_bar 2], $vcas_via_x + 0.2)}]
     core::rect metal1 [lindex $vcas_bar 0] [lindex $vcas_bar 1] [lindex $vcas_bar 2] [lindex $vcas_bar 3]
-    core::via1_at [expr {[lindex $vcas_bar 2] - 0.2}] $vcas_bar_y
-    core::wire metal2 0.36 [expr {[lindex $vcas_bar 2] - 0.2}] $vcas_bar_y $vcas_x $vcas_bar_y
+    core::via1_at $vcas_via_x $vcas_bar_y
+    core::wire metal2 0.36 $vcas_via_x $vcas_bar_y $vcas_x $vcas_bar_y
     core::via2_at $vcas_x $vcas_bar_y
     core::wire metal2 0.36 [lindex $out_drains 0] $vcas_y $vcas_x $vcas_y
     core::via2_at $vcas_x $vcas_y
 
     # iref: the reference cascode's drain, the array gate and the copy gate, on the column after the drains
-    set reference [lindex $cascodes 0]
-    set reference_drain [lindex [every_other [dict get $reference columns] 1] 0]
     set cascode_top [lindex [dict get $reference gate_bar] 3]
     set iref_y [core::grid [expr {$cascode_top + 0.6}]]
     core::via1_at $reference_drain $cascode_y
