@@ -344,12 +344,20 @@ Review of the sub-DAC layout plan
        clean block, and the block's ``guard_ring_broken`` entry can catch nothing. The
        ``make layout-check`` target reads only the wrappers, so a core or block entry that
        reuses it proves nothing about the core or block.
-     - The core's entry ``guard_ring_broken_core`` runs ``make core-layout-check``, which reads
-       ``build/gds/subdac_core.gds`` alone. The decoder row, tied by closed rings instead of kit
-       tap cells, and the block's own entry come with the block's layout.
-     - For the core: the primitive sign-off at 05:14 UTC on the layout of commit 2beef12
-       catches ``guard_ring_broken_core`` with "guard ring open", and ``make test`` runs the
-       core's check as its own step. The decoder row and the block are not drawn yet.
+     - The row sits in a closed n-tap ring on ``dvdd`` whose well band meets the row's n-well,
+       inside the outer p-tap ring on ``dvss``. Closed rings alone did not do: the kit's Magic
+       rule LU.2 does not carry a p-tap's reach across the ring's well band, and the first block
+       failed it at 103 places. A kit tap cell now stands against each decoder gate, and the
+       layout check learns from the cell hierarchy that the taps of the kit's tap cells are ties,
+       which count for the latch-up distance and never as rings. An NMOS in the substrate may
+       sit inside an n-tap ring's band. The core and block entries read their own GDS alone
+       (``make core-layout-check``, ``make block-layout-check``).
+     - ``tests/test_layout_check.py`` (65 cases): the row with two kit tap cells passes, the same
+       taps drawn flat in the top cell or in a cell of ours named like the kit's fail with
+       "guard ring open", and the row's NMOS in n-well or over deep n-well fail. In the
+       ``signoff run signoff/subdac.toml`` of 2026-12-23 at 08:32 UTC the block passes drc
+       with Magic's full rules, and ``guard_ring_broken`` is caught by ``make block-layout-check``
+       with "guard ring open".
    * - 24
      - high
      - The centroid check took every diffusion in the file as an array segment. Beside a switch
@@ -364,3 +372,31 @@ Review of the sub-DAC layout plan
        fails all eight groups, and files with no array, two arrays or an empty array fail. The
        core's centroid is exact, (58.185, 27.93) um for every group, in the ``make test`` step
        "core layout check".
+   * - 25
+     - high
+     - The ``cascode_l_min`` entry built with ``make subdac-netlist``, which exports the schematic
+       alone, so once the block had a layout the fault's copy would keep the sized cascodes in the
+       GDS against short ones in the schematic, and lvs or an unpatched ``rout`` would be judged.
+     - The entry builds with ``make views``, layouts and netlists both. The patch as first written
+       drew the cascodes at 0.15 um, under the 0.35 um that the generators accept for
+       ``nfet_01v8_lvt``, and its build stopped there, so it now draws them at 0.35 um. Its first
+       build showed the core assembler shorting ``vcas`` to ``iref`` at that length, which is
+       mended.
+     - The fault run of ``signoff run signoff/subdac.toml`` at 08:32 UTC: the fault's extracted
+       netlist holds the sixteen cascode fingers at w = 4, l = 0.35, lvs passes, and ``rout``
+       holds at 47.5 MOhm at ff_hot against the 2 MOhm row, so the fault catches nothing and
+       ``subdac:faults:cascode_l_min`` stays in ``signoff/pending`` with that figure.
+   * - 27
+     - low
+     - In the extracted block the deep n-well's junction to the substrate lands on ``dvss`` at the
+       pin, bypassing the lumped substrate resistances, and the tenfold test moved the glitch
+       through the die taps rather than the decoder-to-enclosure path.
+     - The benches leave out the lumped junctions that the extraction supplies (all three, with
+       ``lumped_junctions`` 1 on the schematic only), and the tenfold test scales only the four
+       decoder-to-enclosure resistances. The substrate network report lists which parts stay
+       lumped. The substrate-borne share is measured on the schematic network.
+     - ``tests/test_glitch_sensitivity.py``: on the schematic network the glitch moves from
+       1.2096 to 1.2368 pV·s at ss, −40 °C against the 0.0104 pV·s needed, and on the extracted
+       block it stays at 1.8127 pV·s, which the test prints as a listed miss (runs of
+       2026-12-23 between 06:58 and 07:18 UTC). ``tests/test_supply_network.py`` checks that the
+       parameter removes exactly the three junctions.

@@ -4,7 +4,7 @@ The sub-DAC is laid out in two steps. The analog core (`subdac_core`) holds the 
 cascodes, the switch pairs, the bias branch and the output routes inside one deep n-well
 enclosure, and is signed off on its own with a bench that drives the switch gates from ideal
 sources. The block then adds the decoder and driver row on the digital supply. This report covers
-the core.
+the core first and then the block.
 
 ## Floorplan estimate
 
@@ -163,3 +163,147 @@ because the hierarchy changes the order in which ngspice deals the mismatch draw
 from saved decks, a flat netlist in the new device order gave exactly the new values and one in the
 old order exactly the old. The worst σ is 0.344 % (ss, −40 °C), and INL and DNL are 0.0106 LSB and
 0.0089 LSB at most, still over the 0.0078 LSB stretch rows.
+
+## The block
+
+![The sub-DAC block as built by make layouts](subdac.png)
+
+`blocks/subdac/subdac.tcl` draws `subdac`: the core, and above it one row on `dvdd` and `dvss`
+that holds the decoder's kit cells and the seven switch drivers. Each driver sits over its switch
+pair and is placed mirrored, so that its `qb` is on the west side as on the pair, `q` runs straight
+down to the pair's `q` pin and `qb` makes one jog on metal 2. The decoder gate of each line sits west
+of its driver, with a kit tap cell against it, and the three `inv_4` inverters at the west end.
+The bits run on six metal 3 tracks over the row (`b2`, `b1`, `b0` and their complements), each pin
+reached on metal 2 from its track. A gate's output leaves on metal 1 into the gap beside its
+driver and climbs over the driver's `qb` onto its `t`. The row's base is set by the 4.5 um spacing
+of the decoder's n-well from the deep n-well, measured from the band of the row's n-tap ring.
+
+The row is tied by an n-tap ring on `dvdd` whose well band meets the row's n-well along the top
+and at both ends, inside the outer p-tap ring on `dvss` that surrounds the whole block. The first
+block drawn that way failed the kit's latch-up rule LU.2 in Magic's full rules at 103 places,
+because the kit's p-tap reach stops at n-well and cannot cross the ring's band, so the NMOS of the
+row had no p-tap within reach. The kit tap cells fix that, eight of them, and the layout check
+reads their taps as ties (design review finding 23). The `dvss` rail reaches the outer ring's
+top on metal 2 at both ends of the row, and the core's substrate ring joins the outer ring on
+metal 1 at both sides.
+
+| Part | Size (um) | Area (um²) | Share |
+|---|---|---|---|
+| Analog core in its deep n-well, with its substrate ring | 139.05 × 78.95 | 10,978 | 81.2 % |
+| Row in its n-tap ring (seven drivers of 4.63 × 4.72 um, 18 kit cells 24.4 um wide in all) | 80.05 × 6.83 | 546 | 4.0 % |
+| Space between the core and the row's ring | 139.05 × 2.85 | 396 | 2.9 % |
+| Outer p-tap ring on `dvss`, its spacing, and the width east of the row | | 1,595 | 11.8 % |
+| Block | 147.00 × 91.95 | 13,515 | |
+
+The block is 13,515 um² against the 15,000 um² stretch row and the 12,900 um² estimate. The row
+is only 80 um long while the core is 139 um wide, so about 500 um² beside the row is empty; a
+shorter core or a second use of that strip is where the next saving lies.
+
+## Switch driver
+
+`pantile::switch_driver` draws the driver of `xschem/switch_driver.sch` from the `driver_*` sizes:
+the `q` inverter, the input inverter, the pass gate and the `qb` inverter from west to east, each
+device one finger at 0.15 um, NMOS along the `dvss` rail and PMOS under the `dvdd` rail in one
+n-well that starts where the kit cells' does (1.305 um). The sized driver is 4.63 um × 4.72 um
+between rail centres. The sweep holds it and one with a 2.0 um pull-up, each signed off in
+`signoff/primitives.toml` as the row holds it: beside a kit tap cell, in an n-tap ring on `dvdd`
+inside a p-tap ring on `dvss` (`wrap_driver`, 107 um² and 102 um²). The `driver` bench drives a
+sized switch pair from each, and in `signoff run signoff/primitives.toml` at 08:26 UTC (SIGNOFF
+PASS) `q` and `qb` cross at 70.5 % of the supply at least for the sized driver and 64.5 % for the
+narrow one (both at ff, −40 °C), against the project rows of 50 %.
+
+## The block after extraction
+
+`signoff/subdac.toml` extracts the block with wire resistance (8,673 resistors and 2,206
+capacitors in its netlist) and runs every bench on the extracted netlist at the seven corners,
+`mc` on 40 samples at each. The extracted figures come from `signoff run signoff/subdac.toml` at
+08:32 UTC on commit 9c02558, and the schematic's from `signoff sim signoff/subdac.toml BENCH
+--schematic` at 08:15 to 08:21 UTC on the same benches (`glitch` and `psrr` with
+`lumped_junctions=1`), with `rout` again at 08:32 UTC once its bench read the small-signal
+conductance.
+
+| Row | Limit | Schematic, worst | Extracted, worst |
+|---|---|---|---|
+| unit current | 9.5 to 10.5 uA | 9.9952 uA (ss, −40 °C) | 9.9947 uA (ss, −40 °C) |
+| unit σ, unit 1 | at most 0.5 % | 0.344 % (ss, −40 °C) | 0.301 % (ss, −40 °C) |
+| worst unit σ, units 2 to 7 | at most 0.5 % | 0.327 % (unit 3, ss, −40 °C) | 0.371 % (unit 7, ss, −40 °C) |
+| r_out at code 1 | at least 2 MΩ | 48.2 MΩ (ff, 125 °C) | 47.1 MΩ (ff, 125 °C) |
+| settling | at most 4 ns | 2.19 ns (ss, −40 °C) | **4.19 ns (ss, −40 °C), missed** |
+| PSRR at 1 MHz | at least 40 dB | 44.4 dB (ss, 125 °C) | 43.1 dB (ss, 125 °C) |
+| supply current | at most 120 uA | 101.1 uA (ff, 125 °C) | 101.3 uA (ff, 125 °C) |
+| source margin | at least 0 | 21.9 mV (ff, −40 °C) | 23.8 mV (ff, −40 °C) |
+| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 55.1 mV (ss, 125 °C) |
+| unit spread, no mismatch | at most 0.1 % | 0.00004 % | 0.0051 % (ff, −40 °C) |
+| INL (stretch) | at most 0.0078 LSB | 0.0106 LSB | 0.0118 LSB (ff, −40 °C) |
+| DNL (stretch) | at most 0.0078 LSB | 0.0089 LSB | 0.0083 LSB (ss, −40 °C) |
+| glitch (stretch) | at most 5 pV·s | 1.20 pV·s (ss, −40 °C) | 1.80 pV·s (ss, −40 °C) |
+| stage settling (stretch) | at most 22 ns | 20.0 ns (ss, −40 °C) | 21.3 ns (ss, −40 °C) |
+| DAC pins' least voltage (stretch) | at least 0.6 V | 0.684 V | 0.687 V |
+| area (stretch) | at most 15,000 um² | | 13,515 um² |
+
+Every binding row but settling is met after extraction. The mismatch figures come from different
+draws on the two netlists, because ngspice deals the draws in netlist order, so they agree in size
+and not sample by sample. The unit spread of the block (0.0051 %) is the core's (0.0051 % in its
+own sign-off), so the decoder row adds nothing there.
+
+The glitch and PSRR benches on the extracted block leave out the lumped junctions, which the
+extraction supplies on the `dvss` pin (the substrate network report, "Extracted block"). The
+glitch grows from 1.20 pV·s to 1.80 pV·s, still well inside its stretch row.
+
+### Settling
+
+The settling row is missed at ss, −40 °C by 0.19 ns. The time is counted from the code edge, so it
+holds the decoder and the drivers, and those slow down after extraction far more than the analog
+part does. On the step bench at ss, −40 °C, 1.2 V (waveforms written by hand from the signoff decks
+with KLU at 2 ps, 06:52 to 06:56 UTC), the line `t6` crossed mid-supply 0.73 ns later than on the
+schematic, its driver's `q6` 1.33 ns later and `qb6` 1.70 ns later, while the wiring on each gate
+line is only about 4 fF. What the extraction adds is the resistance of the contacts and li inside
+the kit cells and the drivers (106 Ω from the `dvdd` pin to a driver's pull-up source and 261 Ω from
+`dvss` to its pull-down source, found by injecting 1 mA in an operating point) and the drains'
+junction areas, none of which the kit's cell netlists or our schematic carry. The driver's 0.42 um
+pull-down, which is kept weak so that `q` and `qb` cross high, is what suffers most.
+
+One attempt was made in this change: every driver device twice as wide (0.84 um and 4.8 um at the
+output) with the same `_1` decoder cells, built in a scratch copy, drc and lvs clean at 13,930 um².
+It read 6.06 ns at ss, −40 °C (07:34 UTC), worse, because the gates then drive twice the load and
+`q` and `qb` crossed at 1.17 V. The row stays in `signoff/pending` with its figure and goes to the
+next step.
+
+### Numerics
+
+The extracted block has 8,673 wire resistors, and several of ngspice's defaults do not suit it.
+The sub-DAC benches run KLU (`[spice] options` in `signoff/subdac.toml`): the step bench at
+ss, −40 °C took 211 s with it and had not finished after 11 minutes without. The transient benches
+take at most 10 ps steps (20 ps in the stage network), where they took 2 ps, which moved the
+schematic's settling by 0.9 ps and its glitch by 0.6 %. The mismatch bench takes one operating point a
+code instead of a DC sweep, because every code falls back to gmin stepping on the extracted block,
+and it and the `dc` bench solve to a relative tolerance of 1e-4: at 1e-3 one sample at tt, −40 °C
+came out with unit 7 1.58 % off, where the same seed read 0.11 % at the other cold corners, and the
+spread at ff, −40 °C read 0.060 % instead of 0.0051 %. The stage network's transient stopped at its
+first time point ("timestep too small" at a decoder output) until ngspice was told to add 10 aF from
+every node to ground (`cshunt`), 14 fF over the whole block.
+
+## Faults on the block
+
+In the same run of 08:32 UTC:
+
+| Fault | Must fail | Result |
+|---|---|---|
+| `dummy_shorted` | `lvs:subdac` | caught |
+| `deep_nwell_missing` | `lvs:subdac` (avss and the substrate shorted) | caught |
+| `guard_ring_broken` | `make block-layout-check`, which reads the block's GDS alone | caught, "guard ring open" |
+| `cascode_l_min` | the `rout` row | not caught: 47.5 MΩ at ff, 125 °C, listed in `signoff/pending` |
+
+`cascode_l_min` builds layouts and netlists both (design review finding 25). As first written it
+drew the cascodes at 0.15 um, which the generators refuse for `nfet_01v8_lvt` (0.35 um at least),
+so its build stopped and signoff counted no catch. It now draws them at 0.35 um, and its extracted
+netlist holds the sixteen cascode fingers at w = 4, l = 0.35 (for example `X3 xcore_m5 xcore_vcas
+xcore_com5 avss sky130_fd_pr__nfet_01v8_lvt ... w=4 l=0.35`, wire nodes shortened). The first run of that build showed
+the core assembler to be wrong at that length: the short cascode's gate bar ended so near its drain
+that the `vcas` via landed on the `iref` line, lvs failed, and r_out read 0.79 MΩ. The `vcas` via now
+keeps 0.6 um east of the reference cascode's drain, and the sized core's GDS is unchanged by that
+(compared with KLayout). With the short cascodes drawn correctly, r_out holds at 47.5 MΩ at ff,
+125 °C, as the schematic does (47.9 MΩ), because the saturated switch cascodes the unit, so the fault
+catches nothing and stays listed. The r_out bench now reads the small-signal conductance at thirteen
+biases, as the core bench does: the slope of its DC sweep read −9,258 MΩ at tt on the faulted block,
+which would have failed the row for a reason that had nothing to do with the fault.
