@@ -36,21 +36,6 @@ namespace eval pantile::block {
     variable dnwell_space 4.5
 }
 
-proc pantile::block::grid {value} {
-    return [pantile::grid_round $value]
-}
-
-proc pantile::block::rect {layer x1 y1 x2 y2} {
-    pantile::paint_rect $layer [lmap value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {grid $value}]
-}
-
-proc pantile::block::wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
 # Size and li pin rectangles of the kit's cells, from the kit's LEF
 proc pantile::block::kit_cells {} {
     variable kit
@@ -127,36 +112,27 @@ proc pantile::block::pin_point {cell pin} {
 # mcon with its metal1, at a point
 proc pantile::block::mcon_at {x y} {
     set half [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
-    rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect metal1 [expr {$x - $half - 0.06}] [expr {$y - $half - 0.03}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.03}]
-}
-
-proc pantile::block::via1_at {x y} {
-    pantile::via1_at $x $y $pantile::via1_size
-}
-
-proc pantile::block::via2_at {x y} {
-    pantile::set_box [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
-    sky130::via2_draw
+    pantile::core::rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    pantile::core::rect metal1 [expr {$x - $half - 0.06}] [expr {$y - $half - 0.03}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.03}]
 }
 
 # A rect of a cell mirrored about the middle of its width
 proc pantile::block::mirror {rect width} {
     lassign $rect x1 y1 x2 y2
-    return [list [grid [expr {$width - $x2}]] $y1 [grid [expr {$width - $x1}]] $y2]
+    return [list [pantile::grid_round [expr {$width - $x2}]] $y1 [pantile::grid_round [expr {$width - $x1}]] $y2]
 }
 
 # A cell flipped left to right, its outline from x to x plus width; the child's origin lands on
 # the parent's point after the flip
 proc pantile::block::place_mirrored {cell x y width} {
     pantile::set_box {0 0 0 0}
-    getcell $cell h child 0 0 parent [grid [expr {$x + $width}]]um [grid $y]um
+    getcell $cell h child 0 0 parent [pantile::grid_round [expr {$x + $width}]]um [pantile::grid_round $y]um
     select clear
 }
 
 proc pantile::block::label {text layer rect} {
     variable shapes
-    rect $layer {*}$rect
+    pantile::core::rect $layer {*}$rect
     pantile::label_rect $text $layer $rect [expr {[lsearch -exact [dict get $pantile::ports subdac] $text] + 1}]
     dict set shapes $text [list $layer $rect]
 }
@@ -173,8 +149,8 @@ proc pantile::block::row_cells {driver_xs driver_width} {
     set cells {}
     set previous_right ""
     foreach {line gate inputs output} $decoder driver_x $driver_xs {
-        set x [grid [expr {$driver_x - $cell_gap - [kit_width $gate]}]]
-        set tap_x [grid [expr {$x - $tap_width}]]
+        set x [pantile::grid_round [expr {$driver_x - $cell_gap - [kit_width $gate]}]]
+        set tap_x [pantile::grid_round [expr {$x - $tap_width}]]
         if {$previous_right ne "" && $tap_x < $previous_right + $cell_gap - 1e-9} {
             error "pantile: the $gate of line $line overlaps the driver on its left"
         }
@@ -184,10 +160,10 @@ proc pantile::block::row_cells {driver_xs driver_width} {
     set x [lindex $cells 0 2]
     set width [kit_width $inverter]
     foreach bit {0 1 2} {
-        set x [grid [expr {$x - $cell_gap - $width}]]
+        set x [pantile::grid_round [expr {$x - $cell_gap - $width}]]
         set cells [linsert $cells 0 [list invert$bit $inverter $x [list A b$bit] Y b${bit}n]]
     }
-    set cells [linsert $cells 0 [list tap_inverters $tap [grid [expr {$x - $tap_width}]] {} {} {}]]
+    set cells [linsert $cells 0 [list tap_inverters $tap [pantile::grid_round [expr {$x - $tap_width}]] {} {} {}]]
     return $cells
 }
 
@@ -218,7 +194,7 @@ proc pantile::subdac {} {
     # the n-tap ring's band
     set steps [deep_nwell_steps $core::ring_width]
     set dnwell_top [expr {$core_y2 - [dict get $steps substrate_out] + [dict get $steps dnwell_out]}]
-    set row_y [block::grid [expr {ceil(($dnwell_top + $dnwell_space + [row_ring_reach]) / 0.005) * 0.005}]]
+    set row_y [core::grid [expr {ceil(($dnwell_top + $dnwell_space + [row_ring_reach]) / 0.005) * 0.005}]]
 
     open_cell $cell
     place $core 0 0
@@ -230,7 +206,7 @@ proc pantile::subdac {} {
     set driver_xs {}
     for {set unit 0} {$unit < 7} {incr unit} {
         lassign [lindex [dict get $core_shapes q$unit] 1] x1 y1 x2 y2
-        set x [block::grid [expr {($x1 + $x2) / 2.0 - $q_offset}]]
+        set x [core::grid [expr {($x1 + $x2) / 2.0 - $q_offset}]]
         lappend driver_xs $x
         block::place_mirrored $driver $x $row_y $driver_width
     }
@@ -245,12 +221,12 @@ proc pantile::subdac {} {
         place ${kit}__$gate $x $row_y
         set width [block::kit_width $gate]
         lappend kit_spans $x [expr {$x + $width}]
-        block::rect metal1 $x [expr {$row_y + 2.48}] [expr {$x + $width}] [expr {$row_y + $row_height + 0.24}]
+        core::rect metal1 $x [expr {$row_y + 2.48}] [expr {$x + $width}] [expr {$row_y + $row_height + 0.24}]
     }
 
     # Rails across the whole row, gaps included, dvss on past both ends to its vias
-    block::rect metal1 [expr {$row_x1 - 0.6}] [expr {$row_y - 0.24}] [expr {$row_x2 + 0.6}] [expr {$row_y + 0.24}]
-    block::rect metal1 $row_x1 [expr {$row_y + $row_height - 0.24}] $row_x2 [expr {$row_y + $row_height + 0.24}]
+    core::rect metal1 [expr {$row_x1 - 0.6}] [expr {$row_y - 0.24}] [expr {$row_x2 + 0.6}] [expr {$row_y + 0.24}]
+    core::rect metal1 $row_x1 [expr {$row_y + $row_height - 0.24}] $row_x2 [expr {$row_y + $row_height + 0.24}]
 
     # N-well over the kit cells up to the row's top, across the gaps between neighbouring kit
     # cells, and over the drivers from their own well, which keeps clear of their NMOS
@@ -259,18 +235,18 @@ proc pantile::subdac {} {
     set previous ""
     foreach {x1 x2} $kit_spans {
         set from [expr {$previous ne "" && $x1 - $previous < 2 * $cell_gap + 1e-9 ? $previous : $x1}]
-        block::rect nwell [expr {$from - 0.19}] $kit_well [expr {$x2 + 0.19}] $well_top
+        core::rect nwell [expr {$from - 0.19}] $kit_well [expr {$x2 + 0.19}] $well_top
         set previous $x2
     }
     set well_low [expr {$row_y + max(1.305, $driver_well)}]
-    block::rect nwell $row_x1 $well_low $row_x2 $well_top
+    core::rect nwell $row_x1 $well_low $row_x2 $well_top
 
     # Decoder inputs: up on metal2 to their metal3 tracks over the row
     set track_y0 [expr {$row_y + 3.0}]
     set track_ys [dict create]
     set track_spans [dict create]
     foreach net $tracks index [lsort -integer [lmap net $tracks {lsearch $tracks $net}]] {
-        dict set track_ys $net [block::grid [expr {$track_y0 + $index * $track_pitch}]]
+        dict set track_ys $net [core::grid [expr {$track_y0 + $index * $track_pitch}]]
     }
     foreach entry $cells {
         lassign $entry name gate x inputs output output_net
@@ -283,9 +259,9 @@ proc pantile::subdac {} {
             set py [expr {$row_y + $py}]
             set ty [dict get $track_ys $net]
             block::mcon_at $px $py
-            block::via1_at $px $py
-            block::wire metal2 0.2 $px $py $px $ty
-            block::via2_at $px $ty
+            core::via1_at $px $py
+            core::wire metal2 0.2 $px $py $px $ty
+            core::via2_at $px $ty
             dict lappend track_spans $net $px
         }
         lassign [block::pin_point $gate $output] px py
@@ -294,9 +270,9 @@ proc pantile::subdac {} {
         block::mcon_at $px $py
         if {[string match b*n $output_net]} {
             set ty [dict get $track_ys $output_net]
-            block::via1_at $px $py
-            block::wire metal2 0.2 $px $py $px $ty
-            block::via2_at $px $ty
+            core::via1_at $px $py
+            core::wire metal2 0.2 $px $py $px $ty
+            core::via2_at $px $ty
             dict lappend track_spans $output_net $px
         } else {
             # Gate output east on metal1 into the gap, up on metal2 over the driver's q and
@@ -304,14 +280,14 @@ proc pantile::subdac {} {
             set unit [string range $output_net 1 end]
             set width [block::kit_width $gate]
             set gap_x [expr {$x + $width + $cell_gap / 2.0}]
-            block::wire metal1 0.23 $px $py $gap_x $py
-            block::via1_at $gap_x $py
+            core::wire metal1 0.23 $px $py $gap_x $py
+            core::via1_at $gap_x $py
             lassign [dict get $driver_ports t] tx1 ty1 tx2 ty2
             set tx [expr {[lindex $driver_xs $unit] + ($tx1 + $tx2) / 2.0}]
             set q_top [lindex [dict get $driver_ports q] 3]
             set ty [expr {$row_y + $q_top + 0.6}]
-            block::wire metal2 0.26 $gap_x $py $gap_x $ty
-            block::wire metal2 0.26 $gap_x $ty $tx $ty
+            core::wire metal2 0.26 $gap_x $py $gap_x $ty
+            core::wire metal2 0.26 $gap_x $ty $tx $ty
         }
     }
 
@@ -320,7 +296,7 @@ proc pantile::subdac {} {
     dict for {net y} $track_ys {
         set xs [lsort -real [dict get $track_spans $net]]
         set west [expr {[string match b?n $net] ? [lindex $xs 0] : $track_x1}]
-        block::wire metal3 $track_width $west $y [lindex $xs end] $y
+        core::wire metal3 $track_width $west $y [lindex $xs end] $y
     }
 
     # Gate lines down to the core, qb jogging over to its pin
@@ -334,9 +310,9 @@ proc pantile::subdac {} {
             lassign [lindex [dict get $core_shapes $pin$unit] 1] px1 py1 px2 py2
             set to_x [expr {($px1 + $px2) / 2.0}]
             set to_y [expr {$py2 - 0.14}]
-            block::wire metal2 0.28 $from_x $from_y $from_x $jog_y
-            block::wire metal2 0.28 $from_x $jog_y $to_x $jog_y
-            block::wire metal2 0.28 $to_x $jog_y $to_x $to_y
+            core::wire metal2 0.28 $from_x $from_y $from_x $jog_y
+            core::wire metal2 0.28 $from_x $jog_y $to_x $jog_y
+            core::wire metal2 0.28 $to_x $jog_y $to_x $to_y
         }
     }
 
@@ -357,32 +333,32 @@ proc pantile::subdac {} {
 
     # The core's substrate ring joins the outer ring on both sides
     foreach y [list [expr {$core_y1 + 5.0}] [expr {$core_y2 - 5.0}]] {
-        block::rect metal1 $side_x1 [expr {$y - 0.25}] [expr {$core_x1 + 0.5}] [expr {$y + 0.25}]
-        block::rect metal1 [expr {$core_x2 - 0.5}] [expr {$y - 0.25}] $side_x2 [expr {$y + 0.25}]
+        core::rect metal1 $side_x1 [expr {$y - 0.25}] [expr {$core_x1 + 0.5}] [expr {$y + 0.25}]
+        core::rect metal1 [expr {$core_x2 - 0.5}] [expr {$y - 0.25}] $side_x2 [expr {$y + 0.25}]
     }
 
     # The row's dvss rail up over the n-tap ring on metal2 to the outer ring's top, at both ends
     set top_y [expr {$box_y2 + $outer_width / 2.0}]
     foreach x [list [expr {$row_x1 - 0.4}] [expr {$row_x2 + 0.4}]] {
-        block::via1_at $x $row_y
-        block::via1_at $x $top_y
-        block::wire metal2 0.26 $x $row_y $x $top_y
+        core::via1_at $x $row_y
+        core::via1_at $x $top_y
+        core::wire metal2 0.26 $x $row_y $x $top_y
     }
 
     # Pins
     foreach bit {2 1 0} {
         set y [dict get $track_ys b$bit]
-        block::wire metal3 $track_width $edge_x1 $y $track_x1 $y
+        core::wire metal3 $track_width $edge_x1 $y $track_x1 $y
         block::label "b\[$bit\]" metal3 [list $edge_x1 [expr {$y - $track_width / 2.0}] \
             [expr {$edge_x1 + 0.5}] [expr {$y + $track_width / 2.0}]]
     }
     foreach net {outp outn} {
         lassign [lindex [dict get $core_shapes $net] 1] x1 y1 x2 y2
-        block::rect metal3 $edge_x1 $y1 $x2 $y2
+        core::rect metal3 $edge_x1 $y1 $x2 $y2
         block::label $net metal3 [list $edge_x1 $y1 [expr {$edge_x1 + 0.5}] $y2]
     }
     lassign [lindex [dict get $core_shapes iref] 1] x1 y1 x2 y2
-    block::rect metal2 $x1 $y1 $edge_x2 $y2
+    core::rect metal2 $x1 $y1 $edge_x2 $y2
     block::label iref metal2 [list [expr {$edge_x2 - 0.5}] $y1 $edge_x2 $y2]
     foreach net {avdd avss} {
         block::label $net metal1 [lindex [dict get $core_shapes $net] 1]

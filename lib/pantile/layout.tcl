@@ -171,9 +171,6 @@ proc pantile::device_cell {device finger_w l fingers gate_side} {
 # Returns its contact column and gate x, its diffusion and the bar over its gate contacts.
 proc pantile::draw_device {device x y finger_w l fingers gate_side} {
     variable mcon_m1_side
-    variable mcon_m1_end
-    variable m1_min_area
-    variable grid
     set rules $sky130::ruleset
     set contact [dict get $rules contact_size]
     set pitch [expr {$l + 2 * [dict get $rules gate_to_diffcont]}]
@@ -205,19 +202,29 @@ proc pantile::draw_device {device x y finger_w l fingers gate_side} {
     } else {
         set pad_y [expr {$y - $half_w - $pad_offset}]
     }
-    set pad_half_l [expr {max($l / 2.0 - [dict get $rules poly_surround], $contact / 2.0) + $mcon_m1_end}]
     set pad_half_h [expr {$contact / 2.0 + $mcon_m1_side}]
-
-    # A one-finger bar on a short gate is under the metal1 area rule (met1.6), so it is lengthened
-    set span [expr {[lindex $gates end] - [lindex $gates 0]}]
-    set least_half_l [expr {($m1_min_area / (2.0 * $pad_half_h) - $span) / 2.0}]
-    set pad_half_l [expr {ceil(max($pad_half_l, $least_half_l) / $grid) * $grid}]
+    set pad_half_l [gate_pad_half $l [expr {[lindex $gates end] - [lindex $gates 0]}]]
     set gate_bar [list [expr {[lindex $gates 0] - $pad_half_l}] [expr {$pad_y - $pad_half_h}] \
         [expr {[lindex $gates end] + $pad_half_l}] [expr {$pad_y + $pad_half_h}]]
     set reach_x [device_reach $l $fingers]
     set diffusion [list [expr {$x - $reach_x}] [expr {$y - $half_w}] \
         [expr {$x + $reach_x}] [expr {$y + $half_w}]]
     return [dict create columns $columns gates $gates gate_bar $gate_bar diffusion $diffusion]
+}
+
+# How far draw_device's metal1 gate bar reaches past its outer gates, for gates of length l spread
+# over span. A one-finger bar on a short gate is under the metal1 area rule (met1.6), so it is
+# lengthened.
+proc pantile::gate_pad_half {l span} {
+    variable mcon_m1_side
+    variable mcon_m1_end
+    variable m1_min_area
+    variable grid
+    set rules $sky130::ruleset
+    set contact [dict get $rules contact_size]
+    set pad [expr {max($l / 2.0 - [dict get $rules poly_surround], $contact / 2.0) + $mcon_m1_end}]
+    set least [expr {($m1_min_area / (2.0 * ($contact / 2.0 + $mcon_m1_side)) - $span) / 2.0}]
+    return [expr {ceil(max($pad, $least) / $grid) * $grid}]
 }
 
 # Half the diffusion width a device takes, without drawing it

@@ -24,19 +24,6 @@ proc pantile::strip_via {x y} {
     paint_rect metal1 $long
 }
 
-# Half the metal1 gate bar that draw_device makes for one finger of length l
-proc pantile::gate_bar_half {l} {
-    variable mcon_m1_side
-    variable mcon_m1_end
-    variable m1_min_area
-    variable grid
-    set rules $sky130::ruleset
-    set contact [dict get $rules contact_size]
-    set pad [expr {max($l / 2.0 - [dict get $rules poly_surround], $contact / 2.0) + $mcon_m1_end}]
-    set least [expr {$m1_min_area / (2.0 * ($contact / 2.0 + $mcon_m1_side)) / 2.0}]
-    return [expr {ceil(max($pad, $least) / $grid) * $grid}]
-}
-
 # Where the kit really puts a device that draw_device centres on 0 0: the diffusion's centre and
 # the gate contact's distance out from the diffusion edge. The kit sets a PMOS gate contact
 # further out than an NMOS one and centres its outline with the n-well in it, so both are
@@ -111,7 +98,7 @@ proc pantile::switch_driver {params} {
         set l [dict get $params ${stage}_n l]
         dict set offset $stage [expr {$l / 2.0 + [dict get $rules gate_to_diffcont]}]
         dict set reach $stage [device_reach $l 1]
-        dict set bar $stage [gate_bar_half $l]
+        dict set bar $stage [gate_pad_half $l 0]
     }
     foreach {name stage} {q output a inverter b pass d output} {
         set off_$name [dict get $offset $stage]
