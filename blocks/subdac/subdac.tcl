@@ -245,8 +245,10 @@ proc pantile::subdac {} {
     set track_y0 [expr {$row_y + 3.0}]
     set track_ys [dict create]
     set track_spans [dict create]
-    foreach net $tracks index [lsort -integer [lmap net $tracks {lsearch $tracks $net}]] {
+    set index 0
+    foreach net $tracks {
         dict set track_ys $net [core::grid [expr {$track_y0 + $index * $track_pitch}]]
+        incr index
     }
     foreach entry $cells {
         lassign $entry name gate x inputs output output_net
