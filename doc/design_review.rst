@@ -395,8 +395,9 @@ Review of the sub-DAC layout plan
        ``lumped_junctions`` 1 on the schematic only), and the tenfold test scales only the four
        decoder-to-enclosure resistances. The substrate network report lists which parts stay
        lumped. The substrate-borne share is measured on the schematic network.
-     - ``tests/test_glitch_sensitivity.py``: on the schematic network the glitch moves from
-       1.2096 to 1.2368 pV·s at ss, −40 °C against the 0.0104 pV·s needed, and on the extracted
-       block it stays at 1.8127 pV·s, which the test prints as a listed miss (runs of
-       2026-12-23 between 06:58 and 07:18 UTC). ``tests/test_supply_network.py`` checks that the
-       parameter removes exactly the three junctions.
+     - ``tests/test_glitch_sensitivity.py`` in the ``.ci/run`` of 2026-12-23 from 08:44 UTC on a
+       clean clone of commit 20ec3d5: on the schematic network the glitch moves from 1.2018 to
+       1.2296 pV·s at ss, −40 °C against the 0.0104 pV·s needed, and on the extracted block from
+       1.7995 to 1.7994 pV·s, which the test prints as a listed miss.
+       ``tests/test_supply_network.py`` checks that the parameter removes exactly the three
+       junctions.

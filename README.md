@@ -216,13 +216,14 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 
 ## Development
 
-The primitive sign-off (drc, lvs and pex on 29 cells, the `cell` bench and both unit-slice
-benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` bench, the `core` bench
-on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and seven faults)
-took 145 s of wall time in the `.ci/run` of 2026-12-23 at 05:31 UTC on a clean clone (commit
-6127944), the sub-DAC sign-off 95 s, and the whole run 5 min 13 s. Held to two cores with
-`taskset -c 0,1` (commit 10b2ff0, 05:13 UTC) the run took 15 min 59 s, of which the primitive
-sign-off took 590 s and the sub-DAC sign-off 296 s. The figures quoted in `doc/design_review.rst` and in the reports come
+The primitive sign-off (drc, lvs and pex on 31 cells, the `cell` bench and both unit-slice
+benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` and `driver` benches, the
+`core` bench on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and
+seven faults) took 189 s of wall time in the `.ci/run` of 2026-12-23 from 08:44 UTC on a clean
+clone held to six cores (`taskset -c 2-7`, commit 20ec3d5), the sub-DAC sign-off (every bench on the
+extracted block at the seven corners, 280 mismatch runs, four faults) 824 s, and the whole run
+18 min 24 s. Held to two cores with `taskset -c 0,1` (commit be75abd, from 08:43 UTC) the run took
+43 min 44 s, of which the primitive sign-off took 537 s and the sub-DAC sign-off 1,977 s. The figures quoted in `doc/design_review.rst` and in the reports come
 from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
 

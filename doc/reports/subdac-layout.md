@@ -307,3 +307,12 @@ keeps 0.6 um east of the reference cascode's drain, and the sized core's GDS is 
 catches nothing and stays listed. The r_out bench now reads the small-signal conductance at thirteen
 biases, as the core bench does: the slope of its DC sweep read −9,258 MΩ at tt on the faulted block,
 which would have failed the row for a reason that had nothing to do with the fault.
+
+## Run time
+
+The sub-DAC sign-off on the extracted block is now the longest part of CI. In the `.ci/run` of
+2026-12-23 from 08:44 UTC on a clean clone of commit 20ec3d5, held to six cores, it took 824 s of
+the run's 18 min 24 s. Held to two cores (`taskset -c 0,1`, commit be75abd, from 08:43 UTC) it took
+1,977 s of 43 min 44 s. In a run on all eight cores its ngspice runs took about 61 minutes of CPU
+(08:32 UTC), most of it the 280 mismatch runs at about 12 s each and the stage network's seven
+transients.
