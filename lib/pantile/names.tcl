@@ -27,6 +27,12 @@ proc pantile::grid_round {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# Up to the next grid step, a value already on the grid staying where it is
+proc pantile::grid_up {value} {
+    variable grid
+    return [grid_round [expr {ceil($value / $grid - 1e-6) * $grid}]]
+}
+
 proc pantile::token {value} {
     set text [format %g $value]
     if {[string first . $text] < 0} {append text .0}

@@ -62,11 +62,6 @@ proc pantile::kit_placement {device w l gate_side} {
     return $placement
 }
 
-proc pantile::grid_up {value} {
-    variable grid
-    return [grid_round [expr {ceil($value / $grid - 1e-6) * $grid}]]
-}
-
 # Stages left to right are the q inverter, the inverter, the pass gate and the qb inverter, each an
 # NMOS below a PMOS with the gate contacts facing across a middle band. Drains meet on metal2
 # risers, tn, t and tp cross the band on metal2, and the pass gate's gates reach their rails on

@@ -105,7 +105,6 @@ proc pantile::array_pitch {params} {
     variable over_clearance
     variable tooth_gap
     variable tooth_height
-    variable grid
     lassign [array_compaction $params] dummy_width dummy_length tracks
     set groups [dict get $params groups]
     set finger_w [grid_round [expr {double([dict get $params w]) / [dict get $params fingers]}]]
@@ -120,7 +119,7 @@ proc pantile::array_pitch {params} {
         }
         set pitch_y [expr {$finger_w + $tooth_gap + $tooth_height + $over_clearance}]
     }
-    return [grid_round [expr {ceil($pitch_y / $grid - 1e-6) * $grid}]]
+    return [grid_up $pitch_y]
 }
 
 # The pattern's bottom row is drawn first. Device row and column 0 and the last ones are dummies.
