@@ -694,9 +694,13 @@ set kit_cells [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd spice sky130
 # Decoder cells: output pin and its function of the inputs
 set decoder_functions {
     sky130_fd_sc_hd__inv_4   {Y {!$A}}
+    sky130_fd_sc_hd__inv_8   {Y {!$A}}
     sky130_fd_sc_hd__nand3_1 {Y {!($A && $B && $C)}}
+    sky130_fd_sc_hd__nand3_2 {Y {!($A && $B && $C)}}
     sky130_fd_sc_hd__nand2_1 {Y {!($A && $B)}}
+    sky130_fd_sc_hd__nand2_2 {Y {!($A && $B)}}
     sky130_fd_sc_hd__o21ai_1 {Y {!(($A1 || $A2) && $B1)}}
+    sky130_fd_sc_hd__o21ai_2 {Y {!(($A1 || $A2) && $B1)}}
     sky130_fd_sc_hd__or3_1   {X {$A || $B || $C}}
     sky130_fd_sc_hd__or2_1   {X {$A || $B}}
     sky130_fd_sc_hd__a21o_1  {X {($A1 && $A2) || $B1}}
@@ -788,19 +792,24 @@ proc net_levels {net cells visited_name reader {depth 0}} {
     return $levels
 }
 
-# Line k is high for the codes b[2:0] above k
-proc decoder_problems {cells line} {
+# Line k (net tk) is high for the codes b[2:0] above k, and its inverse (net tbk) for the others
+proc decoder_problems {cells line {net ""}} {
     upvar 1 used used
+    if {$net eq ""} {
+        set net t$line
+    }
     set visited {}
-    set failed [catch {net_levels t$line $cells visited ""} levels]
+    set failed [catch {net_levels $net $cells visited ""} levels]
     lappend used {*}$visited
     if {$failed} {
         return [list $levels]
     }
     set high [lsearch -all -exact $levels 1]
     set want {}
-    for {set code [expr {$line + 1}]} {$code < 8} {incr code} {
-        lappend want $code
+    for {set code 0} {$code < 8} {incr code} {
+        if {($code > $line) != ($net eq "tb$line")} {
+            lappend want $code
+        }
     }
     if {$high eq $want} {
         return {}
@@ -810,7 +819,7 @@ proc decoder_problems {cells line} {
     if {[llength $visited] > 1} {
         set through " fed by [join [lrange $visited 1 end] {, }]"
     }
-    return [list "subdac: t$line from $name ([dict get $cells $name target])$through is high for codes {$high}, not {$want}"]
+    return [list "subdac: $net from $name ([dict get $cells $name target])$through is high for codes {$high}, not {$want}"]
 }
 
 proc driver_devices {sizes} {
@@ -1098,11 +1107,20 @@ proc check_subdac {path {sizes {}}} {
     set used {}
     set gates [dict create]
     for {set line 0} {$line < $groups - 1} {incr line} {
-        lappend problems {*}[decoder_problems $decoder $line]
-        set driver [one_instance $top switch_driver [list t t$line]]
+        # an inverted line's driver feeds the pair's q from its qb
+        set net t$line
+        foreach instance $top {
+            if {[dict get $instance target] eq "switch_driver" && [dict get $instance pins t] eq "tb$line"} {
+                set net tb$line
+            }
+        }
+        lappend problems {*}[decoder_problems $decoder $line $net]
+        set driver [one_instance $top switch_driver [list t $net]]
         if {$driver ne ""} {
             lappend problems {*}[wrong_pins $driver {dvdd dvdd dvss dvss}]
-            dict set gates $line [list q [dict get $driver pins q] qb [dict get $driver pins qb]]
+            set outputs [expr {$net eq "tb$line" ? {qb q} : {q qb}}]
+            dict set gates $line [list q [dict get $driver pins [lindex $outputs 0]] \
+                qb [dict get $driver pins [lindex $outputs 1]]]
         }
     }
 
@@ -1251,6 +1269,10 @@ foreach {name source pattern replacement check message expected} {
         "sub-DAC core instance renamed" "the core's instance is xanalog, not xcore"
     core_mirror_body subdac.spice {^(XMmirror_out vcas pgate avdd) avdd } {\1 avss } check_subdac
         "sub-DAC core mirror output with its body on avss" "xcore.XMmirror_out has b on avss, not avdd"
+    inverted_unswapped subdac.spice {^xdrive6 tb6 qb6 q6 } {xdrive6 tb6 q6 qb6 } check_subdac
+        "sub-DAC inverted line with its driver's outputs straight" "has q on q6, not qb6"
+    inverted_cell subdac.spice {^(xdecode6 .* tb6) sky130_fd_sc_hd__nand3_2$} {\1 sky130_fd_sc_hd__and3_1} check_subdac
+        "sub-DAC inverted line from an and3" "tb6 from xdecode6 (sky130_fd_sc_hd__and3_1) is high for codes {7}"
 } {
     if {[catch {netlist_mutant $name [file join $netlist_dir $source] $pattern $replacement} path]} {
         report "case $message" [list $path]

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_stdcells/inv_4.sym} 0 -600 0 0 {name=xinvert2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_8.sym} 0 -600 0 0 {name=xinvert2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -600 0 0 {name=l1 sig_type=std_logic lab=b[2]}
 C {lab_pin.sym} 40 -600 0 1 {name=l2 sig_type=std_logic lab=b2n}
-C {sky130_stdcells/inv_4.sym} 0 -450 0 0 {name=xinvert1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_8.sym} 0 -450 0 0 {name=xinvert1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -450 0 0 {name=l3 sig_type=std_logic lab=b[1]}
 C {lab_pin.sym} 40 -450 0 1 {name=l4 sig_type=std_logic lab=b1n}
-C {sky130_stdcells/inv_4.sym} 0 -300 0 0 {name=xinvert0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_8.sym} 0 -300 0 0 {name=xinvert0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -300 0 0 {name=l5 sig_type=std_logic lab=b[0]}
 C {lab_pin.sym} 40 -300 0 1 {name=l6 sig_type=std_logic lab=b0n}
-C {sky130_stdcells/nand3_1.sym} 0 0 0 0 {name=xdecode0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_2.sym} 0 0 0 0 {name=xdecode0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 -40 0 0 {name=l7 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} -60 0 0 0 {name=l8 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} -60 40 0 0 {name=l9 sig_type=std_logic lab=b0n}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 390 -20 0 1 {name=l12 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 390 20 0 1 {name=l13 sig_type=std_logic lab=qb0}
 C {lab_pin.sym} 300 -70 0 1 {name=l14 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 70 0 1 {name=l15 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/nand2_1.sym} 0 200 0 0 {name=xdecode1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 0 200 0 0 {name=xdecode1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 180 0 0 {name=l26 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} -60 220 0 0 {name=l27 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 60 200 0 1 {name=l28 sig_type=std_logic lab=t1}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 390 180 0 1 {name=l30 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 390 220 0 1 {name=l31 sig_type=std_logic lab=qb1}
 C {lab_pin.sym} 300 130 0 1 {name=l32 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 270 0 1 {name=l33 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/o21ai_1.sym} 0 400 0 0 {name=xdecode2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/o21ai_2.sym} 0 400 0 0 {name=xdecode2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -80 360 0 0 {name=l44 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} -80 400 0 0 {name=l45 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} -80 440 0 0 {name=l46 sig_type=std_logic lab=b2n}
@@ -45,45 +45,45 @@ C {lab_pin.sym} 390 380 0 1 {name=l49 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 390 420 0 1 {name=l50 sig_type=std_logic lab=qb2}
 C {lab_pin.sym} 300 330 0 1 {name=l51 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 470 0 1 {name=l52 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/buf_1.sym} 0 600 0 0 {name=xdecode3 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 0 600 0 0 {name=xdecode3 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 600 0 0 {name=l63 sig_type=std_logic lab=b[2]}
-C {lab_pin.sym} 40 600 0 1 {name=l64 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 40 600 0 1 {name=l64 sig_type=std_logic lab=tb3}
 C {${driver}.sym} 300 600 0 0 {name=xdrive3}
-C {lab_pin.sym} 210 600 0 0 {name=l65 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 390 580 0 1 {name=l66 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 390 620 0 1 {name=l67 sig_type=std_logic lab=qb3}
+C {lab_pin.sym} 210 600 0 0 {name=l65 sig_type=std_logic lab=tb3}
+C {lab_pin.sym} 390 580 0 1 {name=l66 sig_type=std_logic lab=qb3}
+C {lab_pin.sym} 390 620 0 1 {name=l67 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 300 530 0 1 {name=l68 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 670 0 1 {name=l69 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/o21a_1.sym} 0 800 0 0 {name=xdecode4 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/o21ai_2.sym} 0 800 0 0 {name=xdecode4 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -80 760 0 0 {name=l80 sig_type=std_logic lab=b[1]}
 C {lab_pin.sym} -80 800 0 0 {name=l81 sig_type=std_logic lab=b[0]}
 C {lab_pin.sym} -80 840 0 0 {name=l82 sig_type=std_logic lab=b[2]}
-C {lab_pin.sym} 80 800 0 1 {name=l83 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 80 800 0 1 {name=l83 sig_type=std_logic lab=tb4}
 C {${driver}.sym} 300 800 0 0 {name=xdrive4}
-C {lab_pin.sym} 210 800 0 0 {name=l84 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 390 780 0 1 {name=l85 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 390 820 0 1 {name=l86 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 210 800 0 0 {name=l84 sig_type=std_logic lab=tb4}
+C {lab_pin.sym} 390 780 0 1 {name=l85 sig_type=std_logic lab=qb4}
+C {lab_pin.sym} 390 820 0 1 {name=l86 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 300 730 0 1 {name=l87 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 870 0 1 {name=l88 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/and2_1.sym} 0 1000 0 0 {name=xdecode5 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 0 1000 0 0 {name=xdecode5 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 980 0 0 {name=l99 sig_type=std_logic lab=b[2]}
 C {lab_pin.sym} -60 1020 0 0 {name=l100 sig_type=std_logic lab=b[1]}
-C {lab_pin.sym} 60 1000 0 1 {name=l101 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 60 1000 0 1 {name=l101 sig_type=std_logic lab=tb5}
 C {${driver}.sym} 300 1000 0 0 {name=xdrive5}
-C {lab_pin.sym} 210 1000 0 0 {name=l102 sig_type=std_logic lab=t5}
-C {lab_pin.sym} 390 980 0 1 {name=l103 sig_type=std_logic lab=q5}
-C {lab_pin.sym} 390 1020 0 1 {name=l104 sig_type=std_logic lab=qb5}
+C {lab_pin.sym} 210 1000 0 0 {name=l102 sig_type=std_logic lab=tb5}
+C {lab_pin.sym} 390 980 0 1 {name=l103 sig_type=std_logic lab=qb5}
+C {lab_pin.sym} 390 1020 0 1 {name=l104 sig_type=std_logic lab=q5}
 C {lab_pin.sym} 300 930 0 1 {name=l105 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 1070 0 1 {name=l106 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/and3_1.sym} 0 1200 0 0 {name=xdecode6 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_2.sym} 0 1200 0 0 {name=xdecode6 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 1160 0 0 {name=l117 sig_type=std_logic lab=b[2]}
 C {lab_pin.sym} -60 1200 0 0 {name=l118 sig_type=std_logic lab=b[1]}
 C {lab_pin.sym} -60 1240 0 0 {name=l119 sig_type=std_logic lab=b[0]}
-C {lab_pin.sym} 60 1200 0 1 {name=l120 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 60 1200 0 1 {name=l120 sig_type=std_logic lab=tb6}
 C {${driver}.sym} 300 1200 0 0 {name=xdrive6}
-C {lab_pin.sym} 210 1200 0 0 {name=l121 sig_type=std_logic lab=t6}
-C {lab_pin.sym} 390 1180 0 1 {name=l122 sig_type=std_logic lab=q6}
-C {lab_pin.sym} 390 1220 0 1 {name=l123 sig_type=std_logic lab=qb6}
+C {lab_pin.sym} 210 1200 0 0 {name=l121 sig_type=std_logic lab=tb6}
+C {lab_pin.sym} 390 1180 0 1 {name=l122 sig_type=std_logic lab=qb6}
+C {lab_pin.sym} 390 1220 0 1 {name=l123 sig_type=std_logic lab=q6}
 C {lab_pin.sym} 300 1130 0 1 {name=l124 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 1270 0 1 {name=l125 sig_type=std_logic lab=dvss}
 C {${core}.sym} 1000 600 0 0 {name=xcore}

@@ -3,28 +3,28 @@
 
 namespace eval pantile::block {
     variable kit sky130_fd_sc_hd
-    # Line, kit cell, inputs {pin net ...} and output pin of each decoder gate
+    # Line, kit cell, inputs {pin net ...} and output pin of each decoder gate. Lines 3 to 6 come
+    # out inverted (tb), from one NAND-type stage on the bits themselves, because every rising edge
+    # of a kit cell is an hvt PMOS and two stages put one on each code edge. Their drivers are
+    # placed unmirrored, so that the driver's q reaches the pair's qb.
     variable decoder {
-        t0 nand3_1 {A b2n B b1n C b0n} Y
-        t1 nand2_1 {A b2n B b1n} Y
-        t2 o21ai_1 {A1 b1n A2 b0n B1 b2n} Y
-        t3 buf_1 {A b2} X
-        t4 o21a_1 {A1 b1 A2 b0 B1 b2} X
-        t5 and2_1 {A b2 B b1} X
-        t6 and3_1 {A b2 B b1 C b0} X
+        t0 nand3_2 {A b2n B b1n C b0n} Y
+        t1 nand2_2 {A b2n B b1n} Y
+        t2 o21ai_2 {A1 b1n A2 b0n B1 b2n} Y
+        tb3 inv_4 {A b2} Y
+        tb4 o21ai_2 {A1 b1 A2 b0 B1 b2} Y
+        tb5 nand2_2 {A b2 B b1} Y
+        tb6 nand3_2 {A b2 B b1 C b0} Y
     }
-    variable inverter inv_4
+    variable inverter inv_8
     variable tap tapvpwrvgnd_1
     # Contact point on each pin in the cell's own um, clear of the cell's other pins and rails
     variable access {
         inv_4 {A {0.30 1.20} Y {1.57 2.05}}
-        nand3_1 {A {1.60 1.16} B {1.05 1.05} C {0.22 1.03} Y {1.58 2.05}}
-        nand2_1 {A {1.10 1.20} B {0.26 1.19} Y {0.70 2.05}}
-        o21ai_1 {A1 {0.28 1.16} A2 {0.80 1.16} B1 {1.63 1.475} Y {1.13 2.10}}
-        buf_1 {A {0.275 1.17} X {1.205 2.00}}
-        o21a_1 {A1 {2.51 1.175} A2 {1.87 1.185} B1 {1.30 1.19} X {0.225 2.05}}
-        and2_1 {A {0.27 1.20} B {1.165 1.20} X {2.00 2.10}}
-        and3_1 {A {0.36 0.83} B {0.95 2.21} C {1.39 1.00} X {2.08 2.00}}
+        inv_8 {A {1.30 1.20} Y {2.525 2.05}}
+        nand3_2 {A {0.21 1.16} B {1.60 1.175} C {3.00 1.175} Y {2.88 2.05}}
+        nand2_2 {A {1.40 1.20} B {0.45 1.20} Y {1.52 2.05}}
+        o21ai_2 {A1 {0.285 1.25} A2 {1.02 1.175} B1 {2.97 1.08} Y {2.53 2.20}}
     }
     # Metal3 tracks of the decoder's inputs over the row, bottom up
     variable tracks {b2 b1 b0 b2n b1n b0n}
@@ -200,15 +200,27 @@ proc pantile::subdac {} {
     place $core 0 0
 
     # Drivers over their pairs, mirrored so that qb is on the west as on the pair: each q strip
-    # straight above the pair's q pin
-    set driver_ports [dict map {port rect} $driver_ports {block::mirror $rect $driver_width}]
-    set q_offset [expr {([lindex [dict get $driver_ports q] 0] + [lindex [dict get $driver_ports q] 2]) / 2.0}]
+    # straight above the pair's q pin. A driver of an inverted line is placed as drawn, which
+    # puts its qb strip where a mirrored driver has q, so its qb feeds the pair's q.
+    set mirrored_ports [dict map {port rect} $driver_ports {block::mirror $rect $driver_width}]
+    set inverted_ports [dict create t [dict get $driver_ports t] q [dict get $driver_ports qb] \
+        qb [dict get $driver_ports q]]
+    set q_offset [expr {([lindex [dict get $mirrored_ports q] 0] + [lindex [dict get $mirrored_ports q] 2]) / 2.0}]
+    set strip_top [expr {max([lindex [dict get $driver_ports q] 3], [lindex [dict get $driver_ports qb] 3])}]
     set driver_xs {}
-    for {set unit 0} {$unit < 7} {incr unit} {
+    set unit_ports {}
+    foreach {line gate inputs output} $block::decoder {
+        set unit [regsub {^tb?} $line ""]
         lassign [lindex [dict get $core_shapes q$unit] 1] x1 y1 x2 y2
         set x [core::grid [expr {($x1 + $x2) / 2.0 - $q_offset}]]
         lappend driver_xs $x
-        block::place_mirrored $driver $x $row_y $driver_width
+        if {[string match tb* $line]} {
+            lappend unit_ports $inverted_ports
+            place $driver $x $row_y
+        } else {
+            lappend unit_ports $mirrored_ports
+            block::place_mirrored $driver $x $row_y $driver_width
+        }
     }
     set cells [block::row_cells $driver_xs $driver_width]
     set row_x1 [lindex $cells 0 2]
@@ -277,17 +289,16 @@ proc pantile::subdac {} {
             core::via2_at $px $ty
             dict lappend track_spans $output_net $px
         } else {
-            # Gate output east on metal1 into the gap, up on metal2 over the driver's q and
-            # across onto its t
-            set unit [string range $output_net 1 end]
+            # Gate output east on metal1 into the gap, up on metal2 over the driver's west
+            # strip and across onto its t
+            set unit [regsub {^tb?} $output_net ""]
             set width [block::kit_width $gate]
             set gap_x [expr {$x + $width + $cell_gap / 2.0}]
             core::wire metal1 0.23 $px $py $gap_x $py
             core::via1_at $gap_x $py
-            lassign [dict get $driver_ports t] tx1 ty1 tx2 ty2
+            lassign [dict get [lindex $unit_ports $unit] t] tx1 ty1 tx2 ty2
             set tx [expr {[lindex $driver_xs $unit] + ($tx1 + $tx2) / 2.0}]
-            set q_top [lindex [dict get $driver_ports q] 3]
-            set ty [expr {$row_y + $q_top + 0.6}]
+            set ty [expr {$row_y + $strip_top + 0.6}]
             core::wire metal2 0.26 $gap_x $py $gap_x $ty
             core::wire metal2 0.26 $gap_x $ty $tx $ty
         }
@@ -306,7 +317,7 @@ proc pantile::subdac {} {
     for {set unit 0} {$unit < 7} {incr unit} {
         set driver_x [lindex $driver_xs $unit]
         foreach pin {q qb} {
-            lassign [dict get $driver_ports $pin] sx1 sy1 sx2 sy2
+            lassign [dict get [lindex $unit_ports $unit] $pin] sx1 sy1 sx2 sy2
             set from_x [expr {$driver_x + ($sx1 + $sx2) / 2.0}]
             set from_y [expr {$row_y + $sy1 + 0.14}]
             lassign [lindex [dict get $core_shapes $pin$unit] 1] px1 py1 px2 py2
