@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = primitives subdac ota
 
-.PHONY: all views layouts layout-check core-layout-check block-layout-check pictures netlists subdac-netlist sizing slice-figures crossings signoff test clean
+.PHONY: all views layouts layout-check core-layout-check block-layout-check pictures netlists subdac-netlist sizing slice-figures crossings wiring-crossings signoff test clean
 
 all: views signoff
 
@@ -61,6 +61,22 @@ crossings: views
 	signoff sim studies/subdac_crossings.toml step
 	signoff sim studies/subdac_crossings.toml glitch
 	signoff sim studies/subdac_crossings.toml step_stage
+	$(MAKE) wiring-crossings
+
+# The extracted sub-DAC at the same corner pairs, its wiring at the kit's nominal, max and min
+# extraction; every wiring runs before make reports a miss
+wiring-crossings:
+	signoff extract signoff/subdac.toml subdac
+	mkdir -p build/crossings
+	cp build/extracted/subdac.spice build/crossings/subdac_wiring_nom.spice
+	python3 studies/scale_wiring.py --wiring max build/extracted/subdac.spice build/crossings/subdac_wiring_max.spice
+	python3 studies/scale_wiring.py --wiring min build/extracted/subdac.spice build/crossings/subdac_wiring_min.spice
+	python3 studies/scale_wiring.py --ratios > build/crossings/ratios.txt
+	status=0; for wiring in nom max min; do \
+		signoff sim studies/subdac_wiring_crossings.toml dc rout step glitch step_stage outcap \
+			-D wiring=$$wiring --out build/crossings/$$wiring > build/crossings/$$wiring.txt 2>&1 || status=1; \
+		cat build/crossings/$$wiring.txt; \
+	done; exit $$status
 
 signoff: views
 	@for config in $(CONFIGS); do \
