@@ -386,6 +386,25 @@ Review of the sub-DAC layout plan
        netlist holds the sixteen cascode fingers at w = 4, l = 0.35, lvs passes, and ``rout``
        holds at 47.5 MOhm at ff_hot against the 2 MOhm row, so the fault catches nothing and
        ``subdac:faults:cascode_l_min`` stays in ``signoff/pending`` with that figure.
+   * - 26
+     - medium
+     - signoff extracts the wiring once at Magic's nominal coefficients, so the passive corners
+       of a crossing cannot reach the block's wires. The sub-DAC's two passive settings at ss,
+       −40 °C, 1.14 V read the same settling, and the kit's extraction tables spread metal
+       resistance and ground capacitance by tens of percent.
+     - ``studies/scale_wiring.py`` writes copies of the extracted netlist with every wire R and C
+       scaled by the kit's OpenRCX max/nom or min/nom ratio, bounded over li1 to met3 because an
+       element carries no layer (R × 1.3281 and C × 1.4275 at max, R × 0.8085 and C × 0.8117 at
+       min), devices untouched. ``make wiring-crossings`` runs the extracted block's benches on
+       ``studies/subdac_wiring_crossings.toml`` at ss, −40 °C and ff, 125 °C, 1.14 V, with the
+       wiring at nominal, max and min. The settling miss it found first (4.19 ns at ss_cold in the
+       sign-off itself) is mended by a one-stage decoder on lines 3 to 6. The miss at 1.14 V is
+       not mended.
+     - ``tests/test_scale_wiring.py`` (24 cases) in ``make test``. The wiring crossings of
+       12:54 to 13:09 UTC on commit ae3b865: settling at ss, −40 °C, 1.14 V reads 4.70, 5.54 and
+       4.32 ns at nominal, max and min wiring, listed as ``subdac-crossings:spec:settling``, and
+       every other row holds. The sign-off of 12:45 UTC on commit 37cce88 meets settling at all
+       seven corners (2.83 ns at ss_cold).
    * - 27
      - low
      - In the extracted block the deep n-well's junction to the substrate lands on ``dvss`` at the

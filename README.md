@@ -36,8 +36,11 @@ make test    # what CI runs: unit tests, the build, signoff, the pending list, "
 `make sizing` reruns the sizing script, which rewrites `sizing/sizes.tcl`. `make slice-figures`
 copies the unit-slice figures of the last primitive sign-off into `sizing/slice.csv`, from which
 the sizing script chooses the switch. `make crossings` runs the unit slice and the sub-DAC's
-`dc`, `rout` and `step` once at the crossings (`studies/slice_crossings.toml` and
-`studies/subdac_crossings.toml`), outside CI. `make subdac-netlist` exports only the sub-DAC and
+`dc`, `rout`, `step`, `glitch` and `step_stage` once at the crossings (`studies/slice_crossings.toml`
+and `studies/subdac_crossings.toml`), outside CI, and then `make wiring-crossings`, which runs the
+same benches on the extracted sub-DAC with its wiring at the kit's nominal, max and min extraction
+(`studies/subdac_wiring_crossings.toml`). `studies/scale_wiring.py` writes the scaled copies of the
+extracted netlist from the kit's OpenRCX tables. `make subdac-netlist` exports only the sub-DAC and
 the cells that it places. `tclsh studies/subdac_matching.tcl` works out the matching that the INL
 and DNL rows need, and `studies/subdac_settling.sh` draws the settling plot of the sub-DAC report
 from a `step` run (it needs gnuplot).
@@ -98,8 +101,9 @@ deep n-well, which the block ties to `dvss`. Sizes come from `sizing/sizes.tcl` 
 `make netlists` writes `build/netlist/subdac_core.spice` and `build/netlist/subdac.spice`. The block's
 layout (`blocks/subdac/subdac.tcl`, `pantile::subdac`, built by `make layouts`) places the core and,
 at least 4.5 um above its deep n-well, one row on `dvdd` and `dvss`: the decoder's kit cells, read by
-reference from the kit's Magic library under `PDK_ROOT`, and the seven drivers, each mirrored so that
-its `q` and `qb` run straight down to its pair. The row sits in a closed n-tap ring on `dvdd` whose
+reference from the kit's Magic library under `PDK_ROOT`, and the seven drivers over their pairs. Lines
+3 to 6 come inverted from a single NAND-type gate on the bits, and their drivers are placed as drawn,
+so that the driver's `qb` reaches the pair's `q`. The other drivers are mirrored. The row sits in a closed n-tap ring on `dvdd` whose
 well band meets the row's n-well, and the block in an outer p-tap ring on `dvss`. A kit tap cell
 against each decoder gate ties the substrate under the row's NMOS, because the kit's latch-up rule
 (LU.2) does not reach across the n-tap ring's band. `signoff run signoff/subdac.toml` extracts the

@@ -170,12 +170,15 @@ old order exactly the old. The worst σ is 0.344 % (ss, −40 °C), and INL and 
 
 `blocks/subdac/subdac.tcl` draws `subdac`: the core, and above it one row on `dvdd` and `dvss`
 that holds the decoder's kit cells and the seven switch drivers. Each driver sits over its switch
-pair and is placed mirrored, so that its `qb` is on the west side as on the pair, `q` runs straight
-down to the pair's `q` pin and `qb` makes one jog on metal 2. The decoder gate of each line sits west
-of its driver, with a kit tap cell against it, and the three `inv_4` inverters at the west end.
+pair. On lines 0 to 2 it is placed mirrored, so that its `qb` is on the west side as on the pair,
+`q` runs straight down to the pair's `q` pin and `qb` makes one jog on metal 2. Lines 3 to 6 come
+inverted from the decoder (`tb3` to `tb6`), and their drivers are placed as drawn, which puts the
+driver's `qb` strip straight over the pair's `q` pin and its `q` where the jog starts, with the
+same metal 2 as on the other lines. The decoder gate of each line sits west of its driver, with a
+kit tap cell against it, and the three `inv_8` bit inverters at the west end.
 The bits run on six metal 3 tracks over the row (`b2`, `b1`, `b0` and their complements), each pin
 reached on metal 2 from its track. A gate's output leaves on metal 1 into the gap beside its
-driver and climbs over the driver's `qb` onto its `t`. The row's base is set by the 4.5 um spacing
+driver and climbs over the driver's west strip onto its `t`. The row's base is set by the 4.5 um spacing
 of the decoder's n-well from the deep n-well, measured from the band of the row's n-tap ring.
 
 The row is tied by an n-tap ring on `dvdd` whose well band meets the row's n-well along the top
@@ -189,15 +192,16 @@ metal 1 at both sides.
 
 | Part | Size (um) | Area (um²) | Share |
 |---|---|---|---|
-| Analog core in its deep n-well, with its substrate ring | 139.05 × 78.95 | 10,978 | 81.2 % |
-| Row in its n-tap ring (seven drivers of 4.63 × 4.72 um, 18 kit cells 24.4 um wide in all) | 80.05 × 6.83 | 546 | 4.0 % |
-| Space between the core and the row's ring | 139.05 × 2.85 | 396 | 2.9 % |
-| Outer p-tap ring on `dvss`, its spacing, and the width east of the row | | 1,595 | 11.8 % |
-| Block | 147.00 × 91.95 | 13,515 | |
+| Analog core in its deep n-well, with its substrate ring | 139.05 × 78.95 | 10,978 | 77.4 % |
+| Row in its n-tap ring (seven drivers of 4.63 × 4.72 um, 18 kit cells 36.8 um wide in all) | 87.41 × 6.83 | 597 | 4.2 % |
+| Space between the core and the row's ring | 139.05 × 2.85 | 396 | 2.8 % |
+| Outer p-tap ring on `dvss`, its spacing, the row's reach west of the core and the width east of the row | | 2,221 | 15.7 % |
+| Block | 154.36 × 91.95 | 14,192 | |
 
-The block is 13,515 um² against the 15,000 um² stretch row and the 12,900 um² estimate. The row
-is only 80 um long while the core is 139 um wide, so about 500 um² beside the row is empty; a
-shorter core or a second use of that strip is where the next saving lies.
+The block is 14,192 um² against the 15,000 um² stretch row and the 12,900 um² estimate. The
+`inv_8` bit inverters and the `_2` gates made the row 7.4 um longer, and it now reaches 12 um west
+of the core, while about 500 um² east of the row stays empty. Moving the inverters into that
+strip is where the next saving lies.
 
 ## Switch driver
 
@@ -214,64 +218,88 @@ narrow one (both at ff, −40 °C), against the project rows of 50 %.
 
 ## The block after extraction
 
-`signoff/subdac.toml` extracts the block with wire resistance (8,673 resistors and 2,206
+`signoff/subdac.toml` extracts the block with wire resistance (9,804 resistors and 2,319
 capacitors in its netlist) and runs every bench on the extracted netlist at the seven corners,
 `mc` on 40 samples at each. The extracted figures come from `signoff run signoff/subdac.toml` at
-08:32 UTC on commit 9c02558, and the schematic's from `signoff sim signoff/subdac.toml BENCH
---schematic` at 08:15 to 08:21 UTC on the same benches (`glitch` and `psrr` with
-`lumped_junctions=1`), with `rout` again at 08:32 UTC once its bench read the small-signal
-conductance.
+12:45 UTC on commit 37cce88, and the schematic's from `signoff sim signoff/subdac.toml BENCH
+--schematic` at 13:04 UTC on commit ae3b865, whose block is the same (`glitch` and `psrr` with
+`lumped_junctions=1`). In that schematic run three of the 280 mismatch runs stopped at their
+operating point (tt sample 28 among them, "timestep too small"), so the schematic's mismatch
+figures are those of 08:15 UTC on commit 9c02558, before the decoder changed.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
 | unit current | 9.5 to 10.5 uA | 9.9952 uA (ss, −40 °C) | 9.9947 uA (ss, −40 °C) |
-| unit σ, unit 1 | at most 0.5 % | 0.344 % (ss, −40 °C) | 0.301 % (ss, −40 °C) |
-| worst unit σ, units 2 to 7 | at most 0.5 % | 0.327 % (unit 3, ss, −40 °C) | 0.371 % (unit 7, ss, −40 °C) |
-| r_out at code 1 | at least 2 MΩ | 48.2 MΩ (ff, 125 °C) | 47.1 MΩ (ff, 125 °C) |
-| settling | at most 4 ns | 2.19 ns (ss, −40 °C) | **4.19 ns (ss, −40 °C), missed** |
+| unit σ, unit 1 | at most 0.5 % | 0.344 % (ss, −40 °C) | 0.347 % (ss, −40 °C) |
+| worst unit σ, units 2 to 7 | at most 0.5 % | 0.327 % (unit 3, ss, −40 °C) | 0.368 % (unit 4, ss, −40 °C) |
+| r_out at code 1 | at least 2 MΩ | 48.2 MΩ (ff, 125 °C) | 47.0 MΩ (ff, 125 °C) |
+| settling | at most 4 ns | 1.46 ns (ss, −40 °C) | 2.83 ns (ss, −40 °C) |
 | PSRR at 1 MHz | at least 40 dB | 44.4 dB (ss, 125 °C) | 43.1 dB (ss, 125 °C) |
 | supply current | at most 120 uA | 101.1 uA (ff, 125 °C) | 101.3 uA (ff, 125 °C) |
-| source margin | at least 0 | 21.9 mV (ff, −40 °C) | 23.8 mV (ff, −40 °C) |
-| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 55.1 mV (ss, 125 °C) |
-| unit spread, no mismatch | at most 0.1 % | 0.00004 % | 0.0051 % (ff, −40 °C) |
-| INL (stretch) | at most 0.0078 LSB | 0.0106 LSB | 0.0118 LSB (ff, −40 °C) |
-| DNL (stretch) | at most 0.0078 LSB | 0.0089 LSB | 0.0083 LSB (ss, −40 °C) |
-| glitch (stretch) | at most 5 pV·s | 1.20 pV·s (ss, −40 °C) | 1.80 pV·s (ss, −40 °C) |
-| stage settling (stretch) | at most 22 ns | 20.0 ns (ss, −40 °C) | 21.3 ns (ss, −40 °C) |
-| DAC pins' least voltage (stretch) | at least 0.6 V | 0.684 V | 0.687 V |
-| area (stretch) | at most 15,000 um² | | 13,515 um² |
+| source margin | at least 0 | 21.9 mV (ff, −40 °C) | 25.0 mV (ff, −40 °C) |
+| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 54.8 mV (ss, 125 °C) |
+| unit spread, no mismatch | at most 0.1 % | 0.0002 % | 0.0051 % (ff, −40 °C) |
+| INL (stretch) | at most 0.0078 LSB | 0.0106 LSB | 0.0155 LSB (ss, −40 °C) |
+| DNL (stretch) | at most 0.0078 LSB | 0.0089 LSB | 0.0094 LSB (ss, −40 °C) |
+| glitch (stretch) | at most 5 pV·s | 1.25 pV·s (ss, −40 °C) | 1.85 pV·s (ss, −40 °C) |
+| stage settling (stretch) | at most 22 ns | | 20.3 ns (ss, −40 °C) |
+| DAC pins' least voltage (stretch) | at least 0.6 V | | 0.687 V |
+| area (stretch) | at most 15,000 um² | | 14,192 um² |
 
-Every binding row but settling is met after extraction. The mismatch figures come from different
+Every binding row is met after extraction at the seven corners. The mismatch figures come from different
 draws on the two netlists, because ngspice deals the draws in netlist order, so they agree in size
 and not sample by sample. The unit spread of the block (0.0051 %) is the core's (0.0051 % in its
 own sign-off), so the decoder row adds nothing there.
 
 The glitch and PSRR benches on the extracted block leave out the lumped junctions, which the
 extraction supplies on the `dvss` pin (the substrate network report, "Extracted block"). The
-glitch grows from 1.20 pV·s to 1.80 pV·s, still well inside its stretch row.
+glitch grows from 1.25 pV·s to 1.85 pV·s, still well inside its stretch row. The INL grew from
+0.0118 LSB to 0.0155 LSB with the decoder change although the array is the same. The decoder's
+devices come before the array's in the netlist and now number differently, so the array's devices
+receive other mismatch draws. That is the likely reason, and it was not checked sample by sample.
 
 ### Settling
 
-The settling row is missed at ss, −40 °C by 0.19 ns. The time is counted from the code edge, so it
-holds the decoder and the drivers, and those slow down after extraction far more than the analog
-part does. On the step bench at ss, −40 °C, 1.2 V (waveforms written by hand from the signoff decks
-with KLU at 2 ps, 06:52 to 06:56 UTC), the line `t6` crossed mid-supply 0.73 ns later than on the
-schematic, its driver's `q6` 1.33 ns later and `qb6` 1.70 ns later, while the wiring on each gate
-line is only about 4 fF. What the extraction adds is the resistance of the contacts and li inside
-the kit cells and the drivers (106 Ω from the `dvdd` pin to a driver's pull-up source and 261 Ω from
-`dvss` to its pull-down source, found by injecting 1 mA in an operating point) and the drains'
-junction areas, none of which the kit's cell netlists or our schematic carry. The driver's 0.42 um
-pull-down, which is kept weak so that `q` and `qb` cross high, is what suffers most.
+The first extracted block missed the settling row at ss, −40 °C by 0.19 ns (4.19 ns in the sign-off
+of 08:32 UTC on 9c02558, 2.19 ns on the schematic). The time is counted from the code edge, so it
+holds the decoder and the drivers, and those slowed down after extraction far more than the
+analog part did. Trials by hand on copies of that block's `step` deck at ss, −40 °C, each with one
+change to the extracted netlist, split the 2 ns: with every wire resistance at a thousandth it read
+3.99 ns, with the wiring capacitance of the decoder and gate lines also halved 3.33 ns, and with the
+junction areas removed instead 3.56 ns. Halving the capacitance on `outp` and
+`outn` or on the array's nodes moved it by 0.03 ns at most. The decoder was the slow part. Every
+pull-up in the kit's cells is an `hvt` PMOS, and at ss, −40 °C and 1.2 V an `inv_1` rises in
+0.88 ns into 8 fF where it falls in 0.09 ns (a bench of single kit cells at that corner). The
+lines 3 to 6 came from two-stage cells (`buf_1`, `o21a_1`, `and2_1`, `and3_1`), and the lines 0
+to 2 from `inv_4` bit inverters and one gate, so every line met one slow pull-up on each edge.
+`t6` rose 1.49 ns after the code edge.
 
-One attempt was made in this change: every driver device twice as wide (0.84 um and 4.8 um at the
-output) with the same `_1` decoder cells, built in a scratch copy, drc and lvs clean at 13,930 um².
-It read 6.06 ns at ss, −40 °C (07:34 UTC), worse, because the gates then drive twice the load and
-`q` and `qb` crossed at 1.17 V. The row stays in `signoff/pending` with its figure and goes to the
-next step.
+The decoder now takes one stage on lines 3 to 6, a NAND-type gate on the bits themselves whose
+output is the inverted line (`inv_4`, `o21ai_2`, `nand2_2`, `nand3_2` giving `tb3` to `tb6`), and
+their drivers swap `q` and `qb` by their placement. Lines 0 to 2 keep their bit inverters, now
+`inv_8`, and their gates are the `_2` cells. In the trials the `_2` gates read 2.66 ns, `_4` gates
+on lines 3 to 6 2.71 ns and `_4` gates on every line 2.74 ns, and a `_4` gate does not fit the
+3.7 um between a driver and its neighbour's tap cell anyway. In the
+sign-off of 12:45 UTC on commit 37cce88 the extracted block settles in 2.83 ns at ss, −40 °C,
+1.2 V, and meets the row at all seven corners.
+
+| Attempt | Where run | Settling at ss, −40 °C, 1.2 V | At ss, −40 °C, 1.14 V, max wiring |
+|---|---|---|---|
+| First block | sign-off, 08:32 UTC, 9c02558 | 4.19 ns | 8.14 ns (hand run on its scaled netlist) |
+| Every driver device twice as wide | scratch copy of the layout, 07:34 UTC | 6.06 ns | |
+| Driver output NMOS 0.84, 1.26 or 1.68 um instead of 0.42 um | hand runs on netlist copies | 4.21, 4.60, 4.87 ns | |
+| One-stage decoder on lines 3 to 6, `_2` cells (the block as built) | sign-off, 12:45 UTC, 37cce88 | 2.83 ns | 5.54 ns (crossings below) |
+| As built, with the driver's input inverter and pass gate twice as wide and `_4` gates | hand run on a netlist copy | 2.63 ns | 5.44 ns |
+
+The wider output NMOS pulls the crossing of `q` and `qb` down (0.82 V at 0.84 um, 0.73 V at
+1.68 um), which makes both edges slower. The netlist copies replaced the kit cells' extracted
+devices with the kit's own cell netlists, which carry no junction areas, and those read 4.35 ns for
+the first decoder against 4.19 ns in its sign-off, so they compare decoders and not absolute
+figures.
 
 ### Numerics
 
-The extracted block has 8,673 wire resistors, and several of ngspice's defaults do not suit it.
+The extracted block has 9,804 wire resistors, and several of ngspice's defaults do not suit it.
 The sub-DAC benches run KLU (`[spice] options` in `signoff/subdac.toml`): the step bench at
 ss, −40 °C took 211 s with it and had not finished after 11 minutes without. The transient benches
 take at most 10 ps steps (20 ps in the stage network), where they took 2 ps, which moved the
@@ -283,9 +311,89 @@ spread at ff, −40 °C read 0.060 % instead of 0.0051 %. The stage network's tr
 first time point ("timestep too small" at a decoder output) until ngspice was told to add 10 aF from
 every node to ground (`cshunt`), 14 fF over the whole block.
 
+## Crossings with scaled wiring
+
+signoff extracts the wiring once, at Magic's nominal coefficients, so the `res` and `cap` corners
+of a configuration never reach the block's wires. `studies/scale_wiring.py` writes a copy of the
+extracted netlist with every wire resistor and capacitor scaled to the kit's max or min
+extraction, read from the OpenRCX tables under `PDK_ROOT`, and leaves every device line as it is.
+A resistance ratio is a layer's resistance per length in the max or min table over the nom table,
+and a capacitance ratio is its ground capacitance at the least spacing. The netlist does not say
+which layer an element lies on, so the copy takes the bound over the four layers the block uses.
+
+| Layer | R min/nom | R max/nom | C min/nom | C max/nom |
+|---|---|---|---|---|
+| li1 | 0.8203 | 1.3281 | 0.8209 | 1.2797 |
+| met1 | 0.8400 | 1.1600 | 0.8117 | 1.3139 |
+| met2 | 0.8400 | 1.1600 | 0.8467 | 1.3007 |
+| met3 | 0.8085 | 1.1915 | 0.9988 | 1.4275 |
+| applied | 0.8085 | 1.3281 | 0.8117 | 1.4275 |
+
+`make wiring-crossings` (also the last step of `make crossings`) runs `dc`, `rout`, `step`,
+`glitch`, `step_stage` and `outcap` on `studies/subdac_wiring_crossings.toml` at 1.14 V: ss at
+−40 °C with the kit's high resistor and capacitor corners and ff at 125 °C with the low ones, each
+with the wiring at nominal, max and min, so that the wires run with the transistors and against
+them. The figures below come from that target run at 12:54 to 13:09 UTC on commit ae3b865, and the
+schematic's from `signoff sim studies/subdac_crossings.toml dc rout step glitch step_stage` at
+13:04 UTC on the same commit. The schematic has no wires, so its two passive settings read the
+same.
+
+| Point | Wiring | Unit current (uA) | Source margin (mV) | Cascode margin (mV) | r_out (MΩ) | Settling (ns) | Glitch (pV·s) | Stage settling (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss, −40 °C | schematic | 9.9931 | 29.9 | 101.7 | 840.8 | 2.50 | 1.57 | 19.99 |
+| ss, −40 °C | nominal | 9.9925 | 31.0 | 97.3 | 810.8 | **4.70** | 2.19 | 21.11 |
+| ss, −40 °C | max | 9.9924 | 31.7 | 96.1 | 804.9 | **5.54** | 2.44 | 21.42 |
+| ss, −40 °C | min | 9.9926 | 30.7 | 98.0 | 814.1 | **4.32** | 2.07 | 20.95 |
+| ff, 125 °C | schematic | 9.9984 | 18.7 | 84.4 | 58.4 | 1.00 | 0.42 | 18.94 |
+| ff, 125 °C | nominal | 9.9980 | 21.0 | 81.3 | 55.7 | 1.79 | 0.73 | 19.32 |
+| ff, 125 °C | max | 9.9978 | 21.5 | 80.2 | 55.0 | 2.14 | 0.86 | 19.44 |
+| ff, 125 °C | min | 9.9981 | 20.7 | 82.0 | 56.2 | 1.64 | 0.67 | 19.26 |
+
+The supply current stays between 99.5 uA and 100.9 uA and the unit spread under 0.007 % at every
+point. Every row holds at the crossings except settling at ss, −40 °C, which misses at all three
+wirings and stays in `signoff/pending` (`subdac-crossings:spec:settling`). On the schematic it has
+1.5 ns left there, where the old decoder left 0.44 ns.
+
+`outcap` reads each output's own capacitance from its pole against `rload` with no load
+capacitor. At ss, −40 °C and 1.14 V it is 71.7 fF and 73.3 fF at nominal wiring, 85.9 fF and
+86.1 fF at max and 65.5 fF and 67.5 fF at min. At 1.2 V, in a trial configuration at 12:50 UTC,
+it read 73.5 fF and 75.1 fF on the extracted block and 25.9 fF and 26.7 fF on the schematic. The
+wires add 32.4 fF on `outp` and 33.9 fF on `outn`
+in the extracted netlist, and the switch drains 12.18 um² of junction a side, at most 14.7 fF at the
+model's 1.21 fF/um², which together account for the 48 fF between those readings. With the
+50 fF load, 6.2 time constants of 1 kΩ come to 0.76 ns at nominal wiring and 0.84 ns at max,
+against settling of 4.70 ns and 5.54 ns. The output pole is a sixth of the time. The rest is the
+decoder and the drivers, which at 1.14 V finish their last gate edge about 3.5 ns after the code
+edge (line 0 on the falling code edge, hand run on the max-wiring netlist), and a tail after it.
+The tail decays with a time constant near 1.2 ns. A hand run with a tenth of the wiring capacitance
+on the units' cascode sources (`xcore_m0` to `xcore_m6`, about 80 fF each) left the settling at
+4.71 ns, so that node is not its cause, and the cause is not found yet.
+
+## Margins
+
+The least margin of each binding row after extraction, over the seven corners (sign-off of
+12:45 UTC on 37cce88) and the wiring crossings (12:54 to 13:09 UTC on ae3b865), beside the
+schematic's over the seven corners (13:04 UTC) and its crossings (13:04 UTC). The mismatch
+rows run at the seven corners only, and PSRR is not among the crossing benches.
+
+| Row | Limit | Schematic, least margin | Extracted, least margin |
+|---|---|---|---|
+| unit current | 9.5 to 10.5 uA | 0.493 uA (ss, −40 °C, 1.14 V) | 0.492 uA (ss, −40 °C, 1.14 V, max wiring) |
+| unit σ, every unit | at most 0.5 % | 0.156 % (ss, −40 °C, 08:15 UTC) | 0.132 % (unit 4, ss, −40 °C) |
+| r_out | at least 2 MΩ | 46.2 MΩ (ff, 125 °C) | 45.0 MΩ (ff, 125 °C) |
+| settling | at most 4 ns | 1.50 ns (ss, −40 °C, 1.14 V) | **−1.54 ns (ss, −40 °C, 1.14 V, max wiring), missed** |
+| PSRR at 1 MHz | at least 40 dB | 4.4 dB (ss, 125 °C) | 3.1 dB (ss, 125 °C) |
+| supply current | at most 120 uA | 18.9 uA (ff, 125 °C) | 18.7 uA (ff, 125 °C) |
+| source margin | at least 0 | 18.7 mV (ff, 125 °C, 1.14 V) | 20.7 mV (ff, 125 °C, 1.14 V, min wiring) |
+| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 54.8 mV (ss, 125 °C) |
+| unit spread | at most 0.1 % | 0.0998 % (ff, −40 °C) | 0.0934 % (ss, −40 °C, 1.14 V, max wiring) |
+
+The settling at 1.2 V has 1.17 ns left after extraction (2.83 ns at ss, −40 °C). At 1.14 V it
+misses by 0.32 ns to 1.54 ns depending on the wiring.
+
 ## Faults on the block
 
-In the same run of 08:32 UTC:
+In the sign-off of 12:45 UTC on commit 37cce88, as in the first one of 08:32 UTC:
 
 | Fault | Must fail | Result |
 |---|---|---|
