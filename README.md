@@ -223,11 +223,12 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 The primitive sign-off (drc, lvs and pex on 31 cells, the `cell` bench and both unit-slice
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` and `driver` benches, the
 `core` bench on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and
-seven faults) took 189 s of wall time in the `.ci/run` of 2026-12-23 from 08:44 UTC on a clean
-clone held to six cores (`taskset -c 2-7`, commit 20ec3d5), the sub-DAC sign-off (every bench on the
-extracted block at the seven corners, 280 mismatch runs, four faults) 824 s, and the whole run
-18 min 24 s. Held to two cores with `taskset -c 0,1` (commit be75abd, from 08:43 UTC) the run took
-43 min 44 s, of which the primitive sign-off took 537 s and the sub-DAC sign-off 1,977 s. The figures quoted in `doc/design_review.rst` and in the reports come
+seven faults) took 206 s of wall time in the `.ci/run` of 2026-12-23 from 13:12 UTC on a clean
+clone of commit b224376 held to six cores (`taskset -c 2-7`), the sub-DAC sign-off (every bench on the
+extracted block at the seven corners, 280 mismatch runs, four faults) 1,109 s, and the whole run
+23 min 41 s, while a second run used the other two cores. That second run, held to two cores with
+`taskset -c 0,1` on the same commit from 13:12 UTC, took 53 min 45 s, of which the primitive
+sign-off took 573 s and the sub-DAC sign-off 2,553 s, close to the hour that CI allows. The figures quoted in `doc/design_review.rst` and in the reports come
 from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
 

@@ -418,9 +418,9 @@ which would have failed the row for a reason that had nothing to do with the fau
 
 ## Run time
 
-The sub-DAC sign-off on the extracted block is now the longest part of CI. In the `.ci/run` of
-2026-12-23 from 08:44 UTC on a clean clone of commit 20ec3d5, held to six cores, it took 824 s of
-the run's 18 min 24 s. Held to two cores (`taskset -c 0,1`, commit be75abd, from 08:43 UTC) it took
-1,977 s of 43 min 44 s. In a run on all eight cores its ngspice runs took about 61 minutes of CPU
-(08:32 UTC), most of it the 280 mismatch runs at about 12 s each and the stage network's seven
-transients.
+The sub-DAC sign-off on the extracted block is the longest part of CI. In the `.ci/run` of
+2026-12-23 from 13:12 UTC on a clean clone of commit b224376, held to six cores, it took 1,109 s of
+the run's 23 min 41 s, while a second clean run used the other two cores. That second run, held to
+two cores (`taskset -c 0,1`), took 2,553 s of 53 min 45 s, close to the hour that CI allows. The
+extracted netlist grew to 9,804 resistors with the new decoder. Most of the time is the 280
+mismatch runs and the stage network's seven transients.
