@@ -12,6 +12,6 @@ set sizes [dict create \
     driver_inverter_p {device pfet_01v8 w 0.84 l 0.15 fingers 1} \
     driver_pass_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
     driver_pass_p {device pfet_01v8 w 0.84 l 0.15 fingers 1} \
-    driver_output_n {device nfet_01v8 w 0.42 l 0.15 fingers 1} \
-    driver_output_p {device pfet_01v8 w 2.4 l 0.15 fingers 1} \
+    driver_output_n {device nfet_01v8 w 0.58 l 0.15 fingers 1} \
+    driver_output_p {device pfet_01v8 w 4.8 l 0.15 fingers 1} \
 ]

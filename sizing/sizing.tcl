@@ -48,8 +48,8 @@ namespace eval sizing {
         inverter_p {device pfet_01v8 w 0.84 l 0.15 fingers 1}
         pass_n     {device nfet_01v8 w 0.42 l 0.15 fingers 1}
         pass_p     {device pfet_01v8 w 0.84 l 0.15 fingers 1}
-        output_n   {device nfet_01v8 w 0.42 l 0.15 fingers 1}
-        output_p   {device pfet_01v8 w 2.4 l 0.15 fingers 1}
+        output_n   {device nfet_01v8 w 0.58 l 0.15 fingers 1}
+        output_p   {device pfet_01v8 w 4.8 l 0.15 fingers 1}
     }
     variable surface_potential 0.8
 }

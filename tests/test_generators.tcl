@@ -420,13 +420,13 @@ proc driver_params {args} {
     }
     return $params
 }
-set sized_driver switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p4_l0p15
+set sized_driver switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p58_op4p8_l0p15
 case driver_sized_name {
     expect_equal [pantile::switch_driver_name [driver_params]] $sized_driver
 }
 case driver_pullup_changes_name {
     expect_equal [pantile::switch_driver_name [driver_params output_p {w 2.0}]] \
-        switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p0_l0p15
+        switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p58_op2p0_l0p15
 }
 case driver_every_role_in_name {
     set names [list $sized_driver]
@@ -442,7 +442,7 @@ case driver_every_role_in_name {
 }
 case driver_stage_length_in_name {
     expect_equal [pantile::switch_driver_name [driver_params pass_n {l 0.18} pass_p {l 0.18}]] \
-        switch_driver_in0p42l0p15_ip0p84l0p15_pn0p42l0p18_pp0p84l0p18_on0p42l0p15_op2p4l0p15
+        switch_driver_in0p42l0p15_ip0p84l0p15_pn0p42l0p18_pp0p84l0p18_on0p58l0p15_op4p8l0p15
 }
 case driver_wrapper_name {
     expect_equal [pantile::wrapper_name $sized_driver] ${sized_driver}_wrap
@@ -501,8 +501,8 @@ proc driver_size {ports} {
 case driver_outline {
     lassign [pantile::switch_driver [driver_params]] cell ports
     lassign [driver_size $ports] width height
-    if {$width > 7.0 || $height > 7.0} {
-        error "driver is $width um by $height um, over 7 um"
+    if {$width > 5.0 || $height > 8.0} {
+        error "driver is $width um by $height um, over 5 um by 8 um"
     }
     expect_equal [dict get $ports dvss] [list 0.000 -0.240 $width 0.240]
     expect_equal [dict get $ports dvdd] [list 0.000 [format %.3f [expr {$height - 0.24}]] $width \
@@ -579,11 +579,11 @@ case driver_widest_nmos_either_role {
     lassign [driver_size [lindex [pantile::switch_driver [driver_params output_n {w 1.0}]] 1]] - second
     lassign [driver_size [lindex [pantile::switch_driver [driver_params]] 1]] - sized
     expect_equal $first $second
-    expect_near [expr {$first - $sized}] 0.58 1e-6
+    expect_near [expr {$first - $sized}] 0.42 1e-6
 }
 case driver_widest_pmos_either_role {
-    lassign [driver_size [lindex [pantile::switch_driver [driver_params pass_p {w 3.0}]] 1]] - first
-    lassign [driver_size [lindex [pantile::switch_driver [driver_params output_p {w 3.0}]] 1]] - second
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params pass_p {w 5.4}]] 1]] - first
+    lassign [driver_size [lindex [pantile::switch_driver [driver_params output_p {w 5.4}]] 1]] - second
     lassign [driver_size [lindex [pantile::switch_driver [driver_params]] 1]] - sized
     expect_equal $first $second
     expect_near [expr {$first - $sized}] 0.6 1e-6

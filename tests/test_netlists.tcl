@@ -695,12 +695,16 @@ set kit_cells [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd spice sky130
 set decoder_functions {
     sky130_fd_sc_hd__inv_4   {Y {!$A}}
     sky130_fd_sc_hd__inv_8   {Y {!$A}}
+    sky130_fd_sc_hd__inv_16  {Y {!$A}}
     sky130_fd_sc_hd__nand3_1 {Y {!($A && $B && $C)}}
     sky130_fd_sc_hd__nand3_2 {Y {!($A && $B && $C)}}
+    sky130_fd_sc_hd__nand3_4 {Y {!($A && $B && $C)}}
     sky130_fd_sc_hd__nand2_1 {Y {!($A && $B)}}
     sky130_fd_sc_hd__nand2_2 {Y {!($A && $B)}}
+    sky130_fd_sc_hd__nand2_4 {Y {!($A && $B)}}
     sky130_fd_sc_hd__o21ai_1 {Y {!(($A1 || $A2) && $B1)}}
     sky130_fd_sc_hd__o21ai_2 {Y {!(($A1 || $A2) && $B1)}}
+    sky130_fd_sc_hd__o21ai_4 {Y {!(($A1 || $A2) && $B1)}}
     sky130_fd_sc_hd__or3_1   {X {$A || $B || $C}}
     sky130_fd_sc_hd__or2_1   {X {$A || $B}}
     sky130_fd_sc_hd__a21o_1  {X {($A1 && $A2) || $B1}}

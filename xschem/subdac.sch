@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_stdcells/inv_8.sym} 0 -600 0 0 {name=xinvert2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_16.sym} 0 -600 0 0 {name=xinvert2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -600 0 0 {name=l1 sig_type=std_logic lab=b[2]}
 C {lab_pin.sym} 40 -600 0 1 {name=l2 sig_type=std_logic lab=b2n}
-C {sky130_stdcells/inv_8.sym} 0 -450 0 0 {name=xinvert1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_16.sym} 0 -450 0 0 {name=xinvert1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -450 0 0 {name=l3 sig_type=std_logic lab=b[1]}
 C {lab_pin.sym} 40 -450 0 1 {name=l4 sig_type=std_logic lab=b1n}
-C {sky130_stdcells/inv_8.sym} 0 -300 0 0 {name=xinvert0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_16.sym} 0 -300 0 0 {name=xinvert0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -300 0 0 {name=l5 sig_type=std_logic lab=b[0]}
 C {lab_pin.sym} 40 -300 0 1 {name=l6 sig_type=std_logic lab=b0n}
-C {sky130_stdcells/nand3_2.sym} 0 0 0 0 {name=xdecode0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_4.sym} 0 0 0 0 {name=xdecode0 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 -40 0 0 {name=l7 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} -60 0 0 0 {name=l8 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} -60 40 0 0 {name=l9 sig_type=std_logic lab=b0n}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 390 -20 0 1 {name=l12 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 390 20 0 1 {name=l13 sig_type=std_logic lab=qb0}
 C {lab_pin.sym} 300 -70 0 1 {name=l14 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 70 0 1 {name=l15 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/nand2_2.sym} 0 200 0 0 {name=xdecode1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_4.sym} 0 200 0 0 {name=xdecode1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 180 0 0 {name=l26 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} -60 220 0 0 {name=l27 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 60 200 0 1 {name=l28 sig_type=std_logic lab=t1}
@@ -34,11 +34,14 @@ C {lab_pin.sym} 390 180 0 1 {name=l30 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 390 220 0 1 {name=l31 sig_type=std_logic lab=qb1}
 C {lab_pin.sym} 300 130 0 1 {name=l32 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 270 0 1 {name=l33 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/o21ai_2.sym} 0 400 0 0 {name=xdecode2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -80 360 0 0 {name=l44 sig_type=std_logic lab=b1n}
-C {lab_pin.sym} -80 400 0 0 {name=l45 sig_type=std_logic lab=b0n}
-C {lab_pin.sym} -80 440 0 0 {name=l46 sig_type=std_logic lab=b2n}
-C {lab_pin.sym} 80 400 0 1 {name=l47 sig_type=std_logic lab=t2}
+C {sky130_stdcells/nand2_2.sym} -250 400 0 0 {name=xhelper2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -310 380 0 0 {name=l146 sig_type=std_logic lab=b[1]}
+C {lab_pin.sym} -310 420 0 0 {name=l147 sig_type=std_logic lab=b[0]}
+C {lab_pin.sym} -190 400 0 1 {name=l148 sig_type=std_logic lab=x2}
+C {sky130_stdcells/nand2_4.sym} 0 400 0 0 {name=xdecode2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 380 0 0 {name=l44 sig_type=std_logic lab=b2n}
+C {lab_pin.sym} -60 420 0 0 {name=l45 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 60 400 0 1 {name=l47 sig_type=std_logic lab=t2}
 C {${driver}.sym} 300 400 0 0 {name=xdrive2}
 C {lab_pin.sym} 210 400 0 0 {name=l48 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 390 380 0 1 {name=l49 sig_type=std_logic lab=q2}
@@ -54,7 +57,7 @@ C {lab_pin.sym} 390 580 0 1 {name=l66 sig_type=std_logic lab=qb3}
 C {lab_pin.sym} 390 620 0 1 {name=l67 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 300 530 0 1 {name=l68 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 300 670 0 1 {name=l69 sig_type=std_logic lab=dvss}
-C {sky130_stdcells/o21ai_2.sym} 0 800 0 0 {name=xdecode4 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/o21ai_4.sym} 0 800 0 0 {name=xdecode4 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -80 760 0 0 {name=l80 sig_type=std_logic lab=b[1]}
 C {lab_pin.sym} -80 800 0 0 {name=l81 sig_type=std_logic lab=b[0]}
 C {lab_pin.sym} -80 840 0 0 {name=l82 sig_type=std_logic lab=b[2]}

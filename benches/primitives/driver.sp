@@ -1,10 +1,10 @@
-* switch drivers, the sized one and the 2.0 um pull-up, each driving the gates of a sized switch pair
+* switch drivers, the sized one and the half-size output stage, each driving the gates of a sized switch pair
 vdd dvdd 0 {vdd}
 vt t 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 
-xsized t q qb dvdd 0 switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p4_l0p15_wrap
+xsized t q qb dvdd 0 switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p58_op4p8_l0p15_wrap
 xpair outp outn q qb com 0 switch_pair_lvt_w4p0_l0p35_f2_wrap
-xnarrow t q_narrow qb_narrow dvdd 0 switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p0_l0p15_wrap
+xnarrow t q_narrow qb_narrow dvdd 0 switch_driver_in0p42_ip0p84_pn0p42_pp0p84_on0p42_op2p4_l0p15_wrap
 xpair_narrow outp outn q_narrow qb_narrow com_narrow 0 switch_pair_lvt_w4p0_l0p35_f2_wrap
 
 * each pair steers a unit into outputs held at the common-mode level

@@ -8,23 +8,33 @@ namespace eval pantile::block {
     # of a kit cell is an hvt PMOS and two stages put one on each code edge. Their drivers are
     # placed unmirrored, so that the driver's q reaches the pair's qb.
     variable decoder {
-        t0 nand3_2 {A b2n B b1n C b0n} Y
-        t1 nand2_2 {A b2n B b1n} Y
-        t2 o21ai_2 {A1 b1n A2 b0n B1 b2n} Y
+        t0 nand3_4 {A b2n B b1n C b0n} Y
+        t1 nand2_4 {A b2n B b1n} Y
+        t2 nand2_4 {A b2n B x2} Y
         tb3 inv_4 {A b2} Y
-        tb4 o21ai_2 {A1 b1 A2 b0 B1 b2} Y
+        tb4 o21ai_4 {A1 b1 A2 b0 B1 b2} Y
         tb5 nand2_2 {A b2 B b1} Y
         tb6 nand3_2 {A b2 B b1 C b0} Y
     }
-    variable inverter inv_8
+    # A small NAND of bits 1 and 0 sits against the gate of line 2, which then needs only a
+    # 2-input NAND
+    variable helpers {
+        x2 nand2_2 {A b1 B b0} Y
+    }
+    variable inverter inv_16
     variable tap tapvpwrvgnd_1
     # Contact point on each pin in the cell's own um, clear of the cell's other pins and rails
     variable access {
         inv_4 {A {0.30 1.20} Y {1.57 2.05}}
         inv_8 {A {1.30 1.20} Y {2.525 2.05}}
+        inv_16 {A {1.30 1.195} Y {2.425 2.05}}
         nand3_2 {A {0.21 1.16} B {1.60 1.175} C {3.00 1.175} Y {2.88 2.05}}
-        nand2_2 {A {1.40 1.20} B {0.45 1.20} Y {1.52 2.05}}
+        nand2_2 {A {1.40 1.20} B {0.45 1.20} Y {1.52 2.05} Y_jumper {1.80 0.78}}
+        nand2_1 {A {1.11 1.20} B {0.26 1.19} Y_jumper {1.10 0.57}}
+        nand2_4 {A {3.30 1.20} B {0.90 1.20} Y {3.20 2.05}}
+        nand3_4 {A {4.70 1.175} B {2.76 1.175} C {0.90 1.175} Y {5.40 2.05}}
         o21ai_2 {A1 {0.285 1.25} A2 {1.02 1.175} B1 {2.97 1.08} Y {2.53 2.20}}
+        o21ai_4 {A1 {0.80 1.17} A2 {2.60 1.21} B1 {4.60 1.145} Y {5.63 1.15}}
     }
     # Metal3 tracks of the decoder's inputs over the row, bottom up
     variable tracks {b2 b1 b0 b2n b1n b0n}
@@ -92,12 +102,15 @@ proc pantile::block::kit_width {cell} {
 }
 
 # Contact point of a pin; an mcon there must lie wholly on one of the pin's li rectangles
-proc pantile::block::pin_point {cell pin} {
+proc pantile::block::pin_point {cell pin {point ""}} {
     variable access
-    if {![dict exists $access $cell $pin]} {
-        error "pantile: no contact point for pin $pin of $cell"
+    if {$point eq ""} {
+        set point $pin
     }
-    lassign [dict get $access $cell $pin] x y
+    if {![dict exists $access $cell $point]} {
+        error "pantile: no contact point $point for pin $pin of $cell"
+    }
+    lassign [dict get $access $cell $point] x y
     set half [expr {[dict get $sky130::ruleset contact_size] / 2.0}]
     foreach {name rect} [dict get [kit_cells] $cell pins] {
         lassign $rect x1 y1 x2 y2
@@ -137,11 +150,26 @@ proc pantile::block::label {text layer rect} {
     dict set shapes $text [list $layer $rect]
 }
 
+# Width that a line's gate, its helpers and its tap cell take between two drivers, gaps included
+proc pantile::block::slot_width {gate inputs} {
+    variable helpers
+    variable tap
+    variable cell_gap
+    set width [expr {2 * $cell_gap + [kit_width $tap] + [kit_width $gate]}]
+    foreach {name helper_gate helper_inputs helper_output} $helpers {
+        if {$name in $inputs} {
+            set width [expr {$width + [kit_width $helper_gate]}]
+        }
+    }
+    return $width
+}
+
 # Cells of the row west to east, each {name cell x inputs output_pin output_net}: each gate sits
 # left of its driver with a kit tap cell against its west side, which ties the substrate beside
 # the row's NMOS within the kit's latch-up distance, and the inverters sit left of the first gate
 proc pantile::block::row_cells {driver_xs driver_width} {
     variable decoder
+    variable helpers
     variable inverter
     variable tap
     variable cell_gap
@@ -150,20 +178,30 @@ proc pantile::block::row_cells {driver_xs driver_width} {
     set previous_right ""
     foreach {line gate inputs output} $decoder driver_x $driver_xs {
         set x [pantile::grid_round [expr {$driver_x - $cell_gap - [kit_width $gate]}]]
-        set tap_x [pantile::grid_round [expr {$x - $tap_width}]]
+        set helper_cells {}
+        foreach {name helper_gate helper_inputs helper_output} $helpers {
+            if {$name in $inputs} {
+                set x_helper [pantile::grid_round [expr {$x - [kit_width $helper_gate]}]]
+                lappend helper_cells [list helper_$name $helper_gate $x_helper $helper_inputs $helper_output $name]
+            }
+        }
+        set left [expr {[llength $helper_cells] ? [lindex $helper_cells end 2] : $x}]
+        set tap_x [pantile::grid_round [expr {$left - $tap_width}]]
         if {$previous_right ne "" && $tap_x < $previous_right + $cell_gap - 1e-9} {
             error "pantile: the $gate of line $line overlaps the driver on its left"
         }
-        lappend cells [list tap_$line $tap $tap_x {} {} {}] [list decode_$line $gate $x $inputs $output $line]
+        lappend cells [list tap_$line $tap $tap_x {} {} {}] {*}$helper_cells [list decode_$line $gate $x $inputs $output $line]
         set previous_right [expr {$driver_x + $driver_width}]
     }
-    set x [lindex $cells 0 2]
+    set x [pantile::grid_round [expr {$previous_right + $cell_gap}]]
+    lappend cells [list tap_inverters $tap $x {} {} {}]
+    set x [expr {$x + $tap_width}]
     set width [kit_width $inverter]
-    foreach bit {0 1 2} {
-        set x [pantile::grid_round [expr {$x - $cell_gap - $width}]]
-        set cells [linsert $cells 0 [list invert$bit $inverter $x [list A b$bit] Y b${bit}n]]
+    foreach bit {2 1 0} {
+        lappend cells [list invert$bit $inverter $x [list A b$bit] Y b${bit}n]
+        set x [pantile::grid_round [expr {$x + $width + $cell_gap}]]
     }
-    set cells [linsert $cells 0 [list tap_inverters $tap [pantile::grid_round [expr {$x - $tap_width}]] {} {} {}]]
+    lappend cells [list tap_east $tap [pantile::grid_round [expr {$x - $cell_gap}]] {} {} {}]
     return $cells
 }
 
@@ -213,6 +251,10 @@ proc pantile::subdac {} {
         set unit [regsub {^tb?} $line ""]
         lassign [lindex [dict get $core_shapes q$unit] 1] x1 y1 x2 y2
         set x [core::grid [expr {($x1 + $x2) / 2.0 - $q_offset}]]
+        if {[llength $driver_xs]} {
+            set least [expr {[lindex $driver_xs end] + $driver_width + [block::slot_width $gate $inputs]}]
+            set x [core::grid [expr {max($x, ceil($least / 0.005) * 0.005)}]]
+        }
         lappend driver_xs $x
         if {[string match tb* $line]} {
             lappend unit_ports $inverted_ports
@@ -224,16 +266,22 @@ proc pantile::subdac {} {
     }
     set cells [block::row_cells $driver_xs $driver_width]
     set row_x1 [lindex $cells 0 2]
-    set row_x2 [expr {[lindex $driver_xs end] + $driver_width}]
+    set last [lindex $cells end]
+    set row_x2 [expr {[lindex $last 2] + [block::kit_width [lindex $last 1]]}]
 
-    # Kit cells, and metal1 from each one's VPWR rail up to the row's dvdd rail
+    # Kit cells, and metal1 from each one's VPWR rail up to the row's dvdd rail. The strap also
+    # fills the gap to a neighbouring kit cell, because a narrow notch between two straps breaks
+    # the wide-metal spacing rule (met1.3a) once the row is taller than a kit cell.
     set kit_spans {}
+    set previous ""
     foreach entry $cells {
         lassign $entry name gate x
         place ${kit}__$gate $x $row_y
         set width [block::kit_width $gate]
         lappend kit_spans $x [expr {$x + $width}]
-        core::rect metal1 $x [expr {$row_y + 2.48}] [expr {$x + $width}] [expr {$row_y + $row_height + 0.24}]
+        set from [expr {$previous ne "" && $x - $previous < 2 * $cell_gap + 1e-9 ? $previous : $x}]
+        core::rect metal1 $from [expr {$row_y + 2.48}] [expr {$x + $width}] [expr {$row_y + $row_height + 0.24}]
+        set previous [expr {$x + $width}]
     }
 
     # Rails across the whole row, gaps included, dvss on past both ends to its vias
@@ -257,6 +305,11 @@ proc pantile::subdac {} {
     set track_y0 [expr {$row_y + 3.0}]
     set track_ys [dict create]
     set track_spans [dict create]
+    set block::helper_nets [dict create]
+    foreach {net helper_gate helper_inputs helper_output} $block::helpers {
+        dict set block::helper_nets $net {}
+    }
+    set helper_outputs {}
     set index 0
     foreach net $tracks {
         dict set track_ys $net [core::grid [expr {$track_y0 + $index * $track_pitch}]]
@@ -268,6 +321,11 @@ proc pantile::subdac {} {
             continue
         }
         foreach {pin net} $inputs {
+            if {[dict exists $block::helper_nets $net]} {
+                dict set block::helper_nets $net [list [expr {$x + [lindex [block::pin_point $gate $pin] 0]}] \
+                    [expr {$row_y + [lindex [block::pin_point $gate $pin] 1]}]]
+                continue
+            }
             lassign [block::pin_point $gate $pin] px py
             set px [expr {$x + $px}]
             set py [expr {$row_y + $py}]
@@ -278,11 +336,18 @@ proc pantile::subdac {} {
             core::via2_at $px $ty
             dict lappend track_spans $net $px
         }
-        lassign [block::pin_point $gate $output] px py
+        if {[dict exists $block::helper_nets $output_net]} {
+            lassign [block::pin_point $gate $output ${output}_jumper] px py
+        } else {
+            lassign [block::pin_point $gate $output] px py
+        }
         set px [expr {$x + $px}]
         set py [expr {$row_y + $py}]
         block::mcon_at $px $py
-        if {[string match b*n $output_net]} {
+        if {[dict exists $block::helper_nets $output_net]} {
+            # Helper output along metal1 above the ground rail, then up onto its gate's pin
+            lappend helper_outputs $output_net $px $py
+        } elseif {[string match b*n $output_net]} {
             set ty [dict get $track_ys $output_net]
             core::via1_at $px $py
             core::wire metal2 0.2 $px $py $px $ty
@@ -304,6 +369,13 @@ proc pantile::subdac {} {
         }
     }
 
+    foreach {net px py} $helper_outputs {
+        lassign [dict get $block::helper_nets $net] gx gy
+        block::mcon_at $gx $gy
+        core::wire metal1 0.23 $px $py $gx $py
+        core::wire metal1 0.23 $gx $py $gx $gy
+    }
+
     # Tracks, the three bits out to the west edge later
     set track_x1 [expr {$row_x1 - 2.0}]
     dict for {net y} $track_ys {
@@ -312,20 +384,21 @@ proc pantile::subdac {} {
         core::wire metal3 $track_width $west $y [lindex $xs end] $y
     }
 
-    # Gate lines down to the core, qb jogging over to its pin
+    # Gate lines down to the core. Where a wide gate pushes a driver east of its pair both lines
+    # jog, so qb, whose pin is the western one, jogs above q.
     set jog_y [expr {$core_y2 + 1.0}]
     for {set unit 0} {$unit < 7} {incr unit} {
         set driver_x [lindex $driver_xs $unit]
-        foreach pin {q qb} {
+        foreach pin {q qb} level [list $jog_y [expr {$jog_y + 0.8}]] {
             lassign [dict get [lindex $unit_ports $unit] $pin] sx1 sy1 sx2 sy2
             set from_x [expr {$driver_x + ($sx1 + $sx2) / 2.0}]
             set from_y [expr {$row_y + $sy1 + 0.14}]
             lassign [lindex [dict get $core_shapes $pin$unit] 1] px1 py1 px2 py2
             set to_x [expr {($px1 + $px2) / 2.0}]
             set to_y [expr {$py2 - 0.14}]
-            core::wire metal2 0.28 $from_x $from_y $from_x $jog_y
-            core::wire metal2 0.28 $from_x $jog_y $to_x $jog_y
-            core::wire metal2 0.28 $to_x $jog_y $to_x $to_y
+            core::wire metal2 0.28 $from_x $from_y $from_x $level
+            core::wire metal2 0.28 $from_x $level $to_x $level
+            core::wire metal2 0.28 $to_x $level $to_x $to_y
         }
     }
 

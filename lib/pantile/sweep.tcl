@@ -100,10 +100,11 @@ proc pantile::sweep {} {
     set coupling {layer metal2 length 50 width 0.3 space 0.3 shield_width 0.52 gap 1.12 aggressor_width 0.3}
     set couplings [list [dict merge $coupling {shielded 1}] [dict merge $coupling {shielded 0}]]
 
-    # The sized driver and the 2.0 um pull-up it had before, which also crosses high
+    # The sized driver and the half-size output stage that it replaced, which also crosses high
     set sized_driver [pantile::sized_switch_driver]
-    set drivers [list $sized_driver \
-        [dict merge $sized_driver {output_p {device pfet_01v8 w 2.0 l 0.15 fingers 1}}]]
+    set drivers [list $sized_driver [dict merge $sized_driver {
+        output_n {device nfet_01v8 w 0.42 l 0.15 fingers 1}
+        output_p {device pfet_01v8 w 2.4 l 0.15 fingers 1}}]]
 
     # NMOS cells wrapped in a deep n-well, {generator params} each
     set deep [list switch_pair $sized_pair current_cell $sized_cell unit_array [pantile::sized_unit_array]]
