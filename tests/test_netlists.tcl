@@ -764,12 +764,23 @@ proc net_levels {net cells visited_name reader {depth 0}} {
             lappend drivers $name
         }
     }
-    if {[llength $drivers] != 1} {
-        error "subdac: [llength $drivers] decoder cells drive $net$reader, not one"
+    if {[llength $drivers] == 0} {
+        error "subdac: 0 decoder cells drive $net$reader, not one"
     }
+
+    # Copies in parallel must be the same cell on the same inputs
     set name [lindex $drivers 0]
-    if {$name ni $visited} {
-        lappend visited $name
+    set first [dict get $cells $name]
+    foreach other [lrange $drivers 1 end] {
+        set cell [dict get $cells $other]
+        if {[dict get $cell target] ne [dict get $first target] || [dict get $cell pins] ne [dict get $first pins]} {
+            error "subdac: [llength $drivers] decoder cells drive $net$reader, and $other differs from $name"
+        }
+    }
+    foreach driver $drivers {
+        if {$driver ni $visited} {
+            lappend visited $driver
+        }
     }
 
     set cell [dict get $cells $name]
@@ -1277,6 +1288,10 @@ foreach {name source pattern replacement check message expected} {
         "sub-DAC inverted line with its driver's outputs straight" "has q on q6, not qb6"
     inverted_cell subdac.spice {^(xdecode6 .* tb6) sky130_fd_sc_hd__nand3_2$} {\1 sky130_fd_sc_hd__and3_1} check_subdac
         "sub-DAC inverted line from an and3" "tb6 from xdecode6 (sky130_fd_sc_hd__and3_1) is high for codes {7}"
+    parallel_input subdac.spice {^xinvert2b b\[2\] } {xinvert2b b[1] } check_subdac
+        "sub-DAC parallel bit inverter on another bit" "2 decoder cells drive b2n (A of xdecode0), and xinvert2b differs from xinvert2"
+    parallel_cell subdac.spice {^(xinvert2b .*) sky130_fd_sc_hd__inv_16$} {\1 sky130_fd_sc_hd__inv_8} check_subdac
+        "sub-DAC parallel bit inverters of two sizes" "and xinvert2b differs from xinvert2"
 } {
     if {[catch {netlist_mutant $name [file join $netlist_dir $source] $pattern $replacement} path]} {
         report "case $message" [list $path]

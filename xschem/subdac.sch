@@ -7,6 +7,9 @@ E {}
 C {sky130_stdcells/inv_16.sym} 0 -600 0 0 {name=xinvert2 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -600 0 0 {name=l1 sig_type=std_logic lab=b[2]}
 C {lab_pin.sym} 40 -600 0 1 {name=l2 sig_type=std_logic lab=b2n}
+C {sky130_stdcells/inv_16.sym} 0 -750 0 0 {name=xinvert2b VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 -750 0 0 {name=l152 sig_type=std_logic lab=b[2]}
+C {lab_pin.sym} 40 -750 0 1 {name=l153 sig_type=std_logic lab=b2n}
 C {sky130_stdcells/inv_16.sym} 0 -450 0 0 {name=xinvert1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -450 0 0 {name=l3 sig_type=std_logic lab=b[1]}
 C {lab_pin.sym} 40 -450 0 1 {name=l4 sig_type=std_logic lab=b1n}

@@ -22,6 +22,8 @@ namespace eval pantile::block {
         x2 nand2_2 {A b1 B b0} Y
     }
     variable inverter inv_16
+    # b2n feeds three gates, so two inverters drive it side by side
+    variable inverter_bits {2 2 1 0}
     variable tap tapvpwrvgnd_1
     # Contact point on each pin in the cell's own um, clear of the cell's other pins and rails
     variable access {
@@ -36,11 +38,13 @@ namespace eval pantile::block {
         o21ai_2 {A1 {0.285 1.25} A2 {1.02 1.175} B1 {2.97 1.08} Y {2.53 2.20}}
         o21ai_4 {A1 {0.80 1.17} A2 {2.60 1.21} B1 {4.60 1.145} Y {5.63 1.15}}
     }
-    # Metal3 tracks of the decoder's inputs over the row, bottom up
-    variable tracks {b2 b1 b0 b2n b1n b0n}
+    # Metal3 tracks of the decoder's inputs over the row, bottom up. The bits and their
+    # complements swing in opposite directions, so an empty track separates the two groups.
+    variable tracks {b2 b1 b0 {} b0n b1n b2n}
     variable track_pitch 0.7
     variable track_width 0.3
     variable cell_gap 0.6
+    variable strap_width 0.5
     variable outer_width 1.0
     # The decoder's n-well against the core's deep n-well, at a different potential
     variable dnwell_space 4.5
@@ -129,6 +133,19 @@ proc pantile::block::mcon_at {x y} {
     pantile::core::rect metal1 [expr {$x - $half - 0.06}] [expr {$y - $half - 0.03}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.03}]
 }
 
+# The complements run on metal4, further than metal3 from the row's metal1 and metal2
+proc pantile::block::track_layer {net} {
+    return [expr {[string match b?n $net] ? "metal4" : "metal3"}]
+}
+
+proc pantile::block::track_via {net x y} {
+    pantile::core::via2_at $x $y
+    if {[track_layer $net] eq "metal4"} {
+        pantile::core::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        pantile::via_up metal3 $x $y
+    }
+}
+
 # A rect of a cell mirrored about the middle of its width
 proc pantile::block::mirror {rect width} {
     lassign $rect x1 y1 x2 y2
@@ -171,6 +188,7 @@ proc pantile::block::row_cells {driver_xs driver_width} {
     variable decoder
     variable helpers
     variable inverter
+    variable inverter_bits
     variable tap
     variable cell_gap
     set tap_width [kit_width $tap]
@@ -197,9 +215,16 @@ proc pantile::block::row_cells {driver_xs driver_width} {
     lappend cells [list tap_inverters $tap $x {} {} {}]
     set x [expr {$x + $tap_width}]
     set width [kit_width $inverter]
-    foreach bit {2 1 0} {
+    # A tap cell after every second inverter keeps each NMOS within the kit's latch-up distance
+    set count 0
+    foreach bit $inverter_bits {
         lappend cells [list invert$bit $inverter $x [list A b$bit] Y b${bit}n]
         set x [pantile::grid_round [expr {$x + $width + $cell_gap}]]
+        if {[incr count] % 2 == 0 && $count < [llength $inverter_bits]} {
+            set tap_x [pantile::grid_round [expr {$x - $cell_gap}]]
+            lappend cells [list tap_inverters$count $tap $tap_x {} {} {}]
+            set x [pantile::grid_round [expr {$tap_x + $tap_width}]]
+        }
     }
     lappend cells [list tap_east $tap [pantile::grid_round [expr {$x - $cell_gap}]] {} {} {}]
     return $cells
@@ -269,19 +294,22 @@ proc pantile::subdac {} {
     set last [lindex $cells end]
     set row_x2 [expr {[lindex $last 2] + [block::kit_width [lindex $last 1]]}]
 
-    # Kit cells, and metal1 from each one's VPWR rail up to the row's dvdd rail. The strap also
-    # fills the gap to a neighbouring kit cell, because a narrow notch between two straps breaks
-    # the wide-metal spacing rule (met1.3a) once the row is taller than a kit cell.
+    # Kit cells, and a metal1 strap at each end of each one from its VPWR rail up to the row's
+    # dvdd rail. Narrow straps keep metal1 from under the decoder's tracks.
     set kit_spans {}
-    set previous ""
     foreach entry $cells {
         lassign $entry name gate x
         place ${kit}__$gate $x $row_y
         set width [block::kit_width $gate]
         lappend kit_spans $x [expr {$x + $width}]
-        set from [expr {$previous ne "" && $x - $previous < 2 * $cell_gap + 1e-9 ? $previous : $x}]
-        core::rect metal1 $from [expr {$row_y + 2.48}] [expr {$x + $width}] [expr {$row_y + $row_height + 0.24}]
-        set previous [expr {$x + $width}]
+        set strap_top [expr {$row_y + $row_height + 0.24}]
+        if {$width < 2 * $block::strap_width + 0.5} {
+            core::rect metal1 $x [expr {$row_y + 2.48}] [expr {$x + $width}] $strap_top
+        } else {
+            core::rect metal1 $x [expr {$row_y + 2.48}] [expr {$x + $block::strap_width}] $strap_top
+            core::rect metal1 [expr {$x + $width - $block::strap_width}] [expr {$row_y + 2.48}] \
+                [expr {$x + $width}] $strap_top
+        }
     }
 
     # Rails across the whole row, gaps included, dvss on past both ends to its vias
@@ -312,6 +340,10 @@ proc pantile::subdac {} {
     set helper_outputs {}
     set index 0
     foreach net $tracks {
+        if {$net eq ""} {
+            incr index
+            continue
+        }
         dict set track_ys $net [core::grid [expr {$track_y0 + $index * $track_pitch}]]
         incr index
     }
@@ -333,7 +365,7 @@ proc pantile::subdac {} {
             block::mcon_at $px $py
             core::via1_at $px $py
             core::wire metal2 0.2 $px $py $px $ty
-            core::via2_at $px $ty
+            block::track_via $net $px $ty
             dict lappend track_spans $net $px
         }
         if {[dict exists $block::helper_nets $output_net]} {
@@ -351,7 +383,7 @@ proc pantile::subdac {} {
             set ty [dict get $track_ys $output_net]
             core::via1_at $px $py
             core::wire metal2 0.2 $px $py $px $ty
-            core::via2_at $px $ty
+            block::track_via $output_net $px $ty
             dict lappend track_spans $output_net $px
         } else {
             # Gate output east on metal1 into the gap, up on metal2 over the driver's west
@@ -381,7 +413,7 @@ proc pantile::subdac {} {
     dict for {net y} $track_ys {
         set xs [lsort -real [dict get $track_spans $net]]
         set west [expr {[string match b?n $net] ? [lindex $xs 0] : $track_x1}]
-        core::wire metal3 $track_width $west $y [lindex $xs end] $y
+        core::wire [block::track_layer $net] $track_width $west $y [lindex $xs end] $y
     }
 
     # Gate lines down to the core. Where a wide gate pushes a driver east of its pair both lines
