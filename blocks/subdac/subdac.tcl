@@ -419,6 +419,7 @@ proc pantile::subdac {} {
     # Gate lines down to the core. Where a wide gate pushes a driver east of its pair both lines
     # jog, so qb, whose pin is the western one, jogs above q.
     set jog_y [expr {$core_y2 + 1.0}]
+    set previous_q ""
     for {set unit 0} {$unit < 7} {incr unit} {
         set driver_x [lindex $driver_xs $unit]
         foreach pin {q qb} level [list $jog_y [expr {$jog_y + 0.8}]] {
@@ -428,10 +429,19 @@ proc pantile::subdac {} {
             lassign [lindex [dict get $core_shapes $pin$unit] 1] px1 py1 px2 py2
             set to_x [expr {($px1 + $px2) / 2.0}]
             set to_y [expr {$py2 - 0.14}]
+
+            # A q line coming down east of the next pair's qb pin would cross that qb's jog
+            if {$pin eq "qb" && $previous_q ne "" && $previous_q + 0.42 > min($to_x, $from_x) - 1e-9} {
+                error "pantile: the driver of line [expr {$unit - 1}] sits too far east, over the qb line of pair $unit"
+            }
+            if {$pin eq "q"} {
+                set q_from $from_x
+            }
             core::wire metal2 0.28 $from_x $from_y $from_x $level
             core::wire metal2 0.28 $from_x $level $to_x $level
             core::wire metal2 0.28 $to_x $level $to_x $to_y
         }
+        set previous_q $q_from
     }
 
     # N-tap ring on dvdd round the row
