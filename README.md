@@ -103,7 +103,12 @@ layout (`blocks/subdac/subdac.tcl`, `pantile::subdac`, built by `make layouts`) 
 at least 4.5 um above its deep n-well, one row on `dvdd` and `dvss`: the decoder's kit cells, read by
 reference from the kit's Magic library under `PDK_ROOT`, and the seven drivers over their pairs. Lines
 3 to 6 come inverted from a single NAND-type gate on the bits, and their drivers are placed as drawn,
-so that the driver's `qb` reaches the pair's `q`. The other drivers are mirrored. The row sits in a closed n-tap ring on `dvdd` whose
+so that the driver's `qb` reaches the pair's `q`. The other drivers are mirrored. Line 2 is a NAND of
+`b2n` and a NAND of the two low bits. Where a gate is wider than the space beside its driver, the
+driver and those east of it move east and both gate lines jog, and the generator stops if a driver
+would reach the next pair's `qb` line. The bit inverters (two `inv_16` in parallel on `b2n`) sit at the
+east end of the row, and the complements run back on metal 4, one track clear of the bits on metal 3.
+The row sits in a closed n-tap ring on `dvdd` whose
 well band meets the row's n-well, and the block in an outer p-tap ring on `dvss`. A kit tap cell
 against each decoder gate ties the substrate under the row's NMOS, because the kit's latch-up rule
 (LU.2) does not reach across the n-tap ring's band. `signoff run signoff/subdac.toml` extracts the

@@ -171,15 +171,21 @@ old order exactly the old. The worst σ is 0.344 % (ss, −40 °C), and INL and 
 `blocks/subdac/subdac.tcl` draws `subdac`: the core, and above it one row on `dvdd` and `dvss`
 that holds the decoder's kit cells and the seven switch drivers. Each driver sits over its switch
 pair. On lines 0 to 2 it is placed mirrored, so that its `qb` is on the west side as on the pair,
-`q` runs straight down to the pair's `q` pin and `qb` makes one jog on metal 2. Lines 3 to 6 come
-inverted from the decoder (`tb3` to `tb6`), and their drivers are placed as drawn, which puts the
-driver's `qb` strip straight over the pair's `q` pin and its `q` where the jog starts, with the
-same metal 2 as on the other lines. The decoder gate of each line sits west of its driver, with a
-kit tap cell against it, and the three `inv_8` bit inverters at the west end.
-The bits run on six metal 3 tracks over the row (`b2`, `b1`, `b0` and their complements), each pin
-reached on metal 2 from its track. A gate's output leaves on metal 1 into the gap beside its
-driver and climbs over the driver's west strip onto its `t`. The row's base is set by the 4.5 um spacing
-of the decoder's n-well from the deep n-well, measured from the band of the row's n-tap ring.
+`q` runs down to the pair's `q` pin and `qb` jogs on metal 2. Lines 3 to 6 come inverted from the
+decoder (`tb3` to `tb6`), and their drivers are placed as drawn, which puts the driver's `qb` strip
+over the pair's `q` pin and its `q` where the jog starts. The decoder gate of each line sits west of
+its driver, with a kit tap cell against it. Line 2 also has a `nand2_2` of `b1` and `b0` against its
+gate, joined to it on metal 1. A gate wider than the room beside its driver pushes that driver and
+the ones east of it east (lines 1 to 6 by 0.43 um to 4.02 um), and both gate lines of a pushed driver
+jog, `qb` 0.8 um above `q`, so that they never cross. The generator stops if a driver would come
+down over the next pair's `qb` line. The three `inv_16` bit inverters, with a second one in parallel
+on `b2n`, sit at the east end of the row between kit tap cells, one after every second inverter.
+The bits run on three metal 3 tracks over the row (`b2`, `b1`, `b0`), and their complements on
+metal 4 one track further up, each pin reached on metal 2 from its track. A gate's output leaves on
+metal 1 into the gap beside its driver and climbs over the driver's west strip onto its `t`. The
+row's base is set by the 4.5 um spacing of the decoder's n-well from the deep n-well, measured from
+the band of the row's n-tap ring. Each kit cell reaches the row's `dvdd` rail, which runs along the
+drivers' top, through a 0.5 um metal 1 strap at each end.
 
 The row is tied by an n-tap ring on `dvdd` whose well band meets the row's n-well along the top
 and at both ends, inside the outer p-tap ring on `dvss` that surrounds the whole block. The first
@@ -192,29 +198,35 @@ metal 1 at both sides.
 
 | Part | Size (um) | Area (um²) | Share |
 |---|---|---|---|
-| Analog core in its deep n-well, with its substrate ring | 139.05 × 78.95 | 10,978 | 77.4 % |
-| Row in its n-tap ring (seven drivers of 4.63 × 4.72 um, 18 kit cells 36.8 um wide in all) | 87.41 × 6.83 | 597 | 4.2 % |
-| Space between the core and the row's ring | 139.05 × 2.85 | 396 | 2.8 % |
-| Outer p-tap ring on `dvss`, its spacing, the row's reach west of the core and the width east of the row | | 2,221 | 15.7 % |
-| Block | 154.36 × 91.95 | 14,192 | |
+| Analog core in its deep n-well, with its substrate ring | 139.05 × 78.95 | 10,978 | 81.6 % |
+| Row in its n-tap ring (seven drivers of 4.63 × 7.28 um, 22 kit cells 65.3 um wide in all) | 110.69 × 9.39 | 1,039 | 7.7 % |
+| Space between the core and the row's ring | 139.05 × 2.85 | 396 | 2.9 % |
+| Outer p-tap ring on `dvss` and its spacing | | 1,048 | 7.8 % |
+| Block | 142.44 × 94.50 | 13,461 | |
 
-The block is 14,192 um² against the 15,000 um² stretch row and the 12,900 um² estimate. The
-`inv_8` bit inverters and the `_2` gates made the row 7.4 um longer, and it now reaches 12 um west
-of the core, while about 500 um² east of the row stays empty. Moving the inverters into that
-strip is where the next saving lies.
+The block is 13,461 um² against the 15,000 um² stretch row. It was 14,192 um² before the settling
+work below, when three `inv_8` bit inverters at the west end made the row reach 12 um west of the
+core. With the inverters east of the drivers the row ends inside the core's width, so the taller row
+(the drivers grew from 4.72 um to 7.28 um) costs less than the west overhang did. The 12,000 um² that
+we aim for would need the outer ring's spacing and the space above the core, which the unit resize
+takes up.
 
 ## Switch driver
 
 `pantile::switch_driver` draws the driver of `xschem/switch_driver.sch` from the `driver_*` sizes:
 the `q` inverter, the input inverter, the pass gate and the `qb` inverter from west to east, each
 device one finger at 0.15 um, NMOS along the `dvss` rail and PMOS under the `dvdd` rail in one
-n-well that starts where the kit cells' does (1.305 um). The sized driver is 4.63 um × 4.72 um
-between rail centres. The sweep holds it and one with a 2.0 um pull-up, each signed off in
-`signoff/primitives.toml` as the row holds it: beside a kit tap cell, in an n-tap ring on `dvdd`
-inside a p-tap ring on `dvss` (`wrap_driver`, 107 um² and 102 um²). The `driver` bench drives a
-sized switch pair from each, and in `signoff run signoff/primitives.toml` at 08:26 UTC (SIGNOFF
-PASS) `q` and `qb` cross at 70.5 % of the supply at least for the sized driver and 64.5 % for the
-narrow one (both at ff, −40 °C), against the project rows of 50 %.
+n-well that starts where the kit cells' does (1.305 um). The output stage is a 4.8 um PMOS over a
+0.58 um NMOS, twice the 2.4 um pull-up of the first driver and the widest single-finger NMOS whose
+n-well spacing still lets the well start at the kit cells' 1.305 um (a 0.84 um NMOS failed nwell.2a
+and diff/tap.9 beside the kit tap cell in the primitive sign-off of 17:21 UTC). The sized driver is
+4.63 um × 7.28 um between rail centres. The sweep holds it and the driver that it replaced (0.42 um
+and 2.4 um), each signed off in `signoff/primitives.toml` as the row holds it: beside a kit tap cell,
+in an n-tap ring on `dvdd` inside a p-tap ring on `dvss` (`wrap_driver`, 136 um² and 107 um²). The
+`driver` bench drives a sized switch pair from each, and in `signoff run signoff/primitives.toml` at
+17:56 UTC on the layout of commit 324f882 (SIGNOFF PASS) `q` and `qb` cross at 78.5 % of the supply
+at least for the sized driver (ss, 125 °C) and 70.5 % for the previous one (ff, −40 °C), against the
+project rows of 50 %.
 
 ## The block after extraction
 
