@@ -230,45 +230,46 @@ project rows of 50 %.
 
 ## The block after extraction
 
-`signoff/subdac.toml` extracts the block with wire resistance (9,804 resistors and 2,319
-capacitors in its netlist) and runs every bench on the extracted netlist at the seven corners,
-`mc` on 40 samples at each. The extracted figures come from `signoff run signoff/subdac.toml` at
-12:45 UTC on commit 37cce88, and the schematic's from `signoff sim signoff/subdac.toml BENCH
---schematic` at 13:04 UTC on commit ae3b865, whose block is the same (`glitch` and `psrr` with
-`lumped_junctions=1`). In that schematic run three of the 280 mismatch runs stopped at their
-operating point (tt sample 28 among them, "timestep too small"), so the schematic's mismatch
-figures are those of 08:15 UTC on commit 9c02558, before the decoder changed.
+`signoff/subdac.toml` extracts the block with wire resistance and runs every bench on the
+extracted netlist at the seven corners, `mc` on 40 samples at each. The extracted figures come from
+`signoff run signoff/subdac.toml` at 18:51 UTC on the layout of commit b0d52cb, and the schematic's
+from `signoff sim signoff/subdac.toml dc rout step --schematic` and `glitch psrr --schematic --at
+lumped_junctions=1` at 19:08 UTC on the same commit. The schematic's mismatch benches were not rerun
+for this block.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
 | unit current | 9.5 to 10.5 uA | 9.9952 uA (ss, −40 °C) | 9.9947 uA (ss, −40 °C) |
-| unit σ, unit 1 | at most 0.5 % | 0.344 % (ss, −40 °C) | 0.347 % (ss, −40 °C) |
-| worst unit σ, units 2 to 7 | at most 0.5 % | 0.327 % (unit 3, ss, −40 °C) | 0.368 % (unit 4, ss, −40 °C) |
-| r_out at code 1 | at least 2 MΩ | 48.2 MΩ (ff, 125 °C) | 47.0 MΩ (ff, 125 °C) |
-| settling | at most 4 ns | 1.46 ns (ss, −40 °C) | 2.83 ns (ss, −40 °C) |
+| unit σ, unit 1 | at most 0.5 % | not rerun | 0.303 % (ss, −40 °C) |
+| worst unit σ, units 2 to 7 | at most 0.5 % | not rerun | 0.366 % (unit 2, ss, −40 °C) |
+| r_out at code 1 | at least 2 MΩ | 48.2 MΩ (ff, 125 °C) | 47.1 MΩ (ff, 125 °C) |
+| settling | at most 4 ns | 1.95 ns (ss, −40 °C) | 2.40 ns (ss, −40 °C) |
 | PSRR at 1 MHz | at least 40 dB | 44.4 dB (ss, 125 °C) | 43.1 dB (ss, 125 °C) |
-| supply current | at most 120 uA | 101.1 uA (ff, 125 °C) | 101.3 uA (ff, 125 °C) |
-| source margin | at least 0 | 21.9 mV (ff, −40 °C) | 25.0 mV (ff, −40 °C) |
-| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 54.8 mV (ss, 125 °C) |
-| unit spread, no mismatch | at most 0.1 % | 0.0002 % | 0.0051 % (ff, −40 °C) |
-| INL (stretch) | at most 0.0078 LSB | 0.0106 LSB | 0.0155 LSB (ss, −40 °C) |
-| DNL (stretch) | at most 0.0078 LSB | 0.0089 LSB | 0.0094 LSB (ss, −40 °C) |
-| glitch (stretch) | at most 5 pV·s | 1.25 pV·s (ss, −40 °C) | 1.85 pV·s (ss, −40 °C) |
+| supply current | at most 120 uA | 101.5 uA (ff, 125 °C) | 101.6 uA (ff, 125 °C) |
+| source margin | at least 0 | 21.9 mV (ff, −40 °C) | 23.8 mV (ff, −40 °C) |
+| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 55.9 mV (ss, 125 °C) |
+| unit spread, no mismatch | at most 0.1 % | 0.000005 % | 0.0051 % (ff, −40 °C) |
+| INL (stretch) | at most 0.0078 LSB | not rerun | 0.0125 LSB (ff, −40 °C), missed |
+| DNL (stretch) | at most 0.0078 LSB | not rerun | 0.0101 LSB (tt, −40 °C), missed |
+| glitch (stretch) | at most 5 pV·s | 1.17 pV·s (ss, −40 °C) | 1.45 pV·s (ss, −40 °C) |
 | stage settling (stretch) | at most 22 ns | | 20.3 ns (ss, −40 °C) |
-| DAC pins' least voltage (stretch) | at least 0.6 V | | 0.687 V |
-| area (stretch) | at most 15,000 um² | | 14,192 um² |
+| DAC pins' least voltage (stretch) | at least 0.6 V | | 0.686 V |
+| area (stretch) | at most 15,000 um² | | 13,461 um² |
 
-Every binding row is met after extraction at the seven corners. The mismatch figures come from different
-draws on the two netlists, because ngspice deals the draws in netlist order, so they agree in size
-and not sample by sample. The unit spread of the block (0.0051 %) is the core's (0.0051 % in its
-own sign-off), so the decoder row adds nothing there.
+Every binding row is met after extraction at the seven corners. Against the block before the
+settling work (sign-off of 12:45 UTC on 37cce88) the settling at ss, −40 °C went from 2.83 ns to
+2.40 ns, the glitch from 1.85 pV·s to 1.45 pV·s and the supply current from 101.3 uA to 101.6 uA,
+and PSRR stayed at 43.1 dB. The wider drivers draw the 0.3 uA more at ff, 125 °C. On the schematic
+the settling went the other way, from 1.46 ns to 1.95 ns, because the drivers now cross at about
+90 % of the supply and the outputs overshoot by a few percent before they settle; after extraction
+the earlier gate edges outweigh that. The unit spread of the block (0.0051 %) is the core's, so the
+decoder row adds nothing there.
 
 The glitch and PSRR benches on the extracted block leave out the lumped junctions, which the
-extraction supplies on the `dvss` pin (the substrate network report, "Extracted block"). The
-glitch grows from 1.25 pV·s to 1.85 pV·s, still well inside its stretch row. The INL grew from
-0.0118 LSB to 0.0155 LSB with the decoder change although the array is the same. The decoder's
-devices come before the array's in the netlist and now number differently, so the array's devices
-receive other mismatch draws. That is the likely reason, and it was not checked sample by sample.
+extraction supplies on the `dvss` pin (the substrate network report, "Extracted block"). INL and DNL
+moved from 0.0155 LSB and 0.0094 LSB to 0.0125 LSB and 0.0101 LSB with the array unchanged, because
+the decoder's devices come before the array's in the netlist and the array's devices receive other
+mismatch draws when the decoder changes. That was not checked sample by sample.
 
 ### Settling
 
@@ -290,8 +291,8 @@ The decoder now takes one stage on lines 3 to 6, a NAND-type gate on the bits th
 output is the inverted line (`inv_4`, `o21ai_2`, `nand2_2`, `nand3_2` giving `tb3` to `tb6`), and
 their drivers swap `q` and `qb` by their placement. Lines 0 to 2 keep their bit inverters, now
 `inv_8`, and their gates are the `_2` cells. In the trials the `_2` gates read 2.66 ns, `_4` gates
-on lines 3 to 6 2.71 ns and `_4` gates on every line 2.74 ns, and a `_4` gate does not fit the
-3.7 um between a driver and its neighbour's tap cell anyway. In the
+on lines 3 to 6 2.71 ns and `_4` gates on every line 2.74 ns, and a `_4` gate did not fit the
+3.7 um between a driver and its neighbour's tap cell then. In the
 sign-off of 12:45 UTC on commit 37cce88 the extracted block settles in 2.83 ns at ss, −40 °C,
 1.2 V, and meets the row at all seven corners.
 
@@ -308,6 +309,68 @@ The wider output NMOS pulls the crossing of `q` and `qb` down (0.82 V at 0.84 um
 devices with the kit's own cell netlists, which carry no junction areas, and those read 4.35 ns for
 the first decoder against 4.19 ns in its sign-off, so they compare decoders and not absolute
 figures.
+
+### Settling at 1.14 V
+
+At the crossing of ss, −40 °C and 1.14 V that block settled in 4.70 ns at nominal wiring and
+5.54 ns at max. The step deck was rerun by hand on copies of the extracted netlist, with a few more
+`meas` lines for the midpoint of each decoder output and the time when both gates of a pair are
+within 10 % of their final levels. These scratch runs were not committed. They showed three parts.
+
+- The 7-to-0 edge was the slow one. Every decoder output that rises does so through an `hvt` PMOS,
+  and lines 0 to 2 first wait for the bit inverters to rise. `o21ai_2` was the slowest gate, because
+  only one 2 um PMOS (and the two in series) pulls its output up.
+- The drivers took 1.3 ns to 2.2 ns from their input's midpoint to the last gate edge. A slowly
+  rising input reaches the `qb` inverter through the pass gate, and that inverter, with its strong
+  pull-up, trips late, while its 0.42 um pull-down is slow once it does.
+- After the last gate edge the outputs overshot and settled with the cascode sources, which the
+  common sources and `vcas` had kicked by up to 3 mV.
+
+Each attempt below was drawn in the generators, built with `make views`, extracted with `signoff
+extract` and moved to max wiring with `studies/scale_wiring.py`, and its `step` deck was run on
+both copies. The runs were made between 16:55 and 18:50 UTC. Each row keeps the changes of the rows
+above it unless it says otherwise.
+
+| Attempt | Nominal wiring, 0→7 / 7→0 (ns) | Max wiring, 0→7 / 7→0 (ns) |
+|---|---|---|
+| The block of commit 8c99643 | 3.95 / 4.70 | 4.60 / 5.54 |
+| 1. Driver output stage doubled, 0.84 um NMOS and 4.8 um PMOS | 3.93 / 3.90 | 4.55 / 4.61 |
+| 2. `inv_16` bit inverters, moved to the east end of the row | 3.97 / 3.75 | 4.62 / 4.38 |
+| Line 2 as a `nand2_2` of `b2n` and a `nand2_1` of `b1` and `b0`, and line 4 likewise from `b1n` and `b0n` | 3.43 / 3.72 | 3.98 / 4.38 |
+| 3. Line 2 only, line 4 back on `o21ai_2` | 3.36 / 3.75 | 3.91 / 4.38 |
+| Output NMOS 0.58 um, because 0.84 um fails DRC beside the kit tap cell | 3.45 / 3.81 | 4.02 / 4.45 |
+| 4. `o21ai_4` on line 4, its driver and those east of it moved east | 3.45 / 3.60 | 4.02 / 4.27 |
+| 5. `nand3_4`, `nand2_4` and `nand2_4` on lines 0 to 2 | 2.97 / 3.74 | 3.46 / 4.35 |
+| 6. `nand2_2` instead of `nand2_1` beside line 2 (commit 324f882) | 2.91 / 3.63 | 3.40 / 4.28 |
+| 7. One empty track between the bits and their complements, 0.5 um VPWR straps instead of plates | 2.89 / 3.48 | 3.38 / 4.06 |
+| 8. Complements on metal 4 | 2.89 / 3.46 | 3.37 / 4.03 |
+| 9. A second `inv_16` on `b2n`, a tap cell after every second inverter (commit b0d52cb) | 2.87 / 3.38 | 3.34 / 3.94 |
+
+Line 4 with a helper NAND lost on both edges: the single PMOS on `b2` in a `nand2_2` is weaker than
+the `o21ai_2`'s pull-up, and on the 0-to-7 edge `tb4` waited for the helper's own `hvt` rise. In
+attempt 5 the heavier `nand2_4` input slowed the `nand2_1` helper, which attempt 6 corrects. The
+decoder's complements carried 23 fF to 27 fF of wiring each, of which up to 7 fF was the bit track
+beside them swinging the other way and 5 fF to 7 fF the supply metal under them, which attempts 7
+and 8 reduce. With its load shared by two inverters, `b2n` no longer arrives last.
+
+Three changes were drawn and abandoned. A `nor2_2` of `b1` and `b0` in front of a `nand2_4` on line 0
+put 4.47 ns between the code edge and the midpoint of `t0`, because of its two `hvt` PMOS in series.
+An `inv_8` on line 3 moved driver 4 far enough east that its `q` line crossed pair 5's `qb` line,
+which LVS found as a short; the generator now refuses such a placement. Moving the bit inverters
+west of line 0, next to the only gates that take the complements, made the block 15,022 um², over
+the area row, so it went no further. Trials on netlist copies that were never drawn pointed the same
+way: a NOR-type gate on the bits for lines 0 to 2 (`nor3_2`, with three `hvt` PMOS in series)
+reached its midpoint 5.4 ns after the code edge, a buffer inverter at the driver's input moved delay
+from one edge to the other, two or three times the `vcas` capacitor gained nothing once the drivers
+were doubled, and an output PMOS 12 % narrower or 10 % wider, or an input inverter PMOS or pass gate
+25 % wider, moved the 7-to-0 settling at max wiring of attempt 7 by 0.03 ns at most.
+
+The settling row is met at all three wirings (table below), but not with the 20 % margin (3.2 ns)
+at max wiring. There the last gate edge comes about 3.4 ns after the code edge (line 3 from
+`inv_4`, then line 0), and the outputs need about 0.55 ns more, against 0.84 ns for 6.2 time
+constants of the output pole. Reaching 3.2 ns would need the gate edges by about 2.6 ns. Every line
+has one `hvt` pull-up of a kit cell on each code edge and two driver stages behind it, and a wider
+gate or driver moves the next driver east, which the pair pitch limits to about 4 um.
 
 ### Numerics
 
@@ -345,74 +408,71 @@ which layer an element lies on, so the copy takes the bound over the four layers
 `glitch`, `step_stage` and `outcap` on `studies/subdac_wiring_crossings.toml` at 1.14 V: ss at
 −40 °C with the kit's high resistor and capacitor corners and ff at 125 °C with the low ones, each
 with the wiring at nominal, max and min, so that the wires run with the transistors and against
-them. The figures below come from that target run at 12:54 to 13:09 UTC on commit ae3b865, and the
-schematic's from `signoff sim studies/subdac_crossings.toml dc rout step glitch step_stage` at
-13:04 UTC on the same commit. The schematic has no wires, so its two passive settings read the
-same.
+them. The figures below come from that target run at 19:07 to 19:19 UTC on the layout of commit
+b0d52cb, and the schematic's from `signoff sim studies/subdac_crossings.toml dc rout step glitch
+step_stage` at 19:16 UTC on the same commit. The schematic has no wires, so its two passive settings
+read the same.
 
 | Point | Wiring | Unit current (uA) | Source margin (mV) | Cascode margin (mV) | r_out (MΩ) | Settling (ns) | Glitch (pV·s) | Stage settling (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss, −40 °C | schematic | 9.9931 | 29.9 | 101.7 | 840.8 | 2.50 | 1.57 | 19.99 |
-| ss, −40 °C | nominal | 9.9925 | 31.0 | 97.3 | 810.8 | **4.70** | 2.19 | 21.11 |
-| ss, −40 °C | max | 9.9924 | 31.7 | 96.1 | 804.9 | **5.54** | 2.44 | 21.42 |
-| ss, −40 °C | min | 9.9926 | 30.7 | 98.0 | 814.1 | **4.32** | 2.07 | 20.95 |
-| ff, 125 °C | schematic | 9.9984 | 18.7 | 84.4 | 58.4 | 1.00 | 0.42 | 18.94 |
-| ff, 125 °C | nominal | 9.9980 | 21.0 | 81.3 | 55.7 | 1.79 | 0.73 | 19.32 |
-| ff, 125 °C | max | 9.9978 | 21.5 | 80.2 | 55.0 | 2.14 | 0.86 | 19.44 |
-| ff, 125 °C | min | 9.9981 | 20.7 | 82.0 | 56.2 | 1.64 | 0.67 | 19.26 |
+| ss, −40 °C | schematic | 9.9931 | 29.9 | 101.7 | 840.8 | 2.80 | 1.40 | 20.05 |
+| ss, −40 °C | nominal | 9.9925 | 29.9 | 98.4 | 810.9 | 3.38 | 1.63 | 21.00 |
+| ss, −40 °C | max | 9.9924 | 30.2 | 97.6 | 805.0 | 3.94 | 1.76 | 21.27 |
+| ss, −40 °C | min | 9.9926 | 29.7 | 98.9 | 814.2 | 3.63 | 1.57 | 20.87 |
+| ff, 125 °C | schematic | 9.9984 | 18.7 | 84.4 | 58.4 | 0.97 | 0.53 | 18.96 |
+| ff, 125 °C | nominal | 9.9980 | 19.9 | 82.4 | 55.7 | 1.63 | 0.73 | 19.33 |
+| ff, 125 °C | max | 9.9978 | 20.0 | 81.6 | 55.0 | 1.91 | 0.82 | 19.45 |
+| ff, 125 °C | min | 9.9981 | 19.8 | 82.9 | 56.2 | 1.51 | 0.69 | 19.28 |
 
-The supply current stays between 99.5 uA and 100.9 uA and the unit spread under 0.007 % at every
-point. Every row holds at the crossings except settling at ss, −40 °C, which misses at all three
-wirings and stays in `signoff/pending` (`subdac-crossings:spec:settling`). On the schematic it has
-1.5 ns left there, where the old decoder left 0.44 ns.
+The supply current stays between 99.5 uA and 101.2 uA and the unit spread under 0.007 % at every
+point. Every row holds at every crossing. Before this work the settling at ss, −40 °C read 4.70 ns,
+5.54 ns and 4.32 ns at nominal, max and min wiring (12:54 to 13:09 UTC on ae3b865); it now reads
+3.38 ns, 3.94 ns and 3.63 ns, and the glitch fell from 2.19 pV·s, 2.44 pV·s and 2.07 pV·s to
+1.63 pV·s, 1.76 pV·s and 1.57 pV·s. The settling does not follow the wiring in order, because the
+figure is the last exit from a 0.28 mV band, and a few percent of overshoot after the last gate
+edge decides on which side of the band the tail ends. On the schematic the crossing settles in
+2.80 ns, 0.3 ns later than with the old drivers, for the same overshoot.
 
 `outcap` reads each output's own capacitance from its pole against `rload` with no load
-capacitor. At ss, −40 °C and 1.14 V it is 71.7 fF and 73.3 fF at nominal wiring, 85.9 fF and
-86.1 fF at max and 65.5 fF and 67.5 fF at min. At 1.2 V, in a trial configuration at 12:50 UTC,
-it read 73.5 fF and 75.1 fF on the extracted block and 25.9 fF and 26.7 fF on the schematic. The
-wires add 32.4 fF on `outp` and 33.9 fF on `outn`
-in the extracted netlist, and the switch drains 12.18 um² of junction a side, at most 14.7 fF at the
-model's 1.21 fF/um², which together account for the 48 fF between those readings. With the
-50 fF load, 6.2 time constants of 1 kΩ come to 0.76 ns at nominal wiring and 0.84 ns at max,
-against settling of 4.70 ns and 5.54 ns. The output pole is a sixth of the time. The rest is the
-decoder and the drivers, which at 1.14 V finish their last gate edge about 3.5 ns after the code
-edge (line 0 on the falling code edge, hand run on the max-wiring netlist), and a tail after it.
-The tail decays with a time constant near 1.2 ns. A hand run with a tenth of the wiring capacitance
-on the units' cascode sources (`xcore_m0` to `xcore_m6`, about 80 fF each) left the settling at
-4.71 ns, so that node is not its cause, and the cause is not found yet.
+capacitor. At ss, −40 °C and 1.14 V it is 70.1 fF and 70.9 fF at nominal wiring, 82.3 fF and
+84.5 fF at max and 64.6 fF and 64.9 fF at min (same run). With the 50 fF load, 6.2 time constants
+of 1 kΩ come to 0.75 ns at nominal wiring and 0.83 ns at max, against settling of 3.38 ns and
+3.94 ns. The rest is the decoder and the drivers, whose last gate edge now comes about 3.4 ns after
+the code edge at max wiring, as the section on settling at 1.14 V describes.
 
 ## Margins
 
 The least margin of each binding row after extraction, over the seven corners (sign-off of
-12:45 UTC on 37cce88) and the wiring crossings (12:54 to 13:09 UTC on ae3b865), beside the
-schematic's over the seven corners (13:04 UTC) and its crossings (13:04 UTC). The mismatch
-rows run at the seven corners only, and PSRR is not among the crossing benches.
+18:51 UTC on b0d52cb) and the wiring crossings (19:07 to 19:19 UTC), beside the schematic's over the
+seven corners (19:08 UTC) and its crossings (19:16 UTC), all on the same commit. The mismatch rows
+run at the seven corners only, and PSRR is not among the crossing benches.
 
 | Row | Limit | Schematic, least margin | Extracted, least margin |
 |---|---|---|---|
 | unit current | 9.5 to 10.5 uA | 0.493 uA (ss, −40 °C, 1.14 V) | 0.492 uA (ss, −40 °C, 1.14 V, max wiring) |
-| unit σ, every unit | at most 0.5 % | 0.156 % (ss, −40 °C, 08:15 UTC) | 0.132 % (unit 4, ss, −40 °C) |
-| r_out | at least 2 MΩ | 46.2 MΩ (ff, 125 °C) | 45.0 MΩ (ff, 125 °C) |
-| settling | at most 4 ns | 1.50 ns (ss, −40 °C, 1.14 V) | **−1.54 ns (ss, −40 °C, 1.14 V, max wiring), missed** |
+| unit σ, every unit | at most 0.5 % | 0.156 % (ss, −40 °C, 08:15 UTC on 9c02558, not rerun) | 0.134 % (unit 2, ss, −40 °C) |
+| r_out | at least 2 MΩ | 46.2 MΩ (ff, 125 °C) | 45.1 MΩ (ff, 125 °C) |
+| settling | at most 4 ns | 1.20 ns (ss, −40 °C, 1.14 V) | 0.06 ns (ss, −40 °C, 1.14 V, max wiring) |
 | PSRR at 1 MHz | at least 40 dB | 4.4 dB (ss, 125 °C) | 3.1 dB (ss, 125 °C) |
-| supply current | at most 120 uA | 18.9 uA (ff, 125 °C) | 18.7 uA (ff, 125 °C) |
-| source margin | at least 0 | 18.7 mV (ff, 125 °C, 1.14 V) | 20.7 mV (ff, 125 °C, 1.14 V, min wiring) |
-| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 54.8 mV (ss, 125 °C) |
-| unit spread | at most 0.1 % | 0.0998 % (ff, −40 °C) | 0.0934 % (ss, −40 °C, 1.14 V, max wiring) |
+| supply current | at most 120 uA | 18.5 uA (ff, 125 °C) | 18.4 uA (ff, 125 °C) |
+| source margin | at least 0 | 18.7 mV (ff, 125 °C, 1.14 V) | 19.8 mV (ff, 125 °C, 1.14 V, min wiring) |
+| cascode margin | at least 0 | 58.9 mV (ss, 125 °C) | 55.9 mV (ss, 125 °C) |
+| unit spread | at most 0.1 % | 0.1000 % (ff, −40 °C) | 0.0934 % (ss, −40 °C, 1.14 V, max wiring) |
 
-The settling at 1.2 V has 1.17 ns left after extraction (2.83 ns at ss, −40 °C). At 1.14 V it
-misses by 0.32 ns to 1.54 ns depending on the wiring.
+The settling at 1.2 V has 1.60 ns left after extraction (2.40 ns at ss, −40 °C). At 1.14 V with max
+wiring it has 0.06 ns, short of the 0.8 ns that a 20 % margin would be.
 
 ## Faults on the block
 
-In the sign-off of 12:45 UTC on commit 37cce88, as in the first one of 08:32 UTC:
+In the sign-off of 18:51 UTC on the layout of commit b0d52cb, as in those of 08:32 UTC on 9c02558
+and 12:45 UTC on 37cce88:
 
 | Fault | Must fail | Result |
 |---|---|---|
 | `dummy_shorted` | `lvs:subdac` | caught |
 | `deep_nwell_missing` | `lvs:subdac` (avss and the substrate shorted) | caught |
 | `guard_ring_broken` | `make block-layout-check`, which reads the block's GDS alone | caught, "guard ring open" |
-| `cascode_l_min` | the `rout` row | not caught: 47.5 MΩ at ff, 125 °C, listed in `signoff/pending` |
+| `cascode_l_min` | the `rout` row | not caught: the row held at every corner (47.5 MΩ at ff, 125 °C at 12:45 UTC), listed in `signoff/pending` |
 
 `cascode_l_min` builds layouts and netlists both (design review finding 25). As first written it
 drew the cascodes at 0.15 um, which the generators refuse for `nfet_01v8_lvt` (0.35 um at least),
