@@ -320,11 +320,11 @@ within 10 % of their final levels. These scratch runs were not committed. They s
 - The 7-to-0 edge was the slow one. Every decoder output that rises does so through an `hvt` PMOS,
   and lines 0 to 2 first wait for the bit inverters to rise. `o21ai_2` was the slowest gate, because
   only one 2 um PMOS (and the two in series) pulls its output up.
-- The drivers took 1.3 ns to 2.2 ns from their input's midpoint to the last gate edge. A slowly
+- The drivers took 1.3 ns to 2.3 ns from their input's midpoint to the last gate edge. A slowly
   rising input reaches the `qb` inverter through the pass gate, and that inverter, with its strong
   pull-up, trips late, while its 0.42 um pull-down is slow once it does.
 - After the last gate edge the outputs overshot and settled with the cascode sources, which the
-  common sources and `vcas` had kicked by up to 3 mV.
+  common sources and `vcas` had kicked by a few millivolts.
 
 Each attempt below was drawn in the generators, built with `make views`, extracted with `signoff
 extract` and moved to max wiring with `studies/scale_wiring.py`, and its `step` deck was run on
@@ -346,8 +346,9 @@ above it unless it says otherwise.
 | 8. Complements on metal 4 | 2.89 / 3.46 | 3.37 / 4.03 |
 | 9. A second `inv_16` on `b2n`, a tap cell after every second inverter (commit b0d52cb) | 2.87 / 3.38 | 3.34 / 3.94 |
 
-Line 4 with a helper NAND lost on both edges: the single PMOS on `b2` in a `nand2_2` is weaker than
-the `o21ai_2`'s pull-up, and on the 0-to-7 edge `tb4` waited for the helper's own `hvt` rise. In
+Line 4 with a helper NAND gained nothing on the 7-to-0 edge, where the single PMOS on `b2` in a
+`nand2_2` is no stronger than the `o21ai_2`'s pull-up, and its gates came 1.4 ns later on the 0-to-7
+edge, where `tb4` waited for the helper's own `hvt` rise. In
 attempt 5 the heavier `nand2_4` input slowed the `nand2_1` helper, which attempt 6 corrects. The
 decoder's complements carried 23 fF to 27 fF of wiring each, of which up to 7 fF was the bit track
 beside them swinging the other way and 5 fF to 7 fF the supply metal under them, which attempts 7
@@ -367,7 +368,7 @@ were doubled, and an output PMOS 12 % narrower or 10 % wider, or an input invert
 
 The settling row is met at all three wirings (table below), but not with the 20 % margin (3.2 ns)
 at max wiring. There the last gate edge comes about 3.4 ns after the code edge (line 3 from
-`inv_4`, then line 0), and the outputs need about 0.55 ns more, against 0.84 ns for 6.2 time
+`inv_4`, then lines 5 and 0), and the outputs need about 0.55 ns more, against 0.84 ns for 6.2 time
 constants of the output pole. Reaching 3.2 ns would need the gate edges by about 2.6 ns. Every line
 has one `hvt` pull-up of a kit cell on each code edge and two driver stages behind it, and a wider
 gate or driver moves the next driver east, which the pair pitch limits to about 4 um.
