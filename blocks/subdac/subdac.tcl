@@ -38,8 +38,9 @@ namespace eval pantile::block {
         o21ai_2 {A1 {0.285 1.25} A2 {1.02 1.175} B1 {2.97 1.08} Y {2.53 2.20}}
         o21ai_4 {A1 {0.80 1.17} A2 {2.60 1.21} B1 {4.60 1.145} Y {5.63 1.15}}
     }
-    # Metal3 tracks of the decoder's inputs over the row, bottom up. The bits and their
-    # complements swing in opposite directions, so an empty track separates the two groups.
+    # Tracks of the decoder's inputs over the row, bottom up, the bits on metal3 and their
+    # complements on metal4. The two groups swing in opposite directions, so an empty track
+    # separates them.
     variable tracks {b2 b1 b0 {} b0n b1n b2n}
     variable track_pitch 0.7
     variable track_width 0.3
@@ -167,26 +168,34 @@ proc pantile::block::label {text layer rect} {
     dict set shapes $text [list $layer $rect]
 }
 
+# Helpers that feed a gate with these inputs, each {net gate inputs output}
+proc pantile::block::gate_helpers {inputs} {
+    variable helpers
+    set found {}
+    foreach {name helper_gate helper_inputs helper_output} $helpers {
+        if {$name in $inputs} {
+            lappend found [list $name $helper_gate $helper_inputs $helper_output]
+        }
+    }
+    return $found
+}
+
 # Width that a line's gate, its helpers and its tap cell take between two drivers, gaps included
 proc pantile::block::slot_width {gate inputs} {
-    variable helpers
     variable tap
     variable cell_gap
     set width [expr {2 * $cell_gap + [kit_width $tap] + [kit_width $gate]}]
-    foreach {name helper_gate helper_inputs helper_output} $helpers {
-        if {$name in $inputs} {
-            set width [expr {$width + [kit_width $helper_gate]}]
-        }
+    foreach helper [gate_helpers $inputs] {
+        set width [expr {$width + [kit_width [lindex $helper 1]]}]
     }
     return $width
 }
 
 # Cells of the row west to east, each {name cell x inputs output_pin output_net}: each gate sits
 # left of its driver with a kit tap cell against its west side, which ties the substrate beside
-# the row's NMOS within the kit's latch-up distance, and the inverters sit left of the first gate
+# the row's NMOS within the kit's latch-up distance, and the bit inverters sit east of the last driver
 proc pantile::block::row_cells {driver_xs driver_width} {
     variable decoder
-    variable helpers
     variable inverter
     variable inverter_bits
     variable tap
@@ -197,11 +206,10 @@ proc pantile::block::row_cells {driver_xs driver_width} {
     foreach {line gate inputs output} $decoder driver_x $driver_xs {
         set x [pantile::grid_round [expr {$driver_x - $cell_gap - [kit_width $gate]}]]
         set helper_cells {}
-        foreach {name helper_gate helper_inputs helper_output} $helpers {
-            if {$name in $inputs} {
-                set x_helper [pantile::grid_round [expr {$x - [kit_width $helper_gate]}]]
-                lappend helper_cells [list helper_$name $helper_gate $x_helper $helper_inputs $helper_output $name]
-            }
+        foreach helper [gate_helpers $inputs] {
+            lassign $helper name helper_gate helper_inputs helper_output
+            set x_helper [pantile::grid_round [expr {$x - [kit_width $helper_gate]}]]
+            lappend helper_cells [list helper_$name $helper_gate $x_helper $helper_inputs $helper_output $name]
         }
         set left [expr {[llength $helper_cells] ? [lindex $helper_cells end 2] : $x}]
         set tap_x [pantile::grid_round [expr {$left - $tap_width}]]
@@ -353,14 +361,13 @@ proc pantile::subdac {} {
             continue
         }
         foreach {pin net} $inputs {
-            if {[dict exists $block::helper_nets $net]} {
-                dict set block::helper_nets $net [list [expr {$x + [lindex [block::pin_point $gate $pin] 0]}] \
-                    [expr {$row_y + [lindex [block::pin_point $gate $pin] 1]}]]
-                continue
-            }
             lassign [block::pin_point $gate $pin] px py
             set px [expr {$x + $px}]
             set py [expr {$row_y + $py}]
+            if {[dict exists $block::helper_nets $net]} {
+                dict set block::helper_nets $net [list $px $py]
+                continue
+            }
             set ty [dict get $track_ys $net]
             block::mcon_at $px $py
             core::via1_at $px $py
