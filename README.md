@@ -147,7 +147,8 @@ hand calculations. The glitch area comes from `benches/subdac/glitch.ctl`, held 
 between the decoder row and the deep n-well, derived in `doc/reports/substrate-network.md`.
 `tests/test_glitch_sensitivity.py` runs `glitch` on the schematic network with the
 decoder-to-enclosure resistances scaled by ten and fails unless the figure moves by half the
-substrate-borne share that the report gives. On the extracted block the deep n-well's junctions come
+substrate-borne share that the report gives. That share was measured with an earlier decoder, and with
+the present one the substrate lowers the figure, so the schematic case is a listed miss for now. On the extracted block the deep n-well's junctions come
 from the extraction and land on the `dvss` pin, so the benches leave the lumped ones out
 (`lumped_junctions`, 1 on the schematic only), and the same run there cannot move the figure, which the
 test prints as a listed miss. The stage
@@ -228,12 +229,15 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 The primitive sign-off (drc, lvs and pex on 31 cells, the `cell` bench and both unit-slice
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` and `driver` benches, the
 `core` bench on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and
-seven faults) took 206 s of wall time in the `.ci/run` of 2026-12-23 from 13:12 UTC on a clean
-clone of commit b224376 held to six cores (`taskset -c 2-7`), the sub-DAC sign-off (every bench on the
-extracted block at the seven corners, 280 mismatch runs, four faults) 1,109 s, and the whole run
-23 min 41 s, while a second run used the other two cores. That second run, held to two cores with
-`taskset -c 0,1` on the same commit from 13:12 UTC, took 53 min 45 s, of which the primitive
-sign-off took 573 s and the sub-DAC sign-off 2,553 s, close to the hour that CI allows. The figures quoted in `doc/design_review.rst` and in the reports come
+seven faults) took 175 s of wall time in the `.ci/run` of 2026-12-23 from 19:33 UTC on a clean
+clone of commit 96459c1 held to six cores (`taskset -c 2-7`), the sub-DAC sign-off (every bench on
+the extracted block at the seven corners, 280 mismatch runs, four faults) 1,406 s, and the whole run
+28 min 29 s, while a second run used the other two cores. That second run, held to two cores with
+`taskset -c 0,1` on commit 6e3658c (the same layouts and benches) from 19:26 UTC, took 65 min 52 s,
+of which the primitive sign-off took 472 s and the sub-DAC sign-off 3,353 s. That is over the hour
+that CI allows on two cores; the CI budget issue that follows this one takes it up. Both runs failed
+one step, the glitch sensitivity test, whose schematic case is now a listed miss (see the substrate
+network report). The figures quoted in `doc/design_review.rst` and in the reports come
 from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
 

@@ -492,8 +492,9 @@ which would have failed the row for a reason that had nothing to do with the fau
 ## Run time
 
 The sub-DAC sign-off on the extracted block is the longest part of CI. In the `.ci/run` of
-2026-12-23 from 13:12 UTC on a clean clone of commit b224376, held to six cores, it took 1,109 s of
-the run's 23 min 41 s, while a second clean run used the other two cores. That second run, held to
-two cores (`taskset -c 0,1`), took 2,553 s of 53 min 45 s, close to the hour that CI allows. The
-extracted netlist grew to 9,804 resistors with the new decoder. Most of the time is the 280
-mismatch runs and the stage network's seven transients.
+2026-12-23 from 19:33 UTC on a clean clone of commit 96459c1, held to six cores, it took 1,406 s of
+the run's 28 min 29 s, while a second clean run used the other two cores. That second run, held to
+two cores (`taskset -c 0,1`) on commit 6e3658c with the same layouts and benches, took 3,353 s of
+65 min 52 s, over the hour that CI allows. Before this work the same pair of runs took 1,109 s and
+2,553 s of the sub-DAC sign-off (13:12 UTC on b224376). Most of the time is the 280 mismatch runs and
+the stage network's seven transients.

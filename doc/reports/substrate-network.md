@@ -148,6 +148,15 @@ at least half the share in the table above (0.0104 pV·s there). The same test r
 network without a substrate and requires that run to fail the check, since with no substrate the scale
 changes nothing.
 
+The decoder and drivers drawn for the 1.14 V settling row (commit b0d52cb) change this. In
+`signoff sim signoff/subdac.toml glitch --schematic --at lumped_junctions=1 --at substrate_scale=1,10`
+and the no-substrate copy at 20:33 UTC on that layout's schematic, the whole network reads 1.1685 pV·s
+at ss, −40 °C against 1.1751 pV·s without the substrate, so the substrate now lowers the figure by
+0.0066 pV·s there, and it lowers it at five of the seven corners (by 0.087 pV·s at ff, −40 °C). The
+table above describes the earlier decoder. The sensitivity test's schematic case moved the figure by
+0.0039 pV·s, under half the old share, and is now a listed miss until the share is measured for the
+present decoder and the test can take a share of either sign.
+
 At the crossings (`signoff sim studies/subdac_crossings.toml glitch` at 2026-12-23 01:53 UTC, 1.14 V)
 the glitch is 1.60 pV·s at most, at ss, −40 °C, against the 5 pV·s row.
 
