@@ -237,7 +237,9 @@ the extracted block at the seven corners, 280 mismatch runs, four faults) 1,406 
 of which the primitive sign-off took 472 s and the sub-DAC sign-off 3,353 s. That is over the hour
 that CI allows on two cores; the CI budget issue that follows this one takes it up. Both runs failed
 one step, the glitch sensitivity test, whose schematic case is now a listed miss (see the substrate
-network report). The figures quoted in `doc/design_review.rst` and in the reports come
+network report). With that change, a clean clone of commit f31e2f9 with HOME empty passed
+`.ci/run` on all eight cores from 20:39 UTC in 20 min 34 s (25 passed, 0 failed; primitive sign-off
+134 s, sub-DAC 970 s); it was not run on two cores. The figures quoted in `doc/design_review.rst` and in the reports come
 from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
 
