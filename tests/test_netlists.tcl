@@ -768,7 +768,10 @@ proc net_levels {net cells visited_name reader {depth 0}} {
         error "subdac: 0 decoder cells drive $net$reader, not one"
     }
 
-    # Copies in parallel must be the same cell on the same inputs
+    # Only a bit complement may have copies in parallel, each the same cell on the same inputs
+    if {[llength $drivers] > 1 && ![regexp {^b[0-2]n$} $net]} {
+        error "subdac: [llength $drivers] decoder cells drive $net$reader, not one"
+    }
     set name [lindex $drivers 0]
     set first [dict get $cells $name]
     foreach other [lrange $drivers 1 end] {
@@ -1292,6 +1295,8 @@ foreach {name source pattern replacement check message expected} {
         "sub-DAC parallel bit inverter on another bit" "2 decoder cells drive b2n (A of xdecode0), and xinvert2b differs from xinvert2"
     parallel_cell subdac.spice {^(xinvert2b .*) sky130_fd_sc_hd__inv_16$} {\1 sky130_fd_sc_hd__inv_8} check_subdac
         "sub-DAC parallel bit inverters of two sizes" "and xinvert2b differs from xinvert2"
+    parallel_gate subdac.spice {^xdecode0 (.*)$} "xdecode0 \\1\nxdecode0b \\1" check_subdac
+        "sub-DAC line gate with a copy in parallel" "2 decoder cells drive t0"
 } {
     if {[catch {netlist_mutant $name [file join $netlist_dir $source] $pattern $replacement} path]} {
         report "case $message" [list $path]
