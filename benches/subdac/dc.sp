@@ -15,6 +15,10 @@ vcascode_s rcs 0 0.25
 * A tighter relative tolerance, as in the mismatch bench, for the unit currents' spread
 .options reltol=1e-4
 
+* straight to gmin stepping, as in the mismatch bench: every point of the code sweep failed the
+* direct attempt
+.options noopiter gminfactor=30
+
 .control
 * the ground pins return the reference too; avdd feeds the reference and the bias branch
 dc vcode 0 7 1

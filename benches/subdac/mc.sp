@@ -4,14 +4,18 @@ vp outp 0 {vcm}
 vn outn 0 {vcm}
 xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
-* A tighter relative tolerance: on the extracted block, where each code falls back to gmin
-* stepping, the default 1e-3 of the 70 uA output current let a unit weight of one sample come
-* out 1.7 % off.
+* A tighter relative tolerance: on the extracted block the default 1e-3 of the 70 uA output
+* current let a unit weight of one sample come out 1.7 % off.
 .options reltol=1e-4
 
+* Every operating point starts cold (ngspice's HSPICE mode solves each dc point afresh too), and on
+* the extracted block six of the eight codes fail Newton's first 100 iterations from there. So they
+* go straight to gmin stepping, in steps of 30 rather than 10, which took 584 iterations for the
+* eight codes instead of 1,514 and gave the same currents to ten digits.
+.options noopiter gminfactor=30
+
 .control
-* One operating point a code: on the extracted block each code step falls back to gmin stepping,
-* which a dc sweep reaches only after its own failed iterations, so this takes half the time
+* one operating point a code
 set currents = ( )
 let code = 0
 while code < 8
