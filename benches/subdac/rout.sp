@@ -8,6 +8,10 @@ vp outp 0 dc {vcm} ac 1
 vn outn 0 {vcm}
 xdut dvss dvss dvdd outp outn iref avdd avss dvdd dvss subdac
 
+* Up to five of the 13 operating points fall back to gmin stepping on the extracted block, and
+* steps of 30 rather than 10 took 10 % to 20 % fewer iterations over the run
+.options gminfactor=30
+
 .control
 * From the small-signal conductance at each bias: over 5 mV the current moves by tens of pA, under
 * the solver's tolerance, and the slope of a DC sweep read negative on the extracted block at the
