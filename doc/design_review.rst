@@ -420,3 +420,43 @@ Review of the sub-DAC layout plan
        1.7995 to 1.7994 pV·s, which the test prints as a listed miss.
        ``tests/test_supply_network.py`` checks that the parameter removes exactly the three
        junctions.
+
+Review of the unit resize plan
+------------------------------
+
+Findings 28 to 31 of this review belong to the unit resize and are entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - high
+     - The extracted block's sign-off spends 5,245 s of simulation, 3,913 s of it in the 280
+       ``mc`` runs, whose operating points fall back to gmin stepping at seven of the eight codes.
+       A clean-clone run on two cores took 43 min 31 s at the review (the sub-DAC sign-off
+       1,969 s of it) against the hour that CI may take, and the resize and the amplifier add
+       runs.
+     - In ngspice's HSPICE mode, which signoff uses for the kit, every operating point and every
+       dc point is solved cold, so no solution can be carried from code to code, and no fixed
+       node set suits every code (the layout report, "Operating points"). The ``mc`` and ``dc``
+       benches skip the direct attempt and step gmin by 30, the ``rout`` bench steps gmin by 30,
+       and the core's ``core_mc`` does as ``mc``. ``mc`` sweeps the code so that each current
+       keeps full precision. The 10 ps and 20 ps transient steps stay, because 40 ps moved the
+       stage settling by 4.7 ps. Samples, corners, rows, limits, tolerances and the extracted
+       netlist are unchanged.
+     - Clean-clone ``.ci/run`` on two cores with HOME empty: commit 254e60f from 22:30 UTC on
+       2026-12-23 (``taskset -c 0,1``, beside the next run) took 71 min 58 s, the sub-DAC
+       sign-off 3,660 s; commit af77892 from 23:06 UTC (``taskset -c 2,3``) 51 min 12 s and
+       2,464 s; commit f83f375 from 00:24 UTC on 2026-12-24 (``taskset -c 0,1``, alone) passed
+       in 38 min 42 s, the sub-DAC sign-off 1,912 s. The 30 minutes are not reached; the layout
+       report's "Run time" says where the time goes. ``checks/compare_runs.py`` (tested by
+       ``tests/test_compare_runs.py``, 17 cases) found every other bench's figures unchanged
+       between 254e60f and f83f375, and in ``mc`` moves of up to 0.052 % that tight-tolerance
+       reruns trace to unconverged and six-digit figures of the runs before (the layout report,
+       "The figures before and after").

@@ -215,7 +215,7 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 | `lib/pantile/` | the generators and shared helpers |
 | `lib/build_layouts.tcl` | the Magic script that draws every swept variant and the blocks |
 | `blocks/` | block assemblers (`subdac/core.tcl`, `subdac/subdac.tcl`) |
-| `checks/` | the layout check |
+| `checks/` | the layout check, and `compare_runs.py`, which compares the bench figures of two sign-off runs |
 | `sizing/` | the sizing script, the device fits and the generated sizes |
 | `xschem/` | schematic templates, symbols, the project's `xschemrc` and the export script |
 | `benches/` | ngspice decks that `signoff` runs (`primitives/`, `subdac/`), and `run_slice.py` for slice studies on the schematic netlists |
@@ -229,19 +229,25 @@ uses come from `sizing/characterise.py`, which runs the kit models in ngspice an
 The primitive sign-off (drc, lvs and pex on 31 cells, the `cell` bench and both unit-slice
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` and `driver` benches, the
 `core` bench on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and
-seven faults) took 175 s of wall time in the `.ci/run` of 2026-12-23 from 19:33 UTC on a clean
-clone of commit 96459c1 held to six cores (`taskset -c 2-7`), the sub-DAC sign-off (every bench on
-the extracted block at the seven corners, 280 mismatch runs, four faults) 1,406 s, and the whole run
-28 min 29 s, while a second run used the other two cores. That second run, held to two cores with
-`taskset -c 0,1` on commit 6e3658c (the same layouts and benches) from 19:26 UTC, took 65 min 52 s,
-of which the primitive sign-off took 472 s and the sub-DAC sign-off 3,353 s. That is over the hour
-that CI allows on two cores; the CI budget issue that follows this one takes it up. Both runs failed
-one step, the glitch sensitivity test, whose schematic case is now a listed miss (see the substrate
-network report). With that change, a clean clone of commit f31e2f9 with HOME empty passed
-`.ci/run` on all eight cores from 20:39 UTC in 20 min 34 s (25 passed, 0 failed; primitive sign-off
-134 s, sub-DAC 970 s); it was not run on two cores. The figures quoted in `doc/design_review.rst` and in the reports come
-from `build/signoff/*/spec/values.csv` of the run that they name. The slice figures are kept
+seven faults) took 291 s of wall time in the `.ci/run` of 2026-12-24 from 00:24 UTC on a clean clone
+of commit f83f375 with HOME empty, held to two cores (`taskset -c 0,1`) on an otherwise idle machine.
+The sub-DAC sign-off (every bench on the extracted block at the seven corners, 280 mismatch runs,
+four faults) took 1,912 s, and the whole run 38 min 42 s (26 passed, 0 failed). That is within the
+hour that CI allows but over the 30 minutes that we hold it to on two cores. The same run on commit
+254e60f, before the mismatch and `dc` benches went straight to gmin stepping, took 71 min 58 s
+(the sub-DAC layout report, "Run time", gives these runs and where the time goes). The figures
+quoted in the design review record and in the reports come from `build/signoff/*/spec/values.csv`
+of the run that they name. The slice figures are kept
 in `sizing/slice.csv`.
+
+To see whether a change to a bench moved its figures, compare the spec folders of two sign-off runs:
+
+```
+python3 checks/compare_runs.py BEFORE/build/signoff/subdac/spec build/signoff/subdac/spec mc dc rout
+```
+
+It fails on a unit deviation or the spread that moved by more than 1e-4 %, on INL or DNL that moved
+by more than 1e-6 LSB, and on any other figure that moved by more than 1e-6 of its value.
 
 The specification tables in `signoff/*.limits.toml` and the locked pending list are copies of
 the project's lock, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` and compared

@@ -379,13 +379,114 @@ The extracted block has 9,804 wire resistors, and several of ngspice's defaults 
 The sub-DAC benches run KLU (`[spice] options` in `signoff/subdac.toml`): the step bench at
 ss, −40 °C took 211 s with it and had not finished after 11 minutes without. The transient benches
 take at most 10 ps steps (20 ps in the stage network), where they took 2 ps, which moved the
-schematic's settling by 0.9 ps and its glitch by 0.6 %. The mismatch bench takes one operating point a
-code instead of a DC sweep, because every code falls back to gmin stepping on the extracted block,
-and it and the `dc` bench solve to a relative tolerance of 1e-4: at 1e-3 one sample at tt, −40 °C
-came out with unit 7 1.58 % off, where the same seed read 0.11 % at the other cold corners, and the
-spread at ff, −40 °C read 0.060 % instead of 0.0051 %. The stage network's transient stopped at its
-first time point ("timestep too small" at a decoder output) until ngspice was told to add 10 aF from
-every node to ground (`cshunt`), 14 fF over the whole block.
+schematic's settling by 0.9 ps and its glitch by 0.6 %. The mismatch and `dc` benches solve to a
+relative tolerance of 1e-4: at 1e-3 one sample at tt, −40 °C came out with unit 7 1.58 % off, where
+the same seed read 0.11 % at the other cold corners, and the spread at ff, −40 °C read 0.060 %
+instead of 0.0051 %. The stage network's transient stopped at its first time point ("timestep too
+small" at a decoder output) until ngspice was told to add 10 aF from every node to ground
+(`cshunt`), 14 fF over the whole block.
+
+#### Operating points
+
+signoff runs ngspice in its HSPICE mode for the kit, and in that mode every operating point and
+every point of a dc sweep is solved from a cold start. On the extracted block Newton's method fails
+its first 100 iterations from there at six of the eight codes and falls back to gmin stepping, so
+600 of a mismatch run's 1,514 iterations went on attempts that failed. We tried to make the codes converge
+directly, each on sample 1 at ff, −40 °C of the extracted block of commit 254e60f (ngspice runs of
+22:00 to 23:00 UTC, counted with `rusage`):
+
+| Attempt | Iterations for the eight codes | Codes that fell back |
+|---|---|---|
+| as signed off: one operating point a code | 1,514 | 6 |
+| a dc sweep, to carry each code's solution into the next | 91 a point on four identical points; `itl2` changes nothing | every point is cold |
+| `itl1=300` | 2,714 | 6 |
+| node sets from code 2's own solution on the 67 named nets, code 2 alone | 14 | 0 |
+| the same node sets from code 0's solution, code 2 alone | 234 | 1 of 1 |
+| node sets at 0.6 V on the decoder's named nets, the analog nets at their values | 1,198 | 4 |
+| node sets on the analog nets alone | 1,896 | 8 |
+| the sparse solver instead of KLU | 910 (59 s against 16 s) | 3 |
+| relative pivot threshold 0.1 or 0.9 | 1,282 and 1,474 | 5 and 6 |
+| source stepping instead of gmin stepping | 3,096 | 0, but code 3 moved by 21 pA |
+| no direct attempt, gmin steps of 10 | 1,055 | all 8 stepped |
+| no direct attempt, gmin steps of 30 | 594 | all 8 stepped |
+| no direct attempt, gmin steps of 100 | 572 (1,090 on sample 7 at ff, 125 °C) | all 8 stepped |
+
+A node set can only start Newton near the answer when it holds that code's decoder state, and one
+deck cannot change its node sets between codes, so no node set served every code. The mismatch and
+`dc` benches now skip the direct attempt and step gmin by 30, which took 431 to 722 iterations on
+sample 7 at each of the seven corners, with the same figures to the printed digits. The output
+resistance bench keeps the direct attempt, because at ss, 125 °C all 13 of its bias points converge directly, and steps gmin by
+30 where one falls back (953 iterations instead of 1,183 at ff, −40 °C). The core's mismatch bench
+in the primitive sign-off converges directly but slowly at tt and ff (about 100 iterations a code),
+and there gmin steps of 30 from the start took 290 to 359 iterations instead of 798 to 890 on
+sample 1, while at ss, 125 °C they took 247 instead of 94. Its 280 runs read every figure within
+0.00003 % of the runs before.
+
+The mismatch bench also read its codes one operating point at a time and passed each current on
+through `$&`, which prints six significant digits: 0.1 nA at code 7, or 0.001 % of a unit. It now
+sweeps the code in one dc analysis, which in HSPICE mode solves the same cold points and keeps every
+current to full precision.
+
+#### Transient steps
+
+The stage network at ss, −40 °C with 40 ps and 80 ps steps instead of 20 ps took 83 s and 38 s
+against 142 s (single runs of 23:01 UTC on the block of commit b0d52cb), but the stage settling moved
+by 4.7 ps and 3.4 ps, the least DAC voltage by 0.10 mV and 0.12 mV and the gain error by 0.00016 %
+and 0.00014 %. The 10 ps and 20 ps limits stay. The benches' windows set their reference levels (the
+step bench reads the settled level 10 ns after each edge), so they stay too.
+
+#### Bench time, before and after
+
+Each run's time is taken from its folder under `build/signoff/subdac/spec/`, from the write of
+`run.sp` to the last write of `run.log`, summed over the bench's runs. The first column is the
+six-core clean-clone run at commit 8c99643 that the CI budget issue quotes. The others are the
+two-core clean-clone runs of 2026-12-23: before, commit 254e60f from 22:30 UTC (`taskset -c 0,1`),
+after the operating-point change, commit af77892 from 23:06 UTC (`taskset -c 2,3`), and the final
+benches, commit f83f375 from 00:24 UTC (`taskset -c 0,1`). The first two ran side by side for
+36 minutes and were slowed alike by sharing the memory, and the third had the machine to itself.
+
+| Bench | Runs | 8c99643, 6 cores, summed (longest) | 254e60f, 2 cores | af77892, 2 cores | f83f375, 2 cores |
+|---|---|---|---|---|---|
+| `mc` | 280 | 3,913 s (40 s) | 4,828 s (29 s) | 2,425 s (15 s) | 1,818 s (11 s) |
+| `step_stage` | 7 | 635 s (102 s) | 1,054 s (170 s) | 1,156 s (173 s) | 963 s (161 s) |
+| `step` | 7 | 228 s (36 s) | 388 s (63 s) | 338 s (52 s) | 284 s (46 s) |
+| `glitch` | 7 | 205 s (32 s) | 426 s (65 s) | 435 s (67 s) | 344 s (56 s) |
+| `rout` | 7 | 153 s (28 s) | 101 s (28 s) | 96 s (24 s) | 74 s (17 s) |
+| `dc` | 7 | 94 s (19 s) | 162 s (32 s) | 63 s (12 s) | 54 s (9 s) |
+| `psrr` | 7 | 15 s (3 s) | 22 s (5 s) | 19 s (3 s) | 17 s (4 s) |
+| all | 322 | 5,243 s | 6,981 s | 4,532 s | 3,554 s |
+
+In the primitive sign-off the core's `core_mc` went from 750 s (254e60f) to 358 s (f83f375) over
+its 280 runs.
+
+#### The figures before and after
+
+`checks/compare_runs.py` compares the figures that two runs' benches printed, run by run, and fails
+on a unit deviation or the spread that moved by more than 1e-4 % absolute, INL or DNL by more than
+1e-6 LSB, or any other figure by more than 1e-6 of its value. Between the two-core runs of 254e60f
+and af77892 it found every figure of `step`, `step_stage`, `glitch`, `psrr` and `rout` at the seven
+corners unchanged, `dc` within 0.014 of its tolerance, and in `mc` 49 figures in 12 of the 280
+samples moved by more than 1e-4 %, up to 0.052 % (unit 6 of sample 37 at tt, 125 °C). Those twelve
+samples rerun at a relative tolerance of 1e-7 (runs of 23:59 UTC) show whose figures were off.
+With the direct attempt of the signed-off bench, 40 figures in 11 of them moved again, so the runs before
+had not converged to the figures' precision. With the gmin steps of the new bench, every figure of
+the twelve came back as in the run after. In the twelfth, sample 38 at tt, 125 °C, code 7's current
+moved by 0.04 pA between the two solutions and crossed a step of the six-digit text, which moved the
+unit deviations by up to 0.00086 %.
+
+With every current at full precision, the new bench on the 280 samples of the af77892 extraction
+(runs of 00:03 to 00:12 UTC, a relative tolerance of 1e-4 against 1e-7) agrees to 1e-4 % in 276
+samples. Samples 24 at ss, 125 °C and 3 at tt, 125 °C moved by up to 0.00069 % and 0.00043 %, and
+at 1e-7 two samples found no operating point, where gmin and source stepping both failed. Against
+the six-digit text of the run of af77892, the sweep moves 1,871 of the 2,520 figures by more than
+1e-4 %, by up to 0.00104 %, which is the rounding. So the 1e-4 % comparison of before and after
+cannot pass on the mismatch bench: the figures before carried errors
+of up to 0.052 % from convergence and 0.001 % from their text, and a relative tolerance of 1e-4
+leaves up to 0.0007 % in a few samples. Between the sign-offs of 254e60f and f83f375 the σ rows
+moved by at most 0.0029 % (unit 6 at tt, 125 °C, 0.2181 % to 0.2152 %), the worst σ stayed at
+0.366 % (unit 2 at ss, −40 °C), and the worst INL and DNL at 0.0125 LSB and 0.0101 LSB. Every figure
+of the other sub-DAC benches and of the primitive sign-off's benches at the seven corners agreed,
+`core_mc` within 0.3 of its tolerance.
 
 ## Crossings with scaled wiring
 
@@ -491,10 +592,20 @@ which would have failed the row for a reason that had nothing to do with the fau
 
 ## Run time
 
-The sub-DAC sign-off on the extracted block is the longest part of CI. In the `.ci/run` of
-2026-12-23 from 19:33 UTC on a clean clone of commit 96459c1, held to six cores, it took 1,406 s of
-the run's 28 min 29 s, while a second clean run used the other two cores. That second run, held to
-two cores (`taskset -c 0,1`) on commit 6e3658c with the same layouts and benches, took 3,353 s of
-65 min 52 s, over the hour that CI allows. Before this work the same pair of runs took 1,109 s and
-2,553 s of the sub-DAC sign-off (13:12 UTC on b224376). Most of the time is the 280 mismatch runs and
-the stage network's seven transients.
+The sub-DAC sign-off on the extracted block is the longest part of CI. These are whole `.ci/run`s on
+clean clones, held to two cores, with HOME empty:
+
+| Commit | Start (UTC) | Cores | Whole run | Primitive sign-off | Sub-DAC sign-off |
+|---|---|---|---|---|---|
+| 6e3658c | 2026-12-23 19:26 | 0 and 1, beside a six-core run | 65 min 52 s | 472 s | 3,353 s |
+| 254e60f | 2026-12-23 22:30 | 0 and 1, beside the next run | 71 min 58 s | 510 s | 3,660 s |
+| af77892 | 2026-12-23 23:06 | 2 and 3, beside the run above | 51 min 12 s | 475 s | 2,464 s |
+| f83f375 | 2026-12-24 00:24 | 0 and 1, alone | 38 min 42 s | 291 s | 1,912 s |
+
+The run of f83f375 passed (26 passed, 0 failed). It is within the hour that CI allows but 8 min 42 s
+over the 30 minutes that we hold it to on two cores. Of its 2,322 s the sub-DAC's benches took
+1,811 s, the sub-DAC's four faults 100 s, the primitive sign-off 291 s, the glitch sensitivity test
+76 s and the 20 steps before the sign-offs 43 s. The benches' 3,554 s of simulation on two cores
+are half the mismatch bench (280 runs of about 6.5 s, about 2 s of which ngspice spends reading the
+15,000-line extracted netlist) and a quarter the stage network, whose seven transients at 20 ps
+steps take up to 161 s each. Neither is shortened without moving a figure (see "Numerics").
