@@ -10,8 +10,8 @@ xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
 * In ngspice's HSPICE mode every point of a dc sweep is solved from a cold start, as an operating
 * point is, and on the extracted block six of the eight codes fail Newton's first 100 iterations
-* from there. So they go straight to gmin stepping, in steps of 30 rather than 10, which took 584
-* iterations for the eight codes instead of 1,514.
+* from there. So they go straight to gmin stepping, in steps of 30 rather than 10, which took 594
+* iterations for the eight codes of one sample at ff, -40 C instead of 1,514.
 .options noopiter gminfactor=30
 
 .control
