@@ -456,7 +456,8 @@ Findings 28 to 31 of this review belong to the unit resize and are entered with 
        2,464 s; commit f83f375 from 00:24 UTC on 2026-12-24 (``taskset -c 0,1``, alone) passed
        in 38 min 42 s, the sub-DAC sign-off 1,912 s. The 30 minutes are not reached; the layout
        report's "Run time" says where the time goes. ``checks/compare_runs.py`` (tested by
-       ``tests/test_compare_runs.py``, 17 cases) found every other bench's figures unchanged
-       between 254e60f and f83f375, and in ``mc`` moves of up to 0.052 % that tight-tolerance
+       ``tests/test_compare_runs.py``, 17 cases) found the other benches' figures between
+       254e60f and f83f375 within their tolerances (``dc`` within 0.014 of it, every other one
+       unchanged), and in ``mc`` moves of up to 0.052 % that tight-tolerance
        reruns trace to unconverged and six-digit figures of the runs before (the layout report,
        "The figures before and after").
