@@ -453,7 +453,7 @@ Findings 28 to 31 of this review belong to the unit resize and are entered with 
      - Clean-clone ``.ci/run`` on two cores with HOME empty: commit 254e60f from 22:30 UTC on
        2026-12-23 (``taskset -c 0,1``, beside the next run) took 71 min 58 s, the sub-DAC
        sign-off 3,660 s; commit af77892 from 23:06 UTC (``taskset -c 2,3``) 51 min 12 s and
-       2,464 s; commit f83f375 from 00:24 UTC on 2026-12-24 (``taskset -c 0,1``, alone) passed
+       2,464 s; commit f83f375 from 00:24 UTC on 2026-12-24 (``taskset -c 0,1``, beside one ngspice run) passed
        in 38 min 42 s, the sub-DAC sign-off 1,912 s. The 30 minutes are not reached; the layout
        report's "Run time" says where the time goes. ``checks/compare_runs.py`` (tested by
        ``tests/test_compare_runs.py``, 17 cases) found the other benches' figures between

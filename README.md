@@ -230,7 +230,8 @@ The primitive sign-off (drc, lvs and pex on 31 cells, the `cell` bench and both 
 benches at the seven corners at 1.2 V and again at 1.14 V, the `coupling` and `driver` benches, the
 `core` bench on the extracted core at the seven corners with 280 mismatch runs of `core_mc`, and
 seven faults) took 291 s of wall time in the `.ci/run` of 2026-12-24 from 00:24 UTC on a clean clone
-of commit f83f375 with HOME empty, held to two cores (`taskset -c 0,1`) on an otherwise idle machine.
+of commit f83f375 with HOME empty, held to two cores (`taskset -c 0,1`) while one single-threaded ngspice run of ours went on
+beside it.
 The sub-DAC sign-off (every bench on the extracted block at the seven corners, 280 mismatch runs,
 four faults) took 1,912 s, and the whole run 38 min 42 s (26 passed, 0 failed). That is within the
 hour that CI allows but over the 30 minutes that we hold it to on two cores. The same run on commit

@@ -443,7 +443,8 @@ six-core clean-clone run at commit 8c99643 that the CI budget issue quotes. The 
 two-core clean-clone runs of 2026-12-23: before, commit 254e60f from 22:30 UTC (`taskset -c 0,1`),
 after the operating-point change, commit af77892 from 23:06 UTC (`taskset -c 2,3`), and the final
 benches, commit f83f375 from 00:24 UTC (`taskset -c 0,1`). The first two ran side by side for
-36 minutes and were slowed alike by sharing the memory, and the third had the machine to itself.
+36 minutes and were slowed alike by sharing the memory, and the third shared the machine only
+with one single-threaded ngspice run.
 
 | Bench | Runs | 8c99643, 6 cores, summed (longest) | 254e60f, 2 cores | af77892, 2 cores | f83f375, 2 cores |
 |---|---|---|---|---|---|
@@ -600,7 +601,7 @@ clean clones, held to two cores, with HOME empty:
 | 6e3658c | 2026-12-23 19:26 | 0 and 1, beside a six-core run | 65 min 52 s | 472 s | 3,353 s |
 | 254e60f | 2026-12-23 22:30 | 0 and 1, beside the next run | 71 min 58 s | 510 s | 3,660 s |
 | af77892 | 2026-12-23 23:06 | 2 and 3, beside the run above | 51 min 12 s | 475 s | 2,464 s |
-| f83f375 | 2026-12-24 00:24 | 0 and 1, alone | 38 min 42 s | 291 s | 1,912 s |
+| f83f375 | 2026-12-24 00:24 | 0 and 1, beside one ngspice run | 38 min 42 s | 291 s | 1,912 s |
 
 The run of f83f375 passed (26 passed, 0 failed). It is within the hour that CI allows but 8 min 42 s
 over the 30 minutes that we hold it to on two cores. Of its 2,322 s the sub-DAC's benches took
