@@ -24,6 +24,7 @@ layout-check:
 
 netlists:
 	tclsh xschem/export.tcl
+	tclsh sizing/replicas.tcl
 
 # The sub-DAC core's rings, deep n-well and array centroid, read from its own GDS alone
 core-layout-check:
@@ -42,6 +43,7 @@ pictures:
 
 subdac-netlist:
 	tclsh xschem/export.tcl subdac
+	tclsh sizing/replicas.tcl
 
 sizing:
 	tclsh sizing/sizing.tcl

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Sizing of the sub-DAC unit: tclsh sizing/sizing.tcl writes sizing/sizes.tcl
+# Sizing of the sub-DAC unit: tclsh sizing/sizing.tcl writes sizing/sizes.tcl, and with
+# --sigma S --ratio W/L [--series 2] [--switch lvt|nvt] --out FILE a candidate unit
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -540,8 +541,12 @@ proc sizing::main {} {
     puts "wrote sizing/sizes.tcl"
 }
 
+source [file join [file dirname [info script]] stack.tcl]
+
+# With no arguments the committed unit; with --sigma, --ratio and --out a candidate unit
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {sizing::main} message]} {
+    set command [expr {[llength $::argv] ? [list sizing::candidate_main $::argv] : "sizing::main"}]
+    if {[catch $command message]} {
         puts stderr $message
         exit 1
     }

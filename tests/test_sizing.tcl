@@ -178,6 +178,209 @@ case sizes_bias_branch_and_drivers {
     }
 }
 
+# candidate geometry from a matching target: 8.27 /V and 0.226 % give (8.27 x 5.46 / 2.26)^2 =
+# 399.2 um2, so L = W = 20.0 um at W/L 1
+case geometry_hand_value {
+    set geometry [sizing::unit_geometry 0.00226 1.0 8.27 1]
+    expect_near [dict get $geometry area] 399.2 0.1
+    expect_equal [dict get $geometry length] 20.0
+    expect_equal [dict get $geometry w] 20.0
+    expect_equal [dict get $geometry segment_w] 5.0
+}
+# 0.2255 % asks 20.05 um, just past the models' 20 um
+case geometry_length_just_past {
+    expect_error {sizing::unit_geometry 0.002255 1.0 8.27 1} "above the 20.0 um that the models reach"
+}
+case geometry_series_takes_the_length {
+    set geometry [sizing::unit_geometry 0.002255 1.0 8.27 2]
+    expect_equal [dict get $geometry length] 20.1
+    expect_equal [dict get $geometry device_l] 10.05
+}
+case geometry_series_length_just_past {
+    expect_error {sizing::unit_geometry 0.001127 1.0 8.27 2} "above the 20.0 um"
+}
+# 0.786 % asks 33.0 um2: at W/L 0.085 that is 1.67 um by 19.7 um, a segment 0.41 um wide, and
+# at W/L 0.086 1.69 um by 19.6 um, a segment 0.42 um
+case geometry_segment_just_under_kit_width {
+    expect_error {sizing::unit_geometry 0.00786 0.085 8.27 1} "under the 0.42 um"
+}
+case geometry_segment_at_kit_width {
+    set geometry [sizing::unit_geometry 0.00786 0.086 8.27 1]
+    expect_equal [dict get $geometry segment_w] 0.42
+}
+case geometry_three_in_series {
+    expect_error {sizing::unit_geometry 0.00209 1.0 8.27 3} "1 or 2 are drawn"
+}
+case geometry_garbled {
+    expect_error {sizing::unit_geometry 0.2x 1.0 8.27 1} "not a positive number"
+    expect_error {sizing::unit_geometry 0.00209 0 8.27 1} "not a positive number"
+}
+
+# candidate options
+case options_good {
+    set options [sizing::parse_options {--sigma 0.00209 --ratio 1.0 --series 2 --switch nvt --out x.tcl}]
+    expect_equal [dict get $options switch] nvt
+    expect_equal [dict get $options series] 2
+}
+case options_unknown {
+    expect_error {sizing::parse_options {--sigma 0.00209 --ratio 1.0 --out x.tcl --width 3}} "unknown option"
+}
+case options_missing_value {
+    expect_error {sizing::parse_options {--ratio 1.0 --out x.tcl --sigma}} "--sigma needs a value"
+}
+case options_missing_out {
+    expect_error {sizing::parse_options {--sigma 0.00209 --ratio 1.0}} "--out is needed"
+}
+case options_bad_switch {
+    expect_error {sizing::parse_options {--sigma 0.00209 --ratio 1.0 --out x.tcl --switch hvt}} "none of lvt, nvt, best"
+}
+
+# swept stack tables
+case sweep_read {
+    set sweep [sizing::read_sweep [file join $root tests cases sizing_sweep_good.txt]]
+    expect_equal [dict get $sweep cascode_lvt_8p0] {0.20 0.10 0.00}
+    expect_near [sizing::at_gate $sweep source_lvt_8p0 0.85] 0.0 1e-12
+}
+case sweep_missing {
+    expect_error [list sizing::read_sweep [file join $root tests cases sizing_sweep_absent.txt]] "no such file"
+}
+case sweep_garbled {
+    expect_error [list sizing::read_sweep [file join $root tests cases sizing_sweep_garbled.txt]] "is not a number"
+}
+case sweep_short_line {
+    expect_error [list sizing::read_sweep [file join $root tests cases sizing_sweep_short_line.txt]] "3 values for 4 names"
+}
+case sweep_no_scale {
+    expect_error [list sizing::read_sweep [file join $root tests cases sizing_sweep_no_scale.txt]] "does not start with the sweep"
+}
+case sweep_gate_outside {
+    set sweep [sizing::read_sweep [file join $root tests cases sizing_sweep_good.txt]]
+    expect_error {sizing::at_gate $sweep source_lvt_8p0 1.01} "outside the sweep"
+}
+
+# Synthetic stacks: the source margin rises and the cascode margin falls with the cascode gate,
+# source = gate - offset and cascode = top - gate, the same at every point but the one given
+proc synthetic_results {stacks {point ss_hot} {shift 0.0}} {
+    set results [dict create]
+    foreach name [dict keys $sizing::points] {
+        set gates {0.80 1.20}
+        set sweep [dict create v-sweep $gates]
+        dict for {tag line} $stacks {
+            lassign $line offset top
+            if {$name eq $point} {set top [expr {$top + $shift}]}
+            dict set sweep source_$tag [lmap gate $gates {expr {$gate - $offset}}]
+            dict set sweep cascode_$tag [lmap gate $gates {expr {$top - $gate}}]
+            dict set sweep tail_$tag {0.55 0.59}
+        }
+        dict set results $name [dict create bias {1.0 0.95 2.0 1.00} mirror {0 0.10 1 0.15} sweep $sweep]
+    }
+    return $results
+}
+proc with_stack_lists {body} {
+    set saved [list $sizing::cascode_widths $sizing::bias_lengths $sizing::mirror_candidates]
+    set sizing::cascode_widths {8.0}
+    set sizing::bias_lengths {1.0 2.0}
+    set sizing::mirror_candidates {{device pfet_01v8_lvt w 16.0 l 2.0 fingers 4} {device pfet_01v8_lvt w 32.0 l 2.0 fingers 4}}
+    set code [catch {uplevel 1 $body} result]
+    lassign $saved sizing::cascode_widths sizing::bias_lengths sizing::mirror_candidates
+    return -code $code $result
+}
+set switch_pair {lvt {device nfet_01v8_lvt} nvt {device nfet_03v3_nvt}}
+
+# gate 0.95 (L 1.0): source 50 mV, cascode 60 mV; gate 1.00 (L 2.0): 100 mV and 10 mV
+case stack_best_bias_length {
+    with_stack_lists {
+        set sized [sizing::size_stack [synthetic_results {lvt_8p0 {0.90 1.01}}] lvt]
+        expect_equal [dict get $sized length] 1.0
+        expect_near [dict get $sized least] 0.05 1e-9
+        expect_equal [dict get $sized mirror] 0
+    }
+}
+# the stack reserve is 20 mV: 19 mV at one point fails, 20 mV holds
+case stack_reserve_just_past {
+    with_stack_lists {
+        set sized [sizing::size_stack [synthetic_results {lvt_8p0 {0.90 1.01}} ss_hot -0.041] lvt]
+        expect_equal [dict exists $sized failure] 1
+    }
+}
+case stack_reserve_at_limit {
+    with_stack_lists {
+        set sized [sizing::size_stack [synthetic_results {lvt_8p0 {0.93 1.01}} ss_hot 0.0] lvt]
+        expect_near [dict get $sized least] 0.02 1e-9
+    }
+}
+# the mirror's headroom at 1.14 V and gate 0.95: 1.14 - 0.95 - 0.15 = 40 mV; a 0.175 V device
+# leaves 15 mV, under the 20 mV reserve, so the second is taken only when the first fails
+case stack_mirror_smallest_that_holds {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
+        dict for {name result} $results {
+            dict set results $name mirror {0 0.175 1 0.15}
+        }
+        set sized [sizing::size_stack $results lvt]
+        expect_equal [dict get $sized mirror] 1
+        expect_near [dict get $sized mirror_headroom] 0.04 1e-9
+    }
+}
+case stack_no_mirror_holds {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
+        dict for {name result} $results {
+            dict set results $name mirror {0 0.175 1 0.18}
+        }
+        expect_equal [dict exists [sizing::size_stack $results lvt] failure] 1
+    }
+}
+case stack_choice_both_orders {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 1.01} nvt_8p0 {0.88 1.03}}]
+        expect_equal [dict get [sizing::choose_stack $results $switch_pair] switch] nvt
+        set results [synthetic_results {lvt_8p0 {0.88 1.03} nvt_8p0 {0.90 1.01}}]
+        expect_equal [dict get [sizing::choose_stack $results $switch_pair] switch] lvt
+    }
+}
+case stack_choice_none {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 0.96} nvt_8p0 {0.90 0.965}}]
+        expect_error [list sizing::choose_stack $results $switch_pair] "no switch sizes"
+    }
+}
+case stack_missing_point {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
+        dict unset results ff_hot_low
+        expect_error [list sizing::size_stack $results lvt] "no simulated stack at ff_hot_low"
+    }
+}
+case stack_point_output_garbled {
+    expect_error {sizing::read_point_output "bias 1.0 = 0.9x"} "not a number"
+}
+
+# replica devices for the dc bench
+source [file join $root sizing replicas.tcl]
+set replica_sizes {source {device nfet_01v8_lvt w 21.68 l 10.85 fingers 4 series 2}
+    cascode {device nfet_01v8_lvt w 16.0 l 1.0 fingers 2} mirror {device pfet_01v8_lvt w 48.0 l 2.0 fingers 6}}
+case replicas_series_pair {
+    set text [replicas::replica_text $replica_sizes]
+    expect_equal [regexp -line {^xupper d g n b sky130_fd_pr__nfet_01v8_lvt w=21.68 l=10.85 nf=4$} $text] 1
+    expect_equal [regexp -line {^xlower n g s b sky130_fd_pr__nfet_01v8_lvt w=21.68 l=10.85 nf=4$} $text] 1
+    expect_equal [regexp -line {^vlower} $text] 0
+}
+case replicas_single_device {
+    set text [replicas::replica_text [dict replace $replica_sizes source {device nfet_01v8_lvt w 20.0 l 20.0 fingers 4}]]
+    expect_equal [regexp -line {^vlower n s 0$} $text] 1
+    expect_equal [regexp -line {^xlower} $text] 0
+}
+case replicas_three_in_series {
+    expect_error {replicas::replica_text [dict replace $replica_sizes source {device nfet_01v8_lvt w 20.0 l 5.0 fingers 4 series 3}]} "1 or 2 are drawn"
+}
+case replicas_missing_role {
+    expect_error {replicas::replica_text [dict remove $replica_sizes mirror]} "no mirror"
+}
+case replicas_missing_key {
+    expect_error {replicas::replica_text [dict replace $replica_sizes cascode {device nfet_01v8_lvt w 16.0 fingers 2}]} "has no l"
+}
+
 # comparison with one ngspice operating point of the unit at tt
 proc ngspice_point {sizes vds0} {
     set folder [file join $::root build tests sizing]

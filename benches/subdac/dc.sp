@@ -4,13 +4,18 @@ vp outp 0 {vcm}
 vn outn 0 {vcm}
 xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
-* replicas that read the saturation voltages of unit 0 at its own terminal voltages
-xsource rsd iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=25.2 l=12.6 nf=4
+* replicas at the unit's sizes (unit_replicas.spice beside the netlist) that read the saturation
+* voltages of unit 0 and of the mirror's output device at their own terminal voltages
+xsource rsd iref 0 0 replica_source
 vsource rsd 0 0.3
-xcascode rcd rcg rcs 0 sky130_fd_pr__nfet_01v8_lvt w=8.0 l=1.0 nf=2
+xcascode rcd rcg rcs 0 replica_cascode
 vcascode_g rcg 0 0.8
 vcascode_d rcd 0 0.5
 vcascode_s rcs 0 0.25
+xmirror rmd rmg rms rms replica_mirror
+vmirror_d rmd 0 0.9
+vmirror_g rmg 0 0.8
+vmirror_s rms 0 {vdd}
 
 * A tighter relative tolerance, as in the mismatch bench, for the unit currents' spread
 .options reltol=1e-4
@@ -54,10 +59,14 @@ alter vcascode_g dc = $&v(xdut.xcore.vcas)
 alter vsource dc = $middle
 alter vcascode_d dc = $tail
 alter vcascode_s dc = $middle
+alter vmirror_d dc = $&v(xdut.xcore.vcas)
+alter vmirror_g dc = $&v(xdut.xcore.pgate)
 op
-let margin_source = ($middle - @m.xsource.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05) * 1e3
-let margin_cascode = ($tail - $middle - @m.xcascode.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3
+let margin_source = ($middle - v(xsource.n) - @m.xsource.xupper.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05) * 1e3
+let margin_cascode = ($tail - $middle - @m.xcascode.xdevice.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1e3
+let margin_mirror = (v(rms) - v(rmd) - abs(@m.xmirror.xdevice.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_source_mv = $&margin_source"
 echo "margin_cascode_mv = $&margin_cascode"
+echo "margin_mirror_mv = $&margin_mirror"
 .endc
 .end
