@@ -377,6 +377,56 @@ case array_tracks_over_fits {
     expect_equal $cell unit_array_lvt_w4p2_l0p35_f2_g2_0110_over
 }
 
+# series segments
+case array_series_one_name_unchanged {
+    expect_equal [pantile::unit_array_name [array_params series 1]] unit_array_lvt_w0p84_l0p35_f2_g2_0110
+}
+case array_series_three {
+    refused {pantile::unit_array [array_params fingers 1 series 3]} "unit_array series '3' must be 1 or 2"
+}
+case array_series_two_fingers {
+    refused {pantile::unit_array [array_params series 2]} "series 2 draws each segment as one finger a device, not 2"
+}
+
+# Net under a point of a layer's paint; select area takes only the edit cell's paint, so the
+# cell is looked at through a flat copy
+proc net_at {layer x y} {
+    pantile::set_box [list [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]]
+    select clear
+    select area $layer
+    set net [getnode]
+    select clear
+    return $net
+}
+case array_series_columns {
+    set params [array_params w 0.84 l 0.5 fingers 1 series 2]
+    lassign [pantile::unit_array $params] cell
+    expect_equal $cell unit_array_lvt_w0p84_l0p5_f1_g2_0110_s2
+    pantile::open_cell $cell
+    flatten ${cell}_flat
+    pantile::open_cell ${cell}_flat
+
+    # Source, both gates, inner node and drain of each segment in the pattern's row
+    set pitch [expr {0.5 + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    set y [pantile::array_pitch $params]
+    set found {}
+    set want {}
+    set inner {}
+    foreach column [lrange [pantile::array_columns 6 0.5 0.5 2] 1 end-1] group {0 1 1 0} {
+        set x [lindex $column 0]
+        foreach offset [list -$pitch [expr {-$pitch / 2}] [expr {$pitch / 2}] $pitch] \
+                layer {ndiffc nmoslvt nmoslvt ndiffc} {
+            lappend found [net_at $layer [expr {$x + $offset}] $y]
+        }
+        lappend want s g g d$group
+        lappend inner [net_at ndiffc $x $y]
+    }
+    expect_equal $found $want
+    set joined [lmap net $inner {expr {$net eq "" || $net in {d0 d1 g s vsub} ? $net : [continue]}}]
+    expect_equal $joined {}
+    expect_equal [llength [lsort -unique $inner]] 4
+}
+
 # ring teeth
 case teeth_too_narrow {
     refused {pantile::ptap_ring {box {0 0 10 10} width 0.5 net vsub teeth {1 2.0 3.0 0.285 8.0}}} \

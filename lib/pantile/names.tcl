@@ -403,12 +403,34 @@ proc pantile::check_pattern {groups segments pattern} {
     }
 }
 
+# Devices in series in a segment, each of length l: 1, or 2 for a length past the kit's models
+proc pantile::check_series {what series} {
+    if {$series ni {1 2}} {
+        error "pantile: $what series '$series' must be 1 or 2"
+    }
+    return $series
+}
+
+proc pantile::array_series {params} {
+    if {![dict exists $params series]} {
+        return 1
+    }
+    return [check_series unit_array [dict get $params series]]
+}
+
 proc pantile::unit_array_name {params} {
-    require $params {groups segments device w l fingers pattern} unit_array {dummy_width dummy_length tracks}
+    require $params {groups segments device w l fingers pattern} unit_array {dummy_width dummy_length tracks series}
+    set series [array_series $params]
     dict with params {}
     check_pattern $groups $segments $pattern
     set finger_w [check_device "unit_array segment" $device $w $l $fingers]
+    if {$series == 2 && $fingers != 1} {
+        error "pantile: unit_array series 2 draws each segment as one finger a device, not $fingers"
+    }
     set name "unit_array_[device_token $device]_w[token $w]_l[token $l]_f${fingers}_g${groups}_[pattern_token $pattern]"
+    if {$series == 2} {
+        append name _s2
+    }
     lassign [array_compaction $params] dummy_width dummy_length tracks
     if {$dummy_width != $finger_w} {
         append name _dw[token $dummy_width]

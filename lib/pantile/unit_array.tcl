@@ -136,8 +136,10 @@ proc pantile::unit_array {params} {
         return [list $cell [port_boxes [recorded $cell]]]
     }
     lassign [array_compaction $params] dummy_width dummy_length tracks
+    set series [array_series $params]
     dict with params {}
     set finger_w [grid_round [expr {double($w) / $fingers}]]
+    set drawn_fingers [expr {$fingers * $series}]
     set rows [expr {[llength $pattern] + 2}]
     set columns [expr {[llength [lindex $pattern 0]] + 2}]
     set rules $sky130::ruleset
@@ -149,8 +151,8 @@ proc pantile::unit_array {params} {
     set offsets [array_track_offsets $params]
     set pitch_y [array_pitch $params]
     set row_list [array_rows $rows $pitch_y $finger_w $dummy_width]
-    set column_list [array_columns $columns $l $dummy_length $fingers]
-    set right_edge [grid_round [expr {[lindex $column_list end 0] + [device_reach $dummy_length $fingers]}]]
+    set column_list [array_columns $columns $l $dummy_length $drawn_fingers]
+    set right_edge [grid_round [expr {[lindex $column_list end 0] + [device_reach $dummy_length $drawn_fingers]}]]
     set spines {}
     for {set spine 0} {$spine < $groups + 2} {incr spine} {
         lappend spines [grid_round [expr {$right_edge + $spine_gap + $via1_size / 2.0 + 0.05 + $spine * $spine_pitch}]]
@@ -176,9 +178,15 @@ proc pantile::unit_array {params} {
         set column 0
         foreach column_entry $column_list {
             lassign $column_entry x length dummy_column
-            set segment [draw_device $device $x $y $row_w $length $fingers bottom]
-            set sources [every_other [dict get $segment columns] 0]
-            set drains [every_other [dict get $segment columns] 1]
+            set segment [draw_device $device $x $y $row_w $length $drawn_fingers bottom]
+            if {$series == 2} {
+                # Source, inner node and drain; the inner column keeps the kit's contacts and joins nothing
+                set sources [lrange [dict get $segment columns] 0 0]
+                set drains [lrange [dict get $segment columns] end end]
+            } else {
+                set sources [every_other [dict get $segment columns] 0]
+                set drains [every_other [dict get $segment columns] 1]
+            }
             paint_rect metal1 [dict get $segment gate_bar]
             lappend source_xs {*}$sources
             set label_y [expr {$y + $row_w / 4.0}]
