@@ -6,9 +6,10 @@ lappend auto_path [file join $root lib pantile]
 package require pantile
 source [file join $root lib pantile sweep.tcl]
 
+# PANTILE_GDS is read from the project's root, since Magic runs in a folder of its own
 set gds_dir [file join $root build gds]
 if {[info exists env(PANTILE_GDS)] && $env(PANTILE_GDS) ne ""} {
-    set gds_dir [file normalize $env(PANTILE_GDS)]
+    set gds_dir [file normalize [file join $root $env(PANTILE_GDS)]]
 }
 file mkdir $gds_dir
 

@@ -7,7 +7,7 @@ source [file join $root lib pantile sweep.tcl]
 set case_dir [file join $root tests cases]
 set netlist_dir [file join $root build netlist]
 if {[info exists env(PANTILE_NETLIST)] && $env(PANTILE_NETLIST) ne ""} {
-    set netlist_dir [file normalize $env(PANTILE_NETLIST)]
+    set netlist_dir [file normalize [file join $root $env(PANTILE_NETLIST)]]
 }
 
 # Netlist parser

@@ -8,8 +8,10 @@ set template_dir [file join $root xschem]
 set rcfile [file join $template_dir xschemrc]
 set sch_dir [file join $root build sch]
 set netlist_dir [file join $root build netlist]
+# PANTILE_NETLIST, from the project's root, takes the schematics to a sch folder beside it
 if {[info exists env(PANTILE_NETLIST)] && $env(PANTILE_NETLIST) ne ""} {
-    set netlist_dir [file normalize $env(PANTILE_NETLIST)]
+    set netlist_dir [file normalize [file join $root $env(PANTILE_NETLIST)]]
+    set sch_dir [file join [file dirname $netlist_dir] sch]
 }
 
 proc number {value} {
@@ -262,6 +264,9 @@ proc netlist_problem {path top ports cells {placed {}}} {
     if {[string first "IS MISSING" $text] >= 0} {
         return "a symbol was not found"
     }
+
+    # xschem continues a long .subckt line on the next with a +
+    regsub -all {\n\+\s*} $text " " text
     foreach cell $cells {
         dict set placed $cell $ports
     }

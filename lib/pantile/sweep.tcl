@@ -1,7 +1,22 @@
 # Swept variants of every generator, the sized unit among them
-source [file join [file dirname [info script]] .. .. sizing sizes.tcl]
 
 namespace eval pantile {}
+
+# The sizes file: sizing/sizes.tcl, or for a candidate unit the file that PANTILE_SIZES names,
+# relative to the project's root or absolute
+proc pantile::sizes_path {root} {
+    global env
+    if {![info exists env(PANTILE_SIZES)] || $env(PANTILE_SIZES) eq ""} {
+        return [file join $root sizing sizes.tcl]
+    }
+    set path [file normalize [file join $root $env(PANTILE_SIZES)]]
+    if {![file isfile $path]} {
+        error "pantile: no sizes file $path, which PANTILE_SIZES names"
+    }
+    return $path
+}
+
+source [pantile::sizes_path [file normalize [file join [file dirname [info script]] .. ..]]]
 
 proc pantile::sized_current_cell {} {
     variable ::sizes
