@@ -344,7 +344,8 @@ proc check_switch_pair {path params {sizes {}}} {
     return [check_devices $subckts $cell $ports $expected]
 }
 
-# Segments of each group on its own drain, and dummies with every pin on the source net
+# Segments of each group on its own drain, and dummies with every pin on the source net. A segment
+# in series is a drain device over a source device, joined by an inner net of its own, written =mid.
 proc check_unit_array {path params {sizes {}}} {
     if {[catch {parse_netlist $path} subckts]} {
         return [list $subckts]
@@ -356,22 +357,35 @@ proc check_unit_array {path params {sizes {}}} {
     if {[llength $problems]} {
         return $problems
     }
+    set series [pantile::array_series $params]
     dict with params {}
     set rows [llength $pattern]
     set columns [llength [lindex $pattern 0]]
     set want [dict create "s s s vsub" [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
     for {set group 0} {$group < $groups} {incr group} {
-        dict set want "d$group g s vsub" $segments
+        dict set want [expr {$series == 2 ? "d$group g =mid vsub" : "d$group g s vsub"}] $segments
+    }
+    if {$series == 2} {
+        dict set want "=mid g s vsub" [expr {$groups * $segments}]
     }
     set found [dict create]
     set widths [dict create]
+    set inner [dict create]
     set dummy_sizes {}
     foreach instance [dict get $subckts $cell instances] {
         set name [dict get $instance name]
         set nodes [dict get $instance nodes]
         set values [dict get $instance params]
+        lassign $nodes drain gate source body
+        if {$series == 2 && $source ni $ports} {
+            dict lappend inner $source drain
+            set nodes [list $drain $gate =mid $body]
+        } elseif {$series == 2 && $drain ni $ports} {
+            dict lappend inner $drain source
+            set nodes [list =mid $gate $source $body]
+        }
         if {![dict exists $want $nodes]} {
-            lappend problems "$cell: $name is connected as $nodes, neither a segment nor a dummy"
+            lappend problems "$cell: $name is connected as [dict get $instance nodes], neither a segment nor a dummy"
             continue
         }
         dict incr found $nodes
@@ -381,7 +395,7 @@ proc check_unit_array {path params {sizes {}}} {
         if {$nodes eq "s s s vsub"} {
             # Dummies are checked by size as a whole below, since a compacted array cuts them down
             if {![dict exists $values w] || ![dict exists $values l] || ![dict exists $values nf]
-                    || ![same_number [dict get $values nf] $fingers]} {
+                    || ![same_number [dict get $values nf] [expr {$fingers * $series}]]} {
                 lappend problems "$cell: $name has no size or nf [expr {[dict exists $values nf] ? [dict get $values nf] : {none}}]"
             } else {
                 lappend dummy_sizes [list [format %.4f [dict get $values w]] [format %.4f [dict get $values l]]]
@@ -403,11 +417,16 @@ proc check_unit_array {path params {sizes {}}} {
             lappend problems "$cell: $seen devices connected as $nodes, not $count"
         }
     }
+    dict for {net ends} $inner {
+        if {[lsort $ends] ne {drain source}} {
+            lappend problems "$cell: inner net $net joins [llength $ends] devices ([join [lsort $ends] {, }]), not one drain and one source device"
+        }
+    }
 
-    # Row dummies, column dummies and corners
+    # Row dummies, column dummies and corners; a dummy in series is one device of both fingers
     lassign [pantile::array_compaction $params] dummy_width dummy_length
-    set row_w [format %.4f [expr {$dummy_width * $fingers}]]
-    set full_w [format %.4f $w]
+    set row_w [format %.4f [expr {$dummy_width * $fingers * $series}]]
+    set full_w [format %.4f [expr {$w * $series}]]
     set want_sizes [concat \
         [lrepeat [expr {2 * $columns}] [list $row_w [format %.4f $l]]] \
         [lrepeat [expr {2 * $rows}] [list $full_w [format %.4f $dummy_length]]] \
@@ -419,6 +438,10 @@ proc check_unit_array {path params {sizes {}}} {
     # The segments of a group add up to the sized source device
     if {$sizes ne ""} {
         set source [dict get $sizes source]
+        set sized_series [expr {[dict exists $source series] ? [dict get $source series] : 1}]
+        if {$sized_series != $series} {
+            lappend problems "$cell: a segment has $series devices in series, the sized source $sized_series"
+        }
         foreach {key total} [list w [expr {$w * $segments}] fingers [expr {$fingers * $segments}] l $l] {
             if {![same_number $total [dict get $source $key]]} {
                 lappend problems "$cell: a group's segments give $key $total, the sized source has [dict get $source $key]"
@@ -606,6 +629,19 @@ report "case good compacted unit_array" \
 report "case compacted array with a full-width row dummy" \
     [expect_problem [check_unit_array [file join $case_dir netlist_array_compacted_dummy.spice] $case_compacted] \
         "are not the drawn"]
+set case_series {groups 2 segments 2 device nfet_01v8_lvt w 0.84 l 0.5 fingers 1 series 2 pattern {{0 1 1 0}}}
+report "case good series unit_array" \
+    [check_unit_array [file join $case_dir netlist_good_series_array.spice] $case_series]
+report "case series array segment as one device" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_series_array_single.spice] $case_series] \
+        "XMd0_2 is connected as d0 g s vsub, neither a segment nor a dummy"]
+report "case series array segments sharing an inner net" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_series_array_shared_inner.spice] $case_series] \
+        "inner net mid0_1 joins 4 devices (drain, drain, source, source)"]
+report "case series array against a sizing of one device a segment" \
+    [expect_problem [check_unit_array [file join $case_dir netlist_good_series_array.spice] $case_series \
+        {source {device nfet_01v8_lvt w 1.68 l 0.5 fingers 2}}] \
+        "a segment has 2 devices in series, the sized source 1"]
 
 # Slice decks: the lvt deck holds the sized switch, the native deck the native candidate
 source [file join $root sizing sizing.tcl]
@@ -1046,11 +1082,25 @@ proc core_problems {top sizes pair array groups gates} {
         lappend problems {*}[wrong_pins $decouple {s avss b avss}]
         lappend problems {*}[device_problems $decouple decouple [dict get $sizes decouple]]
     }
-    set copy [one_instance $top sky130_fd_pr__* {g iref}]
+    # A copy in series is found by its device on avss, the second one by its source on the first's drain
+    set copy_entry [dict get $sizes copy]
+    set series [expr {[dict exists $copy_entry series] ? [dict get $copy_entry series] : 1}]
+    set copy [one_instance $top sky130_fd_pr__* [expr {$series == 2 ? {g iref s avss} : {g iref}}]]
     if {$copy ne ""} {
         lappend problems {*}[wrong_pins $copy {s avss b avss}]
-        lappend problems {*}[device_problems $copy copy [dict get $sizes copy]]
+        lappend problems {*}[device_problems $copy copy $copy_entry]
         set mirror_gate [dict get $copy pins d]
+        if {$series == 2} {
+            set upper [one_instance $top sky130_fd_pr__* [list g iref s $mirror_gate]]
+            set mirror_gate ""
+            if {$upper ne ""} {
+                lappend problems {*}[wrong_pins $upper {b avss}]
+                lappend problems {*}[device_problems $upper "upper copy" $copy_entry]
+                set mirror_gate [dict get $upper pins d]
+            }
+        }
+    }
+    if {$copy ne "" && $mirror_gate ne ""} {
         foreach role {"mirror in" "mirror out"} drain [list $mirror_gate $vcas] {
             set mirror [one_instance $top sky130_fd_pr__* [list d $drain g $mirror_gate]]
             if {$mirror ne ""} {
@@ -1304,6 +1354,22 @@ foreach {name source pattern replacement check message expected} {
     }
     report "case $message" [expect_problem [$check $path] $expected]
 }
+
+# The reference copy as two devices in series, in a copy of the core's netlist
+set series_sizes $::sizes
+dict set series_sizes copy series 2
+set core [file join $netlist_dir subdac_core.spice]
+if {[catch {netlist_mutant core_copy_series $core {^XMcopy pgate iref avss (.*)$} \
+        "XMcopy pgate iref copy_mid \\1\nXMcopy_lower copy_mid iref avss \\1"} path]} {
+    report "case core copy in series" [list $path]
+} else {
+    report "case core copy in series" [check_subdac_core $path $series_sizes]
+    report "case core copy in series against one copy device" [expect_problem [check_subdac_core $path] \
+        "2 instances of sky130_fd_pr__* with g on iref, not one"]
+}
+report "case core one copy device against a copy in series" \
+    [expect_problem [check_subdac_core $core $series_sizes] \
+        "0 instances of sky130_fd_pr__* with g on iref, s on pgate, not one"]
 
 report "netlist subdac" [check_subdac [file join $netlist_dir subdac.spice]]
 report "netlist subdac hierarchy" [check_subdac_hierarchy [file join $netlist_dir subdac.spice]]

@@ -26,12 +26,13 @@ VARIANTS = [
 
 
 def source_size():
+    """Width and whole length of the sized source, its devices in series end to end."""
     with open(os.path.join(ROOT, "sizing", "sizes.tcl")) as stream:
         text = stream.read()
-    found = re.search(r"source\s+\{device \S+ w ([0-9.]+) l ([0-9.]+) fingers (\d+)\}", text)
+    found = re.search(r"source\s+\{device \S+ w ([0-9.]+) l ([0-9.]+) fingers (\d+)(?: series (\d+))?\}", text)
     if not found:
         raise SystemExit("test_sized_array: no source size in sizing/sizes.tcl")
-    return Fraction(found.group(1)), Fraction(found.group(2))
+    return Fraction(found.group(1)), Fraction(found.group(2)) * int(found.group(4) or 1)
 
 
 def check_variant(name, hand_centroid, want_area2):

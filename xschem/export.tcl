@@ -159,10 +159,10 @@ proc unit_array_symbol {ports} {
 }
 
 # One kit device a segment and a dummy, each with a net label on every pin
-proc array_device {name x y model w l fingers drain gate source} {
+proc array_device {name x y model w l fingers drain gate source {body vsub}} {
     set text "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name\nW=$w\nL=$l\nnf=$fingers\nmult=1\n"
     append text "ad=0 pd=0 as=0 ps=0\nnrd=0 nrs=0\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"
-    foreach {net dx dy flip} [list $drain 20 -30 1 $gate -20 0 0 $source 20 30 1 vsub 20 0 1] {
+    foreach {net dx dy flip} [list $drain 20 -30 1 $gate -20 0 0 $source 20 30 1 $body 20 0 1] {
         append text "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_${name}_[incr ::label_count] sig_type=std_logic lab=$net}\n"
     }
     return $text
@@ -171,6 +171,7 @@ proc array_device {name x y model w l fingers drain gate source} {
 proc unit_array_schematic {params ports} {
     global sch_header
     lassign [pantile::array_compaction $params] dummy_width dummy_length
+    set series [pantile::array_series $params]
     dict with params {}
     set text $sch_header
     set rows [llength $pattern]
@@ -184,14 +185,23 @@ proc unit_array_schematic {params ports} {
         foreach group $row {
             dict incr count $group
             set name "Md${group}_[dict get $count $group]"
-            append text [array_device $name [expr {200 * $column_index}] [expr {150 * $row_index}] \
-                $device $w $l $fingers d$group g s]
+            set x [expr {200 * $column_index}]
+            set y [expr {150 * $row_index}]
+            if {$series == 2} {
+                # Drain device over source device, through the segment's own inner net
+                set inner "mid${group}_[dict get $count $group]"
+                append text [array_device ${name}_top $x $y $device $w $l $fingers d$group g $inner]
+                append text [array_device ${name}_bottom [expr {$x + 100}] $y $device $w $l $fingers $inner g s]
+            } else {
+                append text [array_device $name $x $y $device $w $l $fingers d$group g s]
+            }
             incr column_index
         }
         incr row_index
     }
 
-    # Dummy rows at top and bottom, dummy columns at the sides, the corners cut down both ways
+    # Dummy rows at top and bottom, dummy columns at the sides, the corners cut down both ways.
+    # A dummy in series is drawn as the fingers of one device, all on s, so it is one device here.
     set dummy_sizes {}
     for {set row 0} {$row < $rows + 2} {incr row} {
         for {set column 0} {$column < $columns + 2} {incr column} {
@@ -200,7 +210,7 @@ proc unit_array_schematic {params ports} {
             if {!$edge_row && !$edge_column} {
                 continue
             }
-            set dummy_w [expr {$edge_row ? $dummy_width * $fingers : $w}]
+            set dummy_w [expr {$edge_row ? $dummy_width * $fingers * $series : $w * $series}]
             set dummy_l [expr {$edge_column ? $dummy_length : $l}]
             lappend dummy_sizes [list [number $dummy_w] [number $dummy_l]]
         }
@@ -210,7 +220,7 @@ proc unit_array_schematic {params ports} {
         lassign $size dummy_w dummy_l
         incr dummy
         append text [array_device "Mdummy_$dummy" [expr {200 * ($dummy - 1)}] [expr {150 * ($rows + 1)}] \
-            $device $dummy_w $dummy_l $fingers s s s]
+            $device $dummy_w $dummy_l [expr {$fingers * $series}] s s s]
     }
     append text [port_pins $ports]
     return $text
@@ -440,6 +450,17 @@ export_variant {
         unit_array [file join $sch_dir [pantile::unit_array_name [pantile::compacted_unit_array]]]]
     foreach role {cascode copy mirror bias decouple} {
         set values [dict merge $values [device_values $role [dict get $::sizes $role]]]
+    }
+
+    # A copy in series: the template's device on pgate, a second one under it down to avss
+    dict set values copy_source avss
+    dict set values copy_lower ""
+    if {[pantile::sized_series copy] == 2} {
+        set copy [dict get $::sizes copy]
+        dict set values copy_source copy_mid
+        dict set values copy_lower [array_device Mcopy_lower 1200 1200 [dict get $copy device] \
+            [number [dict get $copy w]] [number [dict get $copy l]] [dict get $copy fingers] \
+            copy_mid iref avss avss]
     }
     set sch [write_cell subdac_core subdac_core $values 0]
     export_netlist $sch subdac_core [dict get $pantile::ports subdac_core] {subdac_core}

@@ -198,9 +198,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 970 0 1 {name=l86 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1180 1000 0 0 {name=l87 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1220 1030 0 1 {name=l88 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1220 1030 0 1 {name=l88 sig_type=std_logic lab=${copy_source}}
 C {lab_pin.sym} 1220 1000 0 1 {name=l89 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/${mirror_device}.sym} 1400 1000 0 0 {name=Mmirror_in
+${copy_lower}C {sky130_fd_pr/${mirror_device}.sym} 1400 1000 0 0 {name=Mmirror_in
 W=${mirror_w}
 L=${mirror_l}
 nf=${mirror_fingers}

@@ -18,8 +18,21 @@ proc pantile::sizes_path {root} {
 
 source [pantile::sizes_path [file normalize [file join [file dirname [info script]] .. ..]]]
 
+# Devices in series of a sized role, 1 unless its entry says otherwise
+proc pantile::sized_series {role} {
+    set entry [dict get $::sizes $role]
+    if {![dict exists $entry series]} {
+        return 1
+    }
+    return [check_series "sized $role" [dict get $entry series]]
+}
+
+# The cell draws one source device, so a source in series has no current cell
 proc pantile::sized_current_cell {} {
     variable ::sizes
+    if {[sized_series source] != 1} {
+        error "pantile: the current cell draws one source device, and the sized source has [sized_series source] in series"
+    }
     set source [dict get $::sizes source]
     set cascode [dict get $::sizes cascode]
     return [dict create polarity n \
@@ -51,7 +64,7 @@ proc pantile::sized_unit_array {} {
     if {$fingers % $segments != 0} {
         error "pantile: the sized source's $fingers fingers do not split into $segments segments"
     }
-    return [dict create groups 8 segments $segments device [dict get $source device] \
+    set params [dict create groups 8 segments $segments device [dict get $source device] \
         w [expr {[dict get $source w] / $segments}] l [dict get $source l] \
         fingers [expr {$fingers / $segments}] pattern {
             {0 1 2 3 4 5 6 7}
@@ -59,6 +72,10 @@ proc pantile::sized_unit_array {} {
             {3 2 1 0 7 6 5 4}
             {7 6 5 4 3 2 1 0}
         }]
+    if {[sized_series source] == 2} {
+        dict set params series 2
+    }
+    return $params
 }
 
 # The sub-DAC's array as the core draws it: dummy rows and columns cut down to a
@@ -69,10 +86,8 @@ proc pantile::compacted_unit_array {} {
 
 # generator -> list of parameter dicts
 proc pantile::sweep {} {
-    set sized_cell [pantile::sized_current_cell]
     set sized_pair [pantile::sized_switch_pair]
     set cells [list \
-        $sized_cell \
         [dict create polarity n w 0.84 l 0.35 fingers 2 cascode_device nfet_01v8_lvt cascode_w 0.42 cascode_l 0.35 cascode_fingers 1] \
         [dict create polarity n w 8.0 l 4.0 fingers 2 cascode_device nfet_01v8_lvt cascode_w 4.0 cascode_l 0.5 cascode_fingers 1] \
         [dict create polarity n w 48.0 l 20.0 fingers 8 cascode_device nfet_01v8_lvt cascode_w 32.0 cascode_l 2.0 cascode_fingers 4] \
@@ -100,6 +115,7 @@ proc pantile::sweep {} {
         [pantile::compacted_unit_array] \
         [dict create groups 2 segments 2 device nfet_01v8_lvt w 4.0 l 1.0 fingers 1 pattern {{0 1 1 0}} \
             dummy_width 0.42 dummy_length 0.35 tracks over] \
+        [dict create groups 2 segments 2 device nfet_01v8_lvt w 0.84 l 0.5 fingers 1 series 2 pattern {{0 1 1 0}}] \
     ]
 
     # Routes: layer, length, bends and plane
@@ -122,12 +138,20 @@ proc pantile::sweep {} {
         output_p {device pfet_01v8 w 2.4 l 0.15 fingers 1}}]]
 
     # NMOS cells wrapped in a deep n-well, {generator params} each
-    set deep [list switch_pair $sized_pair current_cell $sized_cell unit_array [pantile::sized_unit_array]]
+    set deep [list switch_pair $sized_pair unit_array [pantile::sized_unit_array]]
 
     # Ring width of each wrapper, in the order above; the ring's size follows its cell
-    set cell_rings {0.5 0.5 0.75 2.0 0.75 1.0 0.5 0.5 0.75}
+    set cell_rings {0.5 0.75 2.0 0.75 1.0 0.5 0.5 0.75}
     set pair_rings {0.5 0.5 1.0 0.75 1.0}
-    set array_rings {0.5 0.75 1.0 1.0 0.5}
+    set array_rings {0.5 0.75 1.0 1.0 0.5 0.5}
+
+    # The sized cell leads the cells, unless its source is in series and it has none
+    if {[pantile::sized_series source] == 1} {
+        set sized_cell [pantile::sized_current_cell]
+        set cells [linsert $cells 0 $sized_cell]
+        set cell_rings [linsert $cell_rings 0 0.5]
+        set deep [linsert $deep 2 current_cell $sized_cell]
+    }
     if {[llength $cell_rings] != [llength $cells] || [llength $pair_rings] != [llength $pairs]
             || [llength $array_rings] != [llength $arrays]} {
         error "pantile: the sweep needs one ring width for each wrapped variant"
