@@ -27,6 +27,13 @@ proc replicas::device_text {name drain gate source body entry} {
     return "x$name $drain $gate $source $body sky130_fd_pr__[dict get $entry device] w=[dict get $entry w] l=[dict get $entry l] nf=[dict get $entry fingers]"
 }
 
+# Drain junction of the upper device as the array draws it, one drain a segment 0.29 um long
+proc replicas::drain_junction {entry} {
+    set w [dict get $entry w]
+    set fingers [dict get $entry fingers]
+    return [format "ad=%.4g pd=%.4g" [expr {$w * 0.29}] [expr {2.0 * ($w + $fingers * 0.29)}]]
+}
+
 proc replicas::replica_text {sizes} {
     foreach role {source cascode mirror} {
         if {![dict exists $sizes $role]} {
@@ -39,8 +46,9 @@ proc replicas::replica_text {sizes} {
         "* The source replica's node n is the upper device's source, the ground end without a series device" \
         ".subckt replica_source d g s b"]
     switch -- $series {
-        1 {lappend lines [replicas::device_text upper d g n b $source] "vlower n s 0"}
-        2 {lappend lines [replicas::device_text upper d g n b $source] [replicas::device_text lower n g s b $source]}
+        1 {lappend lines "[replicas::device_text upper d g n b $source] [replicas::drain_junction $source]" "vlower n s 0"}
+        2 {lappend lines "[replicas::device_text upper d g n b $source] [replicas::drain_junction $source]" \
+            [replicas::device_text lower n g s b $source]}
         default {error "replicas: $series devices in series; 1 or 2 are drawn"}
     }
     lappend lines ".ends" "" ".subckt replica_cascode d g s b" \

@@ -362,7 +362,7 @@ set replica_sizes {source {device nfet_01v8_lvt w 21.68 l 10.85 fingers 4 series
     cascode {device nfet_01v8_lvt w 16.0 l 1.0 fingers 2} mirror {device pfet_01v8_lvt w 48.0 l 2.0 fingers 6}}
 case replicas_series_pair {
     set text [replicas::replica_text $replica_sizes]
-    expect_equal [regexp -line {^xupper d g n b sky130_fd_pr__nfet_01v8_lvt w=21.68 l=10.85 nf=4$} $text] 1
+    expect_equal [regexp -line {^xupper d g n b sky130_fd_pr__nfet_01v8_lvt w=21.68 l=10.85 nf=4 ad=6.287 pd=45.68$} $text] 1
     expect_equal [regexp -line {^xlower n g s b sky130_fd_pr__nfet_01v8_lvt w=21.68 l=10.85 nf=4$} $text] 1
     expect_equal [regexp -line {^vlower} $text] 0
 }

@@ -47,6 +47,11 @@ while step < 7
 end
 .include ../primitives/spread.ctl
 
+* at code 7 outn takes only the seven off switches' leakage
+let outn_current = -i(vn) * 1e9
+let leak = outn_current[7] / 7
+echo "off_leak_na = $&leak"
+
 * every unit at outp, which sits at the low end of its range
 alter vcode dc = 7
 alter vp dc = 0.6
@@ -68,5 +73,10 @@ let margin_mirror = (v(rms) - v(rmd) - abs(@m.xmirror.xdevice.msky130_fd_pr__pfe
 echo "margin_source_mv = $&margin_source"
 echo "margin_cascode_mv = $&margin_cascode"
 echo "margin_mirror_mv = $&margin_mirror"
+
+* capacitance on the cascode's source from the source device's drain, unit 0 as a whole: the
+* channel and overlap part and the junction, whose area the replica takes from the drawn array
+let drain_capacitance = (@m.xsource.xupper.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xsource.xupper.msky130_fd_pr__nfet_01v8_lvt[capbd]) * 1e15
+echo "source_drain_cap_ff = $&drain_capacitance"
 .endc
 .end
