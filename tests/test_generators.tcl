@@ -388,8 +388,7 @@ case array_series_two_fingers {
     refused {pantile::unit_array [array_params series 2]} "series 2 draws each segment as one finger a device, not 2"
 }
 
-# Net under a point of a layer's paint; select area takes only the edit cell's paint, so the
-# cell is looked at through a flat copy
+# Net of a layer's paint under a point of the edit cell
 proc net_at {layer x y} {
     pantile::set_box [list [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]]
     select clear
@@ -402,6 +401,8 @@ case array_series_columns {
     set params [array_params w 0.84 l 0.5 fingers 1 series 2]
     lassign [pantile::unit_array $params] cell
     expect_equal $cell unit_array_lvt_w0p84_l0p5_f1_g2_0110_s2
+
+    # select area sees only the edit cell's own paint, so the array is probed through a flat copy
     pantile::open_cell $cell
     flatten ${cell}_flat
     pantile::open_cell ${cell}_flat
