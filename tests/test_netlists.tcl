@@ -653,13 +653,47 @@ foreach {name candidate} {lvt lvt nvt nvt} {
     set slice_devices [concat $bench_devices {xcopy copy xmirror_in mirror xmirror_out mirror}]
     report "bench slice_$name sizes" [check_bench $deck $slice_devices $sized_wrapper $deck_sizes $pair]
 }
-# The sub-DAC's dc bench reads its margins from replicas of the unit's devices
+# The sub-DAC's dc bench reads its margins from replica subcircuits, written beside the netlists
+# from the unit's sizes
+source [file join $root sizing replicas.tcl]
+proc file_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc check_replicas {deck replicas sizes} {
+    set problems {}
+    set text [file_text $deck]
+    foreach {instance cell} {xsource replica_source xcascode replica_cascode xmirror replica_mirror} {
+        if {![regexp -line "^$instance \\S+ \\S+ \\S+ \\S+ $cell\$" $text]} {
+            lappend problems "[file tail $deck] does not call $cell as $instance"
+        }
+    }
+    if {[regexp -line {^x\S+ .*sky130_fd_pr__} $text line]} {
+        lappend problems "[file tail $deck] holds a kit device of its own: $line"
+    }
+    if {![file isfile $replicas]} {
+        return [concat $problems [list "no [file tail $replicas]"]]
+    }
+    if {[file_text $replicas] ne [replicas::replica_text $sizes]} {
+        lappend problems "[file tail $replicas] is not what the sizes give"
+    }
+    return $problems
+}
 set deck [file join $root benches subdac dc.sp]
-report "bench subdac dc replica sizes" [check_bench $deck {xsource source xcascode cascode} ""]
+set replica_file [file join $netlist_dir unit_replicas.spice]
+report "bench subdac dc replicas" [check_replicas $deck $replica_file $::sizes]
 report "case subdac dc replicas against another cascode" [expect_problem \
-    [check_bench $deck {xsource source xcascode cascode} "" \
+    [check_replicas $deck $replica_file \
         [dict replace $::sizes cascode {device nfet_01v8_lvt w 8.0 l 0.5 fingers 2}]] \
-    "xcascode has l=1.0, not 0.5 as the cascode"]
+    "unit_replicas.spice is not what the sizes give"]
+report "case subdac dc deck with a kit device" [expect_problem \
+    [check_replicas [changed_copy dc_kit_device $deck {^xsource rsd iref 0 0 replica_source$} \
+        {xsource rsd iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=25.2 l=12.6 nf=4} .sp] $replica_file $::sizes] \
+    "holds a kit device of its own"]
+report "case subdac dc replicas missing" [expect_problem \
+    [check_replicas $deck [file join $case_dir unit_replicas_absent.spice] $::sizes] "no unit_replicas_absent.spice"]
 
 set deck [file join $root benches primitives slice_lvt.sp]
 report "case slice deck with the other switch pair" [expect_problem \
