@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Sizing of the sub-DAC unit: tclsh sizing/sizing.tcl writes sizing/sizes.tcl, and with
-# --sigma S --ratio W/L [--series 2] [--switch lvt|nvt] --out FILE a candidate unit
+# --sigma S --ratio W/L [--series 2] [--switch lvt|nvt|nvt_long] --out FILE a candidate unit
 
 namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -20,6 +20,15 @@ namespace eval sizing {
     variable stack_reserve 0.02
     variable mirror_reserve 0.02
     variable cascode_sweep {0.5 1.2 0.005}
+    variable rout_step 0.005
+    variable output_common 0.75
+
+    # the native switch at 0.9 um leaks less from its off side than at 0.5 um
+    variable stack_switches {
+        lvt      {device nfet_01v8_lvt w 4.0 l 0.35 fingers 2}
+        nvt      {device nfet_03v3_nvt w 2.0 l 0.5 fingers 2}
+        nvt_long {device nfet_03v3_nvt w 2.0 l 0.9 fingers 2}
+    }
     variable mirror_candidates {
         {device pfet_01v8_lvt w 16.0 l 2.0 fingers 4}
         {device pfet_01v8_lvt w 32.0 l 2.0 fingers 4}
@@ -132,12 +141,16 @@ proc sizing::stack_deck {path point geometry switches} {
     variable mirror_candidates
     variable cascode_sweep
     variable segments
+    variable rout_step
+    variable output_common
     dict with points $point {}
     set w [dict get $geometry w]
     set l [dict get $geometry device_l]
     set series [dict get $geometry series]
     set lines [list "* unit stacks at $point" ".lib [model_library] $process" ".temp $temp" \
-        "vsupply sup 0 $supply" "vcas vcas 0 [lindex $cascode_sweep 0]" "vout out 0 $output_low"]
+        "vsupply sup 0 $supply" "vcas vcas 0 [lindex $cascode_sweep 0]" "vcommon common 0 $output_common" \
+        "* the output resistance is a difference of two 10 uA currents a few nA apart" \
+        ".options reltol=1e-7 abstol=1e-15"]
     set saves {}
     set measures {}
     foreach switch [lsort [dict keys $switches]] {
@@ -145,7 +158,9 @@ proc sizing::stack_deck {path point geometry switches} {
         foreach width $cascode_widths {
             set tag ${switch}_[string map {. p} $width]
             lappend lines "iref_$tag sup ref_$tag $unit_current"
-            foreach role {ref unit} drain [list ref_$tag tail_$tag] {
+
+            # a second unit 5 mV higher at its output gives the output resistance at 0.6 V
+            foreach role {ref unit twin} drain [list ref_$tag tail_$tag twintail_$tag] {
                 set middle ${role}_m_$tag
                 lappend lines [device_line ${role}_c_$tag $drain vcas $middle nfet_01v8_lvt \
                     $width $cascode_l $cascode_fingers]
@@ -156,8 +171,26 @@ proc sizing::stack_deck {path point geometry switches} {
                     lappend lines [device_line ${role}_t_$tag ${role}_n_$tag ref_$tag 0 nfet_01v8_lvt $w $l $segments]
                 }
             }
-            lappend lines [device_line switch_$tag out sup tail_$tag [dict get $switch_device device] \
-                [dict get $switch_device w] [dict get $switch_device l] [dict get $switch_device fingers]]
+            foreach role {switch twinswitch} drain [list out_$tag twinout_$tag] tail [list tail_$tag twintail_$tag] {
+                lappend lines [device_line ${role}_$tag $drain sup $tail [dict get $switch_device device] \
+                    [dict get $switch_device w] [dict get $switch_device l] [dict get $switch_device fingers]]
+            }
+            lappend lines "vout_$tag out_$tag 0 $output_low" \
+                "vtwin_$tag twinout_$tag 0 [expr {$output_low + $rout_step}]"
+
+            # Off switches leak, and the leakage falls as the output rises: the pair's own off
+            # switch from the tail to the other output at the common-mode level, and the six other
+            # pairs' off switches from their tails, 0.15 V higher than this one, to the output
+            foreach suffix {"" twin} output [list out_$tag twinout_$tag] {
+                set tail ${suffix}tail_$tag
+                lappend lines [device_line ${suffix}off_$tag common 0 $tail [dict get $switch_device device] \
+                    [dict get $switch_device w] [dict get $switch_device l] [dict get $switch_device fingers]] \
+                    "e${suffix}other_$tag ${suffix}other_$tag ${suffix}shift_$tag $tail 0 1" \
+                    "v${suffix}shift_$tag ${suffix}shift_$tag 0 [expr {$output_common - $output_low}]" \
+                    [device_line ${suffix}others_$tag $output 0 ${suffix}other_$tag [dict get $switch_device device] \
+                        [expr {6 * [dict get $switch_device w]}] [dict get $switch_device l] \
+                        [expr {6 * [dict get $switch_device fingers]}]]
+            }
 
             # the upper device of a series pair saturates first
             set source_vdsat "@m.xunit_s_$tag.msky130_fd_pr__nfet_01v8_lvt\[vdsat\]"
@@ -166,7 +199,8 @@ proc sizing::stack_deck {path point geometry switches} {
             set source_low [expr {$series == 1 ? "0" : "v(unit_n_$tag)"}]
             lappend measures "let source_$tag = v(unit_m_$tag) - $source_low - $source_vdsat - 0.05" \
                 "let cascode_$tag = v(tail_$tag) - v(unit_m_$tag) - $cascode_vdsat" \
-                "let tail_$tag = v(tail_$tag)"
+                "let tail_$tag = v(tail_$tag)" \
+                "let rout_$tag = $rout_step / (i(vout_$tag) - i(vtwin_$tag))"
         }
     }
     foreach length $bias_lengths {
@@ -283,7 +317,7 @@ proc sizing::stack_margins {results switch width length} {
         }
         dict set margins $point [dict create cascode_gate $gate \
             source [at_gate $sweep source_$tag $gate] cascode [at_gate $sweep cascode_$tag $gate] \
-            tail [at_gate $sweep tail_$tag $gate]]
+            tail [at_gate $sweep tail_$tag $gate] rout [at_gate $sweep rout_$tag $gate]]
     }
     return $margins
 }
@@ -294,6 +328,10 @@ proc sizing::least_stack_margin {margins} {
         lappend values [dict get $figures source] [dict get $figures cascode]
     }
     return [worst $values]
+}
+
+proc sizing::least_rout {margins} {
+    return [worst [lmap {point figures} $margins {dict get $figures rout}]]
 }
 
 # Least headroom of a mirror device over its saturation voltage with its drain at the cascode gate
@@ -311,24 +349,27 @@ proc sizing::mirror_headroom {results margins index} {
     return [worst $values]
 }
 
-# Narrowest cascode whose best bias length keeps the stack reserve, then the smallest mirror that
-# keeps its own; an empty result names what failed
+# Narrowest cascode whose best bias length keeps the stack reserve and twice the output resistance
+# row, then the smallest mirror that keeps its reserve; a failure names what failed
 proc sizing::size_stack {results switch} {
     variable cascode_widths
     variable bias_lengths
     variable stack_reserve
     variable mirror_reserve
     variable mirror_candidates
+    variable rout_target
     set best_seen {}
     foreach width $cascode_widths {
         set best {}
         foreach length $bias_lengths {
             set margins [stack_margins $results $switch $width $length]
+            if {[least_rout $margins] < $rout_target} continue
             set least [least_stack_margin $margins]
             if {$best eq "" || $least > [dict get $best least]} {
                 set best [dict create width $width length $length least $least margins $margins]
             }
         }
+        if {$best eq ""} continue
         if {$best_seen eq "" || [dict get $best least] > [dict get $best_seen least]} {
             set best_seen $best
         }
@@ -340,6 +381,9 @@ proc sizing::size_stack {results switch} {
             }
         }
         return [dict create failure "$switch: no mirror keeps [number $mirror_reserve] V over its saturation at cascode W $width um"]
+    }
+    if {$best_seen eq ""} {
+        return [dict create failure "$switch: no cascode width and bias length keeps [format %.0f [expr {$rout_target / 1e6}]] MOhm at every point"]
     }
     return [dict create failure "$switch: least stack margin [format %.1f [expr {1e3 * [dict get $best_seen least]}]] mV at best (cascode W [dict get $best_seen width] um, bias L [dict get $best_seen length] um), under [number $stack_reserve] V"]
 }
@@ -425,8 +469,8 @@ proc sizing::parse_options {arguments} {
             --ratio {dict set options ratio [positive $value "source W/L"]}
             --series {dict set options series $value}
             --switch {
-                if {$value ni {lvt nvt best}} {
-                    error "sizing: switch '$value' is none of lvt, nvt, best"
+                if {$value ni {lvt nvt nvt_long best}} {
+                    error "sizing: switch '$value' is none of lvt, nvt, nvt_long, best"
                 }
                 dict set options switch $value
             }
@@ -444,10 +488,10 @@ proc sizing::parse_options {arguments} {
 
 proc sizing::candidate_main {arguments} {
     variable root
-    variable switch_candidates
+    variable stack_switches
     variable points
     set options [parse_options $arguments]
-    set switches $switch_candidates
+    set switches $stack_switches
     if {[dict get $options switch] ne "best"} {
         set switches [dict filter $switches key [dict get $options switch]]
     }
@@ -481,21 +525,22 @@ proc sizing::candidate_main {arguments} {
     set chosen [choose_stack $results $switches]
     puts "chosen: [dict get $chosen switch] switch"
     puts ""
-    puts [format "%-12s %7s %7s %8s %8s %8s" point vcas tail source cascode mirror]
-    puts [format "%-12s %7s %7s %8s %8s %8s" "" V V mV mV mV]
+    puts [format "%-12s %7s %7s %8s %8s %8s %8s" point vcas tail source cascode mirror rout]
+    puts [format "%-12s %7s %7s %8s %8s %8s %8s" "" V V mV mV mV MOhm]
     variable mirror_candidates
     dict for {point figures} [dict get $chosen margins] {
         set supply [dict get $points $point supply]
         set mirror_vdsat [dict get $results $point mirror [dict get $chosen mirror]]
-        puts [format "%-12s %7.3f %7.3f %8.1f %8.1f %8.1f" $point [dict get $figures cascode_gate] \
+        puts [format "%-12s %7.3f %7.3f %8.1f %8.1f %8.1f %8.1f" $point [dict get $figures cascode_gate] \
             [dict get $figures tail] [expr {1e3 * [dict get $figures source]}] \
             [expr {1e3 * [dict get $figures cascode]}] \
-            [expr {1e3 * ($supply - [dict get $figures cascode_gate] - $mirror_vdsat)}]]
+            [expr {1e3 * ($supply - [dict get $figures cascode_gate] - $mirror_vdsat)}] \
+            [expr {[dict get $figures rout] / 1e6}]]
     }
     puts ""
     puts "source: V_DS0 over V_Dsat0 + 50 mV (the upper device of a series pair); cascode: V_DS1 over"
     puts "V_Dsat1; both at 0.6 V out with the switch on; mirror: supply less the cascode gate less the"
-    puts "mirror's |V_Dsat| at 10 uA."
+    puts "mirror's |V_Dsat| at 10 uA; rout: one unit's output resistance at 0.6 V out, from a 5 mV step."
     write_candidate [file join $root [dict get $options out]] $geometry $chosen $switches
     puts "wrote [dict get $options out]"
 }

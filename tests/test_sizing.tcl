@@ -232,7 +232,7 @@ case options_missing_out {
     expect_error {sizing::parse_options {--sigma 0.00209 --ratio 1.0}} "--out is needed"
 }
 case options_bad_switch {
-    expect_error {sizing::parse_options {--sigma 0.00209 --ratio 1.0 --out x.tcl --switch hvt}} "none of lvt, nvt, best"
+    expect_error {sizing::parse_options {--sigma 0.00209 --ratio 1.0 --out x.tcl --switch hvt}} "none of lvt, nvt, nvt_long, best"
 }
 
 # swept stack tables
@@ -260,7 +260,7 @@ case sweep_gate_outside {
 
 # Synthetic stacks: the source margin rises and the cascode margin falls with the cascode gate,
 # source = gate - offset and cascode = top - gate, the same at every point but the one given
-proc synthetic_results {stacks {point ss_hot} {shift 0.0}} {
+proc synthetic_results {stacks {point ss_hot} {shift 0.0} {rout 5e6}} {
     set results [dict create]
     foreach name [dict keys $sizing::points] {
         set gates {0.80 1.20}
@@ -271,6 +271,7 @@ proc synthetic_results {stacks {point ss_hot} {shift 0.0}} {
             dict set sweep source_$tag [lmap gate $gates {expr {$gate - $offset}}]
             dict set sweep cascode_$tag [lmap gate $gates {expr {$top - $gate}}]
             dict set sweep tail_$tag {0.55 0.59}
+            dict set sweep rout_$tag [list $rout $rout]
         }
         dict set results $name [dict create bias {1.0 0.95 2.0 1.00} mirror {0 0.10 1 0.15} sweep $sweep]
     }
@@ -329,6 +330,19 @@ case stack_no_mirror_holds {
             dict set results $name mirror {0 0.175 1 0.18}
         }
         expect_equal [dict exists [sizing::size_stack $results lvt] failure] 1
+    }
+}
+# twice the 2 MOhm row at every point
+case stack_rout_just_under {
+    with_stack_lists {
+        set sized [sizing::size_stack [synthetic_results {lvt_8p0 {0.90 1.01}} ss_hot 0.0 3.99e6] lvt]
+        expect_equal [dict get $sized failure] "lvt: no cascode width and bias length keeps 4 MOhm at every point"
+    }
+}
+case stack_rout_at_target {
+    with_stack_lists {
+        set sized [sizing::size_stack [synthetic_results {lvt_8p0 {0.90 1.01}} ss_hot 0.0 4.0e6] lvt]
+        expect_near [dict get $sized least] 0.05 1e-9
     }
 }
 case stack_choice_both_orders {

@@ -47,10 +47,6 @@ while step < 7
 end
 .include ../primitives/spread.ctl
 
-* at code 7 outn takes only the seven off switches' leakage
-let outn_current = -i(vn) * 1e9
-let leak = outn_current[7] / 7
-echo "off_leak_na = $&leak"
 
 * every unit at outp, which sits at the low end of its range
 alter vcode dc = 7
@@ -78,5 +74,11 @@ echo "margin_mirror_mv = $&margin_mirror"
 * channel and overlap part and the junction, whose area the replica takes from the drawn array
 let drain_capacitance = (@m.xsource.xupper.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xsource.xupper.msky130_fd_pr__nfet_01v8_lvt[capbd]) * 1e15
 echo "source_drain_cap_ff = $&drain_capacitance"
+
+* the off switches leak most with outp and their sources low and outn at the top of its range
+alter vn dc = 0.9
+op
+let leak = -i(vn) * 1e9 / 7
+echo "off_leak_na = $&leak"
 .endc
 .end
