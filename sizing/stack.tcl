@@ -91,8 +91,10 @@ proc sizing::run_ngspice {deck} {
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $handle
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder [file tail $deck] 2>@1} output]} {
-        error "sizing: ngspice failed on [file tail $deck]: [lindex [split $output \n] end]"
+    # ngspice's notes go to stderr and would break the echoed lines
+    set notes [file rootname [file tail $deck]].stderr
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh $folder [file tail $deck] $notes} output]} {
+        error "sizing: ngspice failed on [file tail $deck]: [lindex [split [string trim $output] \n] end]"
     }
     return $output
 }
@@ -128,7 +130,7 @@ proc sizing::device_line {name drain gate source device w l fingers} {
 }
 
 # One deck a point: for each switch and cascode width a diode-connected reference and a unit at
-# 0.6 V out, both swept over the cascode gate; the bias diodes and mirror devices alone at 10 uA
+# 0.6 V out, both swept over the cascode gate; the bias diodes on their mirrors at the operating point
 proc sizing::stack_deck {path point geometry switches} {
     variable points
     variable cascode_l
@@ -203,24 +205,26 @@ proc sizing::stack_deck {path point geometry switches} {
                 "let rout_$tag = $rout_step / (i(vout_$tag) - i(vtwin_$tag))"
         }
     }
-    foreach length $bias_lengths {
-        set tag [string map {. p} $length]
-        lappend lines "ibias_$tag sup bias_$tag $unit_current" \
-            [device_line bias_$tag bias_$tag bias_$tag 0 nfet_01v8_lvt $bias_w $length 1]
-    }
+    # each bias diode fed by a mirror output device, as in the block, whose current falls as the
+    # cascode gate squeezes it
     set index 0
     foreach mirror $mirror_candidates {
-        lappend lines "imirror_$index mirror_$index 0 $unit_current" \
-            "xmirror_$index mirror_$index mirror_$index sup sup sky130_fd_pr__[dict get $mirror device] w=[dict get $mirror w] l=[dict get $mirror l] nf=[dict get $mirror fingers]"
+        set pmos "sky130_fd_pr__[dict get $mirror device] w=[dict get $mirror w] l=[dict get $mirror l] nf=[dict get $mirror fingers]"
+        lappend lines "imirror_$index mirror_$index 0 $unit_current" "xmirror_$index mirror_$index mirror_$index sup sup $pmos"
+        foreach length $bias_lengths {
+            set tag ${index}_[string map {. p} $length]
+            lappend lines "xmirror_out_$tag bias_$tag mirror_$index sup sup $pmos" \
+                [device_line bias_$tag bias_$tag bias_$tag 0 nfet_01v8_lvt $bias_w $length 1]
+        }
         incr index
     }
     lappend lines ".control" "op"
-    foreach length $bias_lengths {
-        set tag [string map {. p} $length]
-        lappend lines "echo \"bias $length = \$&v(bias_$tag)\""
-    }
     for {set index 0} {$index < [llength $mirror_candidates]} {incr index} {
-        lappend lines "echo \"mirror $index = \$&@m.xmirror_$index.msky130_fd_pr__pfet_01v8_lvt\[vdsat\]\""
+        foreach length $bias_lengths {
+            set tag ${index}_[string map {. p} $length]
+            lappend lines "echo \"bias $index,$length = \$&v(bias_$tag)\"" \
+                "echo \"mirror $index,$length = \$&@m.xmirror_out_$tag.msky130_fd_pr__pfet_01v8_lvt\[vdsat\]\""
+        }
     }
     lappend lines "save all [join $saves]" "dc vcas $cascode_sweep" {*}$measures \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
@@ -296,9 +300,9 @@ proc sizing::at_gate {sweep name gate} {
     }
 }
 
-# Margins of one switch, cascode width and bias length at every point:
-# point -> {cascode_gate source cascode tail mirror_vdsat...}
-proc sizing::stack_margins {results switch width length} {
+# Margins of one switch, cascode width, mirror and bias length at every point:
+# point -> {cascode_gate source cascode tail rout}
+proc sizing::stack_margins {results switch width length mirror} {
     variable points
     set tag ${switch}_[string map {. p} $width]
     set margins [dict create]
@@ -307,10 +311,10 @@ proc sizing::stack_margins {results switch width length} {
             error "sizing: no simulated stack at $point"
         }
         set result [dict get $results $point]
-        if {![dict exists $result bias $length]} {
-            error "sizing: no bias diode of L $length at $point"
+        if {![dict exists $result bias $mirror,$length]} {
+            error "sizing: no bias diode of L $length on mirror $mirror at $point"
         }
-        set gate [dict get $result bias $length]
+        set gate [dict get $result bias $mirror,$length]
         set sweep [dict get $result sweep]
         if {![dict exists $sweep source_$tag]} {
             error "sizing: no stack $tag at $point"
@@ -334,23 +338,23 @@ proc sizing::least_rout {margins} {
     return [worst [lmap {point figures} $margins {dict get $figures rout}]]
 }
 
-# Least headroom of a mirror device over its saturation voltage with its drain at the cascode gate
-proc sizing::mirror_headroom {results margins index} {
+# Least headroom of the mirror's output device over its saturation voltage, its drain at the gate
+proc sizing::mirror_headroom {results margins mirror length} {
     variable points
     set values {}
     dict for {point figures} $margins {
         set result [dict get $results $point]
-        if {![dict exists $result mirror $index]} {
-            error "sizing: no mirror $index at $point"
+        if {![dict exists $result mirror $mirror,$length]} {
+            error "sizing: no mirror $mirror at bias L $length at $point"
         }
         lappend values [expr {[dict get $points $point supply] - [dict get $figures cascode_gate] \
-            - [dict get $result mirror $index]}]
+            - [dict get $result mirror $mirror,$length]}]
     }
     return [worst $values]
 }
 
-# Narrowest cascode whose best bias length keeps the stack reserve and twice the output resistance
-# row, then the smallest mirror that keeps its reserve; a failure names what failed
+# Narrowest cascode, then smallest mirror, whose best bias length keeps the stack reserve, twice
+# the output resistance row and the mirror's reserve; a failure names what failed
 proc sizing::size_stack {results switch} {
     variable cascode_widths
     variable bias_lengths
@@ -359,31 +363,38 @@ proc sizing::size_stack {results switch} {
     variable mirror_candidates
     variable rout_target
     set best_seen {}
+    set kept_rout 0
+    set kept_mirror 0
     foreach width $cascode_widths {
-        set best {}
-        foreach length $bias_lengths {
-            set margins [stack_margins $results $switch $width $length]
-            if {[least_rout $margins] < $rout_target} continue
-            set least [least_stack_margin $margins]
-            if {$best eq "" || $least > [dict get $best least]} {
-                set best [dict create width $width length $length least $least margins $margins]
+        for {set mirror 0} {$mirror < [llength $mirror_candidates]} {incr mirror} {
+            set best {}
+            foreach length $bias_lengths {
+                set margins [stack_margins $results $switch $width $length $mirror]
+                if {[least_rout $margins] < $rout_target} continue
+                set kept_rout 1
+                set headroom [mirror_headroom $results $margins $mirror $length]
+                if {$headroom < $mirror_reserve - 1e-9} continue
+                set kept_mirror 1
+                set least [least_stack_margin $margins]
+                if {$best eq "" || $least > [dict get $best least]} {
+                    set best [dict create width $width length $length mirror $mirror least $least \
+                        margins $margins mirror_headroom $headroom]
+                }
+            }
+            if {$best eq ""} continue
+            if {$best_seen eq "" || [dict get $best least] > [dict get $best_seen least]} {
+                set best_seen $best
+            }
+            if {[dict get $best least] >= $stack_reserve - 1e-9} {
+                return $best
             }
         }
-        if {$best eq ""} continue
-        if {$best_seen eq "" || [dict get $best least] > [dict get $best_seen least]} {
-            set best_seen $best
-        }
-        if {[dict get $best least] < $stack_reserve - 1e-9} continue
-        for {set index 0} {$index < [llength $mirror_candidates]} {incr index} {
-            set headroom [mirror_headroom $results [dict get $best margins] $index]
-            if {$headroom >= $mirror_reserve - 1e-9} {
-                return [dict merge $best [dict create mirror $index mirror_headroom $headroom]]
-            }
-        }
-        return [dict create failure "$switch: no mirror keeps [number $mirror_reserve] V over its saturation at cascode W $width um"]
     }
-    if {$best_seen eq ""} {
+    if {!$kept_rout} {
         return [dict create failure "$switch: no cascode width and bias length keeps [format %.0f [expr {$rout_target / 1e6}]] MOhm at every point"]
+    }
+    if {!$kept_mirror} {
+        return [dict create failure "$switch: no mirror keeps [number $mirror_reserve] V over its saturation"]
     }
     return [dict create failure "$switch: least stack margin [format %.1f [expr {1e3 * [dict get $best_seen least]}]] mV at best (cascode W [dict get $best_seen width] um, bias L [dict get $best_seen length] um), under [number $stack_reserve] V"]
 }
@@ -530,7 +541,7 @@ proc sizing::candidate_main {arguments} {
     variable mirror_candidates
     dict for {point figures} [dict get $chosen margins] {
         set supply [dict get $points $point supply]
-        set mirror_vdsat [dict get $results $point mirror [dict get $chosen mirror]]
+        set mirror_vdsat [dict get $results $point mirror [dict get $chosen mirror],[dict get $chosen length]]
         puts [format "%-12s %7.3f %7.3f %8.1f %8.1f %8.1f %8.1f" $point [dict get $figures cascode_gate] \
             [dict get $figures tail] [expr {1e3 * [dict get $figures source]}] \
             [expr {1e3 * [dict get $figures cascode]}] \
@@ -540,7 +551,7 @@ proc sizing::candidate_main {arguments} {
     puts ""
     puts "source: V_DS0 over V_Dsat0 + 50 mV (the upper device of a series pair); cascode: V_DS1 over"
     puts "V_Dsat1; both at 0.6 V out with the switch on; mirror: supply less the cascode gate less the"
-    puts "mirror's |V_Dsat| at 10 uA; rout: one unit's output resistance at 0.6 V out, from a 5 mV step."
+    puts "mirror output's |V_Dsat|; rout: one unit's output resistance at 0.6 V out, from a 5 mV step."
     write_candidate [file join $root [dict get $options out]] $geometry $chosen $switches
     puts "wrote [dict get $options out]"
 }

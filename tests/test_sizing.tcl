@@ -273,7 +273,8 @@ proc synthetic_results {stacks {point ss_hot} {shift 0.0} {rout 5e6}} {
             dict set sweep tail_$tag {0.55 0.59}
             dict set sweep rout_$tag [list $rout $rout]
         }
-        dict set results $name [dict create bias {1.0 0.95 2.0 1.00} mirror {0 0.10 1 0.15} sweep $sweep]
+        dict set results $name [dict create bias {0,1.0 0.95 0,2.0 1.00 1,1.0 0.95 1,2.0 1.00} \
+            mirror {0,1.0 0.10 0,2.0 0.10 1,1.0 0.15 1,2.0 0.15} sweep $sweep]
     }
     return $results
 }
@@ -316,7 +317,7 @@ case stack_mirror_smallest_that_holds {
     with_stack_lists {
         set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
         dict for {name result} $results {
-            dict set results $name mirror {0 0.175 1 0.15}
+            dict set results $name mirror {0,1.0 0.175 0,2.0 0.175 1,1.0 0.15 1,2.0 0.15}
         }
         set sized [sizing::size_stack $results lvt]
         expect_equal [dict get $sized mirror] 1
@@ -327,9 +328,9 @@ case stack_no_mirror_holds {
     with_stack_lists {
         set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
         dict for {name result} $results {
-            dict set results $name mirror {0 0.175 1 0.18}
+            dict set results $name mirror {0,1.0 0.175 0,2.0 0.175 1,1.0 0.18 1,2.0 0.18}
         }
-        expect_equal [dict exists [sizing::size_stack $results lvt] failure] 1
+        expect_equal [dict get [sizing::size_stack $results lvt] failure] "lvt: no mirror keeps 0.02 V over its saturation"
     }
 }
 # twice the 2 MOhm row at every point
@@ -367,7 +368,26 @@ case stack_missing_point {
     }
 }
 case stack_point_output_garbled {
-    expect_error {sizing::read_point_output "bias 1.0 = 0.9x"} "not a number"
+    expect_error {sizing::read_point_output "bias 0,1.0 = 0.9x"} "not a number"
+}
+# on mirror 1 the diode sits 20 mV lower (gate 0.93 at L 1.0): source 30 mV, cascode 80 mV
+case stack_gate_follows_mirror {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
+        dict for {name result} $results {
+            dict set results $name bias {0,1.0 0.95 0,2.0 1.00 1,1.0 0.93 1,2.0 0.98}
+        }
+        set margins [sizing::stack_margins $results lvt 8.0 1.0 1]
+        expect_near [dict get $margins ss_hot source] 0.03 1e-9
+        expect_near [dict get $margins ss_hot cascode] 0.08 1e-9
+    }
+}
+case stack_missing_mirror_diode {
+    with_stack_lists {
+        set results [synthetic_results {lvt_8p0 {0.90 1.01}}]
+        dict set results tt bias {0,1.0 0.95}
+        expect_error [list sizing::stack_margins $results lvt 8.0 2.0 0] "no bias diode of L 2.0 on mirror 0 at tt"
+    }
 }
 
 # replica devices for the dc bench

@@ -4,7 +4,7 @@ set sizes [dict create \
     cascode {device nfet_01v8_lvt w 32.0 l 1.0 fingers 2} \
     switch  {device nfet_01v8_lvt w 4.0 l 0.35 fingers 2} \
     dummy   {device nfet_01v8_lvt w 2.0 l 0.35 fingers 1} \
-    bias    {device nfet_01v8_lvt w 1.0 l 1.8 fingers 1} \
+    bias    {device nfet_01v8_lvt w 1.0 l 2.0 fingers 1} \
     copy    {device nfet_01v8_lvt w 25.8 l 10.75 fingers 4 series 2} \
     mirror  {device pfet_01v8_lvt w 16.0 l 2.0 fingers 4} \
     decouple {device nfet_01v8_lvt w 12.0 l 10.0 fingers 1} \
