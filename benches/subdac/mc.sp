@@ -10,9 +10,10 @@ xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
 * In ngspice's HSPICE mode every point of a dc sweep is solved from a cold start, as an operating
 * point is, and on the extracted block six of the eight codes fail Newton's first 100 iterations
-* from there. So they go straight to gmin stepping, in steps of 30 rather than 10, which took 594
-* iterations for the eight codes of one sample at ff, -40 C instead of 1,514.
-.options noopiter gminfactor=30
+* from there, so they go straight to gmin stepping. Steps of 30 saved about a tenth of the time on
+* the extracted block, but on the schematics of the native-switch candidates they ended on a wrong
+* operating point at some codes (half a microamp moved between two units), so the steps stay at 10.
+.options noopiter
 
 .control
 * A sweep rather than an operating point a code, because "$&" passes a current on as text of six
