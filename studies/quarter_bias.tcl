@@ -20,11 +20,15 @@ proc device {name drain gate source body entry {scale 1}} {
     return "x$name $drain $gate $source $body sky130_fd_pr__[dict get $entry device] w=$w l=[dict get $entry l] nf=[expr {int($fingers)}]"
 }
 
-# a series source is held as one device of the whole length for the copy's current ratio only
-set source [dict get $sizes source]
-if {[dict exists $source series]} {
-    dict set source l [sizing::number [expr {[dict get $source l] * [dict get $source series]}]]
+# a source in series is two devices through an inner node
+proc source_device {name drain gate entry {scale 1}} {
+    if {![dict exists $entry series] || [dict get $entry series] == 1} {
+        return [device $name $drain $gate 0 0 $entry $scale]
+    }
+    return "[device $name $drain $gate ${name}_inner 0 $entry $scale]\n[device ${name}_lower ${name}_inner $gate 0 0 $entry $scale]"
 }
+
+set source [dict get $sizes source]
 set mirror [dict get $sizes mirror]
 set bias [dict get $sizes bias]
 set quarter_bias [dict replace $bias l [sizing::number [expr {4 * [dict get $bias l]}]]]
@@ -38,10 +42,10 @@ dict for {point corner} $sizing::points {
     set handle [open $deck w]
     puts $handle [join [list "* bias branch at $point, full and quarter" \
         ".lib [sizing::model_library] $process" ".temp $temp" "vsupply sup 0 $supply" \
-        "iref sup vbn 10u" [device ref vbn vbn 0 0 $source] \
-        [device copy pg vbn 0 0 $source] [device mirror_in pg pg sup sup $mirror] \
+        "iref sup vbn 10u" [source_device ref vbn vbn $source] \
+        [source_device copy pg vbn $source] [device mirror_in pg pg sup sup $mirror] \
         [device mirror_out vcas pg sup sup $mirror] "vsense vcas bias 0" [device bias bias bias 0 0 $bias] \
-        [device copy_quarter pgq vbn 0 0 $source 0.25] [device mirror_in_quarter pgq pgq sup sup $mirror 0.25] \
+        [source_device copy_quarter pgq vbn $source 0.25] [device mirror_in_quarter pgq pgq sup sup $mirror 0.25] \
         [device mirror_out_quarter vcasq pgq sup sup $mirror 0.25] "vsense_quarter vcasq biasq 0" \
         [device bias_quarter biasq biasq 0 0 $quarter_bias] \
         ".control" "op" \
