@@ -424,8 +424,6 @@ Review of the sub-DAC layout plan
 Review of the unit resize plan
 ------------------------------
 
-Findings 28 to 31 of this review belong to the unit resize and are entered with it.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 8 34 27 27
@@ -435,6 +433,61 @@ Findings 28 to 31 of this review belong to the unit resize and are entered with 
      - Failing case
      - Fix, or reason for none
      - Covered by
+   * - 28
+     - high
+     - A unit near W/L = 1 under a native switch needs the cascode gate near 1 V for its source
+       margin, which leaves the 16 um / 2 um PMOS mirror 0.19 V at 1.2 V and 0.13 V at 1.14 V
+       against its 0.245 V saturation voltage. The mirror then gives 8.3 uA and 7.6 uA instead of
+       10 uA, and PSRR would fall to about 36 dB against the 40 dB row.
+     - The sizing script feeds each candidate bias diode from a mirror output device, as in the
+       block, and takes the smallest of four mirrors (16 um to 64 um at 2 um) that keeps 20 mV
+       over its saturation voltage at the seven corners and the three 1.14 V crossings; both
+       native candidates take 32 um / 2 um. The ``dc`` bench reads the mirror output's headroom
+       from a replica at its own terminal voltages, as the row ``unit_margin_mirror`` (at least
+       0 mV). A diode fed from an ideal 10 uA put the cascode gate 14 mV high at ss, 125 °C.
+     - ``tests/test_sizing.tcl`` (the mirror cases, the gate that follows the mirror), the
+       ``unit_margin_mirror`` row in ``signoff run signoff/subdac.toml``, and each candidate's
+       PSRR at ss and ff, 125 °C, at 1.2 V and 1.14 V in the resize report, "Candidates on the
+       schematic". FINDING28_FIGURES
+   * - 29
+     - high
+     - signoff's models for ``nfet_01v8_lvt`` end at L = 20.2 um, and the σ that the rows need asks
+       for about 22 um of length at any W/L, so no single device reaches it.
+     - The sizing script refuses a device longer than 20 um and draws a longer unit as two devices
+       in series in every segment (``--series 2``). ``unit_array`` draws such a segment as one
+       two-finger device whose middle diffusion joins nothing, the schematic as two devices
+       through an inner net of their own, and the core's schematic the copy likewise. The ``dc``
+       bench's source replica follows (``sizing/replicas.tcl``). The core generator still draws
+       the copy as one device, which the layout issue mends.
+     - ``tests/test_sizing.tcl`` (20.05 um refused, the same length accepted in series, 20.1 um
+       a device refused), the generator tests (a series array's columns, three in series
+       refused), the netlist tests (series arrays and the series copy), and the small series
+       array ``unit_array_lvt_w0p84_l0p5_f1_g2_0110_s2_wrap`` in the primitive sign-off, clean in
+       drc and lvs and on a common centroid in ``make layout-check``.
+   * - 30
+     - medium
+     - The fitted equations took the native switch's drop as 13 mV, where it drops 24 mV at ss,
+       125 °C, so the W/L = 0.7 candidate's cascode margin is −42 mV and not +11 mV.
+     - The script takes every switch's drop from the swept stack at each point, not from fits.
+       W/L = 0.7 is not a candidate. The same sweep found that the 0.5 um native switch also fails
+       the output resistance row: its off side leaks enough at ff, 125 °C that one unit gave
+       1.99 MOhm at 1.14 V on the block's schematic. The stack now carries the off switches, the
+       script keeps 4 MOhm (twice the row) and offers the native switch at 0.9 um, which both
+       native candidates take.
+     - The candidates table of the resize report; the sizing script's margins against the ``dc``
+       bench on each candidate's schematic at ss, 125 °C (within 10 %, the resize report,
+       "Sizing"); ``tests/test_sizing.tcl`` (the output resistance just under 4 MOhm refused).
+   * - 31
+     - high
+     - At σ = 0.183 % and W/L = 1 the block comes to about 16,200 um² to 16,700 um² even with a
+       bare outer ring and a quarter-size copy, so the area row is lost.
+     - The design target is σ ≤ 0.209 % at ff, −40 °C. ``studies/inl_yield.tcl`` draws iid units
+       through the bench's INL and DNL arithmetic: at 0.209 % a sample meets both rows with
+       98.93 % probability (99 % needs 0.208 %), and all 40 samples of a corner with 65 %. The
+       resize report estimates each candidate's block from measured arrays.
+     - ``tests/test_inl_yield.tcl`` (55 cases, among them the bench's own script under ngspice on
+       five fixed samples); the floorplan estimates and the model's figure against each
+       candidate's 40 samples in the resize report. FINDING31_FIGURES
    * - 32
      - high
      - The extracted block's sign-off spends 5,245 s of simulation, 3,913 s of it in the 280

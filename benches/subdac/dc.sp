@@ -20,9 +20,7 @@ vmirror_s rms 0 {vdd}
 * A tighter relative tolerance, as in the mismatch bench, for the unit currents' spread
 .options reltol=1e-4
 
-* straight to gmin stepping in steps of 10, as in the mismatch bench: every point of the code sweep
-* failed the direct attempt
-.options noopiter
+* the direct attempt first, as in the mismatch bench
 
 .control
 * the ground pins return the reference too; avdd feeds the reference and the bias branch

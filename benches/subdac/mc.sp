@@ -9,11 +9,10 @@ xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 .options reltol=1e-4
 
 * In ngspice's HSPICE mode every point of a dc sweep is solved from a cold start, as an operating
-* point is, and on the extracted block six of the eight codes fail Newton's first 100 iterations
-* from there, so they go straight to gmin stepping. Steps of 30 saved about a tenth of the time on
-* the extracted block, but on the schematics of the native-switch candidates they ended on a wrong
-* operating point at some codes (half a microamp moved between two units), so the steps stay at 10.
-.options noopiter
+* point is. Going straight to gmin stepping (noopiter) ended on wrong operating points at some codes
+* of the native-switch candidate schematics, half a microamp moved between two units in steps of
+* 30 and less in steps of 10, while the direct attempt found the right ones. On the extracted block
+* the direct attempt costs no time over three samples and gives the same figures, so it stays.
 
 .control
 * A sweep rather than an operating point a code, because "$&" passes a current on as text of six
