@@ -448,7 +448,11 @@ Review of the unit resize plan
      - ``tests/test_sizing.tcl`` (the mirror cases, the gate that follows the mirror), the
        ``unit_margin_mirror`` row in ``signoff run signoff/subdac.toml``, and each candidate's
        PSRR at ss and ff, 125 °C, at 1.2 V and 1.14 V in the resize report, "Candidates on the
-       schematic". FINDING28_FIGURES
+       schematic".
+       With the 32 um mirror the native candidates read 52.6 dB and 54.5 dB at ss, 125 °C and
+       1.2 V, 46.9 dB and 48.8 dB at 1.14 V; the lvt candidate keeps the 16 um mirror and reads
+       45.8 dB and 40.5 dB. Today's block reads 39.4 dB at ss, 125 °C and 1.14 V on its schematic,
+       a point that no configuration runs (the crossings run −40 °C for ss).
    * - 29
      - high
      - signoff's models for ``nfet_01v8_lvt`` end at L = 20.2 um, and the σ that the rows need asks
@@ -502,7 +506,9 @@ Review of the unit resize plan
        and the core's ``core_mc`` does as ``mc``. ``mc`` sweeps the code so that each current
        keeps full precision. The 10 ps and 20 ps transient steps stay, because 40 ps moved the
        stage settling by 4.7 ps. Samples, corners, rows, limits, tolerances and the extracted
-       netlist are unchanged.
+       netlist are unchanged. Since the resize, the mismatch and ``dc`` benches try the direct attempt
+       first again, because gmin stepping from the start ended on wrong operating points at some
+       codes of the candidate schematics (the layout report, "Operating points").
      - Clean-clone ``.ci/run`` on two cores with HOME empty: commit 254e60f from 22:30 UTC on
        2026-12-23 (``taskset -c 0,1``, beside the next run) took 71 min 58 s, the sub-DAC
        sign-off 3,660 s; commit af77892 from 23:06 UTC (``taskset -c 2,3``) 51 min 12 s and

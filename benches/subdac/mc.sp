@@ -10,8 +10,8 @@ xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 
 * In ngspice's HSPICE mode every point of a dc sweep is solved from a cold start, as an operating
 * point is. Going straight to gmin stepping (noopiter) ended on wrong operating points at some codes
-* of the native-switch candidate schematics, half a microamp moved between two units in steps of
-* 30 and less in steps of 10, while the direct attempt found the right ones. On the extracted block
+* of the native-switch candidate schematics, 0.12 uA moved between two units in steps of 30 and
+* 0.07 uA in steps of 10, while the direct attempt found the right ones. On the extracted block
 * the direct attempt costs no time over three samples and gives the same figures, so it stays.
 
 .control

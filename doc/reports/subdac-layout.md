@@ -422,6 +422,15 @@ and there gmin steps of 30 from the start took 290 to 359 iterations instead of 
 sample 1, while at ss, 125 °C they took 247 instead of 94. Its 280 runs read every figure within
 0.00003 % of the runs before.
 
+Going straight to gmin stepping did not hold on the candidate units of the resize. On their
+schematics with native switches it ended at some codes on operating points that moved 0.07 uA
+between two units in steps of 10, and 0.12 uA in steps of 30, while the direct attempt
+found the right ones (the resize report, "Candidates on the schematic"). The mismatch and `dc`
+benches therefore try the direct attempt first again. On three samples of the extracted block
+(ss, −40 °C; ff, 125 °C; tt) that took the same time within 10 % and gave the same figures to the
+printed digits. The core's mismatch bench keeps gmin stepping from the start, whose figures were
+checked against direct solutions as above.
+
 The mismatch bench also read its codes one operating point at a time and passed each current on
 through `$&`, which prints six significant digits: 0.1 nA at code 7, or 0.001 % of a unit. It now
 sweeps the code in one dc analysis, which in HSPICE mode solves the same cold points and keeps every
