@@ -94,7 +94,15 @@ switches in the stack gave 1.99 MΩ at ff, 125 °C and 1.14 V on the block's sch
 The margins that the script prints hold against the `dc` bench on each candidate's whole schematic
 at ss, 125 °C, where the cascode margin is least:
 
-MARGIN_CHECK
+| ss, 125 °C | source, script | source, `dc` | cascode, script | cascode, `dc` | mirror, script | mirror, `dc` |
+|---|---|---|---|---|---|---|
+| `native_single` | 48.4 | 50.7 | 32.8 | 30.1 | 76.6 | 72.4 |
+| `native_series` | 42.6 | 44.1 | 32.8 | 31.0 | 76.6 | 73.8 |
+| `lvt_series` | 40.1 | 41.2 | 25.3 | 23.9 | 38.6 | 36.2 |
+
+All in mV. The largest difference is 8.9 % (the cascode margin of `native_single`). The block's
+bias branch runs from the copy of the reference and its own mirror, where the script's stack takes
+an ideal 10 uA reference, and the rest of the difference is of that size.
 
 The output resistance that the script prints at ff, 125 °C and 1.14 V reads 29.2 MΩ for
 `native_single` against 28.0 MΩ from the `rout` bench on its schematic, and 84.0 MΩ against
@@ -102,11 +110,120 @@ The output resistance that the script prints at ff, 125 °C and 1.14 V reads 29.
 
 ## Candidates on the schematic
 
-CANDIDATE_TABLES
+Each candidate's schematic netlist was exported with `PANTILE_SIZES=sizing/candidates/NAME.tcl
+PANTILE_NETLIST=build/candidates/NAME/netlist tclsh xschem/export.tcl subdac`, and its replicas with
+`sizing/replicas.tcl` under the same settings. The runs, all on 2026-12-24 outside CI:
+
+- `signoff sim signoff/subdac.toml rout step psrr glitch step_stage --schematic -D
+  netlist=build/candidates/NAME/netlist` at the seven corners, from 03:52 UTC (the native pair, at
+  commit e591b9f) and 04:03 UTC (`lvt_series`, at 4b942a6);
+- the same command with `dc mc` and the 40 fixed samples, at commit e40495d, from 04:38 UTC
+  (`native_series` one corner at a time);
+- `signoff sim studies/subdac_crossings.toml dc psrr rout step glitch step_stage -D netlist=...`
+  for the 1.14 V crossings, and `psrr rout dc --corner ss_hot` and `--corner ff_hot` with
+  `--at vdd=1.14` on `signoff/subdac.toml` for 125 °C at 1.14 V, from 04:08 to 04:25 UTC.
+
+Today's unit is given beside them from `signoff run signoff/subdac.toml` on the schematic as the
+schematic report gives it, and from `signoff sim ... dc --schematic` and `psrr --at vdd=1.14` of
+04:50 UTC for the rows that it does not give.
+
+Worst over the seven corners at 1.2 V, and the corner:
+
+| Row | Limit | today | `native_single` | `native_series` | `lvt_series` |
+|---|---|---|---|---|---|
+| unit current (uA) | 9.5 to 10.5 | 9.995 ss −40 | 9.989 tt 125 | 9.989 tt 125 | 9.997 ss −40 |
+| worst unit σ (%) | ≤ 0.5 | 0.338 ss −40 | 0.258 tt −40 | NR_SIGMA | 0.230 tt −40 |
+| INL (LSB) | ≤ 0.0078, stretch | 0.0110 ff −40 | 0.0069 ss −40 | NR_INL | 0.0056 tt −40 |
+| DNL (LSB) | ≤ 0.0078, stretch | 0.0095 ff −40 | 0.0063 ss −40 | NR_DNL | 0.0053 tt −40 |
+| r_out (MΩ) | ≥ 2 | 48.3 ff 125 | 18.5 ss 125 | 28.7 ss 125 | 58.0 ss 125 |
+| settling (ns) | ≤ 4 | 2.19 ss −40 | 1.72 ss 125 | 1.72 ss 125 | 2.98 ss −40 |
+| PSRR (dB) | ≥ 40 | 44.4 ss 125 | 51.3 ss −40 | 54.5 ss 125 | 45.8 ss 125 |
+| supply current (uA) | ≤ 120 | 101.5 ff 125 | 101.6 ff 125 | 101.4 ff 125 | 101.2 ff 125 |
+| glitch (pV·s) | ≤ 5, stretch | 1.16 ss −40 | 0.052 tt 125 | 0.052 tt 125 | 1.54 ss −40 |
+| stage settling (ns) | ≤ 22 | 19.5 ss −40 | 19.6 ss −40 | 19.6 ss −40 | 19.7 ss −40 |
+| unit spread, no mismatch (%) | ≤ 0.1, project | 0.000005 | 0.185 tt 125 | 0.160 tt 125 | 0.001 tt |
+| source margin (mV) | ≥ 0, project | 21.9 ff −40 | 37.5 ff 125 | 30.2 ff 125 | 33.0 ff 125 |
+| cascode margin (mV) | ≥ 0, project | 58.9 ss 125 | 30.1 ss 125 | 31.0 ss 125 | 23.9 ss 125 |
+| mirror headroom (mV) | ≥ 0, project | 41.9 ss 125 | 72.4 ss 125 | 73.8 ss 125 | 36.2 ss 125 |
+
+At 125 °C, at the 1.14 V crossings, and the figures that the rows do not hold:
+
+| Figure | today | `native_single` | `native_series` | `lvt_series` |
+|---|---|---|---|---|
+| PSRR at ss, 125 °C, 1.2 V / 1.14 V (dB) | 44.4 / 39.4 | 52.6 / 46.9 | 54.5 / 48.8 | 45.8 / 40.5 |
+| PSRR at ff, 125 °C, 1.2 V / 1.14 V (dB) | 47.4 / 42.7 | 56.1 / 51.2 | 57.8 / 52.9 | 50.3 / 45.3 |
+| r_out at ss and ff, 125 °C, 1.14 V (MΩ) | | 18.5 / 28.0 | 28.1 / 41.3 | 52.9 / 79.3 |
+| settling at ss, −40 °C, 1.2 V (ns) | 2.19 | 1.65 | 1.65 | 2.98 |
+| settling at ss, −40 °C, 1.14 V, both passive settings (ns) | 3.56 | 2.23 | 2.13 | 4.29, over the row |
+| least source / cascode / mirror margin at the crossings (mV) | | 32.9 / 62.8 / 66.5 | 25.8 / 64.0 / 68.4 | 24.7 / 46.8 / 21.2 |
+| source device drain capacitance, a unit, at ss, −40 °C (fF) | 198.7 | 166.6 | 122.4 | 140.7 |
+| off switch leakage at ff, 125 °C, outn at 0.9 V (nA) | 0.0027 | 0.0078 | 0.0049 | 0.0027 |
+| supply current saved by a 1:4 copy (uA) | | about 14.5 | about 14.5 | about 14 |
+
+Today's PSRR at ss and ff, 125 °C and 1.14 V is new here: 39.4 dB misses the 40 dB row at a point
+that no configuration runs, because the crossings take ss at −40 °C. The resize fixes it with the
+larger mirror of the native candidates.
+
+The native switch sits in triode with its gate at the full 1.2 V, 29 mV to 61 mV across it at
+0.6 V out by the script's sweep. The
+switch's own saturation row of the unit slice therefore no longer applies to the native
+candidates: it belongs to the lvt switch, which it cascodes, and the output resistance of the
+native candidates is the cascode's alone, 18.5 MΩ at least, against the lvt candidate's 58.0 MΩ.
+The off switch leaks picoamps on the schematic, which carries no drain junctions, and the
+extracted block will add them. The source device's drain capacitance, the channel and overlap part
+and the junction that the replica takes from the array (0.29 um a drain), is what the cascode's
+source sees, and it sets the settling tail. The native candidates settle faster than today's unit,
+and the lvt candidate misses the row at ss, −40 °C and 1.14 V.
+
+The drain capacitance is the model's own (`cdd` plus the drain junction). An ngspice run of the
+replica alone at tt, 0.35 V on the drain, read 101.7 fF from the model's figures and 108.3 fF from
+the drain admittance at 1 MHz (a second simulation within 7 %).
+
+The first `mc` runs of the native candidates went straight to gmin stepping, as the benches then
+did. At some codes they ended on operating points that the direct attempt does not reach: in one
+sample at tt, unit 5 read +0.85 % where the direct attempt gives +0.13 %, and the unit weights of
+one sample no longer followed the same sample at the other corners. The `dc` bench at ss, −40 °C
+with gmin steps of 30 moved 0.12 uA between units 3 and 4 with no mismatch at all. The mismatch and
+`dc` benches now try the direct attempt first, and every `mc` and `dc` figure above comes from
+that. On the extracted block the direct attempt took the same time on three samples and gave the
+same figures.
+
+Two points stay open. At tt, 125 °C the `dc` bench reads the native candidates' unit spread with no
+mismatch as 0.185 % and 0.160 %, over the 0.1 % project row, because codes 3 and 4 move by 11 nA to
+18 nA. A single operating point at each code gives the same, and at a relative tolerance of 1e-7 it
+reads 0.110 %, so the figure follows the solver's tolerance and is not yet understood; it does not
+appear at any other corner or on the lvt candidate, whose weights at the three cold corners agree
+within 0.006 % sample by sample. One `mc` run of `lvt_series` (tt, sample 22) found no operating
+point, so signoff reports its mismatch, INL and DNL rows at tt as not measured; the table gives the
+other 39.
 
 ## Yield model
 
-YIELD
+`tclsh studies/inl_yield.tcl --sigma S` draws seven iid unit weights of relative σ S, 200,000
+times with seed 1, and puts each set through the `mc` bench's own arithmetic (the mean unit as the
+LSB, INL against the end-point line, DNL of each unit). It prints the chance that one sample meets
+both rows, that chance to the 40th power (all 40 samples of a corner), the same from 5,000 drawn
+sets of 40, and the median and 90th percentile of the worst of 40. `--target-yield Y` finds the
+σ at which one sample meets both rows with probability Y. `tests/test_inl_yield.tcl` holds it to
+hand values and runs the bench's `inl_dnl.ctl` under ngspice on five fixed samples.
+
+| σ (%) | one sample | all 40 | all 40, drawn | median worst INL of 40 (LSB) | 90th percentile (LSB) | median worst DNL (LSB) |
+|---|---|---|---|---|---|---|
+| 0.190 | 99.59 % | 84.9 % | 85.0 % | 0.00668 | 0.00810 | 0.00533 |
+| 0.209 | 98.93 % | 65.0 % | 65.2 % | 0.00735 | 0.00890 | 0.00586 |
+| 0.212 | 98.78 % | 61.3 % | 61.6 % | 0.00745 | 0.00903 | 0.00595 |
+| 0.2255 | 97.96 % | 43.8 % | 44.3 % | 0.00793 | 0.00961 | 0.00632 |
+| 0.335 | 79.42 % | 0.01 % | 0 % | 0.01178 | 0.01428 | 0.00940 |
+
+At 0.209 % one sample meets both rows with 98.93 % probability, not quite the 99 % of the design
+target; 99 % needs 0.208 % (`--target-yield 0.99`, 0.2077 % with seed 1 and 0.2072 % to 0.2084 %
+over seeds 2 to 5). INL binds throughout. The fixed 40 samples are one draw of such a set, so even a
+unit at the target meets both rows at a corner with about two chances in three.
+
+The model against the `mc` bench at one point: `lvt_series` at tt, −40 °C has a σ of 0.190 %
+averaged over its seven units. The model puts the median worst INL of 40 at 0.00668 LSB and the
+worst DNL at 0.00533 LSB; the 40 samples give 0.0056 LSB and 0.0053 LSB. The DNL agrees within 1 %,
+and the INL of these 40 draws sits 16 % under the model's median, inside its spread.
 
 ## Floorplan estimates
 
@@ -188,4 +305,29 @@ stays above 58 mV at every point.
 
 ## Choice
 
-CHOICE
+`native_single` is chosen. It meets INL and DNL over the 40 samples at all seven corners on the
+schematic (0.0069 LSB and 0.0063 LSB at most, at ss, −40 °C, against 0.0078 LSB), keeps every
+binding row at the seven corners and at the 1.14 V crossings, and is the only candidate whose block
+fits under 15,000 um² by the estimate (14,137 um²). `native_series` and `lvt_series` meet INL and
+DNL with more margin (NR_MARGIN), but their blocks come to about 15,800 um², and `lvt_series` also
+misses settling at ss, −40 °C and 1.14 V (4.29 ns).
+
+Its worst-of-40 INL has 0.0009 LSB of margin, and the yield model at its measured σ (0.212 %
+averaged over the units at −40 °C) gives all 40 samples of a corner under the rows with 61 %
+probability: the fixed samples are kind to it, and a unit at 0.209 % would do better by 4 points
+of probability, not by much. The layout adds wiring resistance in the sources and drain lines,
+which the extracted block's INL figures will carry.
+
+The chosen sizes, written by the script with `tclsh sizing/sizing.tcl --sigma 0.002255 --ratio 1.04
+--out sizing/sizes_resize.tcl`, stand beside `sizing/sizes.tcl`, which stays at today's unit until
+the layout issue adopts them. Before that, the layout issue must:
+
+- fold the array to four columns, draw the 32 um cascodes as four fingers and the copy as a 1:4
+  copy with a quarter-size mirror, sizing the diode again for the quarter branch;
+- let the decoder row place drivers over the 0.9 um native pairs;
+- trace the unit spread of the native schematics at tt, 125 °C, which the extracted block will
+  show or not;
+- sign off a unit slice at these sizes (native switch pair, cascode, source device and their
+  rings) in the primitive configuration, to show that the row pitch of the estimate can be drawn
+  with the thick-oxide switch's well and implant spacings to the thin-oxide cascode row. This study
+  did not build it.
