@@ -491,7 +491,10 @@ Review of the unit resize plan
        resize report estimates each candidate's block from measured arrays.
      - ``tests/test_inl_yield.tcl`` (55 cases, among them the bench's own script under ngspice on
        five fixed samples); the floorplan estimates and the model's figure against each
-       candidate's 40 samples in the resize report. FINDING31_FIGURES
+       candidate's 40 samples in the resize report.
+       The two candidates at 0.209 % come to about 15,800 um² by the estimate, and the unit of
+       one 20 um device (0.226 %) to 14,137 um²; that one is chosen, and it meets INL and DNL
+       over the 40 samples on its schematic (0.0069 LSB and 0.0063 LSB at most).
    * - 32
      - high
      - The extracted block's sign-off spends 5,245 s of simulation, 3,913 s of it in the 280

@@ -208,6 +208,16 @@ switch now. `make test` fails if `sizing/slice.csv` has gone stale against the f
 uses come from `sizing/characterise.py`, which runs the kit models in ngspice and writes
 `sizing/devices.tcl`. Both generated files are committed.
 
+For a candidate unit, `tclsh sizing/sizing.tcl --sigma S --ratio W/L [--series 2]
+[--switch lvt|nvt|nvt_long] --out FILE` sizes the source device for a mismatch target and the
+cascode, bias diode, mirror and switch from ngspice sweeps of the unit stack at the seven corners
+and the 1.14 V crossings (about 2.5 minutes). The candidates of the resize study are in
+`sizing/candidates/`, and the chosen one in `sizing/sizes_resize.tcl`. `PANTILE_SIZES=FILE` makes
+the netlist export, `sizing/replicas.tcl` and the layout run take another sizes file, and
+`signoff sim signoff/subdac.toml BENCH --schematic -D netlist=FOLDER` runs a candidate's schematic
+(the sub-DAC resize report gives the commands). `tclsh studies/inl_yield.tcl --sigma S` is the INL
+and DNL yield model.
+
 ## Layout of the repository
 
 | Folder | Holds |

@@ -10,7 +10,14 @@ This study sizes three such units, runs each on the whole block's schematic, est
 floorplan, and chooses. The signed-off block and `sizing/sizes.tcl` stay at today's unit, and the
 layout of the chosen unit follows in the next issue.
 
-RESULTS_SUMMARY
+The chosen unit is 20.8 um / 20 um (W/L 1.04, one device a segment) under a 2 um / 0.9 um native
+switch, with a 32 um cascode, a 1 um / 2.2 um bias diode and a 32 um / 2 um mirror. On the block's
+schematic it meets the INL and DNL stretch rows over the 40 samples at all seven corners (0.0069
+LSB and 0.0063 LSB at most, against 0.0078 LSB) and every binding row at the seven corners and the
+1.14 V crossings, and its block comes to about 14,100 um² by a floorplan estimate from measured
+arrays, under the 15,000 um² row. The two candidates at the 0.209 % design target meet INL and DNL
+with more margin but come to about 15,800 um². The figures below are the schematic's; the layout
+issue measures them after extraction.
 
 ## Sizing
 
