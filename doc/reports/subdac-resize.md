@@ -12,11 +12,13 @@ layout of the chosen unit follows in the next issue.
 
 The chosen unit is 20.8 um / 20 um (W/L 1.04, one device a segment) under a 2 um / 0.9 um native
 switch, with a 32 um cascode, a 1 um / 2.2 um bias diode and a 32 um / 2 um mirror. On the block's
-schematic it meets the INL and DNL stretch rows over the 40 samples at all seven corners (0.0069
-LSB and 0.0063 LSB at most, against 0.0078 LSB) and every binding row at the seven corners and the
+schematic it meets the INL and DNL stretch rows over the 40 samples at all seven corners as the
+runs read them (0.0069 LSB and 0.0063 LSB at most, against 0.0078 LSB) and every binding row at the seven corners and the
 1.14 V crossings, and its block comes to about 14,100 um² by a floorplan estimate from measured
-arrays, under the 15,000 um² row. The two candidates at the 0.209 % design target meet INL and DNL
-with more margin but come to about 15,800 um². The figures below are the schematic's; the layout
+arrays, under the 15,000 um² row. The two candidates at the 0.209 % design target come to about
+15,800 um²; one meets INL and DNL with more margin, and the other misses both at tt as the solver
+reads it. The native candidates' schematics at tt and 125 °C carry an operating-point doubt that
+this study did not resolve (see "Numerics"). The figures below are the schematic's; the layout
 issue measures them after extraction.
 
 ## Sizing
@@ -139,9 +141,9 @@ Worst over the seven corners at 1.2 V, and the corner:
 | Row | Limit | today | `native_single` | `native_series` | `lvt_series` |
 |---|---|---|---|---|---|
 | unit current (uA) | 9.5 to 10.5 | 9.995 ss −40 | 9.989 tt 125 | 9.989 tt 125 | 9.997 ss −40 |
-| worst unit σ (%) | ≤ 0.5 | 0.338 ss −40 | 0.258 tt −40 | NR_SIGMA | 0.230 tt −40 |
-| INL (LSB) | ≤ 0.0078, stretch | 0.0110 ff −40 | 0.0069 ss −40 | NR_INL | 0.0056 tt −40 |
-| DNL (LSB) | ≤ 0.0078, stretch | 0.0095 ff −40 | 0.0063 ss −40 | NR_DNL | 0.0053 tt −40 |
+| worst unit σ (%) | ≤ 0.5 | 0.338 ss −40 | 0.258 tt −40 | 0.429 tt | 0.230 tt −40 |
+| INL (LSB) | ≤ 0.0078, stretch | 0.0110 ff −40 | 0.0069 ss −40 | 0.0111 tt | 0.0056 tt −40 |
+| DNL (LSB) | ≤ 0.0078, stretch | 0.0095 ff −40 | 0.0063 ss −40 | 0.0113 tt | 0.0053 tt −40 |
 | r_out (MΩ) | ≥ 2 | 48.3 ff 125 | 18.5 ss 125 | 28.7 ss 125 | 58.0 ss 125 |
 | settling (ns) | ≤ 4 | 2.19 ss −40 | 1.72 ss 125 | 1.72 ss 125 | 2.98 ss −40 |
 | PSRR (dB) | ≥ 40 | 44.4 ss 125 | 51.3 ss −40 | 54.5 ss 125 | 45.8 ss 125 |
@@ -186,6 +188,8 @@ The drain capacitance is the model's own (`cdd` plus the drain junction). An ngs
 replica alone at tt, 0.35 V on the drain, read 101.7 fF from the model's figures and 108.3 fF from
 the drain admittance at 1 MHz (a second simulation within 7 %).
 
+### Numerics
+
 The first `mc` runs of the native candidates went straight to gmin stepping, as the benches then
 did. At some codes they ended on operating points that the direct attempt does not reach: in one
 sample at tt, unit 5 read +0.85 % where the direct attempt gives +0.13 %, and the unit weights of
@@ -195,12 +199,19 @@ with gmin steps of 30 moved 0.12 uA between units 3 and 4 with no mismatch at al
 that. On the extracted block the direct attempt took the same time on three samples and gave the
 same figures.
 
-Two points stay open. At tt, 125 °C the `dc` bench reads the native candidates' unit spread with no
+Three points stay open. `native_series` reads 0.0111 LSB of INL and 0.0113 LSB of DNL at tt, with
+11 of its 39 samples over the rows and a worst unit σ of 0.429 %, against 0.0056 LSB, 0.0054 LSB and
+0.235 % at most at the other six corners. Its weights at tt do not follow the same samples at the
+neighbouring corners, and one tt sample found no operating point, so the tt figures are the
+solver's and not the circuit's; they are given as read. At tt, 125 °C the `dc` bench reads the native candidates' unit spread with no
 mismatch as 0.185 % and 0.160 %, over the 0.1 % project row, because codes 3 and 4 move by 11 nA to
 18 nA. A single operating point at each code gives the same, and at a relative tolerance of 1e-7 it
 reads 0.110 %, so the figure follows the solver's tolerance and is not yet understood; it does not
 appear at any other corner or on the lvt candidate, whose weights at the three cold corners agree
-within 0.006 % sample by sample. One `mc` run of `lvt_series` (tt, sample 22) found no operating
+within 0.006 % sample by sample. The native candidates' weights at the three 125 °C corners disagree
+by up to 0.66 % in a sample, so their 125 °C `mc` figures carry the same doubt; at the three cold
+corners, where INL and DNL are largest, they agree within 0.007 % (`native_single`) and 0.08 %
+(`native_series`). One `mc` run of `lvt_series` (tt, sample 22) found no operating
 point, so signoff reports its mismatch, INL and DNL rows at tt as not measured; the table gives the
 other 39.
 
@@ -313,11 +324,14 @@ stays above 58 mV at every point.
 ## Choice
 
 `native_single` is chosen. It meets INL and DNL over the 40 samples at all seven corners on the
-schematic (0.0069 LSB and 0.0063 LSB at most, at ss, −40 °C, against 0.0078 LSB), keeps every
-binding row at the seven corners and at the 1.14 V crossings, and is the only candidate whose block
-fits under 15,000 um² by the estimate (14,137 um²). `native_series` and `lvt_series` meet INL and
-DNL with more margin (NR_MARGIN), but their blocks come to about 15,800 um², and `lvt_series` also
-misses settling at ss, −40 °C and 1.14 V (4.29 ns).
+schematic as the runs read them (0.0069 LSB and 0.0063 LSB at most, at ss, −40 °C, against
+0.0078 LSB), with the worst at the cold corners, whose figures hold sample by sample across the
+three. It keeps every binding row at the seven corners and at the 1.14 V crossings, and it is the
+only candidate whose block fits under 15,000 um² by the estimate (14,137 um²). `lvt_series` meets
+INL and DNL with more margin (0.0056 LSB and 0.0053 LSB), but its block comes to about
+15,800 um² and it misses settling at ss, −40 °C and 1.14 V (4.29 ns). `native_series` reads the
+same 0.0056 LSB at the cold corners, but misses both rows at tt as read, and its block also comes to
+about 15,800 um².
 
 Its worst-of-40 INL has 0.0009 LSB of margin, and the yield model at its measured σ (0.212 %
 averaged over the units at −40 °C) gives all 40 samples of a corner under the rows with 61 %
