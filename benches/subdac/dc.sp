@@ -20,7 +20,9 @@ vmirror_s rms 0 {vdd}
 * A tighter relative tolerance, as in the mismatch bench, for the unit currents' spread
 .options reltol=1e-4
 
-* the direct attempt first, as in the mismatch bench
+* straight to gmin stepping, as in the mismatch bench: every point of the code sweep failed the
+* direct attempt
+.options noopiter gminfactor=30
 
 .control
 * the ground pins return the reference too; avdd feeds the reference and the bias branch
@@ -44,7 +46,6 @@ while step < 7
   let step = step + 1
 end
 .include ../primitives/spread.ctl
-
 
 * every unit at outp, which sits at the low end of its range
 alter vcode dc = 7

@@ -9,10 +9,13 @@ xdut b2 b1 b0 outp outn iref avdd avss dvdd dvss subdac
 .options reltol=1e-4
 
 * In ngspice's HSPICE mode every point of a dc sweep is solved from a cold start, as an operating
-* point is. Going straight to gmin stepping (noopiter) ended on wrong operating points at some codes
-* of the native-switch candidate schematics, 0.12 uA moved between two units in steps of 30 and
-* 0.07 uA in steps of 10, while the direct attempt found the right ones. On the extracted block
-* the direct attempt costs no time over three samples and gives the same figures, so it stays.
+* point is, and on the extracted block six of the eight codes fail Newton's first 100 iterations
+* from there. So they go straight to gmin stepping, in steps of 30 rather than 10, which took 594
+* iterations for the eight codes of one sample at ff, -40 C instead of 1,514. On the schematics of
+* the resize's native-switch candidates this path ended on wrong operating points at some codes
+* (0.12 uA moved between two units), where the direct attempt did not; the candidates were run with
+* the direct attempt first, which took the extracted block's sign-off past the CI budget.
+.options noopiter gminfactor=30
 
 .control
 * A sweep rather than an operating point a code, because "$&" passes a current on as text of six
