@@ -509,9 +509,10 @@ Review of the unit resize plan
        and the core's ``core_mc`` does as ``mc``. ``mc`` sweeps the code so that each current
        keeps full precision. The 10 ps and 20 ps transient steps stay, because 40 ps moved the
        stage settling by 4.7 ps. Samples, corners, rows, limits, tolerances and the extracted
-       netlist are unchanged. Since the resize, the mismatch and ``dc`` benches try the direct attempt
-       first again, because gmin stepping from the start ended on wrong operating points at some
-       codes of the candidate schematics (the layout report, "Operating points").
+       netlist are unchanged. The resize found that gmin stepping from the start ends on wrong operating
+       points at some codes of the native candidates' schematics and ran those with the direct
+       attempt first, which is too slow for CI on the extracted block (the layout report,
+       "Operating points").
      - Clean-clone ``.ci/run`` on two cores with HOME empty: commit 254e60f from 22:30 UTC on
        2026-12-23 (``taskset -c 0,1``, beside the next run) took 71 min 58 s, the sub-DAC
        sign-off 3,660 s; commit af77892 from 23:06 UTC (``taskset -c 2,3``) 51 min 12 s and

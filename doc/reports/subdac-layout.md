@@ -424,12 +424,14 @@ sample 1, while at ss, 125 °C they took 247 instead of 94. Its 280 runs read ev
 
 Going straight to gmin stepping did not hold on the candidate units of the resize. On their
 schematics with native switches it ended at some codes on operating points that moved 0.07 uA
-between two units in steps of 10, and 0.12 uA in steps of 30, while the direct attempt
-found the right ones (the resize report, "Candidates on the schematic"). The mismatch and `dc`
-benches therefore try the direct attempt first again. On three samples of the extracted block
-(ss, −40 °C; ff, 125 °C; tt) that took the same time within 10 % and gave the same figures to the
-printed digits. The core's mismatch bench keeps gmin stepping from the start, whose figures were
-checked against direct solutions as above.
+between two units in steps of 10, and 0.12 uA in steps of 30, while the direct attempt found the
+right ones (the resize report, "Numerics"). The candidates were therefore run with the direct
+attempt first (commit e40495d). On the extracted block that made the `mc` runs of a two-core
+`.ci/run` slower: 158 of the 280 runs in 25 minutes beside the candidates' runs on the other six
+cores, and 6 a minute once the machine was otherwise idle, against about 18 a minute before. That
+would have taken the run past its hour, so the sign-off keeps gmin stepping
+from the start in steps of 30, whose figures on the extracted block were checked above. The
+layout of the resized block must settle this before its sign-off.
 
 The mismatch bench also read its codes one operating point at a time and passed each current on
 through `$&`, which prints six significant digits: 0.1 nA at code 7, or 0.001 % of a unit. It now

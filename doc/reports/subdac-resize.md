@@ -190,14 +190,15 @@ the drain admittance at 1 MHz (a second simulation within 7 %).
 
 ### Numerics
 
-The first `mc` runs of the native candidates went straight to gmin stepping, as the benches then
-did. At some codes they ended on operating points that the direct attempt does not reach: in one
-sample at tt, unit 5 read +0.85 % where the direct attempt gives +0.13 %, and the unit weights of
-one sample no longer followed the same sample at the other corners. The `dc` bench at ss, −40 °C
-with gmin steps of 30 moved 0.12 uA between units 3 and 4 with no mismatch at all. The mismatch and
-`dc` benches now try the direct attempt first, and every `mc` and `dc` figure above comes from
-that. On the extracted block the direct attempt took the same time on three samples and gave the
-same figures.
+The first `mc` runs of the native candidates went straight to gmin stepping, as the benches do.
+At some codes they ended on operating points that the direct attempt does not reach: in one sample
+at tt, unit 5 read +0.85 % where the direct attempt gives +0.13 %, and the unit weights of one
+sample no longer followed the same sample at the other corners. The `dc` bench at ss, −40 °C with
+gmin steps of 30 moved 0.12 uA between units 3 and 4 with no mismatch at all. Every `mc` and `dc`
+figure of the candidates above therefore comes from the benches with the direct attempt first
+(commit e40495d). The sign-off of today's extracted block keeps gmin stepping from the start,
+because the direct attempt made its `mc` runs too slow for CI (the layout report, "Operating
+points"), so the benches must be settled before the resized block is signed off.
 
 Three points stay open. `native_series` reads 0.0111 LSB of INL and 0.0113 LSB of DNL at tt, with
 11 of its 39 samples over the rows and a worst unit σ of 0.429 %, against 0.0056 LSB, 0.0054 LSB and
