@@ -13,8 +13,8 @@ layout of the chosen unit follows in the next issue.
 The chosen unit is 20.8 um / 20 um (W/L 1.04, one device a segment) under a 2 um / 0.9 um native
 switch, with a 32 um cascode, a 1 um / 2.2 um bias diode and a 32 um / 2 um mirror. On the block's
 schematic it meets the INL and DNL stretch rows over the 40 samples at all seven corners as the
-runs read them (0.0069 LSB and 0.0063 LSB at most, against 0.0078 LSB) and every binding row at the seven corners and the
-1.14 V crossings, and its block comes to about 14,100 um² by a floorplan estimate from measured
+runs read them (0.0069 LSB and 0.0063 LSB at most, against 0.0078 LSB) and every binding row at
+the seven corners and the 1.14 V crossings, and its block comes to about 14,100 um² by a floorplan estimate from measured
 arrays, under the 15,000 um² row. The two candidates at the 0.209 % design target come to about
 15,800 um²; one meets INL and DNL with more margin, and the other misses both at tt as the solver
 reads it. The native candidates' schematics at tt and 125 °C carry an operating-point doubt that
@@ -174,10 +174,10 @@ that no configuration runs, because the crossings take ss at −40 °C. The resi
 larger mirror of the native candidates.
 
 The native switch sits in triode with its gate at the full 1.2 V, 29 mV to 61 mV across it at
-0.6 V out by the script's sweep. The
-switch's own saturation row of the unit slice therefore no longer applies to the native
-candidates: it belongs to the lvt switch, which it cascodes, and the output resistance of the
-native candidates is the cascode's alone, 18.5 MΩ at least, against the lvt candidate's 58.0 MΩ.
+0.6 V out by the script's sweep. The switch's own saturation row of the unit slice therefore does
+not apply to the native candidates. It belongs to the lvt switch, which saturates and cascodes the
+unit, and the output resistance of the native candidates is the cascode's alone, 18.5 MΩ at
+least, against the lvt candidate's 58.0 MΩ.
 The off switch leaks picoamps on the schematic, which carries no drain junctions, and the
 extracted block will add them. The source device's drain capacitance, the channel and overlap part
 and the junction that the replica takes from the array (0.29 um a drain), is what the cascode's
@@ -203,8 +203,9 @@ points"), so the benches must be settled before the resized block is signed off.
 Three points stay open. `native_series` reads 0.0111 LSB of INL and 0.0113 LSB of DNL at tt, with
 11 of its 39 samples over the rows and a worst unit σ of 0.429 %, against 0.0056 LSB, 0.0054 LSB and
 0.235 % at most at the other six corners. Its weights at tt do not follow the same samples at the
-neighbouring corners, and one tt sample found no operating point, so the tt figures are the
-solver's and not the circuit's; they are given as read. At tt, 125 °C the `dc` bench reads the native candidates' unit spread with no
+neighbouring corners, and one tt sample found no operating point, so we take the tt figures as a
+doubt about the solution rather than a result, and give them as read. At tt, 125 °C the `dc` bench
+reads the native candidates' unit spread with no
 mismatch as 0.185 % and 0.160 %, over the 0.1 % project row, because codes 3 and 4 move by 11 nA to
 18 nA. A single operating point at each code gives the same, and at a relative tolerance of 1e-7 it
 reads 0.110 %, so the figure follows the solver's tolerance and is not yet understood; it does not
