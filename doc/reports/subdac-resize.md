@@ -144,7 +144,7 @@ Worst over the seven corners at 1.2 V, and the corner:
 | worst unit σ (%) | ≤ 0.5 | 0.338 ss −40 | 0.258 tt −40 | 0.429 tt | 0.230 tt −40 |
 | INL (LSB) | ≤ 0.0078, stretch | 0.0110 ff −40 | 0.0069 ss −40 | 0.0111 tt | 0.0056 tt −40 |
 | DNL (LSB) | ≤ 0.0078, stretch | 0.0095 ff −40 | 0.0063 ss −40 | 0.0113 tt | 0.0053 tt −40 |
-| yield model: all 40 under both rows, at the units' mean σ at −40 °C | | 0.01 % at 0.335 % | 61 % at 0.212 % | 83 % at 0.192 % | 85 % at 0.190 % |
+| yield model: all 40 under both rows, at the units' mean σ at −40 °C | | 0.2 % at 0.307 % | 61 % at 0.212 % | 83 % at 0.192 % | 85 % at 0.190 % |
 | r_out (MΩ) | ≥ 2 | 48.3 ff 125 | 18.5 ss 125 | 28.7 ss 125 | 58.0 ss 125 |
 | settling (ns) | ≤ 4 | 2.19 ss −40 | 1.72 ss 125 | 1.72 ss 125 | 2.98 ss −40 |
 | PSRR (dB) | ≥ 40 | 44.4 ss 125 | 51.3 ss −40 | 54.5 ss 125 | 45.8 ss 125 |
