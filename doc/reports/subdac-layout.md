@@ -613,6 +613,8 @@ clean clones, held to two cores, with HOME empty:
 | 254e60f | 2026-12-23 22:30 | 0 and 1, beside the next run | 71 min 58 s | 510 s | 3,660 s |
 | af77892 | 2026-12-23 23:06 | 2 and 3, beside the run above | 51 min 12 s | 475 s | 2,464 s |
 | f83f375 | 2026-12-24 00:24 | 0 and 1, beside one ngspice run | 38 min 42 s | 291 s | 1,912 s |
+| 35dc33f | 2026-12-24 01:24 | 0 and 1, machine otherwise idle | 39 min 37 s | 303 s | 1,944 s |
+| 22286a5 | 2026-12-24 05:12 | 0 and 1, machine otherwise idle after 05:13 | 50 min 40 s | 364 s | 2,498 s |
 
 The run of f83f375 passed (26 passed, 0 failed). It is within the hour that CI allows but 8 min 42 s
 over the 30 minutes that we hold it to on two cores. Of its 2,322 s the sub-DAC's benches took
@@ -621,3 +623,10 @@ over the 30 minutes that we hold it to on two cores. Of its 2,322 s the sub-DAC'
 are half the mismatch bench (280 runs of about 6.5 s, about 2 s of which ngspice spends reading the
 15,000-line extracted netlist) and a quarter the stage network, whose seven transients at 20 ps
 steps take up to 161 s each. Neither is shortened without moving a figure (see "Numerics").
+
+The run of 22286a5 (the resize's benches: the `dc` bench's replicas and two more operating points)
+passed too (28 passed, 0 failed), but every bench ran slower, the unchanged ones most: summed over
+their runs, `step_stage` took 1,271 s against 840 s in the run of 35dc33f, `glitch` 486 s against
+327 s, `step` 389 s against 269 s and `mc` 2,317 s against 1,965 s. The benches that did not change
+slowed by 45 % to 51 %, so we take most of the difference as the machine's and not the change's;
+the run is 9 min 20 s under the hour and 20 min 40 s over the 30 minutes.
