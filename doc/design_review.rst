@@ -524,3 +524,22 @@ Review of the unit resize plan
        unchanged), and in ``mc`` moves of up to 0.052 % that tight-tolerance
        reruns trace to unconverged and six-digit figures of the runs before (the layout report,
        "The figures before and after").
+
+Finding on the code pins' drive
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 27 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - medium
+     - A kit ``buf_4`` on each bit misses settling at ss, −40 °C after extraction;
+       skew between the bits adds glitch.
+     - The pin table asks for ``buf_8`` or stronger.
+     - No bench; ``step`` and ``glitch`` use ideal edges.

@@ -134,10 +134,10 @@ code 1 and the unit spread with no mismatch (`benches/primitives/spread.ctl`, he
 | `benches/subdac/dc.sp` | seven unit currents, the ground-pin current at each code, the source and cascode margins of unit 0 at 0.6 V |
 | `benches/subdac/mc.sp` | each unit's deviation from the mean of its sample, INL and DNL (one mismatch sample a run) |
 | `benches/subdac/rout.sp` | the least output resistance at code 1, `outp` from 0.6 V to 0.9 V |
-| `benches/subdac/step.sp` | the settling time of the 0 to 7 and 7 to 0 steps, and where `q` and `qb` cross |
+| `benches/subdac/step.sp` | the settling time of the 0 to 7 and 7 to 0 steps, and where `q` and `qb` cross; the three bits come from one ideal 50 ps edge |
 | `benches/subdac/psrr.sp` | the supply rejection at 1 MHz with code 7 held, the ripple on the board supply behind both supply pins |
 | `benches/subdac/step_stage.sp` | the stage network of `doc/reports/stage-network.md` with a two-pole model of the residue amplifier: the residue's settling, the DAC pins' least and greatest voltage, the DAC path's gain against the input path, and the loop's phase margin |
-| `benches/subdac/glitch.sp` | the glitch of the 3 to 4 and 4 to 3 steps, the area of the differential output outside the band between its initial and final levels |
+| `benches/subdac/glitch.sp` | the glitch of the 3 to 4 and 4 to 3 steps, the area of the differential output outside the band between its initial and final levels; the three bits switch together from ideal sources |
 
 INL, DNL and the settling time are computed by `benches/subdac/inl_dnl.ctl` and
 `benches/subdac/settle.ctl`, which the benches include and `tests/test_subdac_scripts.py` holds to

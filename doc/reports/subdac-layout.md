@@ -243,7 +243,7 @@ for this block.
 | unit σ, unit 1 | at most 0.5 % | not rerun | 0.303 % (ss, −40 °C) |
 | worst unit σ, units 2 to 7 | at most 0.5 % | not rerun | 0.366 % (unit 2, ss, −40 °C) |
 | r_out at code 1 | at least 2 MΩ | 48.2 MΩ (ff, 125 °C) | 47.1 MΩ (ff, 125 °C) |
-| settling | at most 4 ns | 1.95 ns (ss, −40 °C) | 2.40 ns (ss, −40 °C) |
+| settling (bits from one ideal 50 ps edge) | at most 4 ns | 1.95 ns (ss, −40 °C) | 2.40 ns (ss, −40 °C) |
 | PSRR at 1 MHz | at least 40 dB | 44.4 dB (ss, 125 °C) | 43.1 dB (ss, 125 °C) |
 | supply current | at most 120 uA | 101.5 uA (ff, 125 °C) | 101.6 uA (ff, 125 °C) |
 | source margin | at least 0 | 21.9 mV (ff, −40 °C) | 23.8 mV (ff, −40 °C) |
@@ -251,7 +251,7 @@ for this block.
 | unit spread, no mismatch | at most 0.1 % | 0.000005 % | 0.0051 % (ff, −40 °C) |
 | INL (stretch) | at most 0.0078 LSB | not rerun | 0.0125 LSB (ff, −40 °C), missed |
 | DNL (stretch) | at most 0.0078 LSB | not rerun | 0.0101 LSB (tt, −40 °C), missed |
-| glitch (stretch) | at most 5 pV·s | 1.17 pV·s (ss, −40 °C) | 1.45 pV·s (ss, −40 °C) |
+| glitch (stretch; bits switched together from ideal sources) | at most 5 pV·s | 1.17 pV·s (ss, −40 °C) | 1.45 pV·s (ss, −40 °C) |
 | stage settling (stretch) | at most 22 ns | | 20.3 ns (ss, −40 °C) |
 | DAC pins' least voltage (stretch) | at least 0.6 V | | 0.686 V |
 | area (stretch) | at most 15,000 um² | | 13,461 um² |

@@ -15,7 +15,7 @@ names another run.
 
 | Pin | Function |
 |---|---|
-| `b[2:0]` | code, `b[2]` the MSB |
+| `b[2:0]` | code, `b[2]` the MSB. Each bit must be driven by a `sky130_fd_sc_hd__buf_8` or stronger on the 1.2 V supply. With a `buf_4` a bit the 0-to-7 step misses the 4 ns settling row at ss, −40 °C. |
 | `outp`, `outn` | current outputs |
 | `iref` | 10 uA reference, sunk by the block |
 | `avdd`, `avss` | analog supply and ground (`avss` on the isolated p-well) |
@@ -27,14 +27,14 @@ Every device and its size:
 
 | Part | Instances | Device | W / L (um) | Fingers | Supply |
 |---|---|---|---|---|---|
-| bit inverters | 3 × `inv_4` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t0 | `nand3_1` of the inverted bits | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t1 | `nand2_1` of the inverted bits | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t2 | `o21ai_1` of the inverted bits | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t3 | `buf_1` of `b[2]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t4 | `o21a_1` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t5 | `and2_1` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
-| line t6 | `and3_1` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| bit inverters | 2 × `inv_16` in parallel on `b[2]`, 1 × `inv_16` on each of `b[1]` and `b[0]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line t0 | `nand3_4` of the inverted bits | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line t1 | `nand2_4` of the inverted bits `b2n` and `b1n` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line t2 | `nand2_4` of `b2n` and a `nand2_2` of `b[1]` and `b[0]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line tb3 (t3 inverted) | `inv_4` of `b[2]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line tb4 (t4 inverted) | `o21ai_4` of `b[1]`, `b[0]` and `b[2]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line tb5 (t5 inverted) | `nand2_2` of `b[2]` and `b[1]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
+| line tb6 (t6 inverted) | `nand3_2` of `b[2]`, `b[1]` and `b[0]` | `sky130_fd_sc_hd` | kit cell | | `dvdd`, `dvss` |
 | driver inverter | 7 × N and P | `nfet_01v8` / `pfet_01v8` | 0.42 / 0.15, 0.84 / 0.15 | 1 | `dvdd`, `dvss` |
 | driver pass gate | 7 × N and P | `nfet_01v8` / `pfet_01v8` | 0.42 / 0.15, 0.84 / 0.15 | 1 | `dvdd`, `dvss` |
 | driver outputs | 7 × 2 × N and P | `nfet_01v8` / `pfet_01v8` | 0.42 / 0.15, 2.4 / 0.15 | 1 | `dvdd`, `dvss` |
@@ -54,8 +54,9 @@ The decoder was first drawn as one positive cell a line (`or3`, `or2`, `a21o`, `
 `and2`, `and3`). At 1.2 V and ss, −40 °C the kit's high-threshold PMOS stacks make the falling
 edges of the OR lines slow: `t0` fell 3.7 ns and `t1` 2.1 ns after the code edge, and the 7 to 0
 step settled in 5.4 ns against the 4 ns row. The lines with a three- or two-high PMOS stack now
-come from inverted bits, so that they fall through an NMOS stack. With the `inv_4` bit inverters
-the slowest line is now `t6` rising, 0.76 ns after the code edge at ss, −40 °C.
+come from inverted bits, so that they fall through an NMOS stack. With `inv_4` bit inverters that
+decoder's slowest line was `t6` rising, 0.76 ns after the code edge at ss, −40 °C. The layout
+report, "Settling", says how the decoder in the table above came about.
 
 Each driver gives `q` through two inverters and `qb` through a pass gate and one inverter, so both
 see two stages. The output stage pulls up with a 2.4 um PMOS against a 0.42 um NMOS, so `q` and

@@ -29,7 +29,9 @@ The network has these elements:
 
 The rest of the die is taken as one ground node at the board's ground, so the noisy logic that shares
 the die is not in the network. The decoder's inputs in the `glitch` bench come from ideal sources on
-the board's ground, as from a latch on a quiet supply.
+the board's ground that switch the three bits together. The block does not retime its bits, so a
+driver that lets `b[2]` lag `b[1]` and `b[0]` passes the code through 0 on the 3-to-4 step. With a
+kit `buf_4` or `buf_8` a bit the glitch at ss, −40 °C fails the 5 pV·s stretch row.
 
 ## Floorplan assumed
 
